@@ -1,0 +1,39 @@
+# dun_tcam_filter: tcam16x16, a 16 x 16 ternary CAM hard macro on IHP SG13G2.
+# make pattern   the main job: the whole macro writes, reads and searches its pattern at typical
+# make test      what CI runs: unit tests, generated files current, then `signoff run`, whole
+# make netlists  rewrite the generated netlists and benches
+# make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all pattern test unit generated signoff netlists pending
+
+all: test
+
+pattern:
+	$(SIGNOFF) sim signoff/tcam.toml pattern --corner tt
+
+netlists:
+	$(PYTHON) tools/netlists.py
+	$(PYTHON) tools/benches.py
+
+generated:
+	$(PYTHON) tools/netlists.py --check
+	$(PYTHON) tools/benches.py --check
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet =="
+	@cat signoff/pending
+
+signoff:
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+test: generated unit signoff pending
+
+-include mk/tables.mk
