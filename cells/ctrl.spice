@@ -49,7 +49,7 @@ XRW1 nodl done d7 VDD VSS sg13g2_nor2_1
 XRW2 rdok rel nodl VDD VSS sg13g2_nand2_1
 * searchline replica: a real sldrv driving one searchline's load (16 compare gates, about 13 fF,
 * and 16 cell pitches of wire, about 17 fF); its fall ends the search before the ML precharge
-XREP VDD VSS VDD slen slrep slrepb VDD VSS sldrv
+XREP VDD VSS VDD SLEN slrep slrepb VDD VSS sldrv
 XCRP slrep VSS cparasitic c=30f
 XSLL sllow slrep VDD VSS sg13g2_inv_1
 XSET set ckbb sllow d2 rdok VDD VSS sg13g2_and4_1
@@ -66,19 +66,19 @@ XPRB PREB pren VDD VSS sg13g2_buf_4
 XBLP blp pren wr VDD VSS sg13g2_and2_1
 XBLB BLPB blp VDD VSS sg13g2_buf_8
 * wordlines and write drivers only once the bitline precharge is off; both end at CLK fall
-XWLE wlen ck blp VDD VSS sg13g2_and2_1
-XWLB WLEN wlen VDD VSS sg13g2_buf_4
-XWEN wen ck blp wel VDD VSS sg13g2_and3_1
-XWEB WEN wen VDD VSS sg13g2_buf_4
+XWLE wlen_i ck blp VDD VSS sg13g2_and2_1
+XWLB WLEN wlen_i VDD VSS sg13g2_buf_4
+XWEN wen_i ck blp wel VDD VSS sg13g2_and3_1
+XWEB WEN wen_i VDD VSS sg13g2_buf_4
 * searchlines only once the ML precharge is off (pren high)
-XSLN slen ck sel pren VDD VSS sg13g2_and3_1
-XSLB SLEN slen VDD VSS sg13g2_buf_4
+XSLN slen_i ck sel pren VDD VSS sg13g2_and3_1
+XSLB SLEN slen_i VDD VSS sg13g2_buf_4
 * MISS output latches transparent in a search's evaluate, closed at CLK fall
-XMLE mle ck sel VDD VSS sg13g2_and2_1
-XMLO MLE  mle  VDD VSS sg13g2_buf_4
-XMLI mleb mle  VDD VSS sg13g2_inv_1
-XMLB MLEB mleb VDD VSS sg13g2_buf_4
+XMLE mle_i ck sel VDD VSS sg13g2_and2_1
+XMLO MLE  mle_i  VDD VSS sg13g2_buf_4
+XMLI mleb_i mle_i  VDD VSS sg13g2_inv_1
+XMLB MLEB mleb_i VDD VSS sg13g2_buf_4
 * read sense enable: CLK low, RE held, PRE not yet on
-XSAE sae ckbb rel pren VDD VSS sg13g2_and3_1
-XSAB SAE sae VDD VSS sg13g2_buf_8
+XSAE sae_i ckbb rel pren VDD VSS sg13g2_and3_1
+XSAB SAE sae_i VDD VSS sg13g2_buf_8
 .ends ctrl

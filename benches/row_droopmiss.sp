@@ -1,0 +1,173 @@
+row_droopmiss: the droop deck with column 15 missing (known answer of the droop measure)
+* Same circuit and measure as droop, but column 15's key is 1 against X = 1, so the row misses
+* and ML falls to 0 V: droop_mv must read the whole swing, vdd plus the PREB kick (about 1340
+* at ff_hot), not half of it and not a negative figure.
+* One real tcam_row16 and 16 sldrv under the macro's ctrl, each searchline loaded by the compare
+* stacks of 15 more matching rows and the column wire. Every column pulses SL or
+* SLB (KM = 0) and the row holds data that matches the key, don't cares included; column 15
+* holds X = 1 with key 0 (SLB15 pulses, Y = 0). Prints droop_mv: ML at the end of precharge
+* (PREB rising through vdd/2) less the lowest ML until the precharge returns (PREB falling),
+* which takes in the searchline fall after CLK fall.
+.param tr=2n tf=12n
+* ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
+.include ../cells/ctrl.spice
+.include ../cells/tcam_row16.spice
+.csparam half = {vdd/2}
+
+* supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
+* the corner's vdd. The periphery node is not named VDD: ngspice 45 takes a node named like a
+* parameter (vdd) for that parameter when it stands past the 100th node of an instance line (the
+* 104-node tcam_row16 line had its supplies last until they were moved first), and that VDD floats
+VDDP  VDDP  0 {vdd}
+VDDA VDDA 0 {vdd}
+
+* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin
+VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0)
+XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
+XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
+
+* the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
+XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+* loads of the control lines beyond this bench's circuit, as transistors where they are gates:
+* PREB: 15 more mlpre gates (0.50 um PMOS each, one device of 15 fingers)
+XLPR  VDDA PREB VDDA VDDA sg13_lv_pmos w=7.5u l=0.13u ng=15
+* MLE: 15 more mlsa latches (0.30 um N of the input stage, 0.15 um P of the feedback)
+XLMN  0 MLE 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+XLMP  VDDP MLE VDDP VDDP sg13_lv_pmos w=2.25u l=0.13u ng=15
+* MLEB: 15 more mlsa latches (0.40 um P of the input stage, 0.15 um N of the feedback)
+XLBP  VDDP MLEB VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u ng=15
+XLBN  0 MLEB 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+* wire: PREB, MLE, MLEB run past 16 rows (about 80 um, 16 fF); SLEN and LE across 16 columns
+* (about 100 um, 20 fF); LE also reaches the latches of the decoder and 16 colio (about 40 fF)
+XWPR  PREB 0 cparasitic c=16f
+XWME  MLE  0 cparasitic c=16f
+XWMB  MLEB 0 cparasitic c=16f
+XWSE  SLEN 0 cparasitic c=20f
+XWLE  LE   0 cparasitic c=60f
+
+* key: static during the run (inputs of the input latches), tied to the rails; KM = 0 on every
+* column so that every column pulses SL or SLB
+* column 15: misses (X = 1, key 1)
+* column 0: stored (X, Y) = (1, 0), key 0
+XSD0 0 0 LE SLEN SL0 SLB0 VDDP 0 sldrv
+* column 1: stored (X, Y) = (0, 1), key 1
+XSD1 VDDP 0 LE SLEN SL1 SLB1 VDDP 0 sldrv
+* column 2: stored (X, Y) = (0, 0), key 0
+XSD2 0 0 LE SLEN SL2 SLB2 VDDP 0 sldrv
+* column 3: stored (X, Y) = (1, 0), key 0
+XSD3 0 0 LE SLEN SL3 SLB3 VDDP 0 sldrv
+* column 4: stored (X, Y) = (0, 1), key 1
+XSD4 VDDP 0 LE SLEN SL4 SLB4 VDDP 0 sldrv
+* column 5: stored (X, Y) = (0, 0), key 1
+XSD5 VDDP 0 LE SLEN SL5 SLB5 VDDP 0 sldrv
+* column 6: stored (X, Y) = (1, 0), key 0
+XSD6 0 0 LE SLEN SL6 SLB6 VDDP 0 sldrv
+* column 7: stored (X, Y) = (0, 1), key 1
+XSD7 VDDP 0 LE SLEN SL7 SLB7 VDDP 0 sldrv
+* column 8: stored (X, Y) = (0, 0), key 0
+XSD8 0 0 LE SLEN SL8 SLB8 VDDP 0 sldrv
+* column 9: stored (X, Y) = (1, 0), key 0
+XSD9 0 0 LE SLEN SL9 SLB9 VDDP 0 sldrv
+* column 10: stored (X, Y) = (0, 1), key 1
+XSD10 VDDP 0 LE SLEN SL10 SLB10 VDDP 0 sldrv
+* column 11: stored (X, Y) = (0, 0), key 1
+XSD11 VDDP 0 LE SLEN SL11 SLB11 VDDP 0 sldrv
+* column 12: stored (X, Y) = (1, 0), key 0
+XSD12 0 0 LE SLEN SL12 SLB12 VDDP 0 sldrv
+* column 13: stored (X, Y) = (0, 1), key 1
+XSD13 VDDP 0 LE SLEN SL13 SLB13 VDDP 0 sldrv
+* column 14: stored (X, Y) = (0, 0), key 0
+XSD14 0 0 LE SLEN SL14 SLB14 VDDP 0 sldrv
+XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
+
+* searchline load beyond the row under test: the column wire (16 rows, about 80 um, 16 fF) and the
+* compare stacks of 15 matching rows, whose storage-gated device is off on a pulsing line
+.subckt slload L VDDA VSS
+XB n L VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15
+XT VDDA VSS n VSS sg13_lv_nmos w=4.5u l=0.13u ng=15
+XW L VSS cparasitic c=16f
+.ends slload
+XLS0 SL0 VDDA 0 slload
+XLB0 SLB0 VDDA 0 slload
+XLS1 SL1 VDDA 0 slload
+XLB1 SLB1 VDDA 0 slload
+XLS2 SL2 VDDA 0 slload
+XLB2 SLB2 VDDA 0 slload
+XLS3 SL3 VDDA 0 slload
+XLB3 SLB3 VDDA 0 slload
+XLS4 SL4 VDDA 0 slload
+XLB4 SLB4 VDDA 0 slload
+XLS5 SL5 VDDA 0 slload
+XLB5 SLB5 VDDA 0 slload
+XLS6 SL6 VDDA 0 slload
+XLB6 SLB6 VDDA 0 slload
+XLS7 SL7 VDDA 0 slload
+XLB7 SLB7 VDDA 0 slload
+XLS8 SL8 VDDA 0 slload
+XLB8 SLB8 VDDA 0 slload
+XLS9 SL9 VDDA 0 slload
+XLB9 SLB9 VDDA 0 slload
+XLS10 SL10 VDDA 0 slload
+XLB10 SLB10 VDDA 0 slload
+XLS11 SL11 VDDA 0 slload
+XLB11 SLB11 VDDA 0 slload
+XLS12 SL12 VDDA 0 slload
+XLB12 SLB12 VDDA 0 slload
+XLS13 SL13 VDDA 0 slload
+XLB13 SLB13 VDDA 0 slload
+XLS14 SL14 VDDA 0 slload
+XLB14 SLB14 VDDA 0 slload
+XLS15 SL15 VDDA 0 slload
+XLB15 SLB15 VDDA 0 slload
+
+* row under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
+XROW 0 PREB MLE MLEB MISS VDDP VDDA 0
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
+* MISS drives a standard-cell input and about 5 fF of wire
+XLD  missb MISS VDDP 0 sg13g2_buf_1
+XWMS MISS 0 cparasitic c=5f
+
+* stored data (power-up state set by .ic; the storage cells are bistable)
+.ic v(xrow.ml)={vdd} v(xrow.xr4.xsa.m)={vdd} v(MISS)=0
++ v(xrow.xr4.xc0.x)={vdd} v(xrow.xr4.xc0.xb)=0 v(xrow.xr4.xc0.y)=0 v(xrow.xr4.xc0.yb)={vdd}
++ v(xrow.xr4.xc1.x)=0 v(xrow.xr4.xc1.xb)={vdd} v(xrow.xr4.xc1.y)={vdd} v(xrow.xr4.xc1.yb)=0
++ v(xrow.xr4.xc2.x)=0 v(xrow.xr4.xc2.xb)={vdd} v(xrow.xr4.xc2.y)=0 v(xrow.xr4.xc2.yb)={vdd}
++ v(xrow.xr4.xc3.x)={vdd} v(xrow.xr4.xc3.xb)=0 v(xrow.xr4.xc3.y)=0 v(xrow.xr4.xc3.yb)={vdd}
++ v(xrow.xc4.x)=0 v(xrow.xc4.xb)={vdd} v(xrow.xc4.y)={vdd} v(xrow.xc4.yb)=0
++ v(xrow.xc5.x)=0 v(xrow.xc5.xb)={vdd} v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd}
++ v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
++ v(xrow.xc7.x)=0 v(xrow.xc7.xb)={vdd} v(xrow.xc7.y)={vdd} v(xrow.xc7.yb)=0
++ v(xrow.xc8.x)=0 v(xrow.xc8.xb)={vdd} v(xrow.xc8.y)=0 v(xrow.xc8.yb)={vdd}
++ v(xrow.xc9.x)={vdd} v(xrow.xc9.xb)=0 v(xrow.xc9.y)=0 v(xrow.xc9.yb)={vdd}
++ v(xrow.xc10.x)=0 v(xrow.xc10.xb)={vdd} v(xrow.xc10.y)={vdd} v(xrow.xc10.yb)=0
++ v(xrow.xc11.x)=0 v(xrow.xc11.xb)={vdd} v(xrow.xc11.y)=0 v(xrow.xc11.yb)={vdd}
++ v(xrow.xc12.x)={vdd} v(xrow.xc12.xb)=0 v(xrow.xc12.y)=0 v(xrow.xc12.yb)={vdd}
++ v(xrow.xc13.x)=0 v(xrow.xc13.xb)={vdd} v(xrow.xc13.y)={vdd} v(xrow.xc13.yb)=0
++ v(xrow.xc14.x)=0 v(xrow.xc14.xb)={vdd} v(xrow.xc14.y)=0 v(xrow.xc14.yb)={vdd}
++ v(xrow.xc15.x)={vdd} v(xrow.xc15.xb)=0 v(xrow.xc15.y)=0 v(xrow.xc15.yb)={vdd}
+
+.tran 50p 15n 0 50p
+.save v(PREB) v(xrow.ml) v(MISS)
+.control
+run
+let tpr = -1
+let tpf = -1
+let vpre = -99
+let vmin = -99
+meas tran tpr when v(PREB)=half rise=1
+meas tran tpf when v(PREB)=half fall=1
+if tpr < 0 or tpf < tpr
+  echo "ERROR: droop: precharge edges not found"
+else
+  meas tran vpre find v(xrow.ml) at=tpr
+  meas tran vmin min v(xrow.ml) from=tpr to=tpf
+  if vpre < -9 or vmin < -9
+    echo "ERROR: droop: ML not measured"
+  else
+    let droop = (vpre - vmin)*1e3
+    echo "droop_mv = $&droop"
+  end
+end
+.endc
+.end

@@ -1,0 +1,24 @@
+* sldrv: searchline driver of one ternary column, return to zero.
+* Ports: K KM LE SLEN SL SLB VDD VSS.
+* K and KM are held in dlat latches (transparent while LE = 1, i.e. during PRE; closed from CLK
+* rise until the evaluate has ended). SL = SLEN and K and not KM, SLB = SLEN and not K and not KM;
+* both are low while SLEN = 0, so the searchlines return to zero before the ML precharge.
+* Load of each line: 16 compare gates (0.30/0.13 um, about 13 fF) and the column wire (about 16 fF).
+.include dlat.spice
+.subckt sldrv K KM LE SLEN SL SLB VDD VSS
+XLEB leb LE VDD VSS sg13g2_inv_1
+XLK K  LE leb kl  VDD VSS dlat
+XLM KM LE leb kml VDD VSS dlat
+XIK kb  kl  VDD VSS sg13g2_inv_1
+XIM kmb kml VDD VSS sg13g2_inv_1
+* select: SLEN on input A, the NAND3 input next to the output, so that the enable edge is fastest
+XNS sln  SLEN kl  kmb VDD VSS sg13g2_nand3_1
+XNB slbn SLEN kb kmb VDD VSS sg13g2_nand3_1
+* line drivers: P 1.60 / N 0.80 um into 16 compare gates and 16 fF of wire: SL rises 10-90% in
+* 0.19 ns at ss_cold (limit 0.6), SLEN to SL 0.31 ns (search_delay circuit, schematic); about 4 fF
+* on the NAND3
+XPS SL  sln  VDD VDD sg13_lv_pmos w=1.60u l=0.13u
+XNS2 SL  sln  VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XPB SLB slbn VDD VDD sg13_lv_pmos w=1.60u l=0.13u
+XNB2 SLB slbn VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+.ends sldrv

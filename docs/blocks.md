@@ -1,6 +1,8 @@
 # Blocks of tcam16x16: files, ports and control signals
 
 One block a file under `cells/`, one subcircuit a block, plain port names (buses as A0..A3).
+A long instance line keeps its supplies among its first 100 nodes: ngspice 45 takes a node named
+like a parameter (VDD, for the corner's parameter vdd) for that parameter past the 100th node.
 Supplies: `VDDA` feeds the storage cells, the bitline precharge, the matchline precharge and the
 matchline keeper, so that standby array leakage is one current; `VDD` feeds everything else
 (decoder, drivers, sense amplifiers, control). Both equal the corner's `vdd`. `VSS` is ground and
@@ -15,7 +17,7 @@ the NMOS body everywhere; each PMOS body is its source supply.
 | `mlpre` | ML PREB VDDA |
 | `mlsa` | ML MLE MLEB MISS VDD VDDA VSS |
 | `tcam_row4` | BLX0 BLBX0 BLY0 BLBY0 .. BLX3 BLBX3 BLY3 BLBY3, SL0 SLB0 .. SL3 SLB3, WL PREB MLE MLEB ML MISS VDD VDDA VSS |
-| `tcam_row16` | BLX0 BLBX0 BLY0 BLBY0 .. BLX15 BLBX15 BLY15 BLBY15, SL0 SLB0 .. SL15 SLB15, WL PREB MLE MLEB MISS VDD VDDA VSS |
+| `tcam_row16` | WL PREB MLE MLEB MISS VDD VDDA VSS, BLX0 BLBX0 BLY0 BLBY0 .. BLX15 BLBX15 BLY15 BLBY15, SL0 SLB0 .. SL15 SLB15 |
 | `sldrv` | K KM LE SLEN SL SLB VDD VSS |
 | `colio` | WD WM LE WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDDA VSS |
 | `dec4to16` | A0 A1 A2 A3 LE WLEN WL0 .. WL15 VDD VSS |
