@@ -98,7 +98,9 @@ def build_pattern():
     p.read(0)                                                   # W-R
     p.write(14)                                                 # R-W
     p.search(p.data[3], 0, "exact match of entry 3, entry 15 still at power-up")   # W-S
-    p.write(15)                                                 # S-W
+    p.read(15)      # S-R; power-up contents, with (1, 1) cells that must read RD = 1, RM = 1
+    assert (1, 1) in p.state[15], "the seed leaves no (1, 1) cell in entry 15"
+    p.write(15)                                                 # R-W
     for r in range(1, 9):
         p.read(r)
     cared7 = [b for b in range(N) if not p.mask[7] >> b & 1]
