@@ -1,6 +1,6 @@
 # dun_tcam_filter: tcam16x16, a 16 x 16 ternary CAM hard macro on IHP SG13G2.
 # make pattern   the main job: the whole macro writes, reads and searches its pattern at typical
-# make test      what CI runs: unit tests, generated files current, then `signoff run`, whole
+# make test      what CI runs: generated files current, unit tests, the pending list, then `signoff run`, whole
 # make netlists  rewrite the generated netlists and benches
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
 
@@ -34,6 +34,6 @@ pending:
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
-test: generated unit signoff pending
+test: generated unit pending signoff
 
 -include mk/tables.mk

@@ -159,25 +159,28 @@ def common(pins, cycles):
         ".csparam vsup = {vdd}",
         "VDD  vdd  0 {vdd}",
         "VDDA vdda 0 {vdd}",
+        "* the wrapper's own supply: bench drivers, output loads and capture flops, kept out of",
+        "* the macro's VDD and VDDA so that the energy counts the macro alone",
+        "VTB  vtb  0 {vdd}",
         "* bench clock: 100 ps edges through a kit buffer into the CLK pin",
         f"VCLK clks 0 PULSE(0 {{vdd}} {T0:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
-        "XCKB clk clks vdd 0 sg13g2_buf_4",
+        "XCKB clk clks vtb 0 sg13g2_buf_4",
         "* inputs: launched a flip-flop's delay after each CLK fall, through kit buffers",
     ]
     for name, levels in pins.items():
         lines.append(f"V{name} {name.lower()}_s 0 PWL({pwl(levels, launch)})")
-        lines.append(f"XB{name} {name.lower()} {name.lower()}_s vdd 0 sg13g2_buf_1")
+        lines.append(f"XB{name} {name.lower()} {name.lower()}_s vtb 0 sg13g2_buf_1")
     ports = " ".join(["vdd 0 vdda clk we re se"] + [f"a{i}" for i in range(4)] +
                      [f"{w}{i}" for w in ("wd", "wm", "k", "km", "rd", "rm", "miss") for i in range(N)])
     lines.append(f"XDUT {ports} tcam16x16")
     lines.append("* outputs loaded by kit cells: RD and RM by an inverter, MISS by the capture flip-flop")
     for i in range(N):
-        lines.append(f"XLRD{i} rdl{i} rd{i} vdd 0 sg13g2_inv_1")
-        lines.append(f"XLRM{i} rml{i} rm{i} vdd 0 sg13g2_inv_1")
+        lines.append(f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1")
+        lines.append(f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1")
     lines.append("* MISS captured by kit flip-flops on a buffered CLK fall")
-    lines.append("XCKN clkn clks vdd 0 sg13g2_inv_4")
+    lines.append("XCKN clkn clks vtb 0 sg13g2_inv_4")
     for i in range(N):
-        lines.append(f"XFM{i} missq{i} clkn miss{i} vdd vdd 0 sg13g2_dfrbpq_1")
+        lines.append(f"XFM{i} missq{i} clkn miss{i} vtb vtb 0 sg13g2_dfrbpq_1")
     return lines
 
 
@@ -209,6 +212,8 @@ def pattern_deck():
     ] + [".ic " + " ".join(f"v(xdut.{b}{c})=0" for b in ("blx", "blbx", "bly", "blby"))
          for c in range(N)])
     saves = ["v(clk)"] + [f"v({n}{i})" for n in ("rd", "rm", "missq") for i in range(N)]
+    saves += ["v(xdut.sae)", "v(xdut.xctrl.done)"]
+    saves += [f"v(xdut.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
     # 600 checks of logic levels: reltol 3e-3 cut the whole macro's run time by a third on the
     # energy bench at tt (212 s to 143 s) and moved its energy by 0.4%
@@ -221,12 +226,56 @@ def pattern_deck():
         # read data is valid from the CLK fall on and held; sampled at the next CLK rise.
         # the captured MISS changes at the CLK fall; sampled just before the next CLK rise.
         at = rise(cycle + 1) - (0.0 if kind == "read" else 0.5)
+        # a failed meas keeps the value that it had: -1 stands for a missing sample, an error
+        lines.append(f"let c{k} = -1")
         lines.append(f"meas tran c{k} find v({node}) at={at:g}n")
-        cond = f"c{k} < vh" if want else f"c{k} > vh"
+        lines.append(f"if c{k} < -0.5")
+        lines.append(f"  let errors = errors + 1")
+        lines.append(f"  echo \"missing: cycle {cycle} {what}, no sample\"")
+        lines.append("end")
+        cond = f"(c{k} > -0.5) & (c{k} < vh)" if want else f"c{k} > vh"
         lines.append(f"if {cond}")
         lines.append(f"  let errors = errors + 1")
         lines.append(f"  echo \"wrong: cycle {cycle} {what}, expected {want}\"")
         lines.append("end")
+    # Design review DR2: the smallest bitline split at SAE rise over every read and column, and
+    # the sense amplifiers' resolve time (SAE rise to DONE of all 16 columns), the slowest read
+    reads = sorted({cycle for cycle, kind, *_ in p.checks if kind == "read"})
+    lines.append("let split_min = 10")
+    lines.append("let t_sa_max = 0")
+    for k, cycle in enumerate(reads):
+        fall = rise(cycle) + PERIOD / 2
+        lines.append(f"let ts{k} = -1")
+        lines.append(f"let tdn{k} = -1")
+        lines.append(f"meas tran ts{k} when v(xdut.sae)=vh rise=1 td={fall - 0.05:g}n")
+        lines.append(f"meas tran tdn{k} when v(xdut.xctrl.done)=vh rise=1 td={fall - 0.05:g}n")
+        lines.append(f"if (ts{k} < 0) | (tdn{k} < ts{k})")
+        lines.append(f"  let errors = errors + 1")
+        lines.append(f"  echo \"missing: cycle {cycle} SAE or DONE edge not found\"")
+        lines.append(f"  let ts{k} = {fall:g}e-9")
+        lines.append("end")
+        lines.append(f"if tdn{k} - ts{k} > t_sa_max")
+        lines.append(f"  let t_sa_max = tdn{k} - ts{k}")
+        lines.append("end")
+        for c in range(N):
+            for bl, blb in (("blx", "blbx"), ("bly", "blby")):
+                lines.append("let sp = -10")
+                lines.append("let sn = -10")
+                lines.append(f"meas tran sp find v(xdut.{bl}{c}) at=$&ts{k}")
+                lines.append(f"meas tran sn find v(xdut.{blb}{c}) at=$&ts{k}")
+                lines.append("if (sp < -5) | (sn < -5)")
+                lines.append("  let errors = errors + 1")
+                lines.append(f"  echo \"missing: cycle {cycle} bitline {bl}{c} at SAE\"")
+                lines.append("end")
+                lines.append("if abs(sp - sn) < split_min")
+                lines.append("  let split_min = abs(sp - sn)")
+                lines.append("end")
+    lines.append("let bl_split_mv = split_min * 1e3")
+    lines.append("let t_sa_ps = t_sa_max * 1e12")
+    lines.append("echo \"bl_split_mv = $&bl_split_mv\"")
+    lines.append("echo \"t_sa_ps = $&t_sa_ps\"")
+    lines.append("let time_points = length(time)")
+    lines.append("echo \"time_points = $&time_points\"")
     lines.append("echo \"checks = " + str(len(p.checks)) + "\"")
     lines.append("echo \"errors = $&errors\"")
     lines.append(".endc")
@@ -262,11 +311,17 @@ def energy_deck():
         "meas tran t2f when v(clk)=vh fall=1 td=25n",
         "let p = -(i(vdd) + i(vdda)) * vsup",
         "meas tran esrch integ p from=t2 to=t3",
+        "let pa = -i(vdda) * vsup",
+        "meas tran earr integ pa from=t2 to=t3",
         "meas tran ipk min i(vdda) from=t2f to=t3",
         "let e_search_pj = esrch * 1e12",
         "let i_pre_peak_ua = -ipk * 1e6",
         "echo \"e_search_pj = $&e_search_pj\"",
         "echo \"i_pre_peak_ua = $&i_pre_peak_ua\"",
+        "let time_points = length(time)",
+        "echo \"time_points = $&time_points\"",
+        "let e_vdda_pj = earr * 1e12",
+        "echo \"e_vdda_pj = $&e_vdda_pj\"",
         ".endc",
         ".end",
     ]
@@ -284,19 +339,20 @@ def leakage_deck():
         ".include ../cells/tcam16x16.spice",
         "VDD  vdd  0 {vdd}",
         "VDDA vdda 0 {vdd}",
+        "VTB  vtb  0 {vdd}",
         "* clock parked low and every input low, each through a kit buffer",
         "VLOW low 0 0",
-        "XCKB clk low vdd 0 sg13g2_buf_4",
+        "XCKB clk low vtb 0 sg13g2_buf_4",
     ]
     names = ["we", "re", "se"] + [f"a{i}" for i in range(4)] + \
             [f"{w}{i}" for w in ("wd", "wm", "k", "km") for i in range(N)]
-    lines.append("XBIN in0 low vdd 0 sg13g2_buf_4")
+    lines.append("XBIN in0 low vtb 0 sg13g2_buf_4")
     ports = " ".join(["vdd 0 vdda clk"] + ["in0"] * len(names) +
                      [f"{w}{i}" for w in ("rd", "rm", "miss") for i in range(N)])
     lines.append(f"XDUT {ports} tcam16x16")
     for i in range(N):
-        lines += [f"XLRD{i} rdl{i} rd{i} vdd 0 sg13g2_inv_1", f"XLRM{i} rml{i} rm{i} vdd 0 sg13g2_inv_1",
-                  f"XLMS{i} msl{i} miss{i} vdd 0 sg13g2_inv_1"]
+        lines += [f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1", f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1",
+                  f"XLMS{i} msl{i} miss{i} vtb 0 sg13g2_inv_1"]
     lines += initial_conditions(state)
     lines += [
         ".save i(vdda)",
@@ -304,6 +360,8 @@ def leakage_deck():
         ".control",
         "run",
         "meas tran iavg avg i(vdda) from=80n to=100n",
+        "let time_points = length(time)",
+        "echo \"time_points = $&time_points\"",
         "let i_leak_ua = -iavg * 1e6",
         "echo \"i_leak_ua = $&i_leak_ua\"",
         ".endc",

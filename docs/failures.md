@@ -8,7 +8,7 @@ simulations unless named otherwise.
 1. **The first-cut cell leaked 1.03 uA for 512 cells at ff_hot**, over the array's 0.9 uA share of
    the 1.5 uA limit. Cause: the L = 0.13 um pull-up PMOS leaks 4.2 nA/um at ff_hot. Fix: pull-up
    L = 0.3 um and pull-down 0.40 um: 0.74 uA nominal; write margin rose from 152 to 291 mV at
-   sf_cold, read SNM at fs_hot fell from 200 to 168 mV (`docs/cell-sizing.md`).
+   sf_cold, read SNM at fs_hot fell from 200 to 168 mV (Storage-cell sizing, Sizes and ratios).
 2. **The first write-margin deck had its write-driver stack miswired** (gate and source swapped),
    so the bitline never fell. The deck's own check printed an error, not a figure. Fix: bitline,
    then the device gated by the enable, then the device gated by the data, to VSS.
@@ -39,3 +39,19 @@ simulations unless named otherwise.
 8. **A failed `meas` named `e` read as Euler's number** (2.71828, printed as 2.7e12 pJ) in the
    energy deck. Fix: measures are named so that no constant shares the name (`esrch`); signoff
    voids a run whose measure failed.
+9. **A 104-node instance line lost its supply**: with the supplies last on the `tcam_row16` line,
+   ngspice 45 took the node `VDD`, standing past the 100th node, for the parameter `vdd`, so the
+   row's `mlsa` had no supply and the first whole-macro energy figure (3.89 pJ at tt) came from a
+   macro whose sense amplifiers floated. Fix: every long instance line takes its supplies among
+   its first nodes (`tcam_row16` ports now start `WL PREB MLE MLEB MISS VDD VDDA VSS`), and the
+   row benches name their periphery supply `VDDP`.
+10. **The energy bench counted the bench's own cells**: the clock buffer, the 52 input buffers,
+   the output-load inverters and the 16 capture flip-flops sat on the macro's VDD, and gave
+   4.19 pJ a search at tt (`energy`, sim), over the 4 pJ row. Cause: one supply for macro and
+   bench. Fix: the bench's cells run from their own supply `VTB`; the macro's VDD and VDDA alone
+   give 3.45 pJ (0.75 pJ of the first figure was the bench).
+11. **The pattern deck printed `errors = 0` when its samples were missing**: a run that stopped at
+   281 ns still ended with "errors = 0", since a failed `meas` leaves its vector undefined and the
+   level test then does nothing. signoff voided that run for its ngspice error, but the deck
+   itself claimed no error. Fix: each sample is set to -1 before its `meas` and counted as an
+   error (with a "missing" line) while it is still -1; the DR2 figures do the same.
