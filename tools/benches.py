@@ -215,9 +215,9 @@ def pattern_deck():
     saves += ["v(xdut.sae)", "v(xdut.xctrl.done)"]
     saves += [f"v(xdut.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
-    # 600 checks of logic levels: reltol 3e-3 cut the whole macro's run time by a third on the
-    # energy bench at tt (212 s to 143 s) and moved its energy by 0.4%
-    lines.append(".option reltol=3e-3")
+    # ngspice's default tolerances: with reltol=3e-3 (a third less run time) the whole macro
+    # stopped with "timestep too small" at the PRE edge after a CLK fall (tt at 281 ns, ff_hot at
+    # 121 ns); the default ran through at tt (Design failures, Whole macro)
     lines.append(f".tran 0.1n {stop:g}n 0 0.25n uic")
     lines.append(".control")
     lines.append("run")

@@ -55,3 +55,12 @@ simulations unless named otherwise.
    level test then does nothing. signoff voided that run for its ngspice error, but the deck
    itself claimed no error. Fix: each sample is set to -1 before its `meas` and counted as an
    error (with a "missing" line) while it is still -1; the DR2 figures do the same.
+12. **The whole macro stopped with "timestep too small" at reltol = 3e-3**: the pattern deck ran
+   with `.option reltol=3e-3` (a third less run time on the energy bench) and stopped at tt at
+   281.09 ns on node `clk`, at the PRE edge after the CLK fall that ends a write followed by a
+   read, and at ff_hot at 120.79 ns on a node of the CLK buffer (`xckb.net1`). Cause: traced no
+   further than the tolerance; the same deck at the default reltol did not stop. Fix: the pattern
+   deck runs at ngspice's default tolerances; it then ran through at all five corners with
+   errors 0 (7,358 to 8,264 time points, 42 to 45 min each, five side by side; `pattern`, sim),
+   and its bench time (`minutes`) went from 60 to 90. The cost is the DR6 budget of 5,000 points,
+   now missed (`pattern_time_points` in the pending list).
