@@ -67,6 +67,10 @@ Cost of the benches (DR6 of the design review), measured at tt unless named, one
 | droop | one row, 16 searchline drivers, ctrl | one run | 18 s | 30 (default) |
 | colio_rw | one column and its periphery | one run | 36 s | 10 |
 
+The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 41.4 min (2,486 s):
+signoff's rows 2,467 s, nearly all of it the five pattern corners side by side, and the planted
+fault 16 s.
+
 Every figure names the bench and corner of the run that made it and whether it comes from the
 schematic, an extracted layout or the model. What is not met or not built stands in
 `signoff/pending`, which CI prints.
@@ -93,8 +97,8 @@ wrapper keeps a valid bit per row.
 
 - The main job, the whole macro writing, reading back and searching its pattern at typical:
   `make pattern` (that is `signoff sim signoff/tcam.toml pattern --corner tt`).
-- The tests, as CI runs them: `make test` (unit tests, generated files current, then
-  `signoff run signoff/tcam.toml` whole, then the pending list). `.ci/run` installs what it uses
+- The tests, as CI runs them: `make test` (generated files current, unit tests, the pending
+  list, then `signoff run signoff/tcam.toml` whole, whose verdict is the last line). `.ci/run` installs what it uses
   and runs `make test`.
 - `make netlists` rewrites the generated netlists and benches (`tools/`); `make tables` simulates
   the gm/ID and delay tables (`design/gmid`, needs matplotlib).
