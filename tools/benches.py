@@ -217,7 +217,7 @@ def pattern_deck():
     lines.append(".save " + " ".join(saves))
     # ngspice's default tolerances: with reltol=3e-3 (a third less run time) the whole macro
     # stopped with "timestep too small" at the PRE edge after a CLK fall (tt at 281 ns, ff_hot at
-    # 121 ns); the default ran through at tt (Design failures, Whole macro)
+    # 121 ns); the default ran through at all five corners (Design failures, Whole macro)
     lines.append(f".tran 0.1n {stop:g}n 0 0.25n uic")
     lines.append(".control")
     lines.append("run")
