@@ -177,8 +177,12 @@ def common(pins, cycles):
     for i in range(N):
         lines.append(f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1")
         lines.append(f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1")
-    lines.append("* MISS captured by kit flip-flops on a buffered CLK fall")
-    lines.append("XCKN clkn clks vtb 0 sg13g2_inv_4")
+    lines.append("* MISS captured by kit flip-flops on the CLK fall, clocked as a wrapper would be: from")
+    lines.append("* the CLK pin through about 0.5 ns of kit cells (Design review, R1), so that they sample")
+    lines.append("* after the mlsa output latch has closed and while the matchlines precharge again")
+    lines.append("XCKD1 ckd1 clk vtb 0 sg13g2_buf_1")
+    lines.append("XCKD2 ckd2 ckd1 vtb 0 sg13g2_dlygate4sd1_1")
+    lines.append("XCKN clkn ckd2 vtb 0 sg13g2_inv_4")
     for i in range(N):
         lines.append(f"XFM{i} missq{i} clkn miss{i} vtb vtb 0 sg13g2_dfrbpq_1")
     return lines
@@ -199,11 +203,59 @@ def initial_conditions(state, extra=()):
     return lines
 
 
+def compose(name, values):
+    """A control-section vector, wrapped at about 100 characters."""
+    words, lines, line = [f"{v:g}" for v in values], [], f"compose {name} values"
+    for w in words:
+        if len(line) + len(w) > 98:
+            lines.append(line)
+            line = "+"
+        line += " " + w
+    return lines + [line]
+
+
+def sample_loop(group, nodes, times, want, what):
+    """Control lines that sample each node at each time of vector `times` and count every level
+    that differs from its expected vector x_NODE (and every missing sample) in `errors`."""
+    return [
+        f"* {what}",
+        f"foreach node {' '.join(nodes)}",
+        "  let xv = x_$node",
+        "  let k = 0",
+        f"  while k < length({times})",
+        f"    let tsamp = {times}[k]",
+        f"    let cyc = n_{group}[k]",
+        "    let want = xv[k]",
+        "    let s = -1",
+        "    meas tran s find v($node) at=$&tsamp",
+        "    if s < -0.5",
+        "      let errors = errors + 1",
+        "      echo \"missing: $node in cycle $&cyc, no sample\"",
+        "    end",
+        "    if (s > -0.5) & (((want = 1) & (s < vh)) | ((want = 0) & (s > vh)))",
+        "      let errors = errors + 1",
+        "      echo \"wrong: $node in cycle $&cyc, expected $&want\"",
+        "    end",
+        "    let k = k + 1",
+        "  end",
+        "end",
+    ]
+
+
 def pattern_deck():
     p = build_pattern()
     cycles = len(p.ops)
     stop = rise(cycles) + 2.0
     lines = ["tcam16x16 pattern: 16 writes, 16 reads and searches, every wrong bit and flag counted"]
+    lines.append("* The pattern, one operation a cycle (CLK rises at 10 ns + 20 ns x cycle):")
+    for n, (op, inputs) in enumerate(p.ops):
+        if op == "S":
+            lines.append(f"*   cycle {n:2d}: search key {inputs['K']:04x} key mask {inputs['KM']:04x}")
+        elif op == "W":
+            lines.append(f"*   cycle {n:2d}: write entry {inputs['A']:2d} data {inputs['WD']:04x} "
+                         f"mask {inputs['WM']:04x}")
+        else:
+            lines.append(f"*   cycle {n:2d}: read entry {inputs['A']:2d}")
     lines += common(pin_values(p.ops), cycles)
     lines += initial_conditions(p.power_up, [
         "* power-up case: the held RE latch at 1, PRE off, every bitline at 0 V; the first write",
@@ -211,117 +263,160 @@ def pattern_deck():
         ".ic v(xdut.xctrl.rel)={vdd} v(xdut.xctrl.pre)=0 v(xdut.xctrl.pren)={vdd}",
     ] + [".ic " + " ".join(f"v(xdut.{b}{c})=0" for b in ("blx", "blbx", "bly", "blby"))
          for c in range(N)])
-    saves = ["v(clk)"] + [f"v({n}{i})" for n in ("rd", "rm", "missq") for i in range(N)]
+    saves = ["v(clk)", "v(clkn)"] + [f"v({n}{i})" for n in ("rd", "rm", "missq", "miss") for i in range(N)]
     saves += ["v(xdut.sae)", "v(xdut.xctrl.done)"]
     saves += [f"v(xdut.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
-    # ngspice's default tolerances: with reltol=3e-3 (a third less run time) the whole macro
-    # stopped with "timestep too small" at the PRE edge after a CLK fall (tt at 281 ns, ff_hot at
-    # 121 ns); the default ran through at all five corners (Design failures, Whole macro)
-    lines.append(f".tran 0.1n {stop:g}n 0 0.25n uic")
+    # Trapezoidal integration with KLU and a 2 ns ceiling on the step: half the Newton iterations
+    # of gear with a 0.25 ns ceiling, the same checks passing at all five corners (Design
+    # failures, Whole macro: the pattern's cost)
+    lines.append(".option method=trap klu")
+    lines.append(f".tran 1n {stop:g}n 0 2n uic")
     lines.append(".control")
     lines.append("run")
+    lines.append("rusage all")
+    # the expected levels, one vector a checked node, one entry a checked cycle
+    reads = [c for c, (op, _) in enumerate(p.ops) if op == "R"]
+    searches = [c for c, (op, _) in enumerate(p.ops) if op == "S"]
+    held = [(c, c + 1) for c in searches if c + 1 < cycles and p.ops[c + 1][0] != "S"]
+    want = {}
+    for cycle, kind, node, value, _ in p.checks:
+        want.setdefault(node, {})[cycle] = value
+    lines.append("* read data: RD and RM at the CLK rise that follows each read cycle")
+    lines += compose("n_rd", reads)
+    lines += compose("t_rd", [rise(c + 1) * 1e-9 for c in reads])
+    rd_nodes = [f"{n}{c}" for n in ("rd", "rm") for c in range(N)]
+    for node in rd_nodes:
+        lines += compose(f"x_{node}", [want[node][c] for c in reads])
+    lines.append("* MISS captured by the flip-flops behind the wrapper's clock delay, sampled 0.5 ns")
+    lines.append("* before the CLK rise that follows each search")
+    lines += compose("n_cap", searches)
+    lines += compose("t_cap", [(rise(c + 1) - 0.5) * 1e-9 for c in searches])
+    cap_nodes = [f"missq{r}" for r in range(N)]
+    for node in cap_nodes:
+        lines += compose(f"x_{node}", [want[node][c] for c in searches])
+    lines.append("* MISS at the pins, held by the mlsa output latch: 0.2 ns before the next CLK rise")
+    lines.append("* (after the matchline precharge) and, where no search follows, through the next")
+    lines.append("* cycle to 0.2 ns before the CLK rise after it")
+    pin_cycles = [(c, c) for c in searches] + held
+    lines += compose("n_pin", [c for c, _ in pin_cycles])
+    lines += compose("t_pin", [(rise(at + 1) - 0.2) * 1e-9 for _, at in pin_cycles])
+    pin_nodes = [f"miss{r}" for r in range(N)]
+    for r, node in enumerate(pin_nodes):
+        lines += compose(f"x_{node}", [want[f"missq{r}"][c] for c, _ in pin_cycles])
+    checks = len(reads) * len(rd_nodes) + len(searches) * N + len(pin_cycles) * N
     lines.append("let errors = 0")
-    for k, (cycle, kind, node, want, what) in enumerate(p.checks):
-        # read data is valid from the CLK fall on and held; sampled at the next CLK rise.
-        # the captured MISS changes at the CLK fall; sampled just before the next CLK rise.
-        at = rise(cycle + 1) - (0.0 if kind == "read" else 0.5)
-        # a failed meas keeps the value that it had: -1 stands for a missing sample, an error
-        lines.append(f"let c{k} = -1")
-        lines.append(f"meas tran c{k} find v({node}) at={at:g}n")
-        lines.append(f"if c{k} < -0.5")
-        lines.append(f"  let errors = errors + 1")
-        lines.append(f"  echo \"missing: cycle {cycle} {what}, no sample\"")
-        lines.append("end")
-        cond = f"(c{k} > -0.5) & (c{k} < vh)" if want else f"c{k} > vh"
-        lines.append(f"if {cond}")
-        lines.append(f"  let errors = errors + 1")
-        lines.append(f"  echo \"wrong: cycle {cycle} {what}, expected {want}\"")
-        lines.append("end")
+    lines += sample_loop("rd", rd_nodes, "t_rd", want, "read data")
+    lines += sample_loop("cap", cap_nodes, "t_cap", want, "captured MISS")
+    lines += sample_loop("pin", pin_nodes, "t_pin", want, "MISS held at the pins")
     # Design review DR2: the smallest bitline split at SAE rise over every read and column, and
     # the sense amplifiers' resolve time (SAE rise to DONE of all 16 columns), the slowest read
-    reads = sorted({cycle for cycle, kind, *_ in p.checks if kind == "read"})
-    lines.append("let split_min = 10")
-    lines.append("let t_sa_max = 0")
-    for k, cycle in enumerate(reads):
-        fall = rise(cycle) + PERIOD / 2
-        lines.append(f"let ts{k} = -1")
-        lines.append(f"let tdn{k} = -1")
-        lines.append(f"meas tran ts{k} when v(xdut.sae)=vh rise=1 td={fall - 0.05:g}n")
-        lines.append(f"meas tran tdn{k} when v(xdut.xctrl.done)=vh rise=1 td={fall - 0.05:g}n")
-        lines.append(f"if (ts{k} < 0) | (tdn{k} < ts{k})")
-        lines.append(f"  let errors = errors + 1")
-        lines.append(f"  echo \"missing: cycle {cycle} SAE or DONE edge not found\"")
-        lines.append(f"  let ts{k} = {fall:g}e-9")
-        lines.append("end")
-        lines.append(f"if tdn{k} - ts{k} > t_sa_max")
-        lines.append(f"  let t_sa_max = tdn{k} - ts{k}")
-        lines.append("end")
-        for c in range(N):
-            for bl, blb in (("blx", "blbx"), ("bly", "blby")):
-                lines.append("let sp = -10")
-                lines.append("let sn = -10")
-                lines.append(f"meas tran sp find v(xdut.{bl}{c}) at=$&ts{k}")
-                lines.append(f"meas tran sn find v(xdut.{blb}{c}) at=$&ts{k}")
-                lines.append("if (sp < -5) | (sn < -5)")
-                lines.append("  let errors = errors + 1")
-                lines.append(f"  echo \"missing: cycle {cycle} bitline {bl}{c} at SAE\"")
-                lines.append("end")
-                lines.append("if abs(sp - sn) < split_min")
-                lines.append("  let split_min = abs(sp - sn)")
-                lines.append("end")
-    lines.append("let bl_split_mv = split_min * 1e3")
-    lines.append("let t_sa_ps = t_sa_max * 1e12")
-    lines.append("echo \"bl_split_mv = $&bl_split_mv\"")
-    lines.append("echo \"t_sa_ps = $&t_sa_ps\"")
-    lines.append("let time_points = length(time)")
-    lines.append("echo \"time_points = $&time_points\"")
-    lines.append("echo \"checks = " + str(len(p.checks)) + "\"")
-    lines.append("echo \"errors = $&errors\"")
-    lines.append(".endc")
-    lines.append(".end")
+    lines.append("* Design review DR2: smallest bitline split at SAE rise, slowest SAE to DONE")
+    lines += compose("t_fall", [(rise(c) + PERIOD / 2 - 0.05) * 1e-9 for c in reads])
+    lines += [
+        "let split_min = 10",
+        "let t_sa_max = 0",
+        "let k = 0",
+        "while k < length(t_fall)",
+        "  let tf = t_fall[k]",
+        "  let cyc = n_rd[k]",
+        "  let ts = -1",
+        "  let tdn = -1",
+        "  meas tran ts when v(xdut.sae)=vh rise=1 td=$&tf",
+        "  meas tran tdn when v(xdut.xctrl.done)=vh rise=1 td=$&tf",
+        "  if (ts < 0) | (tdn < ts)",
+        "    let errors = errors + 1",
+        "    echo \"missing: cycle $&cyc SAE or DONE edge not found\"",
+        "    let ts = tf",
+        "  end",
+        "  if tdn - ts > t_sa_max",
+        "    let t_sa_max = tdn - ts",
+        "  end",
+        f"  foreach c {' '.join(str(c) for c in range(N))}",
+        "    foreach b x y",
+        "      let sp = -10",
+        "      let sn = -10",
+        "      meas tran sp find v(xdut.bl$b$c) at=$&ts",
+        "      meas tran sn find v(xdut.blb$b$c) at=$&ts",
+        "      if (sp < -5) | (sn < -5)",
+        "        let errors = errors + 1",
+        "        echo \"missing: cycle $&cyc bitline bl$b$c at SAE\"",
+        "      end",
+        "      if abs(sp - sn) < split_min",
+        "        let split_min = abs(sp - sn)",
+        "      end",
+        "    end",
+        "  end",
+        "  let k = k + 1",
+        "end",
+        "let bl_split_mv = split_min * 1e3",
+        "let t_sa_ps = t_sa_max * 1e12",
+        "echo \"bl_split_mv = $&bl_split_mv\"",
+        "echo \"t_sa_ps = $&t_sa_ps\"",
+        "* the wrapper-like capture clock: CLK pin fall to the flip-flops' clock rise",
+        "meas tran tckf when v(clk)=vh fall=1",
+        "meas tran tcap when v(clkn)=vh rise=1 td=$&tckf",
+        "let t_capclk_ns = (tcap - tckf) * 1e9",
+        "echo \"t_capclk_ns = $&t_capclk_ns\"",
+        "let time_points = length(time)",
+        "echo \"time_points = $&time_points\"",
+        f"echo \"checks = {checks}\"",
+        "echo \"errors = $&errors\"",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
 def energy_deck():
-    """Three searches with the same key; every row misses and every column drives SL or SLB.
-    Energy of the second search, from its CLK rise to the next, from VDD and VDDA."""
+    """Four searches, keys k, not k, k, k; every row misses each of them and every column drives
+    SL or SLB. Energy from VDD and VDDA of the second search, from its CLK rise to the next: it
+    takes the next key (every bit toggling) into the input latches in its low phase (Design
+    review, R3). The third search, whose next key is the same, shows what the toggling adds."""
     rng = random.Random(SEED + 2)
     key = rng.getrandbits(N)
-    # each row holds a legal cared entry that differs from the key in one to four bits
+    # each row holds a legal cared entry that differs from the key in one to four bits, so it
+    # differs from the inverted key in twelve to fifteen
     state = []
     for r in range(N):
         word = key
         for b in rng.sample(range(N), 1 + r % 4):
             word ^= 1 << b
         state.append([encode(d, 0) for d in bits(word)])
-    ops = [("S", dict(SE=1, K=key, KM=0))] * 3
-    assert all(row_misses(s, key, 0) for s in state)
-    stop = rise(3)
-    lines = ["tcam16x16 search energy: all 16 rows miss, every column drives SL or SLB"]
-    lines += common(pin_values(ops), 3)
+    keys = [key, key ^ (1 << N) - 1, key, key]
+    ops = [("S", dict(SE=1, K=k, KM=0)) for k in keys]
+    assert all(row_misses(s, k, 0) for s in state for k in keys)
+    stop = rise(len(ops))
+    lines = ["tcam16x16 search energy: all 16 rows miss, every column drives SL or SLB, the key toggles"]
+    lines += common(pin_values(ops), len(ops))
     lines += initial_conditions(state)
     lines.append(".save v(clk) i(vdd) i(vdda)")
-    lines.append(f".tran 0.1n {stop + 0.5:g}n 0 0.25n uic")
+    lines.append(".option method=trap klu")
+    lines.append(f".tran 1n {stop + 0.5:g}n 0 2n uic")
     lines += [
         ".control",
         "run",
         "meas tran t2 when v(clk)=vh rise=2",
         "meas tran t3 when v(clk)=vh rise=3",
+        "meas tran t4 when v(clk)=vh rise=4",
         "meas tran t2f when v(clk)=vh fall=1 td=25n",
         "let p = -(i(vdd) + i(vdda)) * vsup",
         "meas tran esrch integ p from=t2 to=t3",
+        "meas tran esame integ p from=t3 to=t4",
         "let pa = -i(vdda) * vsup",
         "meas tran earr integ pa from=t2 to=t3",
         "meas tran ipk min i(vdda) from=t2f to=t3",
         "let e_search_pj = esrch * 1e12",
+        "let e_key_toggle_pj = (esrch - esame) * 1e12",
         "let i_pre_peak_ua = -ipk * 1e6",
         "echo \"e_search_pj = $&e_search_pj\"",
+        "echo \"e_key_toggle_pj = $&e_key_toggle_pj\"",
         "echo \"i_pre_peak_ua = $&i_pre_peak_ua\"",
         "let time_points = length(time)",
         "echo \"time_points = $&time_points\"",
         "let e_vdda_pj = earr * 1e12",
         "echo \"e_vdda_pj = $&e_vdda_pj\"",
+        "rusage all",
         ".endc",
         ".end",
     ]
@@ -353,17 +448,29 @@ def leakage_deck():
     for i in range(N):
         lines += [f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1", f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1",
                   f"XLMS{i} msl{i} miss{i} vtb 0 sg13g2_inv_1"]
-    lines += initial_conditions(state)
+    lines += initial_conditions(state, [
+        "* the standby state, so that no operating point is solved (it took most of the run):",
+        "* matchlines and bitlines precharged, PRE on, the rest settles from 0 V within ns",
+        ".ic v(xdut.xctrl.pre)={vdd} v(xdut.xctrl.pren)=0 v(xdut.preb)=0",
+    ] + [".ic " + " ".join(f"v(xdut.{b}{c})={{vdd}}" for b in ("blx", "blbx", "bly", "blby"))
+         for c in range(N)] + [
+        ".ic " + " ".join(f"v(xdut.xrow{r}.ml)={{vdd}}" for r in range(i, i + 8)) for i in (0, 8)])
     lines += [
         ".save i(vdda)",
-        ".tran 0.5n 100n 0 2n",
+        ".option method=trap klu",
+        ".tran 1n 100n 0 2n uic",
         ".control",
         "run",
         "meas tran iavg avg i(vdda) from=80n to=100n",
+        "meas tran iearly avg i(vdda) from=60n to=80n",
         "let time_points = length(time)",
         "echo \"time_points = $&time_points\"",
         "let i_leak_ua = -iavg * 1e6",
         "echo \"i_leak_ua = $&i_leak_ua\"",
+        "* flat: the 60-80 ns average against the 80-100 ns one",
+        "let i_leak_drift_pct = (iearly - iavg) / iavg * 100",
+        "echo \"i_leak_drift_pct = $&i_leak_drift_pct\"",
+        "rusage all",
         ".endc",
         ".end",
     ]
