@@ -2,6 +2,8 @@
 # make pattern   the main job: the whole macro writes, reads and searches its pattern at typical
 # make test      what CI runs: generated files current, unit tests, the pending list, then `signoff run`, whole
 # make netlists  rewrite the generated netlists and benches
+# make layout    draw the core tcam_row4 (layout/tcam_row4.py, gdstk) into build/layout/tcam_row4.gds
+# make layout-png  redraw layout/tcam_row4.png from that GDS (klayout module of $PYTHON_EXE)
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
 
 PYTHON ?= python3
@@ -9,7 +11,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png
 
 all: test
 
@@ -27,6 +29,14 @@ generated:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn core; always redrawn (a second), so that a patched script never meets a stale GDS
+layout:
+	@mkdir -p build/layout
+	$(PYTHON) layout/tcam_row4.py build/layout/tcam_row4.gds
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/plot_tcam_row4.py build/layout/tcam_row4.gds layout/tcam_row4.png
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
 	@cat signoff/pending
@@ -34,6 +44,6 @@ pending:
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
-test: generated unit pending signoff
+test: generated unit pending layout signoff
 
 -include mk/tables.mk

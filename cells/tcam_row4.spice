@@ -2,9 +2,9 @@
 * precharge (mlpre) and sense amplifier (mlsa) at the end of the row beside cell 0.
 * Ports: BLX0 BLBX0 BLY0 BLBY0 .. BLX3 BLBX3 BLY3 BLBY3, SL0 SLB0 .. SL3 SLB3, WL PREB MLE MLEB ML
 * MISS VDD VDDA VSS.
-* Wire, estimated until the layout replaces this schematic: a ternary cell (two 6T cells side by
-* side and the compare stack) is about 6 um wide along the row; ML and WL each run on one metal at
-* about 0.2 fF/um, so 1.2 fF a cell, and 2 um more to mlpre and mlsa on ML: 5.2 fF on ML, 4.8 fF on WL.
+* Drawn by layout/tcam_row4.py: no estimated wire load here (the 5.2 fF on ML and 4.8 fF on WL
+* estimated before the layout existed are gone); a bench that simulates the extracted layout gets
+* the wire from the extraction, and the schematic alone now has none.
 .include tcam_cell.spice
 .include mlpre.spice
 .include mlsa.spice
@@ -15,6 +15,4 @@ XC2 BLX2 BLBX2 BLY2 BLBY2 WL SL2 SLB2 ML VDDA VSS tcam_cell
 XC3 BLX3 BLBX3 BLY3 BLBY3 WL SL3 SLB3 ML VDDA VSS tcam_cell
 XPRE ML PREB VDDA mlpre
 XSA ML MLE MLEB MISS VDD VDDA VSS mlsa
-XWML ML VSS cparasitic c=5.2f
-XWWL WL VSS cparasitic c=4.8f
 .ends tcam_row4
