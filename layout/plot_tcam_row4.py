@@ -2,16 +2,33 @@
 
     $PYTHON_EXE layout/plot_tcam_row4.py build/layout/tcam_row4.gds layout/tcam_row4.png
 
+Top: the whole row. Below, 2.2 times larger: mlsa, the keeper with mlpre, and ternary cell 0.
 Uses the klayout Python module and the kit's layer colours (sg13g2.lyp); only the drawing layers
-of the core are shown. The picture is generated: rerun this after any change of the layout.
+of the core and the port texts are shown. The picture is generated: rerun this (`make layout-png`)
+after any change of the layout.
 """
 import os
 import sys
+import tempfile
+import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+ly = db.Layout()
+ly.read(gds)
+row = ly.top_cell()
+bb = row.dbbox()
+zoom = ly.clip(row.cell_index(), db.DBox(bb.left, bb.bottom, 20.5, bb.top).to_itype(ly.dbu))
+sheet = ly.create_cell("sheet")
+sheet.insert(db.DCellInstArray(row.cell_index(), db.DTrans(0, 0)))
+sheet.insert(db.DCellInstArray(zoom, db.DCplxTrans(2.2, 0, False, 0, bb.bottom - 1.0 - 2.2 * bb.top)))
+tmp = os.path.join(tempfile.mkdtemp(), "sheet.gds")
+opts = db.SaveLayoutOptions()
+opts.add_cell(sheet.cell_index())
+ly.write(tmp, opts)
+
 view = lay.LayoutView()
-view.load_layout(gds, True)
+view.load_layout(tmp, True)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
                                    "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (31, 0),
@@ -25,5 +42,4 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-font", "0")
-view.save_image(png, 1800, 300)
+view.save_image(png, 1400, 420)

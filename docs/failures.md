@@ -64,3 +64,29 @@ simulations unless named otherwise.
    errors 0 (7,358 to 8,264 time points, 42 to 45 min each, five side by side; `pattern`, sim),
    and its bench time (`minutes`) went from 60 to 90. The cost is the DR6 budget of 5,000 points,
    now missed (`pattern_time_points` in the pending list).
+
+## Drawn core (tcam_row4)
+
+13. **The pull-down diffusion stopped 0.19 um past its gate** (16 Act.c errors of the kit's DRC
+   deck, two in each storage cell, first run of `signoff run signoff/tcam_row4.toml --only drc`).
+   Cause: the 0.40 um pull-down strip began at the centre of the contact it shares with the
+   0.20 um access device, so its lower 0.10 um reached only 0.19 um beyond the gate, under the
+   0.23 um of Act.c. Fix: the 0.40 um strip runs 0.23 um past each pull-down gate; the step to the
+   access device's width stays 0.18 um from the wordline gate (Gat.d asks 0.07).
+14. **Contact landings that carry only a port label were under the Metal1 area rule** (M1.d, three
+   errors: MLE, MLEB, PREB, 0.16 x 0.26 um = 0.042 um2 against 0.09). Fix: 0.30 x 0.31 um pads.
+15. **The substrate tie's pSD ended flush with its diffusion at both ends of the row** (pSD.c1, 0.03
+   um). Fix: the implant reaches 0.03 um beyond the tie's ends as it does along it.
+16. **The PREB port was labelled in the keeper block's own coordinates**, 6.47 um left of its pad:
+   LVS found PREB without its gate and an unnamed net on the gate, DRC a pin off metal (Pin.e).
+   Cause: shapes went through the block's placement, the list of ports did not. Fix: ports are
+   recorded through the same placement as shapes (`pin()` in the script); LVS then matched.
+17. **Decks that set storage nodes of cells 0..3 by schematic names stop once the core is
+   extracted**: with the layout key of `tcam_row4` in `signoff/tcam.toml`, `search_delay` and
+   `droop` ended at their `.ic` line ("syntax error", `signoff sim signoff/tcam.toml search_delay
+   --corner ss_cold`, and `droop --corner ff_hot`). Cause: the extraction is flat and names an
+   inner net after its schematic path with underscores (`xc0/x` becomes `xc0_x`), so the node is
+   `xrow.xr4.xc0_x`, not `xrow.xr4.xc0.x`. Fix: `search_delay` names cells 0..3 and the latch node
+   that way (`xrow.xr4.xsa_m`); the same change in `droop` and in the generator of `pattern`,
+   `energy` and `leakage` (`xdut.xrowR.xr4.xcC_x`, checked by a 2 ps run of the 16 rows' `.ic`
+   names on the extracted cores) is still to be made (`extracted_ic_names` in the pending list).

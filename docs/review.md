@@ -14,7 +14,7 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | DR1 inputs change on the edge that ends the operation | `dlat` input latches in `ctrl`, `dec4to16`, `colio`, `sldrv`, closed from CLK rise until PRE; SAE from the held RE | `pattern`: every change of operation (W-R, R-W, W-S, S-W, R-S, S-R), inputs switching 0.15 ns after CLK fall through kit buffers; rows `function_tt` and `function` | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met |
 | DR2 bitline precharge collapses the read split | sequencer: WL and write driver off, SAE, then BL precharge only at PRE after DONE of all 16 columns (or the long delay, case 1 below); precharge static on search and idle cycles | row `function` at sf_cold and ss_cold; `pattern` prints `bl_split_mv` (smallest bitline split at SAE rise over every read and column) and `t_sa_ps` (SAE rise to DONE of all columns, slowest read); `colio_rw` prints both for one column at every corner | smallest bitline split at SAE rise 1096 mV (ss_cold), 1098 mV (sf_cold), 1219 mV (tt); slowest SAE to DONE of all columns 919 ps (ss_cold), 696 ps (sf_cold), 561 ps (tt); errors 0 at every corner (sim pattern, each corner); one column: 1106 mV and 279 ps at ss_cold (sim colio_rw) | met |
 | DR3 MISS reset by its capture edge | clocked output latch in `mlsa`, transparent while MLE (CLK and held SE), holding MISS through the low phase | `pattern` captures MISS with `sg13g2_dfrbpq_1` on a buffered CLK fall and counts wrong flags in `errors`; the logic bench's SE qualification is not built (`logic`) | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met for the macro; the logic bench is not built (open, `logic`) |
-| DR4 a latch clocked at CLK rise decides before ML moves | sense inverter with a long-L keeper (half latch), then the output latch; no strobed latch | row `search_delay` (ss_cold at -20 and 85 C) and `function` at every corner | 2.79 ns at -20 C and 2.73 ns at 85 C against at most 4 ns (sim search_delay, ss_cold); `function` errors 0 at every corner (sim pattern) | met on the schematic; the extracted row is not built (open, `search_delay_extracted`) |
+| DR4 a latch clocked at CLK rise decides before ML moves | sense inverter with a long-L keeper (half latch), then the output latch; no strobed latch | row `search_delay` (ss_cold at -20 and 85 C) and `function` at every corner | 2.79 ns at -20 C and 2.73 ns at 85 C against at most 4 ns (sim search_delay, ss_cold, schematic row); 2.91 and 2.84 ns with `tcam_row4` extracted (same run, cells 4..15 schematic); `function` errors 0 at every corner (sim pattern, schematic) | search delay met on the extracted core (sim, not yet in a whole CI run); `function` on the extracted core waits for the pattern's `.ic` names (open, `extracted_ic_names`) |
 | DR5 precharge overlapped searchlines; energy split missed terms | ML and BL precharge only at PRE, after a real `sldrv` replica's searchline has fallen; BL precharge static on search cycles; energy from one CLK rise to the next | row `search_energy`; the `energy` bench also prints `i_pre_peak_ua`, the peak VDDA current after CLK fall | 3.45 pJ a search (1.00 pJ of it from VDDA) against at most 4.0 pJ; peak VDDA current 1.43 mA after CLK fall (sim energy, tt) | met |
 | DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit 0.25 ns maximum step and no print step; time points counted in each whole-macro deck (`time_points`) | measured time points and run time at tt in the README's bench table; `minutes` set from them with 2x margin; CI's total time recorded | pattern 7,899 time points and 44.5 min at tt (five corners side by side on 8 cores, 42 to 45 min each; 7,358 to 8,264 points), over the plan's 5,000 points; energy 666 points, 3.4 min; `minutes` 90 for the pattern (2x the measured time); whole CI on a fresh clone 41.4 min on 8 cores | open: the pattern's 5,000-point budget is missed (`pattern_time_points`); at reltol = 3e-3 it took 5,351 points but stopped with "timestep too small" (Design failures, Whole macro) |
 | DR7 keeper in no budget; droop split | keeper 0.15/4.0 um: 1.33 uA at sf_cold against 34 uA from one stack (3.9%, at most 5%), 1.59 uA at ff_hot against 15 nA of row leakage (about 100x, at least 10x) (`row_char`, `row_cml`, sim) | rows `search_delay`, `ml_droop` and `function` at sf_cold | droop 17.8 mV at ff_hot against at most 150 mV (sim droop); search delay 2.79 ns at ss_cold (sim search_delay); `function` errors 0 at sf_cold (sim pattern) | met |
