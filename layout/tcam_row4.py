@@ -45,9 +45,8 @@ def at(ox, sx=1):
 # --- rule-driven dimensions ----------------------------------------------------------------
 CW = 0.16          # Cont.a
 V = 0.19           # Via1 / Via2 (V1.a, Vn.a)
-CG = 0.11          # Cont on Activ to GatPoly (Cnt.f)
-CGD = 0.14         # beside a narrow device: the 0.30 um contact landing must stay 0.07 um from
-                   # its gate's end cap (Gat.d), so contact to gate 0.07 + 0.07 (Cnt.c)
+# contact to gate: 0.11 (Cnt.f); 0.14 beside a device narrower than 0.30 um, whose 0.30 um
+# contact landing (Cnt.c) must stay 0.07 um from the gate's end cap (Gat.d)
 YN, YP = 0.0, 0.90  # NMOS diffusion tops / PMOS diffusion bottoms: 0.90 um leaves two Metal1
                     # tracks for the cross-couple contacts (Cnt.e 0.14 to diffusion, M1.b 0.18)
 T_LO, T_HI = 0.28, 0.66
