@@ -129,6 +129,11 @@ third (`row16_wire_estimate` in the pending list).
   and the 4.0 ns limit; CLK to SL 1.33 ns at -20 C, as before. The run's deck takes the extracted
   `tcam_row4` (its `cells.spice` holds Magic's subcircuit, and the deck has no schematic one). The
   margin, 1.09 ns, is over the 0.5 ns below which the review asked to shorten the control path.
+- Matchline droop (`droop` at ff_hot, 10 ns evaluate): 19.0 mV with the core extracted, from a
+  copy of the droop deck outside the repository whose `.ic` names cells 0..3 as the extraction
+  does (`signoff sim` on that copy with the same `[[cell]]` entry); 21.5 mV on the schematic core,
+  which now has no wire (`signoff sim signoff/tcam.toml droop --corner ff_hot --schematic`), and
+  17.8 mV before, with its 5.2 fF estimate. The committed droop deck is not yet renamed.
 
 ## Not done
 
