@@ -126,11 +126,11 @@ XLD  missb MISS VDDP 0 sg13g2_buf_1
 XWMS MISS 0 cparasitic c=5f
 
 * stored data (power-up state set by .ic; the storage cells are bistable)
-.ic v(xrow.ml)={vdd} v(xrow.xr4.xsa.m)={vdd} v(MISS)=0
-+ v(xrow.xr4.xc0.x)={vdd} v(xrow.xr4.xc0.xb)=0 v(xrow.xr4.xc0.y)=0 v(xrow.xr4.xc0.yb)={vdd}
-+ v(xrow.xr4.xc1.x)=0 v(xrow.xr4.xc1.xb)={vdd} v(xrow.xr4.xc1.y)={vdd} v(xrow.xr4.xc1.yb)=0
-+ v(xrow.xr4.xc2.x)=0 v(xrow.xr4.xc2.xb)={vdd} v(xrow.xr4.xc2.y)=0 v(xrow.xr4.xc2.yb)={vdd}
-+ v(xrow.xr4.xc3.x)={vdd} v(xrow.xr4.xc3.xb)=0 v(xrow.xr4.xc3.y)=0 v(xrow.xr4.xc3.yb)={vdd}
+.ic v(xrow.ml)={vdd} v(xrow.xr4.xsa_m)={vdd} v(MISS)=0
++ v(xrow.xr4.xc0_x)={vdd} v(xrow.xr4.xc0_xb)=0 v(xrow.xr4.xc0_y)=0 v(xrow.xr4.xc0_yb)={vdd}
++ v(xrow.xr4.xc1_x)=0 v(xrow.xr4.xc1_xb)={vdd} v(xrow.xr4.xc1_y)={vdd} v(xrow.xr4.xc1_yb)=0
++ v(xrow.xr4.xc2_x)=0 v(xrow.xr4.xc2_xb)={vdd} v(xrow.xr4.xc2_y)=0 v(xrow.xr4.xc2_yb)={vdd}
++ v(xrow.xr4.xc3_x)={vdd} v(xrow.xr4.xc3_xb)=0 v(xrow.xr4.xc3_y)=0 v(xrow.xr4.xc3_yb)={vdd}
 + v(xrow.xc4.x)=0 v(xrow.xc4.xb)={vdd} v(xrow.xc4.y)={vdd} v(xrow.xc4.yb)=0
 + v(xrow.xc5.x)=0 v(xrow.xc5.xb)={vdd} v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd}
 + v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}

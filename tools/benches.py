@@ -27,10 +27,12 @@ SEED = 2026        # power-up contents and the pattern's data
 def cell_nodes(r, c):
     """The storage nodes (Q of the X cell, its QB, Q of the Y cell, its QB) of row r, column c."""
     if c < 4:
-        base = f"xdut.xrow{r}.xr4.xc{c}"
+        # cells 0..3 lie in the drawn core, simulated as its flat extraction: signoff names an
+        # inner net by its schematic path with '_' below the core (xc0/x becomes xc0_x)
+        base = f"xdut.xrow{r}.xr4.xc{c}_"
     else:
-        base = f"xdut.xrow{r}.xc{c}"
-    return (f"{base}.x", f"{base}.xb", f"{base}.y", f"{base}.yb")
+        base = f"xdut.xrow{r}.xc{c}."
+    return (f"{base}x", f"{base}xb", f"{base}y", f"{base}yb")
 
 
 def encode(wd, wm):
