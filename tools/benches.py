@@ -427,7 +427,8 @@ def energy_deck():
 
 def leakage_deck():
     """Clock parked low, every input low: wordlines and searchlines low, bitlines and matchlines
-    precharged. Current into VDDA, averaged over the last 20 ns of a 100 ns settled transient."""
+    precharged. Current into VDDA, averaged over the last 50 ns of a 300 ns transient that starts
+    from the standby state (.ic, uic) rather than from an operating point."""
     rng = random.Random(SEED + 3)
     state = [[encode(rng.randint(0, 1), rng.randint(0, 3) == 0) for _ in range(N)] for _ in range(N)]
     lines = [
@@ -460,16 +461,16 @@ def leakage_deck():
     lines += [
         ".save i(vdda)",
         ".option method=trap klu",
-        ".tran 1n 100n 0 2n uic",
+        ".tran 1n 300n 0 2n uic",
         ".control",
         "run",
-        "meas tran iavg avg i(vdda) from=80n to=100n",
-        "meas tran iearly avg i(vdda) from=60n to=80n",
+        "meas tran iavg avg i(vdda) from=250n to=300n",
+        "meas tran iearly avg i(vdda) from=200n to=250n",
         "let time_points = length(time)",
         "echo \"time_points = $&time_points\"",
         "let i_leak_ua = -iavg * 1e6",
         "echo \"i_leak_ua = $&i_leak_ua\"",
-        "* flat: the 60-80 ns average against the 80-100 ns one",
+        "* flat: the 200-250 ns average against the 250-300 ns one",
         "let i_leak_drift_pct = (iearly - iavg) / iavg * 100",
         "echo \"i_leak_drift_pct = $&i_leak_drift_pct\"",
         "rusage all",
