@@ -180,10 +180,10 @@ def common(pins, cycles):
         lines.append(f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1")
         lines.append(f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1")
     lines.append("* MISS captured by kit flip-flops on the CLK fall, clocked as a wrapper would be: from")
-    lines.append("* the CLK pin through about 0.5 ns of kit cells (Design review, R1), so that they sample")
-    lines.append("* after the mlsa output latch has closed and while the matchlines precharge again")
+    lines.append("* the CLK pin through about 0.5 ns of kit cells (0.50 ns at tt; Design review, R1), so")
+    lines.append("* that they sample after the mlsa output latch has closed, while the matchlines precharge")
     lines.append("XCKD1 ckd1 clk vtb 0 sg13g2_buf_1")
-    lines.append("XCKD2 ckd2 ckd1 vtb 0 sg13g2_dlygate4sd1_1")
+    lines.append("XCKD2 ckd2 ckd1 vtb 0 sg13g2_dlygate4sd3_1")
     lines.append("XCKN clkn ckd2 vtb 0 sg13g2_inv_4")
     for i in range(N):
         lines.append(f"XFM{i} missq{i} clkn miss{i} vtb vtb 0 sg13g2_dfrbpq_1")
@@ -356,7 +356,7 @@ def pattern_deck():
         "echo \"bl_split_mv = $&bl_split_mv\"",
         "echo \"t_sa_ps = $&t_sa_ps\"",
         "* the wrapper-like capture clock: CLK pin fall to the flip-flops' clock rise",
-        "meas tran tckf when v(clk)=vh fall=1",
+        "meas tran tckf when v(clk)=vh fall=1 td=15n",
         "meas tran tcap when v(clkn)=vh rise=1 td=$&tckf",
         "let t_capclk_ns = (tcap - tckf) * 1e9",
         "echo \"t_capclk_ns = $&t_capclk_ns\"",
