@@ -140,12 +140,20 @@ Xcy15 BLY BLBY VSS  qy15 qby15 VDDA VSS sram6t
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
 .option reltol=1e-4
+* trap with KLU and a 500 ps maximum step (schematic): errors 0 at every corner; at sf_cold
+* t_sa_ps 221.9, bl_split_mv 1109.9, t_pre_ps 385.1 against 218.2, 1109.9 and 384.8 with gear and
+* 100 ps, in 62% of the Newton iterations; at ss_cold t_sa_ps 285.7 against 279.0 (+2.4%, the
+* largest move), bl_split_mv 1105.8 against 1106.1. Gear with 500 ps keeps t_sa_ps within 0.4%
+* but saves only a tenth of the iterations. reltol stays at 1e-4: at 3e-4 (a further 30% fewer
+* iterations) t_pre_ps moved by a further 1.8% at sf_cold (392.1), and the reason for 1e-4 in this
+* deck is not recorded. This .option takes over from the configuration's gear.
+.option klu method=trap
 .save v(clk) v(WD) v(WM) v(LE) v(WEN) v(BLPB) v(SAE) v(wl0) v(pre) v(BLX) v(BLBX) v(BLY) v(BLBY)
 + v(RD) v(RM) v(DONE) v(qx0) v(qy0) v(qx1) v(qy1) v(qx15) v(qy15)
 + v(xcol.sxp) v(xcol.sxn) v(xcol.syp) v(xcol.syn)
 
 .control
-tran 100p 122n 0 100p
+tran 500p 122n 0 500p
 let nfail = 0
 let nerr = 0
 * ---- logic checks: node level at a time (just before the next CLK rise) against 0 / 1

@@ -5,7 +5,18 @@ droop: matchline droop of a matching row over a 10 ns evaluate
 * holds X = 1 with key 0 (SLB15 pulses, Y = 0). Prints droop_mv: ML at the end of precharge
 * (PREB rising through vdd/2) less the lowest ML until the precharge returns (PREB falling),
 * which takes in the searchline fall after CLK fall.
-.param tr=2n tf=12n
+.param tr=0.5n tf=10.5n
+* Run settings (ff_hot, schematic): the lowest ML falls where PREB's own falling edge kicks ML
+* down at the end of the window, so the figure follows how finely that edge is integrated: gear
+* with a 1 ps step gives 21.3 mV (2 ps: 21.3), gear with 50 ps 17.8 mV, trap with 50 ps 18.0 mV.
+* trap with trtol = 1 (truncation error held 7x tighter) gives 20.2 mV at about 400 time points,
+* a fifth more Newton iterations than gear with 50 ps (1,507 against 1,259; with KLU the same
+* run time) and under half those of trap with 10 ps (20.9 mV);
+* the maximum step no longer matters then (200 ps to 1 ns alike). This deck's .option takes over
+* from the configuration's gear. The operating point is the settled precharge state, so CLK
+* rises 0.5 ns in (the 10 ns evaluate is kept), and the run ends 2.5 ns after CLK falls, past
+* the return of the precharge.
+.option klu method=trap noopiter trtol=1
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
 .include ../cells/tcam_row16.spice
@@ -144,7 +155,7 @@ XWMS MISS 0 cparasitic c=5f
 + v(xrow.xc14.x)=0 v(xrow.xc14.xb)={vdd} v(xrow.xc14.y)=0 v(xrow.xc14.yb)={vdd}
 + v(xrow.xc15.x)={vdd} v(xrow.xc15.xb)=0 v(xrow.xc15.y)=0 v(xrow.xc15.yb)={vdd}
 
-.tran 50p 15n 0 50p
+.tran 200p 13n 0 200p
 .save v(PREB) v(xrow.ml) v(MISS)
 .control
 run

@@ -1,14 +1,34 @@
 search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the cell farthest from mlsa
-* One real tcam_row16 and 16 sldrv under the macro's ctrl, each searchline loaded by the compare
-* stacks of 15 more matching rows and the column wire. Columns 0..14 match (don't cares included);
-* column 15, the farthest from mlsa, misses. Two searches: xp = 1 misses on the X path (X = 1,
-* key 1: SL15 pulses), xp = 0 on the Y path (Y = 1, key 0: SLB15 pulses). Prints the CLK-to-SL
-* and CLK-to-MISS times of each and t_miss_ns, the worse of the two.
-.param xp=1 tr=2n tf=12n
+* Two real tcam_row16 and 16 sldrv under the macro's ctrl; each searchline carries both rows and
+* the compare stacks of 14 more rows in their heaviest state (storage-gated device on) and the
+* column wire. KM = 0 on every column, so every column pulses SL or SLB; columns 0..13 match in
+* both rows (don't cares included). One search, two single-bit misses, each in a row's cell 15,
+* the farthest from its mlsa:
+*   row A misses on the X path: its cell 15 holds X = 1 on column 15, key 1 (SL15 pulses);
+*   row B misses on the Y path: its cell 15 holds Y = 1 and sits on column 14, key 0 (SLB14
+*   pulses). Row B's cells 14 and 15 take each other's searchlines, so that both paths, each
+*   through its own kind of line driver (SL, SLB), run in one transient.
+* The heaviest state of the other rows adds about 5 ps against the lightest (storage-gated device
+* off): 2.792 -> 2.798 ns at -20 C, 2.731 -> 2.736 ns at 85 C (ss_cold, one row run once for each
+* path, gear with a 20 ps step, schematic); these two rows in one run give 2.798 and 2.736 ns.
+* Prints the CLK-to-searchline and CLK-to-MISS times of each path and t_miss_ns, the worse; and
+* q_dip_mv, the dip of the missing cell's stored 1 (row A's x, row B's y of cell 15) below vdd
+* while its stack discharges the matchline, the larger of the two.
+* Run length and step (ss_cold -20 C, schematic, against gear with a 5 ps step: t_miss_ns 2.785,
+* q_dip_mv 46.1): trap with KLU and a 20 ps step gives 2.788 (+0.1%) and 45.4 (-1.4%); gear with
+* 20 ps gave 2.798 and 42.0, trap with 50 ps 2.821 and 41.1 (the dip lasts tens of ps, so a
+* coarse step misses its bottom). This deck's .option takes over from the configuration's gear.
+* The operating point is the settled precharge state, so CLK rises 0.5 ns in (2 ns gave the same
+* figures), and the run ends 4.2 ns after the CLK edge: a MISS slower than the 4 ns limit is
+* missing and voids the run. noopiter: the operating point goes straight to gmin stepping, which it
+* needs anyway (a sixth less time, same figures).
+.param tr=0.5n tf=12n
+.option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
 .include ../cells/tcam_row16.spice
 .csparam half = {vdd/2}
+.csparam vddc = {vdd}
 
 * supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
 * the corner's vdd. The periphery node is not named VDD: ngspice 45 takes a node named like a
@@ -25,14 +45,14 @@ XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
 * loads of the control lines beyond this bench's circuit, as transistors where they are gates:
-* PREB: 15 more mlpre gates (0.50 um PMOS each, one device of 15 fingers)
-XLPR  VDDA PREB VDDA VDDA sg13_lv_pmos w=7.5u l=0.13u ng=15
-* MLE: 15 more mlsa latches (0.30 um N of the input stage, 0.15 um P of the feedback)
-XLMN  0 MLE 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-XLMP  VDDP MLE VDDP VDDP sg13_lv_pmos w=2.25u l=0.13u ng=15
-* MLEB: 15 more mlsa latches (0.40 um P of the input stage, 0.15 um N of the feedback)
-XLBP  VDDP MLEB VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u ng=15
-XLBN  0 MLEB 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+* PREB: 14 more mlpre gates (0.50 um PMOS each, one device of 14 fingers)
+XLPR  VDDA PREB VDDA VDDA sg13_lv_pmos w=7.0u l=0.13u ng=14
+* MLE: 14 more mlsa latches (0.30 um N of the input stage, 0.15 um P of the feedback)
+XLMN  0 MLE 0 0 sg13_lv_nmos w=4.2u l=0.13u ng=14
+XLMP  VDDP MLE VDDP VDDP sg13_lv_pmos w=2.1u l=0.13u ng=14
+* MLEB: 14 more mlsa latches (0.40 um P of the input stage, 0.15 um N of the feedback)
+XLBP  VDDP MLEB VDDP VDDP sg13_lv_pmos w=5.6u l=0.13u ng=14
+XLBN  0 MLEB 0 0 sg13_lv_nmos w=2.1u l=0.13u ng=14
 * wire: PREB, MLE, MLEB run past 16 rows (about 80 um, 16 fF); SLEN and LE across 16 columns
 * (about 100 um, 20 fF); LE also reaches the latches of the decoder and 16 colio (about 40 fF)
 XWPR  PREB 0 cparasitic c=16f
@@ -41,48 +61,48 @@ XWMB  MLEB 0 cparasitic c=16f
 XWSE  SLEN 0 cparasitic c=20f
 XWLE  LE   0 cparasitic c=60f
 
-* key: static during the run (inputs of the input latches), tied to the rails; KM = 0 on every
-* column so that every column pulses SL or SLB
-* column 15: miss; its key bit follows xp through a kit buffer
-VK15 k15s 0 {vdd*xp}
-XK15 K15 k15s VDDP 0 sg13g2_buf_1
-* column 0: stored (X, Y) = (1, 0), key 0
+* key: static during the run (inputs of the input latches), tied to the rails
+* column 0: stored (X, Y) = (1, 0) in both rows, key 0
 XSD0 0 0 LE SLEN SL0 SLB0 VDDP 0 sldrv
-* column 1: stored (X, Y) = (0, 1), key 1
+* column 1: stored (X, Y) = (0, 1) in both rows, key 1
 XSD1 VDDP 0 LE SLEN SL1 SLB1 VDDP 0 sldrv
-* column 2: stored (X, Y) = (0, 0), key 0
+* column 2: stored (X, Y) = (0, 0) in both rows, key 0
 XSD2 0 0 LE SLEN SL2 SLB2 VDDP 0 sldrv
-* column 3: stored (X, Y) = (1, 0), key 0
+* column 3: stored (X, Y) = (1, 0) in both rows, key 0
 XSD3 0 0 LE SLEN SL3 SLB3 VDDP 0 sldrv
-* column 4: stored (X, Y) = (0, 1), key 1
+* column 4: stored (X, Y) = (0, 1) in both rows, key 1
 XSD4 VDDP 0 LE SLEN SL4 SLB4 VDDP 0 sldrv
-* column 5: stored (X, Y) = (0, 0), key 1
+* column 5: stored (X, Y) = (0, 0) in both rows, key 1
 XSD5 VDDP 0 LE SLEN SL5 SLB5 VDDP 0 sldrv
-* column 6: stored (X, Y) = (1, 0), key 0
+* column 6: stored (X, Y) = (1, 0) in both rows, key 0
 XSD6 0 0 LE SLEN SL6 SLB6 VDDP 0 sldrv
-* column 7: stored (X, Y) = (0, 1), key 1
+* column 7: stored (X, Y) = (0, 1) in both rows, key 1
 XSD7 VDDP 0 LE SLEN SL7 SLB7 VDDP 0 sldrv
-* column 8: stored (X, Y) = (0, 0), key 0
+* column 8: stored (X, Y) = (0, 0) in both rows, key 0
 XSD8 0 0 LE SLEN SL8 SLB8 VDDP 0 sldrv
-* column 9: stored (X, Y) = (1, 0), key 0
+* column 9: stored (X, Y) = (1, 0) in both rows, key 0
 XSD9 0 0 LE SLEN SL9 SLB9 VDDP 0 sldrv
-* column 10: stored (X, Y) = (0, 1), key 1
+* column 10: stored (X, Y) = (0, 1) in both rows, key 1
 XSD10 VDDP 0 LE SLEN SL10 SLB10 VDDP 0 sldrv
-* column 11: stored (X, Y) = (0, 0), key 1
+* column 11: stored (X, Y) = (0, 0) in both rows, key 1
 XSD11 VDDP 0 LE SLEN SL11 SLB11 VDDP 0 sldrv
-* column 12: stored (X, Y) = (1, 0), key 0
+* column 12: stored (X, Y) = (1, 0) in both rows, key 0
 XSD12 0 0 LE SLEN SL12 SLB12 VDDP 0 sldrv
-* column 13: stored (X, Y) = (0, 1), key 1
+* column 13: stored (X, Y) = (0, 1) in both rows, key 1
 XSD13 VDDP 0 LE SLEN SL13 SLB13 VDDP 0 sldrv
-* column 14: stored (X, Y) = (0, 0), key 0
+* column 14: key 0; row A's cell 14 (0, 0) matches, row B's cell 15 (0, 1) misses
 XSD14 0 0 LE SLEN SL14 SLB14 VDDP 0 sldrv
-XSD15 K15 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
+* column 15: key 1; row A's cell 15 (X, Y) = (1, 0) misses, row B's cell 14 (0, 0) matches
+XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
 
-* searchline load beyond the row under test: the column wire (16 rows, about 80 um, 16 fF) and the
-* compare stacks of 15 matching rows, whose storage-gated device is off on a pulsing line
+* searchline load beyond the two rows: the column wire (16 rows, about 80 um, 16 fF) and the
+* compare stacks of 14 more rows in their heaviest state: storage-gated device on (gate at VDDA),
+* so that the inner node n1 or n2 hangs on a matchline, held at VDDA, and swings as the line rises.
+* On each missing line (SL15, SLB14) the other real row is the 15th and, matching in that column,
+* has its storage-gated device off.
 .subckt slload L VDDA VSS
-XB n L VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15
-XT VDDA VSS n VSS sg13_lv_nmos w=4.5u l=0.13u ng=15
+XB n L VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
+XT VDDA VDDA n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
 XW L VSS cparasitic c=16f
 .ends slload
 XLS0 SL0 VDDA 0 slload
@@ -118,72 +138,101 @@ XLB14 SLB14 VDDA 0 slload
 XLS15 SL15 VDDA 0 slload
 XLB15 SLB15 VDDA 0 slload
 
-* row under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
-XROW 0 PREB MLE MLEB MISS VDDP VDDA 0
+* rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
+XROWA 0 PREB MLE MLEB MISSA VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* MISS drives a standard-cell input and about 5 fF of wire
-XLD  missb MISS VDDP 0 sg13g2_buf_1
-XWMS MISS 0 cparasitic c=5f
+* row B: cells 14 and 15 on each other's searchlines (columns 15 and 14)
+XROWB 0 PREB MLE MLEB MISSB VDDP VDDA 0
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL15 SLB15 SL14 SLB14 tcam_row16
+* each MISS drives a standard-cell input and about 5 fF of wire
+XLDA  missab MISSA VDDP 0 sg13g2_buf_1
+XWSA  MISSA 0 cparasitic c=5f
+XLDB  missbb MISSB VDDP 0 sg13g2_buf_1
+XWSB  MISSB 0 cparasitic c=5f
 
 * stored data (power-up state set by .ic; the storage cells are bistable)
-.ic v(xrow.ml)={vdd} v(xrow.xr4.xsa.m)={vdd} v(MISS)=0
-+ v(xrow.xr4.xc0.x)={vdd} v(xrow.xr4.xc0.xb)=0 v(xrow.xr4.xc0.y)=0 v(xrow.xr4.xc0.yb)={vdd}
-+ v(xrow.xr4.xc1.x)=0 v(xrow.xr4.xc1.xb)={vdd} v(xrow.xr4.xc1.y)={vdd} v(xrow.xr4.xc1.yb)=0
-+ v(xrow.xr4.xc2.x)=0 v(xrow.xr4.xc2.xb)={vdd} v(xrow.xr4.xc2.y)=0 v(xrow.xr4.xc2.yb)={vdd}
-+ v(xrow.xr4.xc3.x)={vdd} v(xrow.xr4.xc3.xb)=0 v(xrow.xr4.xc3.y)=0 v(xrow.xr4.xc3.yb)={vdd}
-+ v(xrow.xc4.x)=0 v(xrow.xc4.xb)={vdd} v(xrow.xc4.y)={vdd} v(xrow.xc4.yb)=0
-+ v(xrow.xc5.x)=0 v(xrow.xc5.xb)={vdd} v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd}
-+ v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
-+ v(xrow.xc7.x)=0 v(xrow.xc7.xb)={vdd} v(xrow.xc7.y)={vdd} v(xrow.xc7.yb)=0
-+ v(xrow.xc8.x)=0 v(xrow.xc8.xb)={vdd} v(xrow.xc8.y)=0 v(xrow.xc8.yb)={vdd}
-+ v(xrow.xc9.x)={vdd} v(xrow.xc9.xb)=0 v(xrow.xc9.y)=0 v(xrow.xc9.yb)={vdd}
-+ v(xrow.xc10.x)=0 v(xrow.xc10.xb)={vdd} v(xrow.xc10.y)={vdd} v(xrow.xc10.yb)=0
-+ v(xrow.xc11.x)=0 v(xrow.xc11.xb)={vdd} v(xrow.xc11.y)=0 v(xrow.xc11.yb)={vdd}
-+ v(xrow.xc12.x)={vdd} v(xrow.xc12.xb)=0 v(xrow.xc12.y)=0 v(xrow.xc12.yb)={vdd}
-+ v(xrow.xc13.x)=0 v(xrow.xc13.xb)={vdd} v(xrow.xc13.y)={vdd} v(xrow.xc13.yb)=0
-+ v(xrow.xc14.x)=0 v(xrow.xc14.xb)={vdd} v(xrow.xc14.y)=0 v(xrow.xc14.yb)={vdd}
-+ v(xrow.xc15.x)={vdd*xp} v(xrow.xc15.xb)={vdd-vdd*xp} v(xrow.xc15.y)={vdd-vdd*xp} v(xrow.xc15.yb)={vdd*xp}
+.ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa.m)={vdd} v(MISSA)=0
++ v(xrowb.ml)={vdd} v(xrowb.xr4.xsa.m)={vdd} v(MISSB)=0
++ v(xrowa.xr4.xc0.x)={vdd} v(xrowa.xr4.xc0.xb)=0 v(xrowa.xr4.xc0.y)=0 v(xrowa.xr4.xc0.yb)={vdd}
++ v(xrowa.xr4.xc1.x)=0 v(xrowa.xr4.xc1.xb)={vdd} v(xrowa.xr4.xc1.y)={vdd} v(xrowa.xr4.xc1.yb)=0
++ v(xrowa.xr4.xc2.x)=0 v(xrowa.xr4.xc2.xb)={vdd} v(xrowa.xr4.xc2.y)=0 v(xrowa.xr4.xc2.yb)={vdd}
++ v(xrowa.xr4.xc3.x)={vdd} v(xrowa.xr4.xc3.xb)=0 v(xrowa.xr4.xc3.y)=0 v(xrowa.xr4.xc3.yb)={vdd}
++ v(xrowa.xc4.x)=0 v(xrowa.xc4.xb)={vdd} v(xrowa.xc4.y)={vdd} v(xrowa.xc4.yb)=0
++ v(xrowa.xc5.x)=0 v(xrowa.xc5.xb)={vdd} v(xrowa.xc5.y)=0 v(xrowa.xc5.yb)={vdd}
++ v(xrowa.xc6.x)={vdd} v(xrowa.xc6.xb)=0 v(xrowa.xc6.y)=0 v(xrowa.xc6.yb)={vdd}
++ v(xrowa.xc7.x)=0 v(xrowa.xc7.xb)={vdd} v(xrowa.xc7.y)={vdd} v(xrowa.xc7.yb)=0
++ v(xrowa.xc8.x)=0 v(xrowa.xc8.xb)={vdd} v(xrowa.xc8.y)=0 v(xrowa.xc8.yb)={vdd}
++ v(xrowa.xc9.x)={vdd} v(xrowa.xc9.xb)=0 v(xrowa.xc9.y)=0 v(xrowa.xc9.yb)={vdd}
++ v(xrowa.xc10.x)=0 v(xrowa.xc10.xb)={vdd} v(xrowa.xc10.y)={vdd} v(xrowa.xc10.yb)=0
++ v(xrowa.xc11.x)=0 v(xrowa.xc11.xb)={vdd} v(xrowa.xc11.y)=0 v(xrowa.xc11.yb)={vdd}
++ v(xrowa.xc12.x)={vdd} v(xrowa.xc12.xb)=0 v(xrowa.xc12.y)=0 v(xrowa.xc12.yb)={vdd}
++ v(xrowa.xc13.x)=0 v(xrowa.xc13.xb)={vdd} v(xrowa.xc13.y)={vdd} v(xrowa.xc13.yb)=0
++ v(xrowa.xc14.x)=0 v(xrowa.xc14.xb)={vdd} v(xrowa.xc14.y)=0 v(xrowa.xc14.yb)={vdd}
++ v(xrowa.xc15.x)={vdd} v(xrowa.xc15.xb)=0 v(xrowa.xc15.y)=0 v(xrowa.xc15.yb)={vdd}
++ v(xrowb.xr4.xc0.x)={vdd} v(xrowb.xr4.xc0.xb)=0 v(xrowb.xr4.xc0.y)=0 v(xrowb.xr4.xc0.yb)={vdd}
++ v(xrowb.xr4.xc1.x)=0 v(xrowb.xr4.xc1.xb)={vdd} v(xrowb.xr4.xc1.y)={vdd} v(xrowb.xr4.xc1.yb)=0
++ v(xrowb.xr4.xc2.x)=0 v(xrowb.xr4.xc2.xb)={vdd} v(xrowb.xr4.xc2.y)=0 v(xrowb.xr4.xc2.yb)={vdd}
++ v(xrowb.xr4.xc3.x)={vdd} v(xrowb.xr4.xc3.xb)=0 v(xrowb.xr4.xc3.y)=0 v(xrowb.xr4.xc3.yb)={vdd}
++ v(xrowb.xc4.x)=0 v(xrowb.xc4.xb)={vdd} v(xrowb.xc4.y)={vdd} v(xrowb.xc4.yb)=0
++ v(xrowb.xc5.x)=0 v(xrowb.xc5.xb)={vdd} v(xrowb.xc5.y)=0 v(xrowb.xc5.yb)={vdd}
++ v(xrowb.xc6.x)={vdd} v(xrowb.xc6.xb)=0 v(xrowb.xc6.y)=0 v(xrowb.xc6.yb)={vdd}
++ v(xrowb.xc7.x)=0 v(xrowb.xc7.xb)={vdd} v(xrowb.xc7.y)={vdd} v(xrowb.xc7.yb)=0
++ v(xrowb.xc8.x)=0 v(xrowb.xc8.xb)={vdd} v(xrowb.xc8.y)=0 v(xrowb.xc8.yb)={vdd}
++ v(xrowb.xc9.x)={vdd} v(xrowb.xc9.xb)=0 v(xrowb.xc9.y)=0 v(xrowb.xc9.yb)={vdd}
++ v(xrowb.xc10.x)=0 v(xrowb.xc10.xb)={vdd} v(xrowb.xc10.y)={vdd} v(xrowb.xc10.yb)=0
++ v(xrowb.xc11.x)=0 v(xrowb.xc11.xb)={vdd} v(xrowb.xc11.y)=0 v(xrowb.xc11.yb)={vdd}
++ v(xrowb.xc12.x)={vdd} v(xrowb.xc12.xb)=0 v(xrowb.xc12.y)=0 v(xrowb.xc12.yb)={vdd}
++ v(xrowb.xc13.x)=0 v(xrowb.xc13.xb)={vdd} v(xrowb.xc13.y)={vdd} v(xrowb.xc13.yb)=0
++ v(xrowb.xc14.x)=0 v(xrowb.xc14.xb)={vdd} v(xrowb.xc14.y)=0 v(xrowb.xc14.yb)={vdd}
++ v(xrowb.xc15.x)=0 v(xrowb.xc15.xb)={vdd} v(xrowb.xc15.y)={vdd} v(xrowb.xc15.yb)=0
 
-.tran 20p 7n 0 20p
-.save v(CLK) v(SL15) v(SLB15) v(MISS) v(xrow.ml)
+.tran 20p 5n 0 20p
+.save v(CLK) v(SL15) v(SLB14) v(MISSA) v(MISSB) v(xrowa.xc15.x) v(xrowb.xc15.y)
 .control
-let worst = 0
-let bad = 0
-foreach path 1 0
-  alterparam xp = $path
-  reset
-  run
-  let tclk = -1
-  let tsl = -1
-  let tmiss = -1
-  meas tran tclk when v(CLK)=half rise=1
-  if $path eq 1
-    meas tran tsl when v(SL15)=half rise=1
-  else
-    meas tran tsl when v(SLB15)=half rise=1
-  end
-  meas tran tmiss when v(MISS)=half rise=1
-  if tclk < 0 or tsl < tclk or tmiss < tclk
-    echo "ERROR: search_delay path xp=$path: CLK, searchline or MISS edge not found"
-    let bad = 1
-  else
-    let dsl = (tsl - tclk)*1e9
-    let dmiss = (tmiss - tclk)*1e9
-    if $path eq 1
-      echo "t_sl_x_ns = $&dsl"
-      echo "t_miss_x_ns = $&dmiss"
-    else
-      echo "t_sl_y_ns = $&dsl"
-      echo "t_miss_y_ns = $&dmiss"
-    end
-    if dmiss > worst
-      let worst = dmiss
-    end
-  end
+run
+let tclk = -1
+let tslx = -1
+let tsly = -1
+let tmx = -1
+let tmy = -1
+let qx = -1
+let qy = -1
+meas tran tclk when v(CLK)=half rise=1
+meas tran tslx when v(SL15)=half rise=1
+meas tran tsly when v(SLB14)=half rise=1
+meas tran tmx when v(MISSA)=half rise=1
+meas tran tmy when v(MISSB)=half rise=1
+if tclk > 0
+  meas tran qx min v(xrowa.xc15.x) from=$&tclk
+  meas tran qy min v(xrowb.xc15.y) from=$&tclk
 end
-if bad eq 0
+if tclk < 0 or tslx < tclk or tsly < tclk or tmx < tclk or tmy < tclk or qx < 0 or qy < 0
+  echo "ERROR: search_delay: CLK, searchline, MISS edge or stored level not found"
+else
+  let dslx = (tslx - tclk)*1e9
+  let dmx = (tmx - tclk)*1e9
+  let dsly = (tsly - tclk)*1e9
+  let dmy = (tmy - tclk)*1e9
+  let worst = dmx
+  if dmy > worst
+    let worst = dmy
+  end
+  let dipx = (vddc - qx)*1e3
+  let dipy = (vddc - qy)*1e3
+  let dip = dipx
+  if dipy > dip
+    let dip = dipy
+  end
+  echo "t_sl_x_ns = $&dslx"
+  echo "t_miss_x_ns = $&dmx"
+  echo "t_sl_y_ns = $&dsly"
+  echo "t_miss_y_ns = $&dmy"
   echo "t_miss_ns = $&worst"
+  echo "q_dip_x_mv = $&dipx"
+  echo "q_dip_y_mv = $&dipy"
+  echo "q_dip_mv = $&dip"
 end
 .endc
 .end

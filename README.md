@@ -36,9 +36,9 @@ every row at every corner of its row with `signoff run`.
 |---|---|---|---|---|---|---|
 | function_tt | pattern.errors | 0 | 0 of 640 checks | tt | schematic | sim pattern --corner tt |
 | function | pattern.errors | 0 | 0 of 640 checks at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic | sim pattern --corner C, each corner |
-| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 2.79 ns (-20 C), 2.73 ns (85 C) | ss_cold 1.08 V | schematic (the row asks extracted: pending) | sim search_delay |
+| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 2.79 ns (-20 C), 2.73 ns (85 C), the other rows in their heaviest state on the searchlines | ss_cold 1.08 V | schematic (the row asks extracted: pending) | sim search_delay |
 | hold_snm | hold_snm.snm_mv | at least 120 mV, mean - 3 sigma | 350.6 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | sim hold_snm |
-| ml_droop | droop.droop_mv | at most 150 mV | 17.8 mV | ff_hot | schematic | sim droop |
+| ml_droop | droop.droop_mv | at most 150 mV | 20.2 mV | ff_hot | schematic | sim droop |
 | search_energy | energy.e_search_pj | at most 4.0 pJ | 3.45 pJ (1.00 pJ of it from VDDA) | tt | schematic | sim energy |
 | standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.94 uA | ff_hot | schematic | sim leakage |
 | model_delay | model.delay_err_pct | at most 15% | not built | tt | model | pending |
@@ -48,13 +48,19 @@ every row at every corner of its row with `signoff run`.
 | flow_* | flow.* | 0 violations, slack at least 0 | not built | - | flow | pending |
 | write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | sim write_margin |
 | colio_function (project) | colio_rw.errors | 0 | 0 | every corner | schematic | sim colio_rw |
+| miss_hold (project) | miss_hold.errors | 0 | 0 at each corner; the missing row's MISS stays within 3.7 mV of vdd from CLK fall to the next CLK rise (`miss_low_mv`, ff_hot) | every corner | schematic | sim miss_hold |
+| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 2.94 ns worst (mean 2.84, sigma 0.047) | ss_cold 1.08 V -20 C, 30 samples | schematic | sim search_delay --corner ss_cold |
+| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 22.8 mV worst (mean 20.5, sigma 1.3) | ff_hot, 30 samples | schematic | sim droop --corner ff_hot |
+| colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | schematic | sim colio_rw --corner sf_cold |
 
 Other figures the benches print (schematic, sim): CLK pin to searchline 1.33 ns at ss_cold
 -20 C (`t_sl_x_ns`, the plan's slice was 0.8 ns; the whole path still meets 4 ns); peak VDDA
 current after CLK fall 1.43 mA at tt (`i_pre_peak_ua`); smallest bitline split at SAE rise
 1219 mV and slowest sense-amplifier resolve (SAE to DONE of all 16 columns) 561 ps in the pattern
-at tt, 1096 mV and 919 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's sense amplifier resolves in 279 ps at ss_cold
-(`colio_rw`).
+at tt, 1096 mV and 919 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's sense amplifier resolves in 286 ps at ss_cold
+(`colio_rw`, trap with a 500 ps step; 279 ps with gear and 100 ps). The missing cell's stored 1 dips 45.4 mV below vdd while its stack discharges the
+matchline at ss_cold -20 C, 47.3 mV at 85 C (`q_dip_mv`, `search_delay`; over 30 mismatch
+samples at -20 C mean 44.8 mV, sigma 1.0 mV, worst 47.1 mV).
 
 Cost of the benches (DR6 of the design review), measured at tt unless named, one ngspice thread:
 
@@ -63,9 +69,15 @@ Cost of the benches (DR6 of the design review), measured at tt unless named, one
 | pattern | whole macro, 40 cycles (800 ns) | 7,899 (7,358 to 8,264 over the five corners; the plan's budget was 5,000) | 44.5 min (five corners side by side on 8 cores, 42 to 45 min each) | 90 |
 | energy | whole macro, 3 cycles | 666 | 3.4 min | 30 (default) |
 | leakage | whole macro, 100 ns after a DC start | 60 | 11.7 min at ff_hot (mostly the DC operating point) | 30 (default) |
-| search_delay | one row, 16 searchline drivers, ctrl | two runs | 35 s for both temperatures | 10 |
-| droop | one row, 16 searchline drivers, ctrl | one run | 18 s | 30 (default) |
-| colio_rw | one column and its periphery | one run | 36 s | 10 |
+| search_delay | two rows, 16 searchline drivers, ctrl | 264 (5 ns, both paths in one run) | 18 s a run at ss_cold | 10 |
+| droop | one row, 16 searchline drivers, ctrl | 292 to 299 at ff_hot | 15.5 s a run | 30 (default) |
+| colio_rw | one column and its periphery | 1,432 to 1,463 at sf_cold | 19.5 s a run | 10 |
+| miss_hold | two rows, 16 searchline drivers, ctrl | 447 to 461 (21 ns) over the five corners | 20 s a run | 10 |
+
+The four short benches above are CPU seconds a run, averaged over the runs of one `signoff sim`
+with `-j 2` (30 mismatch samples for the first three) on this 8-core machine while it was shared
+and loaded (load average 8 to 9). The three mismatch rows take 30 runs each: search_delay 8.9,
+droop 7.8 and colio_rw 9.8 CPU-minutes, 26.4 in all.
 
 The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 41.4 min (2,486 s):
 signoff's rows 2,467 s, nearly all of it the five pattern corners side by side, and the planted

@@ -64,3 +64,15 @@ simulations unless named otherwise.
    errors 0 (7,358 to 8,264 time points, 42 to 45 min each, five side by side; `pattern`, sim),
    and its bench time (`minutes`) went from 60 to 90. The cost is the DR6 budget of 5,000 points,
    now missed (`pattern_time_points` in the pending list).
+
+## Match path benches
+
+13. **The droop bench read the droop 16% low**: `droop` (gear, 50 ps step) printed 17.8 mV at
+   ff_hot, where gear with a 2 ps or 1 ps step gives 21.3 mV (ngspice on the ff_hot deck that
+   signoff writes, schematic). Cause: the lowest ML of the window falls at its very end, as
+   PREB's own falling edge couples ML down through the precharge device's gate (about 8 mV of
+   the 21 mV; the searchline fall after CLK fall gives about 7 mV, and the rest is ML settling
+   from the kick of PREB's rise, where the window starts); with 50 ps steps that edge is
+   integrated late and shallow. Fix: trap with trtol = 1 (truncation error held 7x tighter)
+   gives 20.2 mV at about the run time of the old settings (sim droop, ff_hot); trap with 10 ps
+   gives 20.9 mV at about twice the run time.
