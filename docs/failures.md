@@ -89,4 +89,16 @@ simulations unless named otherwise.
    `xrow.xr4.xc0_x`, not `xrow.xr4.xc0.x`. Fix: `search_delay` names cells 0..3 and the latch node
    that way (`xrow.xr4.xsa_m`); the same change in `droop` and in the generator of `pattern`,
    `energy` and `leakage` (`xdut.xrowR.xr4.xcC_x`, checked by a 2 ps run of the 16 rows' `.ic`
-   names on the extracted cores) is still to be made (`extracted_ic_names` in the pending list).
+   names on the extracted cores) followed; `miss_hold` names its two rows' cells 0..3 the same way.
+
+## Match path benches
+
+18. **The droop bench read the droop 16% low**: `droop` (gear, 50 ps step) printed 17.8 mV at
+   ff_hot, where gear with a 2 ps or 1 ps step gives 21.3 mV (ngspice on the ff_hot deck that
+   signoff writes, schematic). Cause: the lowest ML of the window falls at its very end, as
+   PREB's own falling edge couples ML down through the precharge device's gate (about 8 mV of
+   the 21 mV; the searchline fall after CLK fall gives about 7 mV, and the rest is ML settling
+   from the kick of PREB's rise, where the window starts); with 50 ps steps that edge is
+   integrated late and shallow. Fix: trap with trtol = 1 (truncation error held 7x tighter)
+   gives 20.2 mV at about the run time of the old settings (sim droop, ff_hot); trap with 10 ps
+   gives 20.9 mV at about twice the run time.
