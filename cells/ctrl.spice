@@ -33,7 +33,10 @@ XPRN pren set pre  VDD VSS sg13g2_nor2_1
 * S = CLK low and replica SL low and DSHORT and (not read, or all DONE, or DLONG)
 XDS1 d1 ckbb VDD VSS sg13g2_dlygate4sd3_1
 XDS2 d2 d1   VDD VSS sg13g2_dlygate4sd3_1
-XDL3 d3 d2   VDD VSS sg13g2_dlygate4sd3_1
+* DLONG runs only while the held RE is 1: on search, write and idle cycles its five delay cells
+* stay low instead of toggling twice a cycle (rdok is 1 there whatever d7 is)
+XDLG dlg d2 rel VDD VSS sg13g2_and2_1
+XDL3 d3 dlg  VDD VSS sg13g2_dlygate4sd3_1
 XDL4 d4 d3   VDD VSS sg13g2_dlygate4sd3_1
 XDL5 d5 d4   VDD VSS sg13g2_dlygate4sd3_1
 XDL6 d6 d5   VDD VSS sg13g2_dlygate4sd3_1

@@ -269,10 +269,11 @@ def pattern_deck():
     saves += ["v(xdut.sae)", "v(xdut.xctrl.done)"]
     saves += [f"v(xdut.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
-    # Trapezoidal integration with KLU and a 2 ns ceiling on the step: half the Newton iterations
-    # of gear with a 0.25 ns ceiling, the same checks passing at all five corners (Design
-    # failures, Whole macro: the pattern's cost)
-    lines.append(".option method=trap klu")
+    # Trapezoidal integration with KLU and a 2 ns ceiling on the step: two thirds of the Newton
+    # iterations of gear with a 0.25 ns ceiling, and under half its run time. xmu = 0.45 damps
+    # the rule slightly: undamped, it stopped with "timestep too small" at tt and ff_hot once
+    # the core was extracted (Design failures, Whole macro: the pattern's cost)
+    lines.append(".option method=trap klu xmu=0.45")
     lines.append(f".tran 1n {stop:g}n 0 2n uic")
     lines.append(".control")
     lines.append("run")
@@ -393,8 +394,11 @@ def energy_deck():
     lines += common(pin_values(ops), len(ops))
     lines += initial_conditions(state)
     lines.append(".save v(clk) i(vdd) i(vdda)")
-    lines.append(".option method=trap klu")
-    lines.append(f".tran 1n {stop + 0.5:g}n 0 2n uic")
+    # gear with a 0.25 ns ceiling, as the specification's energy row was first measured: the
+    # trapezoidal rule at 2 ns steps rings on the supply currents and misreads the integral
+    # (Design failures, Whole macro)
+    lines.append(".option method=gear klu")
+    lines.append(f".tran 0.1n {stop + 0.5:g}n 0 0.25n uic")
     lines += [
         ".control",
         "run",
