@@ -3,13 +3,15 @@
 # make test      what CI runs: generated files current, unit tests, the pending list, then `signoff run`, whole
 # make netlists  rewrite the generated netlists and benches
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
+# make crossings each block's shortest bench at the corner crossings, once, outside CI
+#                (about an hour on two cores; results under build/signoff/crossings)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending
+.PHONY: all pattern test unit generated signoff netlists pending crossings
 
 all: test
 
@@ -35,5 +37,9 @@ signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: generated unit pending signoff
+
+# not part of test: CI runs signoff/*.toml only
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml -j 2
 
 -include mk/tables.mk

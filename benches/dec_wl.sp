@@ -1,0 +1,199 @@
+dec_wl: the wordline decoder under the macro's ctrl, one idle cycle then one write cycle to row 15
+* ctrl and dec4to16 as in tcam16x16; WL15 carries a real tcam_row16 (its 64 access gates, the
+* storage cells behind them and the row's WL wire), WL0..WL14 one row's access gates each as
+* transistors and the same wire. The bench clock and the inputs reach the pins through kit buffers.
+* Cycle 20 ns, CLK high 10 ns: rise k at 2 + 20k ns, fall k at 12 + 20k ns.
+*   k=0 idle (WE = RE = SE = 0), address 0 latched: no wordline may rise.
+*   0.15 ns after CLK fall 0, WE = 1 and A = 15: every address bit flips while the latches are open.
+*   k=1 write to row 15: WL15 rises to a full level within the evaluate and falls at CLK fall,
+*       below 10% of vdd before the bitline precharge returns (BLPB falling); the others stay low.
+*   0.15 ns after CLK fall 1, WE = 0 and A = 0 again: WL0 must stay low when the latches reopen.
+* Prints: errors (each failed check, see the control block), t_wl_ns (CLK pin rise to WL15 at
+* vdd/2), t_wl_off_ns (CLK pin fall to WL15 at vdd/2), t_wl_pre_ns (WL15 at 10% of vdd to BLPB
+* at vdd/2, the margin before the bitline precharge), wl_high_mv (WL15 at CLK fall; a check holds
+* it above 90% of vdd from its first reaching that level to CLK fall) and wl_other_mv (the highest
+* level of any other wordline, and of WL15 outside its pulse, over the whole run).
+.param tr0=2n tf0=12n tr1=22n tf1=32n tin0=12.15n tin1=32.15n
+.include ../cells/ctrl.spice
+.include ../cells/dec4to16.spice
+.include ../cells/tcam_row16.spice
+.csparam half = {vdd/2}
+.csparam vlow = {0.1*vdd}
+.csparam v90 = {0.9*vdd}
+.csparam tfall1 = {tf1}
+.csparam trise1 = {tr1}
+
+* supplies: the periphery node is VDDP, not VDD (ngspice 45 takes a node named like the parameter
+* vdd for that parameter past the 100th node of an instance line; the row's line has 104)
+VDDP VDDP 0 {vdd}
+VDDA VDDA 0 {vdd}
+
+* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin
+VCK  ck0 0 PWL(0 0 {tr0} 0 {tr0+0.1n} {vdd} {tf0} {vdd} {tf0+0.1n} 0 {tr1} 0 {tr1+0.1n} {vdd} {tf1} {vdd} {tf1+0.1n} 0)
+XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
+XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
+* WE and A0..A3: low, high from 0.15 ns after CLK fall 0, low again from 0.15 ns after CLK fall 1
+VIN  in0 0 PWL(0 0 {tin0} 0 {tin0+0.1n} {vdd} {tin1} {vdd} {tin1+0.1n} 0)
+XBWE WE in0 VDDP 0 sg13g2_buf_1
+XBA0 A0 in0 VDDP 0 sg13g2_buf_1
+XBA1 A1 in0 VDDP 0 sg13g2_buf_1
+XBA2 A2 in0 VDDP 0 sg13g2_buf_1
+XBA3 A3 in0 VDDP 0 sg13g2_buf_1
+
+* the macro's sequencer: RE = SE = 0, DONE tied high (no read)
+XCTRL CLK WE 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+* the decoder under test
+XDEC A0 A1 A2 A3 LE WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP 0 dec4to16
+* loads of the control lines beyond this bench's circuit, as transistors where they are gates:
+* LE: the two input latches and LEB inverter of 16 colio and 16 sldrv (about 0.6 um P and 0.6 um
+* N each), and about 60 fF of wire
+XLLP VDDP LE VDDP VDDP sg13_lv_pmos w=19.2u l=0.13u ng=32
+XLLN 0 LE 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=32
+XWLE LE 0 cparasitic c=60f
+* BLPB: 32 bitline pairs, two 0.30 um precharge and one 0.20 um equaliser PMOS each; wire 20 fF
+XLBL VDDA BLPB VDDA VDDA sg13_lv_pmos w=25.6u l=0.13u ng=32
+XWBL BLPB 0 cparasitic c=20f
+* WEN: 16 colio, four 0.80 um write-stack NMOS each; wire 20 fF
+XLWN 0 WEN 0 0 sg13_lv_nmos w=51.2u l=0.13u ng=64
+XWWN WEN 0 cparasitic c=20f
+* PREB: 15 more mlpre gates (0.50 um PMOS each); MLE, MLEB: 15 more mlsa latches; wires
+XLPR VDDA PREB VDDA VDDA sg13_lv_pmos w=7.5u l=0.13u ng=15
+XLMN 0 MLE 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
+XLMP VDDP MLE VDDP VDDP sg13_lv_pmos w=2.25u l=0.13u ng=15
+XLBP VDDP MLEB VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u ng=15
+XLBN 0 MLEB 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
+XWPR PREB 0 cparasitic c=16f
+XWME MLE  0 cparasitic c=16f
+XWMB MLEB 0 cparasitic c=16f
+XWSE SLEN 0 cparasitic c=20f
+
+* one row's wordline load: 64 access gates of 0.20/0.13 um, drains on the precharged bitlines;
+* in each storage cell one access device faces the node at 0 (channel on once WL rises) and one
+* the node at vdd; and the row's WL wire, 16 cells at 1.2 fF
+.subckt wlrow WL VDDA VSS
+XA0 VDDA WL VSS  VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
+XA1 VDDA WL VDDA VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
+XW  WL VSS cparasitic c=19.2f
+.ends wlrow
+XL0 WL0 VDDA 0 wlrow
+XL1 WL1 VDDA 0 wlrow
+XL2 WL2 VDDA 0 wlrow
+XL3 WL3 VDDA 0 wlrow
+XL4 WL4 VDDA 0 wlrow
+XL5 WL5 VDDA 0 wlrow
+XL6 WL6 VDDA 0 wlrow
+XL7 WL7 VDDA 0 wlrow
+XL8 WL8 VDDA 0 wlrow
+XL9 WL9 VDDA 0 wlrow
+XL10 WL10 VDDA 0 wlrow
+XL11 WL11 VDDA 0 wlrow
+XL12 WL12 VDDA 0 wlrow
+XL13 WL13 VDDA 0 wlrow
+XL14 WL14 VDDA 0 wlrow
+* row 15: a real entry; bitlines held at VDDA (precharge level), searchlines low, precharge
+* and MISS latch from ctrl
+XROW WL15 PREB MLE MLEB MISS15 VDDP VDDA 0
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tcam_row16
+XLMS miss15b MISS15 VDDP 0 sg13g2_buf_1
+* row 15's contents, (X, Y) = (1, 0) in every cell (the storage cells are bistable)
+.ic v(xrow.ml)={vdd} v(xrow.xr4.xc0.x)={vdd} v(xrow.xr4.xc0.xb)=0 v(xrow.xr4.xc0.y)=0 v(xrow.xr4.xc0.yb)={vdd} v(xrow.xr4.xc1.x)={vdd} v(xrow.xr4.xc1.xb)=0 v(xrow.xr4.xc1.y)=0 v(xrow.xr4.xc1.yb)={vdd} v(xrow.xr4.xc2.x)={vdd} v(xrow.xr4.xc2.xb)=0 v(xrow.xr4.xc2.y)=0 v(xrow.xr4.xc2.yb)={vdd}
+.ic v(xrow.xr4.xc3.x)={vdd} v(xrow.xr4.xc3.xb)=0 v(xrow.xr4.xc3.y)=0 v(xrow.xr4.xc3.yb)={vdd} v(xrow.xc4.x)={vdd} v(xrow.xc4.xb)=0 v(xrow.xc4.y)=0 v(xrow.xc4.yb)={vdd} v(xrow.xc5.x)={vdd} v(xrow.xc5.xb)=0 v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd} v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
+.ic v(xrow.xc7.x)={vdd} v(xrow.xc7.xb)=0 v(xrow.xc7.y)=0 v(xrow.xc7.yb)={vdd} v(xrow.xc8.x)={vdd} v(xrow.xc8.xb)=0 v(xrow.xc8.y)=0 v(xrow.xc8.yb)={vdd} v(xrow.xc9.x)={vdd} v(xrow.xc9.xb)=0 v(xrow.xc9.y)=0 v(xrow.xc9.yb)={vdd} v(xrow.xc10.x)={vdd} v(xrow.xc10.xb)=0 v(xrow.xc10.y)=0 v(xrow.xc10.yb)={vdd}
+.ic v(xrow.xc11.x)={vdd} v(xrow.xc11.xb)=0 v(xrow.xc11.y)=0 v(xrow.xc11.yb)={vdd} v(xrow.xc12.x)={vdd} v(xrow.xc12.xb)=0 v(xrow.xc12.y)=0 v(xrow.xc12.yb)={vdd} v(xrow.xc13.x)={vdd} v(xrow.xc13.xb)=0 v(xrow.xc13.y)=0 v(xrow.xc13.yb)={vdd} v(xrow.xc14.x)={vdd} v(xrow.xc14.xb)=0 v(xrow.xc14.y)=0 v(xrow.xc14.yb)={vdd}
+.ic v(xrow.xc15.x)={vdd} v(xrow.xc15.xb)=0 v(xrow.xc15.y)=0 v(xrow.xc15.yb)={vdd}
+
+.options reltol=1e-4
+.save v(CLK) v(BLPB) v(WLEN)
+.save v(WL0) v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9) v(WL10) v(WL11) v(WL12) v(WL13) v(WL14) v(WL15)
+.tran 20p 40n 0 20p
+.control
+run
+let nerr = 0
+* clock edges at the pin: rise 2 and fall 2 bound the write's evaluate; BLPB's first fall after
+* CLK fall 2 is the bitline precharge's return
+let tck = -1
+let tckf = -1
+let tbl = -1
+meas tran tck when v(CLK)=half rise=2
+meas tran tckf when v(CLK)=half fall=2
+meas tran tbl when v(BLPB)=half fall=1 td=$&tfall1
+if tck < 0 or tckf < tck or tbl < tckf
+  echo "ERROR: dec_wl: CLK or BLPB edge not found"
+  let nerr = nerr + 1
+end
+* WL15: rises through vdd/2 and 90% within the evaluate, holds, falls through vdd/2 after CLK
+* fall and below 10% before the bitline precharge returns
+let twr = -1
+let t90 = -1
+let twf = -1
+let t10 = -1
+meas tran twr when v(WL15)=half rise=1 td=$&trise1
+meas tran t90 when v(WL15)=v90 rise=1 td=$&trise1
+meas tran twf when v(WL15)=half fall=1 td=$&trise1
+meas tran t10 when v(WL15)=vlow fall=1 td=$&trise1
+if twr < tck or t90 < twr or t90 > tckf
+  echo "ERROR: dec_wl: WL15 did not reach 90% of vdd within the write's evaluate"
+  let nerr = nerr + 1
+else
+  let t_wl_ns = (twr - tck)*1e9
+  echo "t_wl_ns = $&t_wl_ns"
+  let whi = -1
+  let wend = -1
+  meas tran whi min v(WL15) from=$&t90 to=$&tckf
+  meas tran wend find v(WL15) at=$&tckf
+  let wl_high_mv = wend*1e3
+  echo "wl_high_mv = $&wl_high_mv"
+  if whi < v90
+    echo "ERROR: dec_wl: WL15 fell below 90% of vdd before CLK fall"
+    let nerr = nerr + 1
+  end
+end
+if twf < tckf or t10 < twf or t10 > tbl
+  echo "ERROR: dec_wl: WL15 did not fall after CLK fall and below 10% of vdd before BLPB fell"
+  let nerr = nerr + 1
+else
+  let t_wl_off_ns = (twf - tckf)*1e9
+  echo "t_wl_off_ns = $&t_wl_off_ns"
+  let t_wl_pre_ns = (tbl - t10)*1e9
+  echo "t_wl_pre_ns = $&t_wl_pre_ns"
+end
+* every other wordline stays below 10% of vdd over the whole run, and WL15 before the write's CLK
+* rise (the idle cycle) and after the precharge has returned (the next address is 0)
+let vmax = 0
+foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let lv = -1
+  meas tran lv max v(WL$n) from=0 to=40n
+  if lv > vlow
+    echo "ERROR: dec_wl: WL$n rose to $&lv V"
+    let nerr = nerr + 1
+  end
+  if lv > vmax
+    let vmax = lv
+  end
+end
+let lv = -1
+meas tran lv max v(WL15) from=0 to=$&tck
+if lv > vlow
+  echo "ERROR: dec_wl: WL15 rose before the write's CLK rise, to $&lv V"
+  let nerr = nerr + 1
+end
+if lv > vmax
+  let vmax = lv
+end
+if tbl > 0
+  let lv = -1
+  meas tran lv max v(WL15) from=$&tbl to=40n
+  if lv > vlow
+    echo "ERROR: dec_wl: WL15 high again after the precharge returned, at $&lv V"
+    let nerr = nerr + 1
+  end
+  if lv > vmax
+    let vmax = lv
+  end
+end
+let wl_other_mv = vmax*1e3
+echo "wl_other_mv = $&wl_other_mv"
+echo "errors = $&nerr"
+.endc
+.end

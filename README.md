@@ -48,13 +48,16 @@ every row at every corner of its row with `signoff run`.
 | flow_* | flow.* | 0 violations, slack at least 0 | not built | - | flow | pending |
 | write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | sim write_margin |
 | colio_function (project) | colio_rw.errors | 0 | 0 | every corner | schematic | sim colio_rw |
+| dec_function (project) | dec_wl.errors | 0 | 0 | every corner | schematic | sim dec_wl |
 
 Other figures the benches print (schematic, sim): CLK pin to searchline 1.33 ns at ss_cold
 -20 C (`t_sl_x_ns`, the plan's slice was 0.8 ns; the whole path still meets 4 ns); peak VDDA
 current after CLK fall 1.43 mA at tt (`i_pre_peak_ua`); smallest bitline split at SAE rise
 1219 mV and slowest sense-amplifier resolve (SAE to DONE of all 16 columns) 561 ps in the pattern
 at tt, 1096 mV and 919 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's sense amplifier resolves in 279 ps at ss_cold
-(`colio_rw`).
+(`colio_rw`); CLK pin to the addressed wordline at vdd/2 0.87 ns at tt and 1.38 ns at ss_cold, the
+wordline below 10% of vdd 0.65 ns (ff_hot) to 1.03 ns (ss_cold) before the bitline precharge
+returns (`dec_wl`: `t_wl_ns`, `t_wl_pre_ns`).
 
 Cost of the benches (DR6 of the design review), measured at tt unless named, one ngspice thread:
 
@@ -66,6 +69,7 @@ Cost of the benches (DR6 of the design review), measured at tt unless named, one
 | search_delay | one row, 16 searchline drivers, ctrl | two runs | 35 s for both temperatures | 10 |
 | droop | one row, 16 searchline drivers, ctrl | one run | 18 s | 30 (default) |
 | colio_rw | one column and its periphery | one run | 36 s | 10 |
+| dec_wl | ctrl, dec4to16, one real row on WL15, one row's access gates on each other wordline, 40 ns | one run | 36 s (3.5 min CPU for the five corners) | 10 |
 
 The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 41.4 min (2,486 s):
 signoff's rows 2,467 s, nearly all of it the five pattern corners side by side, and the planted
@@ -100,6 +104,9 @@ wrapper keeps a valid bit per row.
 - The tests, as CI runs them: `make test` (generated files current, unit tests, the pending
   list, then `signoff run signoff/tcam.toml` whole, whose verdict is the last line). `.ci/run` installs what it uses
   and runs `make test`.
+- The corner crossings, once, outside CI: `make crossings` (that is `signoff run
+  crossings/crossings.toml -j 2`; results under `build/signoff/crossings`, written up in
+  the Corner crossings document).
 - `make netlists` rewrites the generated netlists and benches (`tools/`); `make tables` simulates
   the gm/ID and delay tables (`design/gmid`, needs matplotlib).
 
@@ -119,6 +126,8 @@ failed is on the pending list.
   decks of one row (node voltages forced by sources, or the droop measure's known answer); they
   size the keeper and stack and are not sign-off benches.
 - `signoff/`: the configuration (`tcam.toml`), the copy of the locked limits, the pending list.
+- `crossings/`: the configuration of the corner crossings (`crossings.toml`), outside `signoff/` so
+  that CI does not run it.
 - `dun_tcam/`: the largest-square SNM extraction. `tests/`: its tests and the netlist checks.
 - `design/gmid/`: gm/ID and delay tables and their generator.
 - `docs/`: block list, cell sizing, design failures, review table; `doc/design_review.rst`: the
