@@ -4,7 +4,8 @@
 # make netlists  rewrite the generated netlists and benches
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
-#                (about an hour on two cores; results under build/signoff/crossings)
+#                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
+#                results under build/signoff/crossings)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff

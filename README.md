@@ -59,6 +59,13 @@ at tt, 1096 mV and 919 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's se
 wordline below 10% of vdd 0.65 ns (ff_hot) to 1.03 ns (ss_cold) before the bitline precharge
 returns (`dec_wl`: `t_wl_ns`, `t_wl_pre_ns`).
 
+Corner crossings (`make crossings`, schematic, outside CI; the Corner crossings document): each
+block's shortest bench at slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, the skews
+over both supplies and temperatures, and the passives against the transistors met every row, and
+the pattern met (0 errors) at ff 1.32 V -20 C. Energy per search is over 4 pJ at 1.32 V (4.26 pJ
+at ff -20 C, 4.69 pJ at ff 85 C with worst-case wire capacitance), where no row of the
+specification applies (its energy row is at typical).
+
 Cost of the benches (DR6 of the design review), measured at tt unless named, one ngspice thread:
 
 | Bench | Circuit | Time points | Run time | minutes |

@@ -64,3 +64,12 @@ simulations unless named otherwise.
    errors 0 (7,358 to 8,264 time points, 42 to 45 min each, five side by side; `pattern`, sim),
    and its bench time (`minutes`) went from 60 to 90. The cost is the DR6 budget of 5,000 points,
    now missed (`pattern_time_points` in the pending list).
+
+## Decoder
+
+13. **The first decoder bench printed a point of the wordline's rising edge as its high level**: its
+   `wl_high_mv` was the lowest WL15 level from its first reaching 90% of vdd to CLK fall, which is
+   the level at the start of that window, 1116 mV at tt, while the wordline went on to 1.2 V
+   (`dec_wl`, sim, tt). Cause: a minimum over a window that opens on a rising edge measures the
+   edge. Fix: `wl_high_mv` is the wordline's level at CLK fall (1200 mV at tt); the minimum over
+   the window stays as a check (at least 90% of vdd) and counts in `errors`.

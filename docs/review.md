@@ -30,3 +30,9 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | 1. PRE can lock up at power-up, so the first write is lost | `ctrl` sets PRE from CLK low after DSHORT and the replica searchline, and on a read after DONE of all columns or after DLONG (seven kit delay cells), so a sense amplifier that never resolves cannot hold PRE off | `pattern` starts with the held RE latch at 1, PRE off and every bitline at 0 V (`.ic`, `uic`); its first operation writes entry 0, read back in cycle 14 | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met |
 | 2. No bench checks writing under mismatch | - (the cell already had 291 mV nominal) | `write_margin`: one `sram6t` in its column through a two-device write-driver stack, bisection on the wordline level; project row `write_margin`, mean - 3 sigma at least 40 mV at sf_cold, 1.08 V, 30 samples (40 mV covers 512 cells at 99.9% macro yield for a sigma up to 24.7 mV) | mean 292.3 mV, sigma 22.3 mV, mean - 3 sigma 225.4 mV (sim, sf_cold) | met |
 | 3. Readback reports a correct 1 when X has failed to clear | `colio` decodes RM = XNOR(X, Y), RD = Y: (1, 1) reads RD = 1, RM = 1, which no legal state gives | `pattern` reads entry 15 while it still holds its power-up contents, which include (1, 1) cells (the generator asserts one), and checks RD and RM against this decode | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met |
+
+## Corner crossings
+
+| Case | Fix in the design | Test or run | Result | State |
+|---|---|---|---|---|
+| Each block's shortest bench at the crossings that the specification's ranges allow, before the corners count as closed (Specification, The check) | - (no block failed); the decoder got its own bench, `dec_wl`, and the project row `dec_function` at every sign-off corner | `make crossings` (`signoff run crossings/crossings.toml -j 2`, outside CI): hold and read SNM, write margin (30 samples), colio_rw, search_delay, droop, dec_wl and energy at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C, ss with bcs and ff with wcs passives; read SNM and write margin at sf and fs over 1.08/1.32 V and -20/85 C; the pattern once at ff 1.32 V -20 C (`signoff sim crossings/crossings.toml pattern --corner ff_cold_highv -j 1`) | every gating row met (SIGNOFF PASS crossings, 57.6 min CPU); worst figures: read SNM 119.9 mV (ff 1.08 V 85 C), write margin 223.7 mV (ss -20 C, bcs), search delay 2.73 ns (ss 85 C), droop 11.2 mV (ff_hot, wcs); pattern errors 0 of 640 checks at ff 1.32 V -20 C (44.4 min); the energy stretch row is over 4 pJ at 1.32 V (4.26 and 4.69 pJ), a condition the specification's row does not name (Corner crossings, Misses) | met |
