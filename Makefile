@@ -5,13 +5,16 @@
 # make layout    draw the core tcam_row4 (layout/tcam_row4.py, gdstk) into build/layout/tcam_row4.gds
 # make layout-png  redraw layout/tcam_row4.png from that GDS (klayout module of $PYTHON_EXE)
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
+# make crossings each block's shortest bench at the corner crossings, once, outside CI
+#                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
+#                results under build/signoff/crossings)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending layout layout-png
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings
 
 all: test
 
@@ -45,5 +48,9 @@ signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
 test: generated unit pending layout signoff
+
+# not part of test: CI runs signoff/*.toml only
+crossings:
+	$(SIGNOFF) run crossings/crossings.toml -j 2
 
 -include mk/tables.mk

@@ -55,6 +55,7 @@ every row at every corner of its row with `signoff run`.
 | search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 2.94 ns worst (mean 2.84, sigma 0.047) | ss_cold 1.08 V -20 C, 30 samples | schematic | sim search_delay --corner ss_cold |
 | ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 22.8 mV worst (mean 20.5, sigma 1.3) | ff_hot, 30 samples | schematic | sim droop --corner ff_hot |
 | colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | schematic | sim colio_rw --corner sf_cold |
+| dec_function (project) | dec_wl.errors | 0 | 0 | every corner | schematic | sim dec_wl |
 
 Other figures the benches print (schematic, sim): CLK pin to searchline 1.33 ns at ss_cold
 -20 C (`t_sl_x_ns`, the plan's slice was 0.8 ns; the whole path still meets 4 ns); peak VDDA
@@ -64,6 +65,16 @@ at tt, 1096 mV and 919 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's se
 (`colio_rw`, trap with a 500 ps step; 279 ps with gear and 100 ps). The missing cell's stored 1 dips 45.4 mV below vdd while its stack discharges the
 matchline at ss_cold -20 C, 47.3 mV at 85 C (`q_dip_mv`, `search_delay`; over 30 mismatch
 samples at -20 C mean 44.8 mV, sigma 1.0 mV, worst 47.1 mV).
+(`colio_rw`); CLK pin to the addressed wordline at vdd/2 0.87 ns at tt and 1.38 ns at ss_cold, the
+wordline below 10% of vdd 0.65 ns (ff_hot) to 1.03 ns (ss_cold) before the bitline precharge
+returns (`dec_wl`: `t_wl_ns`, `t_wl_pre_ns`).
+
+Corner crossings (`make crossings`, schematic, outside CI; the Corner crossings document): each
+block's shortest bench at slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, the skews
+over both supplies and temperatures, and the passives against the transistors met every row, and
+the pattern met (0 errors) at ff 1.32 V -20 C. Energy per search is over 4 pJ at 1.32 V (4.26 pJ
+at ff -20 C, 4.69 pJ at ff 85 C with worst-case wire capacitance), where no row of the
+specification applies (its energy row is at typical).
 
 Cost of the benches (DR6 of the design review), measured at tt unless named, one ngspice thread:
 
@@ -81,6 +92,7 @@ The four short benches above are CPU seconds a run, averaged over the runs of on
 with `-j 2` (30 mismatch samples for the first three) on this 8-core machine while it was shared
 and loaded (load average 8 to 9). The three mismatch rows take 30 runs each: search_delay 8.9,
 droop 7.8 and colio_rw 9.8 CPU-minutes, 26.4 in all.
+| dec_wl | ctrl, dec4to16, one real row on WL15, one row's access gates on each other wordline, 40 ns | one run | 36 s (3.5 min CPU for the five corners) | 10 |
 
 The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 41.4 min (2,486 s):
 signoff's rows 2,467 s, nearly all of it the five pattern corners side by side, and the planted
@@ -115,6 +127,9 @@ wrapper keeps a valid bit per row.
 - The tests, as CI runs them: `make test` (generated files current, unit tests, the pending
   list, then `signoff run signoff/tcam.toml` whole, whose verdict is the last line). `.ci/run` installs what it uses
   and runs `make test`.
+- The corner crossings, once, outside CI: `make crossings` (that is `signoff run
+  crossings/crossings.toml -j 2`; results under `build/signoff/crossings`, written up in
+  the Corner crossings document).
 - `make netlists` rewrites the generated netlists and benches (`tools/`); `make tables` simulates
   the gm/ID and delay tables (`design/gmid`, needs matplotlib).
 - `make layout` draws the core into `build/layout/tcam_row4.gds` (gdstk, a second); `make test`
@@ -139,6 +154,8 @@ failed is on the pending list.
 - `signoff/`: the configurations (`tcam.toml`; `tcam_row4.toml`, kind analog, for the drawn core),
   the copy of the locked limits, the pending list.
 - `layout/`: the gdstk script of the drawn core, and the generator of its PNG (generated, committed).
+- `crossings/`: the configuration of the corner crossings (`crossings.toml`), outside `signoff/` so
+  that CI does not run it.
 - `dun_tcam/`: the largest-square SNM extraction. `tests/`: its tests and the netlist checks.
 - `design/gmid/`: gm/ID and delay tables and their generator.
 - `docs/`: block list, cell sizing, design failures, review table; `doc/design_review.rst`: the

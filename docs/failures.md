@@ -102,3 +102,12 @@ simulations unless named otherwise.
    integrated late and shallow. Fix: trap with trtol = 1 (truncation error held 7x tighter)
    gives 20.2 mV at about the run time of the old settings (sim droop, ff_hot); trap with 10 ps
    gives 20.9 mV at about twice the run time.
+
+## Decoder
+
+19. **The first decoder bench printed a point of the wordline's rising edge as its high level**: its
+   `wl_high_mv` was the lowest WL15 level from its first reaching 90% of vdd to CLK fall, which is
+   the level at the start of that window, 1116 mV at tt, while the wordline went on to 1.2 V
+   (`dec_wl`, sim, tt). Cause: a minimum over a window that opens on a rising edge measures the
+   edge. Fix: `wl_high_mv` is the wordline's level at CLK fall (1200 mV at tt); the minimum over
+   the window stays as a check (at least 90% of vdd) and counts in `errors`.

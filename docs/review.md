@@ -39,3 +39,9 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | R1 the pattern cannot see whether the MISS latch holds | none needed in `mlsa`: its output latch holds MISS while MLE = 0 | `miss_hold`: two `tcam_row16` (one missing in one bit, one matching) under the real `ctrl` and 16 real `sldrv`, one search and the whole low phase; MISS of each row sampled 0.1 ns before CLK falls, 0.2 ns after the missing row's ML is back at 95% of vdd, and 0.1 ns before the next CLK rise; project row `miss_hold` (`miss_hold.errors` at most 0, every corner) | errors 0 at each of tt, ss_cold, ff_hot, sf_cold and fs_hot; the missing row's MISS stays within 3.7 mV of vdd from CLK fall to the next rise (`miss_low_mv`, ff_hot), the matching row's under 4.3 mV (`match_high_mv`) (sim miss_hold, each corner); a copy with the output latch left transparent, and one with the latch reset while closed, gave errors 2 at tt; a copy without the latch's feedback inverter passed at tt and ff_hot, holding its node on capacitance through one 10 ns low phase | met for the short bench; the pattern's capture of MISS behind a clock delay is not part of this line |
 | R2 `search_delay` loads each searchline with the lightest state of the other rows | the bench, not the circuit: each searchline carries 14 more rows' compare stacks with the storage-gated device on and the inner node on a matchline held at VDDA, and the other real row; both paths (X through an SL driver, Y through an SLB driver) in one run of two rows | `search_delay` (row `search_delay`, ss_cold at -20 and 85 C; project row `search_delay_mismatch`, ss_cold -20 C, 30 samples, every sample at most 4 ns) | heaviest against lightest load: 2.792 -> 2.798 ns at -20 C, 2.731 -> 2.736 ns at 85 C (one row, gear with a 20 ps step); the bench as it stands prints 2.788 ns at -20 C and 2.727 ns at 85 C (sim search_delay, ss_cold); 30 mismatch samples at -20 C: mean 2.837 ns, sigma 0.047 ns, worst 2.943 ns (sim search_delay --corner ss_cold) | met |
 | R4 the stored 1 of a missing cell dips while its stack discharges the matchline | none: a figure for the datasheet | `search_delay` prints `q_dip_mv`: vdd less the lowest level of node x (X path) or y (Y path) of the missing cell 15 from the CLK edge on, the larger of the two | 45.4 mV at ss_cold -20 C, 47.3 mV at 85 C (sim search_delay; 46.1 mV at -20 C with gear and a 5 ps step); 30 mismatch samples at -20 C: mean 44.8 mV, sigma 1.0 mV, worst 47.1 mV | met |
+
+## Corner crossings
+
+| Case | Fix in the design | Test or run | Result | State |
+|---|---|---|---|---|
+| Each block's shortest bench at the crossings that the specification's ranges allow, before the corners count as closed (Specification, The check) | - (no block failed); the decoder got its own bench, `dec_wl`, and the project row `dec_function` at every sign-off corner | `make crossings` (`signoff run crossings/crossings.toml -j 2`, outside CI): hold and read SNM, write margin (30 samples), colio_rw, search_delay, droop, dec_wl and energy at ss 1.08 V 85 C, ff 1.08 V 85 C, ff 1.32 V -20 C, ss with bcs and ff with wcs passives; read SNM and write margin at sf and fs over 1.08/1.32 V and -20/85 C; the pattern once at ff 1.32 V -20 C (`signoff sim crossings/crossings.toml pattern --corner ff_cold_highv -j 1`) | every gating row met (SIGNOFF PASS crossings, 57.6 min CPU); worst figures: read SNM 119.9 mV (ff 1.08 V 85 C), write margin 223.7 mV (ss -20 C, bcs), search delay 2.73 ns (ss 85 C), droop 11.2 mV (ff_hot, wcs); pattern errors 0 of 640 checks at ff 1.32 V -20 C (44.4 min); the energy stretch row is over 4 pJ at 1.32 V (4.26 and 4.69 pJ), a condition the specification's row does not name (Corner crossings, Misses) | met |
