@@ -97,8 +97,8 @@ XROW WL15 PREB MLE MLEB MISS15 VDDP VDDA 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tcam_row16
 XLMS miss15b MISS15 VDDP 0 sg13g2_buf_1
 * row 15's contents, (X, Y) = (1, 0) in every cell (the storage cells are bistable)
-.ic v(xrow.ml)={vdd} v(xrow.xr4.xc0.x)={vdd} v(xrow.xr4.xc0.xb)=0 v(xrow.xr4.xc0.y)=0 v(xrow.xr4.xc0.yb)={vdd} v(xrow.xr4.xc1.x)={vdd} v(xrow.xr4.xc1.xb)=0 v(xrow.xr4.xc1.y)=0 v(xrow.xr4.xc1.yb)={vdd} v(xrow.xr4.xc2.x)={vdd} v(xrow.xr4.xc2.xb)=0 v(xrow.xr4.xc2.y)=0 v(xrow.xr4.xc2.yb)={vdd}
-.ic v(xrow.xr4.xc3.x)={vdd} v(xrow.xr4.xc3.xb)=0 v(xrow.xr4.xc3.y)=0 v(xrow.xr4.xc3.yb)={vdd} v(xrow.xc4.x)={vdd} v(xrow.xc4.xb)=0 v(xrow.xc4.y)=0 v(xrow.xc4.yb)={vdd} v(xrow.xc5.x)={vdd} v(xrow.xc5.xb)=0 v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd} v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
+.ic v(xrow.ml)={vdd} v(xrow.xr4.xc0_x)={vdd} v(xrow.xr4.xc0_xb)=0 v(xrow.xr4.xc0_y)=0 v(xrow.xr4.xc0_yb)={vdd} v(xrow.xr4.xc1_x)={vdd} v(xrow.xr4.xc1_xb)=0 v(xrow.xr4.xc1_y)=0 v(xrow.xr4.xc1_yb)={vdd} v(xrow.xr4.xc2_x)={vdd} v(xrow.xr4.xc2_xb)=0 v(xrow.xr4.xc2_y)=0 v(xrow.xr4.xc2_yb)={vdd}
+.ic v(xrow.xr4.xc3_x)={vdd} v(xrow.xr4.xc3_xb)=0 v(xrow.xr4.xc3_y)=0 v(xrow.xr4.xc3_yb)={vdd} v(xrow.xc4.x)={vdd} v(xrow.xc4.xb)=0 v(xrow.xc4.y)=0 v(xrow.xc4.yb)={vdd} v(xrow.xc5.x)={vdd} v(xrow.xc5.xb)=0 v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd} v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
 .ic v(xrow.xc7.x)={vdd} v(xrow.xc7.xb)=0 v(xrow.xc7.y)=0 v(xrow.xc7.yb)={vdd} v(xrow.xc8.x)={vdd} v(xrow.xc8.xb)=0 v(xrow.xc8.y)=0 v(xrow.xc8.yb)={vdd} v(xrow.xc9.x)={vdd} v(xrow.xc9.xb)=0 v(xrow.xc9.y)=0 v(xrow.xc9.yb)={vdd} v(xrow.xc10.x)={vdd} v(xrow.xc10.xb)=0 v(xrow.xc10.y)=0 v(xrow.xc10.yb)={vdd}
 .ic v(xrow.xc11.x)={vdd} v(xrow.xc11.xb)=0 v(xrow.xc11.y)=0 v(xrow.xc11.yb)={vdd} v(xrow.xc12.x)={vdd} v(xrow.xc12.xb)=0 v(xrow.xc12.y)=0 v(xrow.xc12.yb)={vdd} v(xrow.xc13.x)={vdd} v(xrow.xc13.xb)=0 v(xrow.xc13.y)=0 v(xrow.xc13.yb)={vdd} v(xrow.xc14.x)={vdd} v(xrow.xc14.xb)=0 v(xrow.xc14.y)=0 v(xrow.xc14.yb)={vdd}
 .ic v(xrow.xc15.x)={vdd} v(xrow.xc15.xb)=0 v(xrow.xc15.y)=0 v(xrow.xc15.yb)={vdd}
