@@ -111,3 +111,47 @@ simulations unless named otherwise.
    (`dec_wl`, sim, tt). Cause: a minimum over a window that opens on a rising edge measures the
    edge. Fix: `wl_high_mv` is the wordline's level at CLK fall (1200 mV at tt); the minimum over
    the window stays as a check (at least 90% of vdd) and counts in `errors`.
+
+## The whole macro on the extracted core
+
+20. **The pattern's capture flops sampled MISS before the output latch had closed** (Design
+   review, R1): they were clocked from the ideal clock source through one inverter, about 0.2 ns
+   before MLE closes the `mlsa` latch and before PRE recharges the matchlines, so the pattern
+   would have printed errors 0 with no latch at all. Fix: the flops are clocked from the CLK pin
+   through `sg13g2_buf_1`, `sg13g2_dlygate4sd3_1` and `sg13g2_inv_4`, 0.50 ns at tt (chosen from
+   a one-deck comparison of three chains, 0.26, 0.32 and 0.50 ns at tt), and the pattern also
+   samples the MISS pins 0.2 ns before the next CLK rise and, where no search follows, at the end
+   of the next cycle; `miss_hold` shows the hold in a short bench.
+21. **The energy bench never toggled the key latches** (Design review, R3): three searches with
+   one key. Fix: four searches with keys k, not k, k, k, every row missing each; the figure is the
+   second search, whose low phase takes the inverted key. The toggling adds 0.27 to 0.28 pJ a
+   search (`e_key_toggle_pj`, sim energy, tt): 3.45 pJ became 3.77 pJ on the schematic core.
+22. **The search energy passed 4 pJ once the core was extracted and the row wire re-estimated**:
+   4.07 pJ at tt (sim energy, trapezoidal rule), 1.15 pJ of it from VDDA. Causes: the drawn
+   core's matchline and the corrected wire of cells 4..15 (1.5 fF of ML and 2.66 fF of WL a cell
+   from the extraction, against 1.2 fF each estimated for a 6 um cell where the drawn cell is
+   8.17 um wide), and the long delay of `ctrl` (seven kit delay cells), which toggled on every
+   cycle though only a read uses it. Fix: the five cells of the long delay past DSHORT run only
+   while the held RE is 1 (an `sg13g2_and2_1` at their input); the energy is then 3.78 pJ at tt
+   (sim energy, gear), 0.27 pJ of it the key toggling. The 4.07 pJ came from the trapezoidal
+   rule, which misreads this integral (entry 23); a gear run of the circuit before the fix was
+   stopped before its end, so how much of the 0.29 pJ each cause and the fix account for is not
+   measured.
+23. **The trapezoidal rule misread the energy and stopped two pattern corners**: with trap at
+   2 ns steps the energy bench gave 4.55 pJ where gear gives 3.78 pJ for the same circuit (the
+   rule rings on the supply currents of a stiff circuit, and the integral of the current takes
+   the ringing), and the pattern stopped with "timestep too small" at tt (70 ns, node
+   `xbwe.net1`) and ff_hot (230 ns, node `a2`), both at a CLK rise, once the core was extracted;
+   the three other corners ran through with errors 0. Fix: the energy bench runs on gear (with
+   KLU, which only changes the solver); the pattern runs trap with xmu = 0.45, which damps the
+   rule's undamped mode, and then ran through at tt and ff_hot with errors 0 (27,961 and 27,212
+   Newton iterations); with the original tolerances and tmax 1 ns it also ran through. The
+   looser settings that would have halved the iterations (trtol 15, reltol 2e-3) moved the
+   search energy by 2.8% and 2.6% against gear, past the 2% allowed, and were not taken.
+24. **The planted stack-order fault stopped being caught once the core was drawn**: the patch
+   changed only the schematic cell; the drawn core then no longer matched it, its extraction kept
+   Magic's raw net names, and the droop deck stopped at its `.ic` line (a crash, no catch). With
+   the layout script patched alike (the compare gates in the other order, LVS-clean), the swapped
+   stack droops 140.4 mV at ff_hot on the extracted core (176.6 mV with every cell schematic),
+   under the 150 mV of `ml_droop`: the drawn inner node is smaller than the schematic's default
+   junction and shares less charge. The fault stays in, listed in the pending list as not caught.
