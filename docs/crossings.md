@@ -8,8 +8,12 @@ corners (tt, ss_cold, ff_hot, sf_cold, fs_hot) pair process, supply, temperature
 way each; this run takes the pairings that they leave out.
 
 Every figure here is from the schematic: every block as sg13_lv transistors and kit standard cells,
-wire loads as the kit's `cparasitic`, simulated in ngspice with the kit's PSP models. No layout is
-drawn, so no figure is extracted.
+wire loads as the kit's `cparasitic`, simulated in ngspice with the kit's PSP models. The run was
+made on the circuit as it stood before the core `tcam_row4` was drawn (row wire estimated at
+1.2 fF a cell, gear at the benches' former steps, the long delay of `ctrl` on every cycle, the
+pattern's capture flops behind one inverter). The crossings were not run again on the extracted
+core with the corrected row wire; the sign-off corners were (README, Results). No figure here is
+extracted.
 
 ## The run
 

@@ -112,8 +112,9 @@ where 5.2 fF was estimated. Magic's coupling capacitors on ML add up to 8.1 fF (
 rails and inner nodes); the transient counts less, as part of that charge is shared with nets
 that move with ML. WL carries 10.6 fF of extracted coupling against the 4.8 fF estimate, as the
 row is 45 um long where the estimate took 26 um. The drawn ternary cell is 8.17 um wide against
-the 6 um of the estimate, so the 1.2 fF a cell still estimated for cells 4..15 is low by about a
-third (`row16_wire_estimate` in the pending list).
+the 6 um of the estimate, so the 1.2 fF a cell that was estimated for cells 4..15 was low; their
+wire in `tcam_row16` now follows this extraction: 1.5 fF of ML and 2.66 fF of WL a cell (6.1 and
+10.6 fF a lump of four cells).
 
 ## Figures on the extracted core
 
