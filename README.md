@@ -26,77 +26,99 @@ signals: `docs/blocks.md`.
 
 ## Results
 
-Figures of the transistor circuit (schematic: every block as sg13_lv transistors and kit
-standard cells, estimated wire loads as the kit's `cparasitic`). The drawn core `tcam_row4`
-(cells 0..3 of a row with `mlpre` and `mlsa`, `layout/tcam_row4.py`) is extracted: the rows
-marked "extracted" simulate Magic's extraction of it, with the rest of the row schematic; its
-drawing, checks and figures are in `docs/layout.md`. "sim" is one bench at the named corners with
-`signoff sim signoff/tcam.toml BENCH` (the row's own corners unless `--corner` is named); CI runs
-every row at every corner of its row with `signoff run`.
+Figures of the transistor circuit: every block as sg13_lv transistors and kit standard cells,
+wire loads as the kit's `cparasitic`. The drawn core `tcam_row4` (cells 0..3 of a row with
+`mlpre` and `mlsa`, `layout/tcam_row4.py`) is simulated as Magic's extraction of it (capacitance
+only) in every bench that holds a row: "extracted core" below means that core extracted and
+cells 4..15 of the row schematic, with their wire estimated from that extraction; its drawing,
+checks and figures are in `docs/layout.md`. signoff's own table prints every row of
+`signoff/tcam.toml` as "met on the schematic", since the rest of the macro is schematic; the run
+folders' `cells.spice` hold the extracted `tcam_row4`. "CI" is the whole `signoff run` of
+`.ci/run` on a fresh clone of main with an empty HOME, run on 2026-12-25 with every circuit,
+bench and configuration as committed; "sim" is one bench with `signoff sim signoff/tcam.toml BENCH`.
 
 | Row | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|---|
-| function_tt | pattern.errors | 0 | 0 of 640 checks | tt | schematic | sim pattern --corner tt |
-| function | pattern.errors | 0 | 0 of 640 checks at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | schematic | sim pattern --corner C, each corner |
-| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 2.91 ns (-20 C), 2.84 ns (85 C); 2.79 and 2.73 ns on the schematic row | ss_cold 1.08 V | extracted tcam_row4, cells 4..15 schematic | sim search_delay |
-| hold_snm | hold_snm.snm_mv | at least 120 mV, mean - 3 sigma | 350.6 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | sim hold_snm |
-| ml_droop | droop.droop_mv | at most 150 mV | 20.2 mV | ff_hot | schematic | sim droop |
-| search_energy | energy.e_search_pj | at most 4.0 pJ | 3.45 pJ (1.00 pJ of it from VDDA) | tt | schematic | sim energy |
-| standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.94 uA | ff_hot | schematic | sim leakage |
+| function_tt | pattern.errors | 0 | 0 of 768 checks | tt | extracted core | CI |
+| function | pattern.errors | 0 | 0 of 768 checks at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted core | CI |
+| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 3.01 ns (-20 C), 2.94 ns (85 C) | ss_cold 1.08 V | extracted core | CI |
+| hold_snm | hold_snm.snm_mv | at least 120 mV, mean - 3 sigma | 350.6 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
+| ml_droop | droop.droop_mv | at most 150 mV | 21.6 mV | ff_hot | extracted core | CI |
+| search_energy | energy.e_search_pj | at most 4.0 pJ | 3.78 pJ, the key inverted every search (1.13 pJ of it from VDDA, 0.27 pJ the key toggling) | tt | extracted core | CI |
+| standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA | ff_hot | extracted core | CI |
 | model_delay | model.delay_err_pct | at most 15% | not built | tt | model | pending |
-| hold_snm_0v9 (stretch) | hold_snm.snm_mv | at least 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V, 30 samples | schematic | sim hold_snm |
-| read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | sim read_snm |
+| hold_snm_0v9 (stretch) | hold_snm.snm_mv | at least 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V, 30 samples | schematic | CI |
+| read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
 | logic_bench, logic_reset | logic.* | 0 | not built | - | logic | pending |
 | flow_* | flow.* | 0 violations, slack at least 0 | not built | - | flow | pending |
-| write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | sim write_margin |
-| colio_function (project) | colio_rw.errors | 0 | 0 | every corner | schematic | sim colio_rw |
-| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.69 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted tcam_row4, cells 4..15 schematic | signoff run signoff/tcam_row4.toml |
-| miss_hold (project) | miss_hold.errors | 0 | 0 at each corner; the missing row's MISS stays within 3.7 mV of vdd from CLK fall to the next CLK rise (`miss_low_mv`, ff_hot) | every corner | schematic | sim miss_hold |
-| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 2.94 ns worst (mean 2.84, sigma 0.047) | ss_cold 1.08 V -20 C, 30 samples | schematic | sim search_delay --corner ss_cold |
-| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 22.8 mV worst (mean 20.5, sigma 1.3) | ff_hot, 30 samples | schematic | sim droop --corner ff_hot |
-| colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | schematic | sim colio_rw --corner sf_cold |
-| dec_function (project) | dec_wl.errors | 0 | 0 | every corner | schematic | sim dec_wl |
+| write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | CI |
+| colio_function (project) | colio_rw.errors | 0 | 0 | every corner | schematic | CI |
+| miss_hold (project) | miss_hold.errors | 0 | 0 at each corner; the missing row's MISS stays within 3.8 mV of vdd from CLK fall to the next CLK rise (`miss_low_mv`, ff_hot) | every corner | extracted core | CI |
+| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 3.25 ns worst (mean 3.07, sigma 0.073) | ss_cold 1.08 V -20 C, 30 samples | extracted core | CI |
+| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 24.4 mV worst (mean 22.0, sigma 1.1) | ff_hot, 30 samples | extracted core | CI |
+| colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | schematic | CI |
+| dec_function (project) | dec_wl.errors | 0 | 0 | every corner | extracted core on WL15 | CI |
+| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.69 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
+| tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
 
-Other figures the benches print (schematic, sim): CLK pin to searchline 1.33 ns at ss_cold
--20 C (`t_sl_x_ns`, the plan's slice was 0.8 ns; the whole path still meets 4 ns); peak VDDA
-current after CLK fall 1.43 mA at tt (`i_pre_peak_ua`); smallest bitline split at SAE rise
-1219 mV and slowest sense-amplifier resolve (SAE to DONE of all 16 columns) 561 ps in the pattern
-at tt, 1096 mV and 919 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's sense amplifier resolves in 286 ps at ss_cold
-(`colio_rw`, trap with a 500 ps step; 279 ps with gear and 100 ps). The missing cell's stored 1 dips 45.4 mV below vdd while its stack discharges the
-matchline at ss_cold -20 C, 47.3 mV at 85 C (`q_dip_mv`, `search_delay`; over 30 mismatch
-samples at -20 C mean 44.8 mV, sigma 1.0 mV, worst 47.1 mV).
-(`colio_rw`); CLK pin to the addressed wordline at vdd/2 0.87 ns at tt and 1.38 ns at ss_cold, the
-wordline below 10% of vdd 0.65 ns (ff_hot) to 1.03 ns (ss_cold) before the bitline precharge
-returns (`dec_wl`: `t_wl_ns`, `t_wl_pre_ns`).
+Other figures the benches print (CI unless named): CLK pin to searchline 1.33 ns at ss_cold
+-20 C (`t_sl_x_ns`; the plan's slice was 0.8 ns, and the whole path meets 4 ns with 0.99 ns to
+spare, so the control path is left as it is: Design review, R5); peak VDDA current after CLK
+fall 1.41 mA at tt (`i_pre_peak_ua`); smallest bitline split at SAE rise and slowest
+sense-amplifier resolve (SAE to DONE of all 16 columns) in the pattern 893 mV and 549 ps at tt,
+816 mV and 943 ps at ss_cold (`bl_split_mv`, `t_sa_ps`); one column's sense amplifier resolves in
+286 ps at ss_cold (`colio_rw`). The missing cell's stored 1 dips 45.2 mV below vdd while its stack
+discharges the matchline at ss_cold -20 C, 46.9 mV at 85 C (`q_dip_mv`, `search_delay`; 30
+mismatch samples at -20 C: mean 45.4 mV, worst 47.4 mV). CLK pin to the addressed wordline at
+vdd/2 0.90 ns at tt and 1.44 ns at ss_cold (`dec_wl`, `t_wl_ns`). The pattern's capture flops
+are clocked 0.42 ns (ff_hot) to 0.71 ns (ss_cold) after the CLK pin falls (`t_capclk_ns`).
+
+The drawn core: 45.22 x 3.86 um (174.55 um2), a ternary cell 8.17 x 3.53 um; its matchline
+(core alone) extracts at 16.24 fF at tt against the schematic estimate of 15.55 fF (`ml_cap`,
+sim on `signoff/tcam_row4.toml`; the Drawn core document).
 
 Corner crossings (`make crossings`, schematic, outside CI; the Corner crossings document): each
 block's shortest bench at slow and hot, fast and hot at 1.08 V, fast and cold at 1.32 V, the skews
 over both supplies and temperatures, and the passives against the transistors met every row, and
-the pattern met (0 errors) at ff 1.32 V -20 C. Energy per search is over 4 pJ at 1.32 V (4.26 pJ
-at ff -20 C, 4.69 pJ at ff 85 C with worst-case wire capacitance), where no row of the
-specification applies (its energy row is at typical).
+the pattern met (0 errors) at ff 1.32 V -20 C. That run was made on the circuit before the core
+was drawn and before the row wire and the long delay of `ctrl` changed; it was not repeated.
+Energy per search was over 4 pJ at 1.32 V there (4.26 pJ at ff -20 C, 4.69 pJ at ff 85 C with
+worst-case wire capacitance), where no row of the specification applies (its energy row is at
+typical).
 
-Cost of the benches (DR6 of the design review), measured at tt unless named, one ngspice thread:
+Cost of the benches (DR6 of the design review), from the CI run above (8 cores, one ngspice
+thread a run, every run of the configuration side by side):
 
-| Bench | Circuit | Time points | Run time | minutes |
-|---|---|---|---|---|
-| pattern | whole macro, 40 cycles (800 ns) | 7,899 (7,358 to 8,264 over the five corners; the plan's budget was 5,000) | 44.5 min (five corners side by side on 8 cores, 42 to 45 min each) | 90 |
-| energy | whole macro, 3 cycles | 666 | 3.4 min | 30 (default) |
-| leakage | whole macro, 100 ns after a DC start | 60 | 11.7 min at ff_hot (mostly the DC operating point) | 30 (default) |
-| search_delay | two rows, 16 searchline drivers, ctrl | 264 (5 ns, both paths in one run) | 18 s a run at ss_cold | 10 |
-| droop | one row, 16 searchline drivers, ctrl | 292 to 299 at ff_hot | 15.5 s a run | 30 (default) |
-| colio_rw | one column and its periphery | 1,432 to 1,463 at sf_cold | 19.5 s a run | 10 |
-| miss_hold | two rows, 16 searchline drivers, ctrl | 447 to 461 (21 ns) over the five corners | 20 s a run | 10 |
+| Bench | Circuit | Time points | Newton iterations | Run time | minutes |
+|---|---|---|---|---|---|
+| pattern | whole macro, 40 cycles (792 ns); trap with xmu 0.45, KLU, tstep 1 ns, tmax 2 ns | 3,708 at tt (3,568 to 3,846 over the five corners; the plan's budget is 5,000) | 25,126 at tt (24,315 to 28,375); 41,000 with gear before | 21.9 min at tt, 21.5 to 24.8 min over the corners | 60 |
+| energy | whole macro, 4 cycles, gear with KLU, tmax 0.25 ns | 772 | 4,018 | 3.6 min | 30 (default) |
+| leakage | whole macro, 300 ns from the standby state (`.ic`, `uic`), trap with KLU | 186 | 647 | 0.7 min at ff_hot (11.7 min before, mostly the DC operating point) | 30 (default) |
+| search_delay | two rows, 16 searchline drivers, ctrl | 264 (5 ns, both paths in one run) | - | about 18 s a run | 10 |
+| droop | one row, 16 searchline drivers, ctrl | about 300 | - | about 16 s a run | 30 (default) |
+| colio_rw | one column and its periphery | about 1,450 | - | about 20 s a run | 10 |
+| miss_hold | two rows, 16 searchline drivers, ctrl | 447 to 461 (21 ns) | - | about 20 s a run | 10 |
+| dec_wl | ctrl, dec4to16, one real row on WL15, one row's access gates on each other wordline, 40 ns | - | - | about 40 s a run | 10 |
 
-The four short benches above are CPU seconds a run, averaged over the runs of one `signoff sim`
-with `-j 2` (30 mismatch samples for the first three) on this 8-core machine while it was shared
-and loaded (load average 8 to 9). The three mismatch rows take 30 runs each: search_delay 8.9,
-droop 7.8 and colio_rw 9.8 CPU-minutes, 26.4 in all.
-| dec_wl | ctrl, dec4to16, one real row on WL15, one row's access gates on each other wordline, 40 ns | one run | 36 s (3.5 min CPU for the five corners) | 10 |
+The short benches' run times are CPU seconds a run from `signoff sim` with `-j 2` on this machine
+while it was shared (load average 8 to 9); the three mismatch rows take 30 runs each, about
+26 CPU-minutes together.
 
-The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 41.4 min (2,486 s):
-signoff's rows 2,467 s, nearly all of it the five pattern corners side by side, and the planted
-fault 16 s.
+Method and tolerances of the whole-macro decks (the pattern's cost, Design failures 23): the
+pattern's iterations went from about 41,000 (gear, tmax 0.25 ns) to 25,126 at tt, 61%, not the
+half that was aimed at (`pattern_newton_iterations` in the pending list); errors stay 0 of 768
+checks at all five corners. The energy figure under the trapezoidal rule moved +1.0% (xmu 0.5)
+and +1.3% (xmu 0.45) against gear on the former deck (3.446 pJ; sim energy, tt), but the rule
+misread the energy by 20% once the core was extracted, so the energy bench stays on gear. The
+leakage bench from `.ic` and `uic` gives 0.9453 uA against 0.9417 uA from its former DC start
+(+0.4%, sim leakage, ff_hot, before the core was extracted), flat to 0.26% between its last two
+50 ns windows. Search delay moved by under 0.5% when its deck went to trap (the search-path
+benches' own runs, Review table, R2).
+
+The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 25.9 min wall and
+160.3 CPU-minutes of user time (plus 1.0 of system time): the five pattern corners 113 CPU-minutes,
+everything else about 47. On a 2-core machine that is about 80 minutes of wall time, by the CPU
+time; it was not run on one.
 
 Every figure names the bench and corner of the run that made it and whether it comes from the
 schematic, an extracted layout or the model. What is not met or not built stands in
@@ -125,8 +147,9 @@ wrapper keeps a valid bit per row.
 - The main job, the whole macro writing, reading back and searching its pattern at typical:
   `make pattern` (that is `signoff sim signoff/tcam.toml pattern --corner tt`).
 - The tests, as CI runs them: `make test` (generated files current, unit tests, the pending
-  list, then `signoff run signoff/tcam.toml` whole, whose verdict is the last line). `.ci/run` installs what it uses
-  and runs `make test`.
+  list, the drawn core, then `signoff run` whole on `signoff/tcam.toml` and
+  `signoff/tcam_row4.toml`, whose verdicts are the last lines). `.ci/run` installs what it uses
+  (pytest and gdstk from PyPI) and runs `make test`.
 - The corner crossings, once, outside CI: `make crossings` (that is `signoff run
   crossings/crossings.toml -j 2`; results under `build/signoff/crossings`, written up in
   the Corner crossings document).
@@ -158,7 +181,8 @@ failed is on the pending list.
   that CI does not run it.
 - `dun_tcam/`: the largest-square SNM extraction. `tests/`: its tests and the netlist checks.
 - `design/gmid/`: gm/ID and delay tables and their generator.
-- `docs/`: block list, cell sizing, design failures, review table; `doc/design_review.rst`: the
+- `docs/`: block list, cell sizing, the drawn core, the corner crossings, design failures, review
+  table; `doc/design_review.rst`: the
   cases of the plan's second review that held, and what the design does about each.
 - `tests/faults/`: planted circuit and layout faults, each a patch that `signoff run` applies to a
   copy (`[[fault]]` in `signoff/tcam.toml` and `signoff/tcam_row4.toml`); the first lines of each say that it is a deliberate test bug.

@@ -153,5 +153,6 @@ simulations unless named otherwise.
    Magic's raw net names, and the droop deck stopped at its `.ic` line (a crash, no catch). With
    the layout script patched alike (the compare gates in the other order, LVS-clean), the swapped
    stack droops 140.4 mV at ff_hot on the extracted core (176.6 mV with every cell schematic),
-   under the 150 mV of `ml_droop`: the drawn inner node is smaller than the schematic's default
+   and 126.5 mV once the wire of cells 4..15 follows the extraction (CI), under the 150 mV of
+   `ml_droop`: the drawn inner node is smaller than the schematic's default
    junction and shares less charge. The fault stays in, listed in the pending list as not caught.

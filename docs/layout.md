@@ -124,22 +124,24 @@ wire in `tcam_row16` now follows this extraction: 1.5 fF of ML and 2.66 fF of WL
   budget's slice for the single-stack discharge to the trip, Architecture, Budgets): 0.40 ns at
   tt, 0.69 ns at ss_cold, 0.29 ns at ff_hot (signoff run); the schematic core gives 0.33, 0.56 and
   0.23 ns (`signoff sim ... --schematic`).
-- Search delay (`signoff sim signoff/tcam.toml search_delay --corner ss_cold`, the row's -20 and
-  85 C, with `tcam_row4` extracted through its `[[cell]]` entry and cells 4..15 schematic):
-  t_miss_ns 2.91 ns at -20 C and 2.84 ns at 85 C, against 2.79 and 2.73 ns on the schematic row
-  and the 4.0 ns limit; CLK to SL 1.33 ns at -20 C, as before. The run's deck takes the extracted
-  `tcam_row4` (its `cells.spice` holds Magic's subcircuit, and the deck has no schematic one). The
-  margin, 1.09 ns, is over the 0.5 ns below which the review asked to shorten the control path.
-- Matchline droop (`droop` at ff_hot, 10 ns evaluate): 19.0 mV with the core extracted, from a
-  copy of the droop deck outside the repository whose `.ic` names cells 0..3 as the extraction
-  does (`signoff sim` on that copy with the same `[[cell]]` entry); 21.5 mV on the schematic core,
-  which now has no wire (`signoff sim signoff/tcam.toml droop --corner ff_hot --schematic`), and
-  17.8 mV before, with its 5.2 fF estimate. The committed droop deck is not yet renamed.
+- Search delay (row `search_delay`, ss_cold at -20 and 85 C, with `tcam_row4` extracted through
+  its `[[cell]]` entry in `signoff/tcam.toml` and cells 4..15 schematic): 2.91 ns at -20 C and
+  2.84 ns at 85 C at first (sim, former row wire, lightest searchline load), against 2.79 and
+  2.73 ns on the schematic row; with the row wire of cells 4..15 from this extraction and the
+  other rows' heaviest load on the searchlines, 3.01 ns at -20 C and 2.94 ns at 85 C (CI),
+  against the 4.0 ns limit: 0.99 ns of margin, over the 0.5 ns below which the review asked to
+  shorten the control path. The run's deck takes the extracted `tcam_row4` (its `cells.spice`
+  holds Magic's subcircuit, and the deck has no schematic one).
+- Matchline droop (`droop` at ff_hot, 10 ns evaluate): 21.6 mV with the core extracted (CI);
+  24.4 mV the worst of 30 mismatch samples (row `ml_droop_mismatch`, CI).
+- Every deck that holds a row (`pattern`, `energy`, `leakage`, `search_delay`, `droop`,
+  `miss_hold`, `dec_wl`) names cells 0..3 as the extraction does and simulates the extracted
+  core in CI.
 
 ## Not done
 
 - No wire resistance is extracted (capacitance only, as the tool notes ask); no antenna or density
   check is run on the core.
-- With `tcam_row4` extracted in `signoff/tcam.toml`, `droop`, `pattern`, `energy` and `leakage`
-  still set cells 0..3 by schematic names and stop at their `.ic` lines (`extracted_ic_names` in
-  the pending list): only `search_delay` has been run on the extracted core.
+- Cells 4..15 of each row stay schematic, their compare stacks with the model's default junctions
+  (no as/ad taken from the drawing), which give the inner nodes more capacitance than the drawn
+  cell has.

@@ -12,13 +12,13 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 
 | Finding | Fix in the design | Test or run | Result | State |
 |---|---|---|---|---|
-| DR1 inputs change on the edge that ends the operation | `dlat` input latches in `ctrl`, `dec4to16`, `colio`, `sldrv`, closed from CLK rise until PRE; SAE from the held RE | `pattern`: every change of operation (W-R, R-W, W-S, S-W, R-S, S-R), inputs switching 0.15 ns after CLK fall through kit buffers; rows `function_tt` and `function` | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met |
-| DR2 bitline precharge collapses the read split | sequencer: WL and write driver off, SAE, then BL precharge only at PRE after DONE of all 16 columns (or the long delay, case 1 below); precharge static on search and idle cycles | row `function` at sf_cold and ss_cold; `pattern` prints `bl_split_mv` (smallest bitline split at SAE rise over every read and column) and `t_sa_ps` (SAE rise to DONE of all columns, slowest read); `colio_rw` prints both for one column at every corner | smallest bitline split at SAE rise 1096 mV (ss_cold), 1098 mV (sf_cold), 1219 mV (tt); slowest SAE to DONE of all columns 919 ps (ss_cold), 696 ps (sf_cold), 561 ps (tt); errors 0 at every corner (sim pattern, each corner); one column: 1106 mV and 286 ps at ss_cold (sim colio_rw; 279 ps with the deck's former gear and 100 ps step) | met |
-| DR3 MISS reset by its capture edge | clocked output latch in `mlsa`, transparent while MLE (CLK and held SE), holding MISS through the low phase | `pattern` captures MISS with `sg13g2_dfrbpq_1` on a buffered CLK fall and counts wrong flags in `errors`; `miss_hold` samples MISS after the matchline precharge and before the next CLK rise (R1 below); the logic bench's SE qualification is not built (`logic`) | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met for the macro; the logic bench is not built (open, `logic`) |
-| DR4 a latch clocked at CLK rise decides before ML moves | sense inverter with a long-L keeper (half latch), then the output latch; no strobed latch | row `search_delay` (ss_cold at -20 and 85 C) and `function` at every corner | 2.79 ns at -20 C and 2.73 ns at 85 C against at most 4 ns (sim search_delay, ss_cold, schematic row); 2.91 and 2.84 ns with `tcam_row4` extracted (same run, cells 4..15 schematic); `function` errors 0 at every corner (sim pattern, schematic) | search delay met on the extracted core (sim, not yet in a whole CI run); `function` on the extracted core waits for the pattern's `.ic` names (open, `extracted_ic_names`) |
-| DR5 precharge overlapped searchlines; energy split missed terms | ML and BL precharge only at PRE, after a real `sldrv` replica's searchline has fallen; BL precharge static on search cycles; energy from one CLK rise to the next | row `search_energy`; the `energy` bench also prints `i_pre_peak_ua`, the peak VDDA current after CLK fall | 3.45 pJ a search (1.00 pJ of it from VDDA) against at most 4.0 pJ; peak VDDA current 1.43 mA after CLK fall (sim energy, tt) | met |
-| DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit 0.25 ns maximum step and no print step; time points counted in each whole-macro deck (`time_points`) | measured time points and run time at tt in the README's bench table; `minutes` set from them with 2x margin; CI's total time recorded | pattern 7,899 time points and 44.5 min at tt (five corners side by side on 8 cores, 42 to 45 min each; 7,358 to 8,264 points), over the plan's 5,000 points; energy 666 points, 3.4 min; `minutes` 90 for the pattern (2x the measured time); whole CI on a fresh clone 41.4 min on 8 cores | open: the pattern's 5,000-point budget is missed (`pattern_time_points`); at reltol = 3e-3 it took 5,351 points but stopped with "timestep too small" (Design failures, Whole macro) |
-| DR7 keeper in no budget; droop split | keeper 0.15/4.0 um: 1.33 uA at sf_cold against 34 uA from one stack (3.9%, at most 5%), 1.59 uA at ff_hot against 15 nA of row leakage (about 100x, at least 10x) (`row_char`, `row_cml`, sim) | rows `search_delay`, `ml_droop` and `function` at sf_cold | droop 20.2 mV at ff_hot against at most 150 mV (sim droop; 17.8 mV before the deck's step was corrected, Design failures 13), 22.8 mV worst of 30 mismatch samples (row `ml_droop_mismatch`); search delay 2.79 ns at ss_cold (sim search_delay); `function` errors 0 at sf_cold (sim pattern) | met |
+| DR1 inputs change on the edge that ends the operation | `dlat` input latches in `ctrl`, `dec4to16`, `colio`, `sldrv`, closed from CLK rise until PRE; SAE from the held RE | `pattern`: every change of operation (W-R, R-W, W-S, S-W, R-S, S-R), inputs switching 0.15 ns after CLK fall through kit buffers; rows `function_tt` and `function` | errors 0 of 768 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (CI, extracted core; 640 checks before the MISS pins were sampled too) | met |
+| DR2 bitline precharge collapses the read split | sequencer: WL and write driver off, SAE, then BL precharge only at PRE after DONE of all 16 columns (or the long delay, case 1 below); precharge static on search and idle cycles | row `function` at sf_cold and ss_cold; `pattern` prints `bl_split_mv` (smallest bitline split at SAE rise over every read and column) and `t_sa_ps` (SAE rise to DONE of all columns, slowest read); `colio_rw` prints both for one column at every corner | smallest bitline split at SAE rise 816 mV (ss_cold), 803 mV (sf_cold), 893 mV (tt); slowest SAE to DONE of all columns 943 ps (ss_cold), 682 ps (sf_cold), 549 ps (tt); errors 0 at every corner (CI, extracted core, wordline wire from the extraction; 1096, 1098 and 1219 mV with the former wire estimate); one column: 1106 mV and 286 ps at ss_cold (sim colio_rw; 279 ps with the deck's former gear and 100 ps step) | met |
+| DR3 MISS reset by its capture edge | clocked output latch in `mlsa`, transparent while MLE (CLK and held SE), holding MISS through the low phase | `pattern` captures MISS with `sg13g2_dfrbpq_1` clocked from the CLK pin through about 0.5 ns of kit cells and also samples the MISS pins after the precharge and through the next cycle (R1); `miss_hold` and its planted fault `mle_ungated`; the logic bench's SE qualification is not built (`logic`) | errors 0 of 768 checks at each corner (CI); `miss_hold` errors 0 at each corner, and 2 at each corner with MLE made from the held SE alone (CI, faults) | met for the macro; the logic bench is not built (open, `logic`) |
+| DR4 a latch clocked at CLK rise decides before ML moves | sense inverter with a long-L keeper (half latch), then the output latch; no strobed latch | row `search_delay` (ss_cold at -20 and 85 C, extracted `tcam_row4`) and `function` at every corner | 3.01 ns at -20 C and 2.94 ns at 85 C against at most 4 ns (CI, ss_cold; extracted core, cells 4..15 schematic with the wire from the extraction, the other rows' heaviest load on the searchlines); `function` errors 0 at every corner (CI) | met |
+| DR5 precharge overlapped searchlines; energy split missed terms | ML and BL precharge only at PRE, after a real `sldrv` replica's searchline has fallen; BL precharge static on search cycles; energy from one CLK rise to the next; the long delay of `ctrl` runs only on read cycles (Design failures 22) | row `search_energy`, now with the key inverted every search (R3); the `energy` bench also prints `i_pre_peak_ua`, the peak VDDA current after CLK fall | 3.78 pJ a search (1.13 pJ of it from VDDA, 0.27 pJ the key toggling) against at most 4.0 pJ; peak VDDA current 1.41 mA after CLK fall (CI, energy, tt, gear, extracted core) | met |
+| DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit maximum step and no print step; trap with xmu 0.45 and KLU, tstep 1 ns, tmax 2 ns; time points and Newton iterations counted in each whole-macro deck (`time_points`, `rusage all`) | measured time points, iterations and run time in the README's bench table; `minutes` set from them with 2x margin; CI's total time and CPU time recorded | pattern 3,568 to 3,846 time points over the five corners (the plan's 5,000 met), 25,126 Newton iterations at tt (61% of the 41,000 before), 21.5 to 24.8 min a corner, five side by side; whole CI on a fresh clone 25.9 min wall and 160.3 CPU-minutes on 8 cores | met for the 5,000-point budget and the 180 CPU-minutes; open for half the iterations (`pattern_newton_iterations`) |
+| DR7 keeper in no budget; droop split | keeper 0.15/4.0 um: 1.33 uA at sf_cold against 34 uA from one stack (3.9%, at most 5%), 1.59 uA at ff_hot against 15 nA of row leakage (about 100x, at least 10x) (`row_char`, `row_cml`, sim) | rows `search_delay`, `ml_droop` and `function` at sf_cold | droop 21.6 mV at ff_hot against at most 150 mV (CI, extracted core; 17.8 mV before the deck's step was corrected, Design failures 18), 24.4 mV worst of 30 mismatch samples (row `ml_droop_mismatch`, CI); search delay 3.01 ns at ss_cold (CI); `function` errors 0 at sf_cold (CI) | met |
 | DR8 cell ratio 1.5 misses read SNM | cell ratio PD/PG = 0.40/0.20 = 2.0, chosen from the gm/ID tables and the butterfly (Storage-cell sizing) | stretch row `read_snm`, every corner, 30 samples | mean - 3 sigma 119.9 mV worst (ff_hot), 128.6 mV at fs_hot (sim, 30 samples each corner) | met |
 | minor: power-up (1, 1) matches when its key bit is masked | the wrapper's valid bit per row | logic bench | the wrapper is not built | open (`logic`) |
 | minor: gate tunnelling share of leakage | - | the leakage bench does not split gate current from junction and channel current yet | not run | open (`leakage_gate_share`) |
@@ -28,17 +28,19 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 
 | Case | Fix in the design | Test or run | Result | State |
 |---|---|---|---|---|
-| 1. PRE can lock up at power-up, so the first write is lost | `ctrl` sets PRE from CLK low after DSHORT and the replica searchline, and on a read after DONE of all columns or after DLONG (seven kit delay cells), so a sense amplifier that never resolves cannot hold PRE off | `pattern` starts with the held RE latch at 1, PRE off and every bitline at 0 V (`.ic`, `uic`); its first operation writes entry 0, read back in cycle 14 | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met |
+| 1. PRE can lock up at power-up, so the first write is lost | `ctrl` sets PRE from CLK low after DSHORT and the replica searchline, and on a read after DONE of all columns or after DLONG (seven kit delay cells), so a sense amplifier that never resolves cannot hold PRE off | `pattern` starts with the held RE latch at 1, PRE off and every bitline at 0 V (`.ic`, `uic`); its first operation writes entry 0, read back in cycle 14 | errors 0 of 768 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (CI, extracted core) | met |
 | 2. No bench checks writing under mismatch | - (the cell already had 291 mV nominal) | `write_margin`: one `sram6t` in its column through a two-device write-driver stack, bisection on the wordline level; project row `write_margin`, mean - 3 sigma at least 40 mV at sf_cold, 1.08 V, 30 samples (40 mV covers 512 cells at 99.9% macro yield for a sigma up to 24.7 mV) | mean 292.3 mV, sigma 22.3 mV, mean - 3 sigma 225.4 mV (sim, sf_cold) | met |
-| 3. Readback reports a correct 1 when X has failed to clear | `colio` decodes RM = XNOR(X, Y), RD = Y: (1, 1) reads RD = 1, RM = 1, which no legal state gives | `pattern` reads entry 15 while it still holds its power-up contents, which include (1, 1) cells (the generator asserts one), and checks RD and RM against this decode | errors 0 of 640 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (sim pattern, each corner) | met |
+| 3. Readback reports a correct 1 when X has failed to clear | `colio` decodes RM = XNOR(X, Y), RD = Y: (1, 1) reads RD = 1, RM = 1, which no legal state gives | `pattern` reads entry 15 while it still holds its power-up contents, which include (1, 1) cells (the generator asserts one), and checks RD and RM against this decode | errors 0 of 768 checks at each of tt, ss_cold, ff_hot, sf_cold and fs_hot (CI, extracted core) | met |
 
 ## Review of the landed circuit
 
 | Finding | Fix in the design | Test or run | Result | State |
 |---|---|---|---|---|
-| R1 the pattern cannot see whether the MISS latch holds | none needed in `mlsa`: its output latch holds MISS while MLE = 0 | `miss_hold`: two `tcam_row16` (one missing in one bit, one matching) under the real `ctrl` and 16 real `sldrv`, one search and the whole low phase; MISS of each row sampled 0.1 ns before CLK falls, 0.2 ns after the missing row's ML is back at 95% of vdd, and 0.1 ns before the next CLK rise; project row `miss_hold` (`miss_hold.errors` at most 0, every corner) | errors 0 at each of tt, ss_cold, ff_hot, sf_cold and fs_hot; the missing row's MISS stays within 3.7 mV of vdd from CLK fall to the next rise (`miss_low_mv`, ff_hot), the matching row's under 4.3 mV (`match_high_mv`) (sim miss_hold, each corner); a copy with the output latch left transparent, and one with the latch reset while closed, gave errors 2 at tt; a copy without the latch's feedback inverter passed at tt and ff_hot, holding its node on capacitance through one 10 ns low phase | met for the short bench; the pattern's capture of MISS behind a clock delay is not part of this line |
-| R2 `search_delay` loads each searchline with the lightest state of the other rows | the bench, not the circuit: each searchline carries 14 more rows' compare stacks with the storage-gated device on and the inner node on a matchline held at VDDA, and the other real row; both paths (X through an SL driver, Y through an SLB driver) in one run of two rows | `search_delay` (row `search_delay`, ss_cold at -20 and 85 C; project row `search_delay_mismatch`, ss_cold -20 C, 30 samples, every sample at most 4 ns) | heaviest against lightest load: 2.792 -> 2.798 ns at -20 C, 2.731 -> 2.736 ns at 85 C (one row, gear with a 20 ps step); the bench as it stands prints 2.788 ns at -20 C and 2.727 ns at 85 C (sim search_delay, ss_cold); 30 mismatch samples at -20 C: mean 2.837 ns, sigma 0.047 ns, worst 2.943 ns (sim search_delay --corner ss_cold) | met |
-| R4 the stored 1 of a missing cell dips while its stack discharges the matchline | none: a figure for the datasheet | `search_delay` prints `q_dip_mv`: vdd less the lowest level of node x (X path) or y (Y path) of the missing cell 15 from the CLK edge on, the larger of the two | 45.4 mV at ss_cold -20 C, 47.3 mV at 85 C (sim search_delay; 46.1 mV at -20 C with gear and a 5 ps step); 30 mismatch samples at -20 C: mean 44.8 mV, sigma 1.0 mV, worst 47.1 mV | met |
+| R1 the pattern cannot see whether the MISS latch holds | none needed in `mlsa`: its output latch holds MISS while MLE = 0 | `miss_hold`: two `tcam_row16` (one missing in one bit, one matching) under the real `ctrl` and 16 real `sldrv`, one search and the whole low phase; MISS of each row sampled 0.1 ns before CLK falls, 0.2 ns after the missing row's ML is back at 95% of vdd, and 0.1 ns before the next CLK rise; project row `miss_hold` (`miss_hold.errors` at most 0, every corner) | errors 0 at each of tt, ss_cold, ff_hot, sf_cold and fs_hot; the missing row's MISS stays within 3.7 mV of vdd from CLK fall to the next rise (`miss_low_mv`, ff_hot), the matching row's under 4.3 mV (`match_high_mv`) (sim miss_hold, each corner); a copy with the output latch left transparent, and one with the latch reset while closed, gave errors 2 at tt; a copy without the latch's feedback inverter passed at tt and ff_hot, holding its node on capacitance through one 10 ns low phase ; on the extracted core errors 0 at each corner (CI). The pattern's capture flops are now clocked from the CLK pin through `sg13g2_buf_1`, `sg13g2_dlygate4sd3_1` and `sg13g2_inv_4` (0.42 to 0.71 ns after the CLK fall over the corners, `t_capclk_ns`), and the pattern samples the MISS pins 0.2 ns before the next CLK rise and, where no search follows, at the end of the next cycle: errors 0 of 768 at each corner (CI). Planted fault `mle_ungated` (MLE from the held SE alone) fails `miss_hold` at every corner (CI, faults) | met; a latch without its feedback inverter still passes (it holds on capacitance through a 10 ns low phase) |
+| R2 `search_delay` loads each searchline with the lightest state of the other rows | the bench, not the circuit: each searchline carries 14 more rows' compare stacks with the storage-gated device on and the inner node on a matchline held at VDDA, and the other real row; both paths (X through an SL driver, Y through an SLB driver) in one run of two rows | `search_delay` (row `search_delay`, ss_cold at -20 and 85 C; project row `search_delay_mismatch`, ss_cold -20 C, 30 samples, every sample at most 4 ns) | heaviest against lightest load: 2.792 -> 2.798 ns at -20 C, 2.731 -> 2.736 ns at 85 C (one row, gear with a 20 ps step); the bench as it stands prints 2.788 ns at -20 C and 2.727 ns at 85 C (sim search_delay, ss_cold); 30 mismatch samples at -20 C: mean 2.837 ns, sigma 0.047 ns, worst 2.943 ns (sim search_delay --corner ss_cold) ; on the extracted core with the row wire from the extraction: 3.01 ns at -20 C and 2.94 ns at 85 C (CI, ss_cold) | met |
+| R3 `energy` never toggled the key latches | the bench, and `ctrl`: its long delay runs only on read cycles, so that the figure with the key toggling stays under 4 pJ (Design failures 21, 22) | `energy`: four searches with keys k, not k, k, k, every row missing each; `e_search_pj` is the search whose low phase takes the inverted key, `e_key_toggle_pj` what the toggling adds over the next search, whose key stays | 3.78 pJ with the toggling, 0.27 pJ of it the toggling (CI, energy, tt); 3.45 pJ before, with one key and the former circuit | met |
+| R4 the stored 1 of a missing cell dips while its stack discharges the matchline | none: a figure for the datasheet | `search_delay` prints `q_dip_mv`: vdd less the lowest level of node x (X path) or y (Y path) of the missing cell 15 from the CLK edge on, the larger of the two | 45.4 mV at ss_cold -20 C, 47.3 mV at 85 C (sim search_delay; 46.1 mV at -20 C with gear and a 5 ps step); 30 mismatch samples at -20 C: mean 44.8 mV, sigma 1.0 mV, worst 47.1 mV ; on the extracted core: 45.2 mV at -20 C, 46.9 mV at 85 C (CI, ss_cold) | met |
+| R5 half of the search delay is control (CLK to PREB, then to SL) | none: the extracted row leaves more than 0.5 ns of margin, so the path stays as it is and keeps the DR5 order (ML precharge off before the searchline rises) | row `search_delay` on the extracted core, ss_cold at -20 and 85 C; `t_sl_x_ns` prints CLK pin to searchline | 3.01 ns at -20 C (0.99 ns of margin to 4 ns), 2.94 ns at 85 C; CLK to SL 1.33 ns at -20 C (CI, ss_cold, extracted core, heaviest searchline load) | met (no change needed) |
 
 ## Corner crossings
 
