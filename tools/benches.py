@@ -216,7 +216,7 @@ def compose(name, values):
     return lines + [line]
 
 
-def sample_loop(group, nodes, times, want, what):
+def sample_loop(group, nodes, times, what):
     """Control lines that sample each node at each time of vector `times` and count every level
     that differs from its expected vector x_NODE (and every missing sample) in `errors`."""
     return [
@@ -269,8 +269,8 @@ def pattern_deck():
     saves += ["v(xdut.sae)", "v(xdut.xctrl.done)"]
     saves += [f"v(xdut.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
-    # Trapezoidal integration with KLU and a 2 ns ceiling on the step: two thirds of the Newton
-    # iterations of gear with a 0.25 ns ceiling, and under half its run time. xmu = 0.45 damps
+    # Trapezoidal integration with KLU and a 2 ns ceiling on the step: 61% of the Newton
+    # iterations of gear with a 0.25 ns ceiling at tt, and under half its run time. xmu = 0.45 damps
     # the rule slightly: undamped, it stopped with "timestep too small" at tt and ff_hot once
     # the core was extracted (Design failures, Whole macro: the pattern's cost)
     lines.append(".option method=trap klu xmu=0.45")
@@ -309,9 +309,9 @@ def pattern_deck():
         lines += compose(f"x_{node}", [want[f"missq{r}"][c] for c, _ in pin_cycles])
     checks = len(reads) * len(rd_nodes) + len(searches) * N + len(pin_cycles) * N
     lines.append("let errors = 0")
-    lines += sample_loop("rd", rd_nodes, "t_rd", want, "read data")
-    lines += sample_loop("cap", cap_nodes, "t_cap", want, "captured MISS")
-    lines += sample_loop("pin", pin_nodes, "t_pin", want, "MISS held at the pins")
+    lines += sample_loop("rd", rd_nodes, "t_rd", "read data")
+    lines += sample_loop("cap", cap_nodes, "t_cap", "captured MISS")
+    lines += sample_loop("pin", pin_nodes, "t_pin", "MISS held at the pins")
     # Design review DR2: the smallest bitline split at SAE rise over every read and column, and
     # the sense amplifiers' resolve time (SAE rise to DONE of all 16 columns), the slowest read
     lines.append("* Design review DR2: smallest bitline split at SAE rise, slowest SAE to DONE")
