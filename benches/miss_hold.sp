@@ -21,6 +21,7 @@ miss_hold: MISS held by the output latch of mlsa through the low phase, until th
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
 .include ../cells/tcam_row16.spice
+.include loads.spice
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
 
@@ -39,22 +40,9 @@ XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit, as transistors where they are gates:
-* PREB: 14 more mlpre gates (0.50 um PMOS each, one device of 14 fingers)
-XLPR  VDDA PREB VDDA VDDA sg13_lv_pmos w=7.0u l=0.13u ng=14
-* MLE: 14 more mlsa latches (0.30 um N of the input stage, 0.15 um P of the feedback)
-XLMN  0 MLE 0 0 sg13_lv_nmos w=4.2u l=0.13u ng=14
-XLMP  VDDP MLE VDDP VDDP sg13_lv_pmos w=2.1u l=0.13u ng=14
-* MLEB: 14 more mlsa latches (0.40 um P of the input stage, 0.15 um N of the feedback)
-XLBP  VDDP MLEB VDDP VDDP sg13_lv_pmos w=5.6u l=0.13u ng=14
-XLBN  0 MLEB 0 0 sg13_lv_nmos w=2.1u l=0.13u ng=14
-* wire: PREB, MLE, MLEB run past 16 rows (about 80 um, 16 fF); SLEN and LE across 16 columns
-* (about 100 um, 20 fF); LE also reaches the latches of the decoder and 16 colio (about 40 fF)
-XWPR  PREB 0 cparasitic c=16f
-XWME  MLE  0 cparasitic c=16f
-XWMB  MLEB 0 cparasitic c=16f
-XWSE  SLEN 0 cparasitic c=20f
-XWLE  LE   0 cparasitic c=60f
+* loads of the control lines beyond this bench's circuit: 14 more rows and the wire
+* (ctlload, benches/loads.spice)
+XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=14
 
 * key: static during the run (inputs of the input latches), tied to the rails
 * column 0: stored (X, Y) = (1, 0) in both rows, key 0
@@ -92,43 +80,38 @@ XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
 
 * searchline load beyond the two rows: the column wire (16 rows, about 80 um, 16 fF) and the
 * compare stacks of 14 more matching rows, whose storage-gated device is off
-.subckt slload L VDDA VSS
-XB n L VSS VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
-XT VDDA VSS n VSS sg13_lv_nmos w=4.2u l=0.13u ng=14
-XW L VSS cparasitic c=16f
-.ends slload
-XLS0 SL0 VDDA 0 slload
-XLB0 SLB0 VDDA 0 slload
-XLS1 SL1 VDDA 0 slload
-XLB1 SLB1 VDDA 0 slload
-XLS2 SL2 VDDA 0 slload
-XLB2 SLB2 VDDA 0 slload
-XLS3 SL3 VDDA 0 slload
-XLB3 SLB3 VDDA 0 slload
-XLS4 SL4 VDDA 0 slload
-XLB4 SLB4 VDDA 0 slload
-XLS5 SL5 VDDA 0 slload
-XLB5 SLB5 VDDA 0 slload
-XLS6 SL6 VDDA 0 slload
-XLB6 SLB6 VDDA 0 slload
-XLS7 SL7 VDDA 0 slload
-XLB7 SLB7 VDDA 0 slload
-XLS8 SL8 VDDA 0 slload
-XLB8 SLB8 VDDA 0 slload
-XLS9 SL9 VDDA 0 slload
-XLB9 SLB9 VDDA 0 slload
-XLS10 SL10 VDDA 0 slload
-XLB10 SLB10 VDDA 0 slload
-XLS11 SL11 VDDA 0 slload
-XLB11 SLB11 VDDA 0 slload
-XLS12 SL12 VDDA 0 slload
-XLB12 SLB12 VDDA 0 slload
-XLS13 SL13 VDDA 0 slload
-XLB13 SLB13 VDDA 0 slload
-XLS14 SL14 VDDA 0 slload
-XLB14 SLB14 VDDA 0 slload
-XLS15 SL15 VDDA 0 slload
-XLB15 SLB15 VDDA 0 slload
+XLS0 SL0 VDDA 0 slload_off rows=14
+XLB0 SLB0 VDDA 0 slload_off rows=14
+XLS1 SL1 VDDA 0 slload_off rows=14
+XLB1 SLB1 VDDA 0 slload_off rows=14
+XLS2 SL2 VDDA 0 slload_off rows=14
+XLB2 SLB2 VDDA 0 slload_off rows=14
+XLS3 SL3 VDDA 0 slload_off rows=14
+XLB3 SLB3 VDDA 0 slload_off rows=14
+XLS4 SL4 VDDA 0 slload_off rows=14
+XLB4 SLB4 VDDA 0 slload_off rows=14
+XLS5 SL5 VDDA 0 slload_off rows=14
+XLB5 SLB5 VDDA 0 slload_off rows=14
+XLS6 SL6 VDDA 0 slload_off rows=14
+XLB6 SLB6 VDDA 0 slload_off rows=14
+XLS7 SL7 VDDA 0 slload_off rows=14
+XLB7 SLB7 VDDA 0 slload_off rows=14
+XLS8 SL8 VDDA 0 slload_off rows=14
+XLB8 SLB8 VDDA 0 slload_off rows=14
+XLS9 SL9 VDDA 0 slload_off rows=14
+XLB9 SLB9 VDDA 0 slload_off rows=14
+XLS10 SL10 VDDA 0 slload_off rows=14
+XLB10 SLB10 VDDA 0 slload_off rows=14
+XLS11 SL11 VDDA 0 slload_off rows=14
+XLB11 SLB11 VDDA 0 slload_off rows=14
+XLS12 SL12 VDDA 0 slload_off rows=14
+XLB12 SLB12 VDDA 0 slload_off rows=14
+XLS13 SL13 VDDA 0 slload_off rows=14
+XLB13 SLB13 VDDA 0 slload_off rows=14
+XLS14 SL14 VDDA 0 slload_off rows=14
+XLB14 SLB14 VDDA 0 slload_off rows=14
+XLS15 SL15 VDDA 0 slload_off rows=14
+XLB15 SLB15 VDDA 0 slload_off rows=14
 
 * rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
 XROWA 0 PREB MLE MLEB MISSA VDDP VDDA 0
