@@ -23,15 +23,15 @@ XC12 VDDA VDDA VDDA VDDA 0 0 VDDP ML VDDA 0 tcam_cell
 XC13 VDDA VDDA VDDA VDDA 0 VDDP 0 ML VDDA 0 tcam_cell
 XC14 VDDA VDDA VDDA VDDA 0 0 VDDP ML VDDA 0 tcam_cell
 XC15 VDDA VDDA VDDA VDDA 0 0 VDDP ML VDDA 0 tcam_cell
-XWML0 ML 0 cparasitic c=4.8f
-XWML1 ML 0 cparasitic c=4.8f
-XWML2 ML 0 cparasitic c=4.8f
+XWML0 ML 0 cparasitic c=6.1f
+XWML1 ML 0 cparasitic c=6.1f
+XWML2 ML 0 cparasitic c=6.1f
 .csparam vsup = {vdd}
-.ic v(xr4.xsa.m)={vdd}
-+ v(xr4.xc0.x)={vdd} v(xr4.xc0.xb)=0 v(xr4.xc0.y)=0 v(xr4.xc0.yb)={vdd}
-+ v(xr4.xc1.x)=0 v(xr4.xc1.xb)={vdd} v(xr4.xc1.y)={vdd} v(xr4.xc1.yb)=0
-+ v(xr4.xc2.x)=0 v(xr4.xc2.xb)={vdd} v(xr4.xc2.y)=0 v(xr4.xc2.yb)={vdd}
-+ v(xr4.xc3.x)={vdd} v(xr4.xc3.xb)=0 v(xr4.xc3.y)=0 v(xr4.xc3.yb)={vdd}
+.ic v(xr4.xsa_m)={vdd}
++ v(xr4.xc0_x)={vdd} v(xr4.xc0_xb)=0 v(xr4.xc0_y)=0 v(xr4.xc0_yb)={vdd}
++ v(xr4.xc1_x)=0 v(xr4.xc1_xb)={vdd} v(xr4.xc1_y)={vdd} v(xr4.xc1_yb)=0
++ v(xr4.xc2_x)=0 v(xr4.xc2_xb)={vdd} v(xr4.xc2_y)=0 v(xr4.xc2_yb)={vdd}
++ v(xr4.xc3_x)={vdd} v(xr4.xc3_xb)=0 v(xr4.xc3_y)=0 v(xr4.xc3_yb)={vdd}
 + v(xc4.x)=0 v(xc4.xb)={vdd} v(xc4.y)={vdd} v(xc4.yb)=0
 + v(xc5.x)=0 v(xc5.xb)={vdd} v(xc5.y)=0 v(xc5.yb)={vdd}
 + v(xc6.x)={vdd} v(xc6.xb)=0 v(xc6.y)=0 v(xc6.yb)={vdd}

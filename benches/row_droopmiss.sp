@@ -12,6 +12,7 @@ row_droopmiss: the droop deck with column 15 missing (known answer of the droop 
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
 .include ../cells/tcam_row16.spice
+.include loads.spice
 .csparam half = {vdd/2}
 
 * supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
@@ -28,22 +29,9 @@ XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit, as transistors where they are gates:
-* PREB: 15 more mlpre gates (0.50 um PMOS each, one device of 15 fingers)
-XLPR  VDDA PREB VDDA VDDA sg13_lv_pmos w=7.5u l=0.13u ng=15
-* MLE: 15 more mlsa latches (0.30 um N of the input stage, 0.15 um P of the feedback)
-XLMN  0 MLE 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-XLMP  VDDP MLE VDDP VDDP sg13_lv_pmos w=2.25u l=0.13u ng=15
-* MLEB: 15 more mlsa latches (0.40 um P of the input stage, 0.15 um N of the feedback)
-XLBP  VDDP MLEB VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u ng=15
-XLBN  0 MLEB 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-* wire: PREB, MLE, MLEB run past 16 rows (about 80 um, 16 fF); SLEN and LE across 16 columns
-* (about 100 um, 20 fF); LE also reaches the latches of the decoder and 16 colio (about 40 fF)
-XWPR  PREB 0 cparasitic c=16f
-XWME  MLE  0 cparasitic c=16f
-XWMB  MLEB 0 cparasitic c=16f
-XWSE  SLEN 0 cparasitic c=20f
-XWLE  LE   0 cparasitic c=60f
+* loads of the control lines beyond this bench's circuit: 15 more rows and the wire
+* (ctlload, benches/loads.spice)
+XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=15
 
 * key: static during the run (inputs of the input latches), tied to the rails; KM = 0 on every
 * column so that every column pulses SL or SLB
@@ -82,43 +70,38 @@ XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
 
 * searchline load beyond the row under test: the column wire (16 rows, about 80 um, 16 fF) and the
 * compare stacks of 15 matching rows, whose storage-gated device is off on a pulsing line
-.subckt slload L VDDA VSS
-XB n L VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15
-XT VDDA VSS n VSS sg13_lv_nmos w=4.5u l=0.13u ng=15
-XW L VSS cparasitic c=16f
-.ends slload
-XLS0 SL0 VDDA 0 slload
-XLB0 SLB0 VDDA 0 slload
-XLS1 SL1 VDDA 0 slload
-XLB1 SLB1 VDDA 0 slload
-XLS2 SL2 VDDA 0 slload
-XLB2 SLB2 VDDA 0 slload
-XLS3 SL3 VDDA 0 slload
-XLB3 SLB3 VDDA 0 slload
-XLS4 SL4 VDDA 0 slload
-XLB4 SLB4 VDDA 0 slload
-XLS5 SL5 VDDA 0 slload
-XLB5 SLB5 VDDA 0 slload
-XLS6 SL6 VDDA 0 slload
-XLB6 SLB6 VDDA 0 slload
-XLS7 SL7 VDDA 0 slload
-XLB7 SLB7 VDDA 0 slload
-XLS8 SL8 VDDA 0 slload
-XLB8 SLB8 VDDA 0 slload
-XLS9 SL9 VDDA 0 slload
-XLB9 SLB9 VDDA 0 slload
-XLS10 SL10 VDDA 0 slload
-XLB10 SLB10 VDDA 0 slload
-XLS11 SL11 VDDA 0 slload
-XLB11 SLB11 VDDA 0 slload
-XLS12 SL12 VDDA 0 slload
-XLB12 SLB12 VDDA 0 slload
-XLS13 SL13 VDDA 0 slload
-XLB13 SLB13 VDDA 0 slload
-XLS14 SL14 VDDA 0 slload
-XLB14 SLB14 VDDA 0 slload
-XLS15 SL15 VDDA 0 slload
-XLB15 SLB15 VDDA 0 slload
+XLS0 SL0 VDDA 0 slload_off rows=15
+XLB0 SLB0 VDDA 0 slload_off rows=15
+XLS1 SL1 VDDA 0 slload_off rows=15
+XLB1 SLB1 VDDA 0 slload_off rows=15
+XLS2 SL2 VDDA 0 slload_off rows=15
+XLB2 SLB2 VDDA 0 slload_off rows=15
+XLS3 SL3 VDDA 0 slload_off rows=15
+XLB3 SLB3 VDDA 0 slload_off rows=15
+XLS4 SL4 VDDA 0 slload_off rows=15
+XLB4 SLB4 VDDA 0 slload_off rows=15
+XLS5 SL5 VDDA 0 slload_off rows=15
+XLB5 SLB5 VDDA 0 slload_off rows=15
+XLS6 SL6 VDDA 0 slload_off rows=15
+XLB6 SLB6 VDDA 0 slload_off rows=15
+XLS7 SL7 VDDA 0 slload_off rows=15
+XLB7 SLB7 VDDA 0 slload_off rows=15
+XLS8 SL8 VDDA 0 slload_off rows=15
+XLB8 SLB8 VDDA 0 slload_off rows=15
+XLS9 SL9 VDDA 0 slload_off rows=15
+XLB9 SLB9 VDDA 0 slload_off rows=15
+XLS10 SL10 VDDA 0 slload_off rows=15
+XLB10 SLB10 VDDA 0 slload_off rows=15
+XLS11 SL11 VDDA 0 slload_off rows=15
+XLB11 SLB11 VDDA 0 slload_off rows=15
+XLS12 SL12 VDDA 0 slload_off rows=15
+XLB12 SLB12 VDDA 0 slload_off rows=15
+XLS13 SL13 VDDA 0 slload_off rows=15
+XLB13 SLB13 VDDA 0 slload_off rows=15
+XLS14 SL14 VDDA 0 slload_off rows=15
+XLB14 SLB14 VDDA 0 slload_off rows=15
+XLS15 SL15 VDDA 0 slload_off rows=15
+XLB15 SLB15 VDDA 0 slload_off rows=15
 
 * row under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
 XROW 0 PREB MLE MLEB MISS VDDP VDDA 0
@@ -129,11 +112,11 @@ XLD  missb MISS VDDP 0 sg13g2_buf_1
 XWMS MISS 0 cparasitic c=5f
 
 * stored data (power-up state set by .ic; the storage cells are bistable)
-.ic v(xrow.ml)={vdd} v(xrow.xr4.xsa.m)={vdd} v(MISS)=0
-+ v(xrow.xr4.xc0.x)={vdd} v(xrow.xr4.xc0.xb)=0 v(xrow.xr4.xc0.y)=0 v(xrow.xr4.xc0.yb)={vdd}
-+ v(xrow.xr4.xc1.x)=0 v(xrow.xr4.xc1.xb)={vdd} v(xrow.xr4.xc1.y)={vdd} v(xrow.xr4.xc1.yb)=0
-+ v(xrow.xr4.xc2.x)=0 v(xrow.xr4.xc2.xb)={vdd} v(xrow.xr4.xc2.y)=0 v(xrow.xr4.xc2.yb)={vdd}
-+ v(xrow.xr4.xc3.x)={vdd} v(xrow.xr4.xc3.xb)=0 v(xrow.xr4.xc3.y)=0 v(xrow.xr4.xc3.yb)={vdd}
+.ic v(xrow.ml)={vdd} v(xrow.xr4.xsa_m)={vdd} v(MISS)=0
++ v(xrow.xr4.xc0_x)={vdd} v(xrow.xr4.xc0_xb)=0 v(xrow.xr4.xc0_y)=0 v(xrow.xr4.xc0_yb)={vdd}
++ v(xrow.xr4.xc1_x)=0 v(xrow.xr4.xc1_xb)={vdd} v(xrow.xr4.xc1_y)={vdd} v(xrow.xr4.xc1_yb)=0
++ v(xrow.xr4.xc2_x)=0 v(xrow.xr4.xc2_xb)={vdd} v(xrow.xr4.xc2_y)=0 v(xrow.xr4.xc2_yb)={vdd}
++ v(xrow.xr4.xc3_x)={vdd} v(xrow.xr4.xc3_xb)=0 v(xrow.xr4.xc3_y)=0 v(xrow.xr4.xc3_yb)={vdd}
 + v(xrow.xc4.x)=0 v(xrow.xc4.xb)={vdd} v(xrow.xc4.y)={vdd} v(xrow.xc4.yb)=0
 + v(xrow.xc5.x)=0 v(xrow.xc5.xb)={vdd} v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd}
 + v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
