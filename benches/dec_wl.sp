@@ -17,6 +17,7 @@ dec_wl: the wordline decoder under the macro's ctrl, one idle cycle then one wri
 .include ../cells/ctrl.spice
 .include ../cells/dec4to16.spice
 .include ../cells/tcam_row16.spice
+.include loads.spice
 .csparam half = {vdd/2}
 .csparam vlow = {0.1*vdd}
 .csparam v90 = {0.9*vdd}
@@ -46,34 +47,27 @@ XCTRL CLK WE 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDD
 XDEC A0 A1 A2 A3 LE WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP 0 dec4to16
 * loads of the control lines beyond this bench's circuit, as transistors where they are gates:
 * LE: the two input latches and LEB inverter of 16 colio and 16 sldrv (about 0.6 um P and 0.6 um
-* N each), and about 60 fF of wire
+* N each); its 60 fF of wire comes with ctlload below
 XLLP VDDP LE VDDP VDDP sg13_lv_pmos w=19.2u l=0.13u ng=32
 XLLN 0 LE 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=32
-XWLE LE 0 cparasitic c=60f
 * BLPB: 32 bitline pairs, two 0.30 um precharge and one 0.20 um equaliser PMOS each; wire 20 fF
 XLBL VDDA BLPB VDDA VDDA sg13_lv_pmos w=25.6u l=0.13u ng=32
 XWBL BLPB 0 cparasitic c=20f
 * WEN: 16 colio, four 0.80 um write-stack NMOS each; wire 20 fF
 XLWN 0 WEN 0 0 sg13_lv_nmos w=51.2u l=0.13u ng=64
 XWWN WEN 0 cparasitic c=20f
-* PREB: 15 more mlpre gates (0.50 um PMOS each); MLE, MLEB: 15 more mlsa latches; wires
-XLPR VDDA PREB VDDA VDDA sg13_lv_pmos w=7.5u l=0.13u ng=15
-XLMN 0 MLE 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-XLMP VDDP MLE VDDP VDDP sg13_lv_pmos w=2.25u l=0.13u ng=15
-XLBP VDDP MLEB VDDP VDDP sg13_lv_pmos w=6.0u l=0.13u ng=15
-XLBN 0 MLEB 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=15
-XWPR PREB 0 cparasitic c=16f
-XWME MLE  0 cparasitic c=16f
-XWMB MLEB 0 cparasitic c=16f
-XWSE SLEN 0 cparasitic c=20f
+* PREB, MLE, MLEB: 15 more rows; their wire and that of SLEN and LE (60 fF): ctlload
+* (benches/loads.spice)
+XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=15
 
 * one row's wordline load: 64 access gates of 0.20/0.13 um, drains on the precharged bitlines;
 * in each storage cell one access device faces the node at 0 (channel on once WL rises) and one
-* the node at vdd; and the row's WL wire, 16 cells at 1.2 fF
+* the node at vdd; and the row's WL wire, 16 cells at 2.66 fF, as tcam_row16 estimates it from the
+* drawn core's extraction
 .subckt wlrow WL VDDA VSS
 XA0 VDDA WL VSS  VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
 XA1 VDDA WL VDDA VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
-XW  WL VSS cparasitic c=19.2f
+XW  WL VSS cparasitic c=42.6f
 .ends wlrow
 XL0 WL0 VDDA 0 wlrow
 XL1 WL1 VDDA 0 wlrow

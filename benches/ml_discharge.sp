@@ -5,6 +5,7 @@ ml_discharge: matchline discharge through one compare stack of the drawn core, t
 * every other searchline stays low. Prints t_ml_ns: SL3 rising through vdd/2 to ML falling
 * through vdd/2 (the sense inverter trips near vdd/2: 0.55 V at ss_cold, 0.68 V at ff_hot, row_char).
 .include ../cells/tcam_row4.spice
+.include loads.spice
 .csparam half = {vdd/2}
 
 VDDP VDDP 0 {vdd}
@@ -17,10 +18,8 @@ XPR PREB pr0 VDDP 0 sg13g2_buf_1
 VSL sl0 0 PWL(0 0 2n 0 2.1n {vdd})
 XSL SL3 sl0 VDDP 0 sg13g2_buf_4
 * SL3 load beyond this row: the compare stacks of 15 rows that do not discharge (storage-gated
-* device off) and 80 um of column wire, as in search_delay
-XSB sn SL3 0 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-XST VDDA 0 sn 0 sg13_lv_nmos w=4.5u l=0.13u ng=15
-XSW SL3 0 cparasitic c=16f
+* device off) and 80 um of column wire, as in droop (benches/loads.spice)
+XSL3 SL3 VDDA 0 slload_off rows=15
 
 * the drawn core: bitlines at VDDA (precharged on a search), WL low, MISS latch transparent
 XDUT VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
@@ -29,7 +28,8 @@ XDUT VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA 
 XLD missb MISS VDDP 0 sg13g2_buf_1
 XWMS MISS 0 cparasitic c=5f
 
-* the row's cells 4..15, don't care, searchlines low, and their estimated ML and WL wire
+* the row's cells 4..15, don't care, searchlines low, and their ML wire as tcam_row16 estimates it
+* from the drawn core's extraction (6.1 fF a lump of four cells; WL is tied low, so its wire is left out)
 XL4 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL5 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL6 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
@@ -42,7 +42,7 @@ XL12 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL13 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL14 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL15 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
-XWML ML 0 cparasitic c=14.4f
+XWML ML 0 cparasitic c=18.3f
 
 * stored data: cell 3 X = 1, Y = 0; every other cell (0, 0)
 .ic v(xdut.xc3.x)={vdd} v(xdut.xc3.xb)=0 v(xdut.xc3.y)=0 v(xdut.xc3.yb)={vdd}

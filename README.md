@@ -58,7 +58,7 @@ bench and configuration as committed; "sim" is one bench with `signoff sim signo
 | ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 24.4 mV worst (mean 22.0, sigma 1.1) | ff_hot, 30 samples | extracted core | CI |
 | colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | schematic | CI |
 | dec_function (project) | dec_wl.errors | 0 | 0 | every corner | extracted core on WL15 | CI |
-| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.69 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
+| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
 | tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
 
 Other figures the benches print (CI unless named): CLK pin to searchline 1.33 ns at ss_cold

@@ -121,9 +121,11 @@ wire in `tcam_row16` now follows this extraction: 1.5 fF of ML and 2.66 fF of WL
 - Row `ml_discharge` (project, `signoff/tcam_row4.toml`): one compare stack (cell 3, the farthest
   from `mlsa`) takes a whole row's ML (the core extracted, cells 4..15 schematic with their
   estimated wire) from vdd to vdd/2 after its searchline rises, at most 2.0 ns (the search-delay
-  budget's slice for the single-stack discharge to the trip, Architecture, Budgets): 0.40 ns at
-  tt, 0.69 ns at ss_cold, 0.29 ns at ff_hot (signoff run); the schematic core gives 0.33, 0.56 and
-  0.23 ns (`signoff sim ... --schematic`).
+  budget's slice for the single-stack discharge to the trip, Architecture, Budgets): 0.44 ns at
+  tt, 0.76 ns at ss_cold, 0.32 ns at ff_hot (`signoff sim signoff/tcam_row4.toml ml_discharge`,
+  with the ML wire of cells 4..15 as `tcam_row16` now estimates it from this extraction); with the
+  former estimate 0.40, 0.69 and 0.29 ns, and on the schematic core 0.33, 0.56 and 0.23 ns
+  (`signoff sim ... --schematic`).
 - Search delay (row `search_delay`, ss_cold at -20 and 85 C, with `tcam_row4` extracted through
   its `[[cell]]` entry in `signoff/tcam.toml` and cells 4..15 schematic): 2.91 ns at -20 C and
   2.84 ns at 85 C at first (sim, former row wire, lightest searchline load), against 2.79 and
