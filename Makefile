@@ -50,7 +50,7 @@ signoff:
 test: generated unit pending layout signoff
 
 # not part of test: CI runs signoff/*.toml only
-crossings:
+crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml -j 2
 
 -include mk/tables.mk

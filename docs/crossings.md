@@ -12,8 +12,11 @@ wire loads as the kit's `cparasitic`, simulated in ngspice with the kit's PSP mo
 made on the circuit as it stood before the core `tcam_row4` was drawn (row wire estimated at
 1.2 fF a cell, gear at the benches' former steps, the long delay of `ctrl` on every cycle, the
 pattern's capture flops behind one inverter). The crossings were not run again on the extracted
-core with the corrected row wire; the sign-off corners were (README, Results). No figure here is
-extracted.
+core with the corrected row wire; the sign-off corners were (README, Results). No figure in the
+tables below is extracted. The configuration now simulates the extracted core as
+`signoff/tcam.toml` does (its `[[cell]]` entry; `make crossings` draws the core first); on it,
+one spot check at ss_hot gave search delay 2.94 ns and droop 6.9 mV (`signoff sim
+crossings/crossings.toml search_delay droop --corner ss_hot --samples 0`); the rest was not rerun.
 
 ## The run
 
