@@ -91,7 +91,7 @@ thread a run, every run of the configuration side by side):
 
 | Bench | Circuit | Time points | Newton iterations | Run time | minutes |
 |---|---|---|---|---|---|
-| pattern | whole macro, 40 cycles (792 ns); trap with xmu 0.45, KLU, tstep 1 ns, tmax 2 ns | 3,708 at tt (3,568 to 3,846 over the five corners; the plan's budget is 5,000) | 25,126 at tt (24,315 to 28,375); 41,000 with gear before | 21.9 min at tt, 21.0 to 24.2 min over the corners | 60 |
+| pattern | whole macro, 40 cycles (792 ns); trap with xmu 0.45, KLU, tstep 1 ns, tmax 2 ns | 3,708 at tt (3,568 to 3,846 over the five corners; the plan's budget is 5,000) | 25,126 at tt (24,315 to 28,375); 41,000 with gear before | 20.3 min at tt, 19.7 to 22.7 min over the corners | 60 |
 | energy | whole macro, 4 cycles, gear with KLU, tmax 0.25 ns | 772 | 4,018 | 3.6 min | 30 (default) |
 | leakage | whole macro, 300 ns from the standby state (`.ic`, `uic`), trap with KLU | 186 | 647 | 0.7 min at ff_hot (11.7 min before, mostly the DC operating point) | 30 (default) |
 | search_delay | two rows, 16 searchline drivers, ctrl | 264 (5 ns, both paths in one run) | - | about 18 s a run | 10 |
@@ -115,11 +115,11 @@ leakage bench from `.ic` and `uic` gives 0.9453 uA against 0.9417 uA from its fo
 50 ns windows. Search delay moved by under 0.5% when its deck went to trap (the search-path
 benches' own runs, Review table, R2).
 
-The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 25.1 min wall and
-157.5 CPU-minutes of user time (plus 0.9 of system time): the five pattern corners 112 CPU-minutes,
-everything else about 46. On a 2-core machine that is about 80 minutes of wall time, by the CPU
-time; it was not run on one. An earlier CI run of the same circuits and benches took 25.9 min and
-160.3 CPU-minutes, with the same figures.
+The whole of CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 23.6 min wall and
+145.0 CPU-minutes of user time (plus 0.8 of system time): the five pattern corners 104 CPU-minutes,
+everything else about 41. On a 2-core machine that is about 75 minutes of wall time, by the CPU
+time; it was not run on one. Two earlier CI runs of the same circuits took 25.9 and 25.1 min and
+160.3 and 157.5 CPU-minutes (the machine was busier), with the same figures.
 
 Every figure names the bench and corner of the run that made it and whether it comes from the
 schematic, an extracted layout or the model. What is not met or not built stands in
