@@ -1,0 +1,237 @@
+// tcam16x16: real-number model of the 16-entry x 16-bit ternary CAM macro (IHP SG13G2, sg13_lv).
+//
+// Pins and behaviour as the transistor top cells/tcam16x16.spice (Architecture, Pins and Storage
+// encoding); timing from equations in `real` arithmetic whose parameters come from block runs
+// of the transistors at one corner (the model bench). Not synthesisable; Icarus runs it (-g2012).
+//
+// Behaviour
+//   CLK rise : the input latches close on WE, RE, SE, A, WD, WM, K, KM (one-hot operation, none =
+//              idle). Write: (X, Y) of row A := (NOR(WD, WM), NOR(not WD, WM)).
+//              Search: SL = K & ~KM, SLB = ~K & ~KM; row r misses in n_r bits; MISS[r] goes to
+//              1 at t_search(n_r) after CLK rise, a matching row to 0 once the MISS latch opens.
+//   CLK fall : the MISS latches close and hold through the low phase until the next search.
+//              Read: RD = Y, RM = XNOR(X, Y) of row A, valid T_RD after CLK fall, held until the
+//              next read.
+//   Power-up : the contents are unknown (x) unless POWERUP says otherwise; so are RD, RM, MISS.
+// Whatever the model can't decide it drives as x: an input unknown or changing inside its setup
+// and hold window, two operations at once, an evaluate too short for a row to resolve.
+`timescale 1ns / 1ps
+
+module tcam16x16 #(
+  // operating point
+  parameter real VDD   = 1.2,     // V, VDD = VDDA
+  parameter real TEMP  = 27.0,    // C
+  // block parameters, measured on the transistors at (VREF, TREF) by the model bench
+  parameter real VREF  = 1.2,     // V
+  parameter real TREF  = 27.0,    // C
+  parameter real T_SL  = 0.80,    // ns, CLK pin to searchline at vdd/2 (ctrl + sldrv)
+  parameter real T_MLE = 0.80,    // ns, CLK pin to MISS of a matching row (MISS latch opens)
+  parameter real I_STK = 40e-6,   // A, one compare stack's current with ML at vdd/2
+  parameter real C_ML  = 60e-15,  // F, matchline: 16 cells, wire, mlpre, mlsa
+  parameter real V_TRP = 0.60,    // V, sense trip of mlsa on ML
+  parameter real T_SA  = 0.50,    // ns, ML at the trip to MISS at vdd/2 (sense inverter + latch)
+  parameter real T_RD  = 1.00,    // ns, CLK fall to RD and RM (read sense amplifier + latch)
+  parameter real T_SU  = 0.30,    // ns, input setup to CLK rise
+  parameter real T_HD  = 0.30,    // ns, input hold after CLK rise
+  // supply and temperature laws of a gate's drive: I ~ mu(T) (V - VT(T))^ALPHA
+  parameter real VT0   = 0.35,    // V, threshold at TREF
+  parameter real KVT   = -0.7e-3, // V/K, threshold temperature coefficient
+  parameter real ALPHA = 1.3,     // velocity-saturation exponent
+  parameter real MU_EX = 1.5,     // mobility ~ (T/TREF)^-MU_EX, in kelvin
+  // power-up contents: 0 unknown (x), 1 every cell don't care (0, 0), 2 random (SEED)
+  parameter int  POWERUP = 0,
+  parameter int  SEED    = 1
+) (
+  input  wire        CLK,
+  input  wire        WE,
+  input  wire        RE,
+  input  wire        SE,
+  input  wire [3:0]  A,
+  input  wire [15:0] WD,
+  input  wire [15:0] WM,
+  input  wire [15:0] K,
+  input  wire [15:0] KM,
+  output reg  [15:0] RD,
+  output reg  [15:0] RM,
+  output reg  [15:0] MISS
+);
+
+  // ---- equations -----------------------------------------------------------------------
+  // drive of a gate at (v, t) against the reference point: mobility times overdrive^alpha
+  function automatic real drive(input real v, input real t);
+    real vt;
+    vt = VT0 + KVT * (t - TREF);
+    drive = ((t + 273.15) / (TREF + 273.15)) ** (-MU_EX) * (v - vt) ** ALPHA;
+  endfunction
+
+  // a gate delay scales as C V / I
+  function automatic real gate_scale();
+    gate_scale = (VDD / VREF) * drive(VREF, TREF) / drive(VDD, TEMP);
+  endfunction
+
+  // stack current with ML at vdd/2: the stack's gates sit at VDD (storage node, searchline)
+  function automatic real i_stack();
+    i_stack = I_STK * drive(VDD, TEMP) / drive(VREF, TREF);
+  endfunction
+
+  // the sense inverter's trip follows the supply (a ratioed inverter)
+  function automatic real v_trip();
+    v_trip = V_TRP * VDD / VREF;
+  endfunction
+
+  // CLK rise to MISS of a row that misses in n bits: searchline, matchline fall from the
+  // precharge level VDDA to the trip through n stacks (charge over current), sense and latch
+  function automatic real t_search(input int n);
+    real t_ml;
+    t_ml = C_ML * (VDD - v_trip()) / (n * i_stack()) * 1e9;   // s -> ns
+    t_search = T_SL * gate_scale() + t_ml + T_SA * gate_scale();
+  endfunction
+
+  function automatic real t_mle();
+    t_mle = T_MLE * gate_scale();
+  endfunction
+
+  function automatic real t_rd();
+    t_rd = T_RD * gate_scale();
+  endfunction
+
+  // ---- storage ---------------------------------------------------------------------------
+  logic [15:0] X [16];
+  logic [15:0] Y [16];
+
+  integer seed = SEED;
+  initial begin
+    RD = 'x;
+    RM = 'x;
+    MISS = 'x;
+    for (int r = 0; r < 16; r++) begin
+      case (POWERUP)
+        1: begin X[r] = '0; Y[r] = '0; end
+        2: begin X[r] = $random(seed); Y[r] = $random(seed); end
+        default: begin X[r] = 'x; Y[r] = 'x; end
+      endcase
+    end
+  end
+
+  // ---- input latches: setup and hold ---------------------------------------------------------
+  wire [70:0] ins = {WE, RE, SE, A, WD, WM, K, KM};
+  realtime t_in = -1.0e9;   // last change of any input
+  realtime t_rise = -1.0e9; // last CLK rise
+  logic hold_bad = 1'b0;     // an input changed inside the hold window of this rise
+  always @(ins) begin
+    t_in = $realtime;
+    if ($realtime - t_rise < T_HD && CLK === 1'b1 && t_rise >= 0)
+      hold_bad = 1'b1;
+  end
+
+  logic       op_we, op_re, op_se;
+  logic [3:0] op_a;
+  logic [15:0] op_wd, op_wm, op_k, op_km;
+  int unsigned cyc = 0;      // evaluate count; tags scheduled MISS events
+
+  always @(posedge CLK) begin
+    t_rise = $realtime;
+    hold_bad = 1'b0;
+    cyc++;
+    {op_we, op_re, op_se, op_a, op_wd, op_wm, op_k, op_km} = ins;
+    if ($realtime - t_in < T_SU) begin
+      $display("%t tcam16x16: setup violation (%0.3f ns < %0.3f ns)", $realtime,
+               $realtime - t_in, T_SU);
+      {op_we, op_re, op_se, op_a, op_wd, op_wm, op_k, op_km} = 'x;
+    end
+    if ((op_we + op_re + op_se) > 1) begin
+      $display("%t tcam16x16: more than one operation at once", $realtime);
+      {op_we, op_re, op_se} = 'x;
+    end
+    if (op_we !== 1'b0) write_row();
+    if (op_se !== 1'b0) search();
+  end
+
+  // a hold violation corrupts what the latches closed on
+  always @(posedge hold_bad) begin
+    $display("%t tcam16x16: hold violation", $realtime);
+    if (op_we !== 1'b0) begin {op_a, op_wd, op_wm} = 'x; write_row(); end
+    if (op_se !== 1'b0) begin MISS = 'x; end
+  end
+
+  task automatic write_row();
+    logic [15:0] x, y;
+    x = ~(op_wd | op_wm);
+    y = ~(~op_wd | op_wm);
+    for (int r = 0; r < 16; r++) begin
+      if (op_we === 1'b1 && op_a === r[3:0]) begin
+        X[r] = x; Y[r] = y;
+      end else if (op_we !== 1'b0 && (^op_a === 1'bx || op_a === r[3:0])) begin
+        X[r] = 'x; Y[r] = 'x;   // the write may or may not have hit this row
+      end
+    end
+  endtask
+
+  // ---- search ------------------------------------------------------------------------------
+  task automatic search();
+    logic [15:0] sl, slb, miss_bits;
+    int n, c;
+    sl  = op_k & ~op_km;
+    slb = ~op_k & ~op_km;
+    c = cyc;
+    for (int r = 0; r < 16; r++) begin
+      miss_bits = (X[r] & sl) | (Y[r] & slb);
+      n = 0;
+      for (int b = 0; b < 16; b++) if (miss_bits[b] === 1'b1) n++;
+      if (op_se !== 1'b1) resolve(r, c, t_mle(), 1'bx);
+      else if (n > 0) begin
+        resolve(r, c, t_mle(), 1'bx);           // latch open, ML still falling
+        resolve(r, c, t_search(n), 1'b1);
+      end else if (^miss_bits === 1'bx) resolve(r, c, t_mle(), 1'bx);
+      else resolve(r, c, t_mle(), 1'b0);
+    end
+  endtask
+
+  // drive MISS[r] := v at t after this cycle's CLK rise, if the MISS latch is still open then
+  // (a row that has not resolved when CLK falls is held as x, below). Each event is a delayed
+  // non-blocking update of the row's tag {cycle, value}, so that none blocks the next search.
+  logic [32:0] tag [16];
+  task automatic resolve(input int r, input int c, input real t, input logic v);
+    tag[r] <= #(t) {c[31:0], v};
+  endtask
+  for (genvar g = 0; g < 16; g++) begin : row
+    always @(tag[g]) if (tag[g][32:1] == cyc && CLK === 1'b1) MISS[g] = tag[g][0];
+  end
+
+  always @(negedge CLK) begin
+    if (op_se !== 1'b0) begin
+      for (int r = 0; r < 16; r++) begin
+        if (!resolved(r)) MISS[r] = 1'bx;
+      end
+    end
+    if (op_re !== 1'b0) read_row();
+  end
+
+  // has row r reached its final value by now (CLK fall)?
+  function automatic bit resolved(input int r);
+    logic [15:0] sl, slb, miss_bits;
+    int n;
+    sl  = op_k & ~op_km;
+    slb = ~op_k & ~op_km;
+    miss_bits = (X[r] & sl) | (Y[r] & slb);
+    n = 0;
+    for (int b = 0; b < 16; b++) if (miss_bits[b] === 1'b1) n++;
+    if (n == 0) resolved = ($realtime - t_rise) >= t_mle();
+    else resolved = ($realtime - t_rise) >= t_search(n);
+  endfunction
+
+  // ---- read ----------------------------------------------------------------------------------
+  task automatic read_row();
+    logic [15:0] rd, rm;
+    if (op_re === 1'b1 && ^op_a !== 1'bx) begin
+      rd = Y[op_a];
+      rm = ~(X[op_a] ^ Y[op_a]);
+    end else begin
+      rd = 'x; rm = 'x;
+    end
+    RD = 'x; RM = 'x;       // the read sense amplifiers resolve
+    RD <= #(t_rd()) rd;
+    RM <= #(t_rd()) rm;
+  endtask
+
+endmodule
