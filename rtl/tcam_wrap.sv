@@ -161,12 +161,12 @@ module tcam_wrap (
   end
 
   // ---- priority encoder: the lowest matching row -----------------------------------------
-  logic [3:0] first;
-  always_comb begin
-    first = 4'd0;
+  function automatic logic [3:0] lowest(input logic [15:0] m);
+    lowest = 4'd0;
     for (int r = 15; r >= 0; r--)
-      if (match[r]) first = r[3:0];
-  end
+      if (m[r]) lowest = 4'(r);
+  endfunction
+  wire [3:0] first = lowest(match);
 
   // ---- results (CLK rise) ------------------------------------------------------------------
   always_ff @(posedge clk or negedge rstn_i) begin
