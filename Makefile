@@ -5,6 +5,9 @@
 # make layout    draw the core tcam_row4 (layout/tcam_row4.py, gdstk) into build/layout/tcam_row4.gds
 # make layout-png  redraw layout/tcam_row4.png from that GDS (klayout module of $PYTHON_EXE)
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
+# make logic     the wrapper RTL in Icarus: its self-checking bench around the macro's model and
+#                its reset test (prints failures and reset_unknowns; a few seconds)
+# make lint      Verilator's lint of the wrapper RTL (-Wall)
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
 #                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
 #                results under build/signoff/crossings)
@@ -14,12 +17,18 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings logic lint
 
 all: test
 
 pattern:
 	$(SIGNOFF) sim signoff/tcam.toml pattern --corner tt
+
+logic:
+	sh benches/logic/run.sh
+
+lint:
+	verilator --lint-only -Wall rtl/tcam_wrap.sv
 
 netlists:
 	$(PYTHON) tools/netlists.py

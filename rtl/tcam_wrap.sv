@@ -8,6 +8,7 @@
 // Ports
 //   clk            in   the bench clock, the macro's CLK
 //   rst_n          in   reset, low active; asserts asynchronously, released through two flops
+//                       clocked at CLK fall (only their reset pins see rst_n)
 //   -- host command port: one command a cycle, sampled at CLK fall
 //   cmd_op[2:0]    in   0 NOP, 1 WRITE, 2 READ, 3 SEARCH, 4 INVAL (one row), 5 INVAL_ALL,
 //                       6 WAKE_CLR, 7 reserved (taken as NOP)
@@ -51,7 +52,23 @@
 // without a running clock must at once force the macro idle (WE = RE = SE = 0) and every valid bit
 // to 0, since at power-up the clock may start with the launch flops in any state and a stray WE
 // would write a row; an asynchronous release could free the flops on either side of an edge, so
-// it is synchronised. Every flop is reset, so every output is known from reset on.
+// it is synchronised. Every flop is reset, so every output is known from reset on. Commands
+// sampled at the first two CLK falls after rst_n rises are dropped (three, if rst_n rises too
+// close before a fall for the first synchroniser flop to take it).
+//
+// Timing at the macro's pins, for the flow (one clock, 20 ns; the macro's datasheet figures are
+// not written yet, so these are the Architecture's and the model's):
+//   WE RE SE A WD WM K KM  launched by flops on CLK fall; the macro's input latches close at the
+//                          next CLK rise: setup T_SU before and hold T_HD after that rise (0.3 ns
+//                          each in the model): output delay -max T_SU, -min -T_HD, to CLK rise
+//   MISS                   valid at most 4 ns after CLK rise (the specification's search delay),
+//                          held until the next search's rise; captured at CLK fall: input delay
+//                          -max 4.0, -min 0, from CLK rise
+//   RD RM                  valid t_SA after the CLK fall that ends a read (1 to 2 ns), held
+//                          until the next read's fall; captured at CLK rise: input delay -max 2.0,
+//                          -min 0, from CLK fall
+// Flops on CLK fall are flops on an inverted clock in the kit's library (it has no falling-edge
+// flop): synthesis puts one inverter on the clock.
 //
 // Entries are kept from matching until written: the macro's power-up contents are unknown, and a
 // row of don't cares would match every key (Architecture, Storage encoding).
@@ -144,19 +161,18 @@ module tcam_wrap (
   // ---- capture (CLK fall): MISS at the end of a search cycle only --------------------------
   // SE, WE, RE, wclr are still the held values of the cycle that has just evaluated.
   logic [15:0] match;         // rows that matched in the last search and were valid then
-  logic        sdone, rdone, cdone;
+  logic [1:0]  done;          // what the cycle that has just evaluated owes the host
+
+  localparam logic [1:0] DONE_NONE = 2'd0, DONE_SEARCH = 2'd1, DONE_READ = 2'd2,
+                         DONE_WAKECLR = 2'd3;
 
   always_ff @(negedge clk or negedge rstn_i) begin
     if (!rstn_i) begin
       match <= '0;
-      sdone <= 1'b0;
-      rdone <= 1'b0;
-      cdone <= 1'b0;
+      done  <= DONE_NONE;
     end else begin
       if (SE) match <= ~MISS & valid;
-      sdone <= SE;
-      rdone <= RE;
-      cdone <= wclr;
+      done <= SE ? DONE_SEARCH : RE ? DONE_READ : wclr ? DONE_WAKECLR : DONE_NONE;
     end
   end
 
@@ -179,13 +195,13 @@ module tcam_wrap (
       rd_data    <= '0;
       rd_mask    <= '0;
     end else begin
-      srch_valid <= sdone;
+      srch_valid <= (done == DONE_SEARCH);
       srch_hit   <= |match;
       srch_index <= first;
-      if (sdone && |match) wake <= 1'b1;
-      else if (cdone) wake <= 1'b0;
-      rd_valid   <= rdone;
-      if (rdone) begin
+      if (done == DONE_SEARCH && |match) wake <= 1'b1;
+      else if (done == DONE_WAKECLR) wake <= 1'b0;
+      rd_valid   <= (done == DONE_READ);
+      if (done == DONE_READ) begin
         rd_data <= RD;
         rd_mask <= RM;
       end
