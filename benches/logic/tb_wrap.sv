@@ -197,9 +197,7 @@ module tb_wrap;
     if (got !== want) fail($sformatf("%s = %h, expected %h (cycle %0d)", name, got, want, cyc));
   endtask
 
-  bit in_reset = 1'b0;
-
-  res_t r;
+  res_t now_due;
   always @(posedge clk) begin : check_rise
     cyc++;
     if (!started) disable check_rise;
@@ -209,17 +207,17 @@ module tb_wrap;
       fail($sformatf("WE RE SE = %b%b%b at CLK rise", WE, RE, SE));
     #2;
     // results due now, in command order
-    r = due[cyc % 4];
-    if (r.busy) begin
+    now_due = due[cyc % 4];
+    if (now_due.busy) begin
       due[cyc % 4] = '0;
-      case (r.op)
+      case (now_due.op)
         SEARCH: begin
-          e_srch_valid = 1'b1; e_hit = r.hit; e_index = r.index;
-          if (r.hit) e_wake = 1'b1;
+          e_srch_valid = 1'b1; e_hit = now_due.hit; e_index = now_due.index;
+          if (now_due.hit) e_wake = 1'b1;
         end
         READ: begin
-          e_rd_valid = 1'b1; e_rd_data = r.data; e_rd_mask = r.mask;
-          e_rd_known_only = r.known_only;
+          e_rd_valid = 1'b1; e_rd_data = now_due.data; e_rd_mask = now_due.mask;
+          e_rd_known_only = now_due.known_only;
         end
         WAKECLR: e_wake = 1'b0;
         default: ;
@@ -268,7 +266,6 @@ module tb_wrap;
     end
     rst_n = 1'b0;
     started = 1'b1;
-    in_reset = 1'b1;
     cmd_op = 'x; cmd_addr = 'x; cmd_data = 'x; cmd_mask = 'x; cmd_key = 'x; cmd_kmask = 'x;
     r_valid = '0;
     for (int i = 0; i < 4; i++) due[i] = '0;
@@ -277,7 +274,6 @@ module tb_wrap;
     repeat (n) @(posedge clk);
     #1;
     rst_n = 1'b1;
-    in_reset = 1'b0;
     cmd_op = NOP;
     last_op = NOP;
     // the release reaches the flops at the second CLK fall; commands before it are lost
