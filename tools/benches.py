@@ -429,6 +429,56 @@ def energy_deck():
     return "\n".join(lines) + "\n"
 
 
+def energy_rw_deck():
+    """Energy per write, read and idle cycle (the datasheet's, outside CI: make timing). Cycles:
+    idle, write r0, read r0, write r1, read r1, idle, idle. Energy from VDD and VDDA from each
+    cycle's CLK rise to the next; the second write, the second read and the second idle are
+    printed (the first of each settles the latches and the bitlines). Each write turns every
+    cell of its row over (the new word is the stored one inverted, no mask), each read returns a
+    row whose bits are half 1 and half 0."""
+    rng = random.Random(SEED + 3)
+    state = [[encode(d, 0) for d in bits(rng.getrandbits(N))] for _ in range(N)]
+    new = []
+    for r in (0, 1):
+        old = sum(decode(*state[r][c])[0] << c for c in range(N))
+        new.append(old ^ (1 << N) - 1)
+    half = 0x00FF
+    ops = [("I", {}), ("W", dict(WE=1, A=0, WD=half, WM=0)), ("R", dict(RE=1, A=0)),
+           ("W", dict(WE=1, A=1, WD=new[1], WM=0)), ("R", dict(RE=1, A=1)), ("I", {}), ("I", {})]
+    # row 0 takes 0x00FF, then is read; row 1 takes its inverse, then is read
+    state[0] = [encode(d, 0) for d in bits(half ^ (1 << N) - 1)]
+    stop = rise(len(ops))
+    lines = ["tcam16x16 write, read and idle energy: one cycle each, from its CLK rise to the next"]
+    lines += common(pin_values(ops), len(ops))
+    lines += initial_conditions(state)
+    lines.append(".save v(clk) i(vdd) i(vdda)")
+    lines.append("* gear with a 0.25 ns ceiling, as the search energy bench (Design failures, Whole macro)")
+    lines.append(".option method=gear klu")
+    lines.append(f".tran 0.1n {stop + 0.5:g}n 0 0.25n uic")
+    lines += [
+        ".control",
+        "run",
+        "meas tran t4 when v(clk)=vh rise=4",
+        "meas tran t5 when v(clk)=vh rise=5",
+        "meas tran t6 when v(clk)=vh rise=6",
+        "meas tran t7 when v(clk)=vh rise=7",
+        "let p = -(i(vdd) + i(vdda)) * vsup",
+        "meas tran ewr integ p from=t4 to=t5",
+        "meas tran erd integ p from=t5 to=t6",
+        "meas tran eid integ p from=t6 to=t7",
+        "let e_write_pj = ewr * 1e12",
+        "let e_read_pj = erd * 1e12",
+        "let e_idle_pj = eid * 1e12",
+        "echo \"e_write_pj = $&e_write_pj\"",
+        "echo \"e_read_pj = $&e_read_pj\"",
+        "echo \"e_idle_pj = $&e_idle_pj\"",
+        "rusage all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def leakage_deck():
     """Clock parked low, every input low: wordlines and searchlines low, bitlines and matchlines
     precharged. Current into VDDA, averaged over the last 50 ns of a 300 ns transient that starts
@@ -485,7 +535,7 @@ def leakage_deck():
 
 
 FILES = {"benches/pattern.sp": pattern_deck, "benches/energy.sp": energy_deck,
-         "benches/leakage.sp": leakage_deck}
+         "benches/leakage.sp": leakage_deck, "benches/energy_rw.sp": energy_rw_deck}
 
 
 def main(argv):

@@ -1,0 +1,308 @@
+t_input: setup and hold of the macro's inputs to the CLK rise, at their input latches
+* The macro's inputs are held by dlat latches, transparent while LE (= PRE) is 1 and closed from
+* the CLK rise until PRE: A, WD, WM, K and KM by latches on LE from ctrl's buf_8 with each block's
+* own LEB inverter (sldrv, colio, dec4to16 alike); WE, RE and SE by ctrl's three latches on lei
+* and leib. This deck measures one of each kind where its line is used soonest after CLK rise:
+*   K  through a real sldrv: its searchlines SL and SLB, each loaded by 16 rows' compare stacks in
+*      their heaviest state and the column wire (slload_on, benches/loads.spice);
+*   SE through the real ctrl: SLEN and MLE.
+* The other inputs of each kind share the latch and its clocking; their lines are used later than
+* SLEN (WLEN and WEN wait for the bitline precharge to end), which this deck does not measure.
+* Each input switches once, d after the CLK pin crosses vdd/2 (d < 0: before), both directions.
+* A run passes for the NEW value when the line that the new value selects reaches vdd/2 within
+* 10% of its time with the input settled early (SL, SLB; SLEN) and is above vdd/2 0.1 ns before
+* CLK falls, while the line of the old value stays below vdd/4 (a searchline above that starts
+* discharging matchlines; MLE above it opens the MISS latches on a cycle that is not a search).
+* It passes for the OLD value by the same test with the roles swapped. Setup is minus the latest
+* d at which the new value passes; hold is the earliest d at which the old value passes; each by
+* bisection between -3 and +3 ns to 12 ps, the worse of the two directions.
+* Prints setup_k_ps, hold_k_ps, setup_se_ps, hold_se_ps, and t_sl_ns and t_slen_ns (CLK pin to
+* SL and to SLEN at vdd/2 with the inputs settled early).
+.param tr=4n tf=14n dk=-3n kup=1 ds=-3n sup=1
+.option klu method=trap noopiter
+.include ../../cells/ctrl.spice
+.include ../loads.spice
+.csparam half = {vdd/2}
+.csparam quart = {vdd/4}
+.csparam tckf = {tf}
+
+VDDP VDDP 0 {vdd}
+VDDA VDDA 0 {vdd}
+
+* bench clock and inputs: PWL with 100 ps edges into kit buffers; CLK, K, SE are the macro pins
+VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0)
+XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
+XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
+VK  k0 0 PWL(0 {vdd*(1-kup)} {tr+dk} {vdd*(1-kup)} {tr+dk+0.1n} {vdd*kup})
+XBK K k0 VDDP 0 sg13g2_buf_1
+VSE s0 0 PWL(0 {vdd*(1-sup)} {tr+ds} {vdd*(1-sup)} {tr+ds+0.1n} {vdd*sup})
+XBS SE s0 VDDP 0 sg13g2_buf_1
+
+* the macro's sequencer on a search cycle: WE = RE = 0, DONE tied high (no read)
+XCTRL CLK 0 0 SE VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+* control-line loads of 16 rows and their wire (ctlload), and LE's latch gates in 16 colio, 16
+* sldrv and the decoder (about 0.6 um P and 0.6 um N each, as dec_wl gives them)
+XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=16
+XLLP VDDP LE VDDP VDDP sg13_lv_pmos w=19.2u l=0.13u ng=32
+XLLN 0 LE 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=32
+* SLEN's other 15 searchline drivers: one NAND3 input pair each (about 1 um of gate)
+XLSP VDDP SLEN VDDP VDDP sg13_lv_pmos w=15u l=0.13u ng=30
+XLSN 0 SLEN 0 0 sg13_lv_nmos w=15u l=0.13u ng=30
+
+* the searchline driver under test, KM = 0, and its two lines' loads
+XSD K 0 LE SLEN SL SLB VDDP 0 sldrv
+XLS SL VDDA 0 slload_on rows=16
+XLB SLB VDDA 0 slload_on rows=16
+
+.options reltol=1e-4
+.save v(CLK) v(K) v(SE) v(LE) v(SLEN) v(MLE) v(SL) v(SLB)
+
+.control
+* every vector that outlives one transient is made here, in the const plot, and each transient's
+* plot is destroyed once read (a let on an existing const vector updates it in place)
+let nbad = 0
+let t_sl = 0
+let t_slb = 0
+let t_slen = 0
+let lim_sl = 0
+let lim_slb = 0
+let lim_slen = 0
+let setup_k = -1
+let hold_k = -1
+let setup_se = -1
+let hold_se = -1
+let lo = 0
+let hi = 0
+let it = 0
+let mid = 0
+let ok = 0
+let d = 0
+let su = 0
+let found = 0
+let dnew = 0
+let dold = 0
+* ---- nominal times, inputs settled 3 ns early (K = 1: SL rises; K = 0: SLB rises)
+alterparam dk = -3n
+alterparam kup = 1
+reset
+tran 10p 14.5n 0 20p
+meas tran tck when v(CLK)=half rise=1
+meas tran tsl when v(SL)=half rise=1
+meas tran tslen when v(SLEN)=half rise=1
+let t_sl = tsl - tck
+let t_slen = tslen - tck
+destroy all
+alterparam kup = 0
+reset
+tran 10p 14.5n 0 20p
+meas tran tck when v(CLK)=half rise=1
+meas tran tslb when v(SLB)=half rise=1
+let t_slb = tslb - tck
+destroy all
+let lim_sl = 1.1 * t_sl
+let lim_slb = 1.1 * t_slb
+let lim_slen = 1.1 * t_slen
+
+* ---- K: four bisections (kup = 1, 0; setup, hold)
+foreach up 1 0
+  alterparam kup = $up
+  * setup: the new value passes at lo, fails at hi
+  let found = 0
+  let dnew = -3e-9
+  let lo = -3e-9
+  let hi = 3e-9
+  let it = 0
+  while it < 9
+    let mid = (lo + hi) / 2
+    alterparam dk = $&mid
+    reset
+    tran 10p 14.5n 0 20p
+    meas tran tck when v(CLK)=half rise=1
+    meas tran tin when v(K)=half cross=1
+    let tnew = 1
+    let vnew = 0
+    let pold = 1
+    if $up = 1
+      meas tran tnew when v(SL)=half rise=1
+      meas tran vnew find v(SL) at=13.9n
+      meas tran pold max v(SLB) from=0 to=13.9n
+      let ok = ((tnew - tck) le lim_sl) & (vnew gt half) & (pold lt quart)
+    else
+      meas tran tnew when v(SLB)=half rise=1
+      meas tran vnew find v(SLB) at=13.9n
+      meas tran pold max v(SL) from=0 to=13.9n
+      let ok = ((tnew - tck) le lim_slb) & (vnew gt half) & (pold lt quart)
+    end
+    let d = tin - tck
+    if ok
+      let lo = mid
+      let dnew = d
+      let found = 1
+    else
+      let hi = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  if found = 0
+    echo t_input: K never passes with the new value captured
+    let nbad = nbad + 1
+  end
+  let su = -dnew
+  if su > setup_k
+    let setup_k = su
+  end
+  * hold: the old value fails at lo, passes at hi
+  let lo = -3e-9
+  let hi = 3e-9
+  let it = 0
+  let dold = 3e-9
+  let found = 0
+  while it < 9
+    let mid = (lo + hi) / 2
+    alterparam dk = $&mid
+    reset
+    tran 10p 14.5n 0 20p
+    meas tran tck when v(CLK)=half rise=1
+    meas tran tin when v(K)=half cross=1
+    let told = 1
+    let vold = 0
+    let pnew = 1
+    if $up = 1
+      meas tran told when v(SLB)=half rise=1
+      meas tran vold find v(SLB) at=13.9n
+      meas tran pnew max v(SL) from=0 to=13.9n
+      let ok = ((told - tck) le lim_slb) & (vold gt half) & (pnew lt quart)
+    else
+      meas tran told when v(SL)=half rise=1
+      meas tran vold find v(SL) at=13.9n
+      meas tran pnew max v(SLB) from=0 to=13.9n
+      let ok = ((told - tck) le lim_sl) & (vold gt half) & (pnew lt quart)
+    end
+    let d = tin - tck
+    if ok
+      let hi = mid
+      let dold = d
+      let found = 1
+    else
+      let lo = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  if found = 0
+    echo t_input: K never passes with the old value kept
+    let nbad = nbad + 1
+  end
+  if dold > hold_k
+    let hold_k = dold
+  end
+end
+
+* ---- SE: the same, on SLEN and MLE (K settled at 1)
+alterparam dk = -3n
+alterparam kup = 1
+foreach up 1 0
+  alterparam sup = $up
+  let found = 0
+  let dnew = -3e-9
+  let lo = -3e-9
+  let hi = 3e-9
+  let it = 0
+  while it < 9
+    let mid = (lo + hi) / 2
+    alterparam ds = $&mid
+    reset
+    tran 10p 14.5n 0 20p
+    meas tran tck when v(CLK)=half rise=1
+    meas tran tin when v(SE)=half cross=1
+    let ton = 1
+    let von = 0
+    let mon = 0
+    let pslen = 1
+    let pmle = 1
+    if $up = 1
+      meas tran ton when v(SLEN)=half rise=1
+      meas tran von find v(SLEN) at=13.9n
+      meas tran mon find v(MLE) at=13.9n
+      let ok = ((ton - tck) le lim_slen) & (von gt half) & (mon gt half)
+    else
+      meas tran pslen max v(SLEN) from=0 to=13.9n
+      meas tran pmle max v(MLE) from=0 to=13.9n
+      let ok = (pslen lt quart) & (pmle lt quart)
+    end
+    let d = tin - tck
+    if ok
+      let lo = mid
+      let dnew = d
+      let found = 1
+    else
+      let hi = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  if found = 0
+    echo t_input: SE never passes with the new value captured
+    let nbad = nbad + 1
+  end
+  let su = -dnew
+  if su > setup_se
+    let setup_se = su
+  end
+  let lo = -3e-9
+  let hi = 3e-9
+  let it = 0
+  let dold = 3e-9
+  let found = 0
+  while it < 9
+    let mid = (lo + hi) / 2
+    alterparam ds = $&mid
+    reset
+    tran 10p 14.5n 0 20p
+    meas tran tck when v(CLK)=half rise=1
+    meas tran tin when v(SE)=half cross=1
+    let ton = 1
+    let von = 0
+    let mon = 0
+    let pslen = 1
+    let pmle = 1
+    if $up = 0
+      meas tran ton when v(SLEN)=half rise=1
+      meas tran von find v(SLEN) at=13.9n
+      meas tran mon find v(MLE) at=13.9n
+      let ok = ((ton - tck) le lim_slen) & (von gt half) & (mon gt half)
+    else
+      meas tran pslen max v(SLEN) from=0 to=13.9n
+      meas tran pmle max v(MLE) from=0 to=13.9n
+      let ok = (pslen lt quart) & (pmle lt quart)
+    end
+    let d = tin - tck
+    if ok
+      let hi = mid
+      let dold = d
+      let found = 1
+    else
+      let lo = mid
+    end
+    destroy all
+    let it = it + 1
+  end
+  if found = 0
+    echo t_input: SE never passes with the old value kept
+    let nbad = nbad + 1
+  end
+  if dold > hold_se
+    let hold_se = dold
+  end
+end
+
+let setup_k_ps = setup_k * 1e12
+let hold_k_ps = hold_k * 1e12
+let setup_se_ps = setup_se * 1e12
+let hold_se_ps = hold_se * 1e12
+let t_sl_ns = t_sl * 1e9
+let t_slen_ns = t_slen * 1e9
+print setup_k_ps hold_k_ps setup_se_ps hold_se_ps t_sl_ns t_slen_ns nbad
+.endc
+.end
