@@ -8,13 +8,16 @@
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
 #                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
 #                results under build/signoff/crossings)
+# make model-sweep  the model's search delay over 1.08..1.32 V and -20..85 C, outside CI
+#                (docs/model_sweep.md, docs/plots/model_delay_vs_vt.png; about 1.5 CPU-minutes)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings \
+	model-sweep
 
 all: test
 
@@ -52,5 +55,20 @@ test: generated unit pending layout signoff
 # not part of test: CI runs signoff/*.toml only
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml -j 2
+
+# not part of test: the model bench at the slow corner (its parameters drive the sweep), at the
+# slow corner's other temperature and at typical (their own transistor delays and parameters),
+# then the model alone over the supply and temperature grid (dun_tcam.modelsweep, matplotlib)
+MODEL_SWEEP := build/signoff/model-sweep
+model-sweep: layout
+	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold -j 1 --out $(MODEL_SWEEP)/ss_cold
+	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold --at temp=85 -j 1 \
+	  --out $(MODEL_SWEEP)/ss_cold_85
+	$(SIGNOFF) sim signoff/tcam.toml model --corner tt -j 1 --out $(MODEL_SWEEP)/tt
+	$(PYTHON) -m dun_tcam.modelsweep --table docs/model_sweep.md \
+	  --png docs/plots/model_delay_vs_vt.png \
+	  $(MODEL_SWEEP)/ss_cold/spec/model/ss_cold/params.json \
+	  $(MODEL_SWEEP)/ss_cold_85/spec/model/*/params.json \
+	  $(MODEL_SWEEP)/tt/spec/model/tt/params.json
 
 -include mk/tables.mk

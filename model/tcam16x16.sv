@@ -15,30 +15,60 @@
 //   Power-up : the contents are unknown (x) unless POWERUP says otherwise; so are RD, RM, MISS.
 // Whatever the model can't decide it drives as x: an input unknown or changing inside its setup
 // and hold window, two operations at once, an evaluate too short for a row to resolve.
+//
+// Timing, from the CLK rise at the pin, at supply VDD and temperature TEMP:
+//   t_search(n) = max(T_SL g + C_ML (VDD - v_trip) / (n i_stack) + T_SA g,  T_MLE g)
+//   g           = (VDD / VREF) law_G(VREF, TREF) / law_G(VDD, TEMP)    a gate's delay, as C V / I
+//   i_stack     = I_STK law_S(VDD, TEMP) / law_S(VREF, TREF)           one stack, ML at vdd/2
+//   v_trip      = V_TRP + K_TRP (VDD - VREF)
+//   law(V, T)   = (T / TREF)^-MU_EX (V - VT0 - KVT (T - TREF))^ALPHA,  T in kelvin
+// law_S is one compare stack's current (ML at half the supply), law_G a gate's effective current
+// (a kit NMOS and PMOS); each is fitted over 0.95..1.45 V and -20..85 C at the extraction corner.
+// The searchline delay T_SL is measured on SL and taken for SLB too (sldrv draws both line
+// drivers alike); the keeper's fight is inside C_ML, measured under one stack's current. Not
+// modelled: the trip's temperature dependence and C_ML's dependence on the supply. The model
+// bench compares this model with the transistors on both paths at each corner it runs.
 `timescale 1ns / 1ps
 
 module tcam16x16 #(
-  // operating point
-  parameter real VDD   = 1.2,     // V, VDD = VDDA
-  parameter real TEMP  = 27.0,    // C
-  // block parameters, measured on the transistors at (VREF, TREF) by the model bench
-  parameter real VREF  = 1.2,     // V
-  parameter real TREF  = 27.0,    // C
-  parameter real T_SL  = 0.80,    // ns, CLK pin to searchline at vdd/2 (ctrl + sldrv)
-  parameter real T_MLE = 0.80,    // ns, CLK pin to MISS of a matching row (MISS latch opens)
-  parameter real I_STK = 40e-6,   // A, one compare stack's current with ML at vdd/2
-  parameter real C_ML  = 60e-15,  // F, matchline: 16 cells, wire, mlpre, mlsa
-  parameter real V_TRP = 0.60,    // V, sense trip of mlsa on ML
-  parameter real T_SA  = 0.50,    // ns, ML at the trip to MISS at vdd/2 (sense inverter + latch)
-  parameter real T_RD  = 1.00,    // ns, CLK fall to RD and RM (read sense amplifier + latch)
-  parameter real T_SU  = 0.30,    // ns, input setup to CLK rise
-  parameter real T_HD  = 0.30,    // ns, input hold after CLK rise
-  // supply and temperature laws of a gate's drive: I ~ mu(T) (V - VT(T))^ALPHA
-  parameter real VT0   = 0.35,    // V, threshold at TREF
-  parameter real KVT   = -0.7e-3, // V/K, threshold temperature coefficient
-  parameter real ALPHA = 1.3,     // velocity-saturation exponent
-  parameter real MU_EX = 1.5,     // mobility ~ (T/TREF)^-MU_EX, in kelvin
-  // power-up contents: 0 unknown (x), 1 every cell don't care (0, 0), 2 random (SEED)
+  // ---- operating point: the only parameters that a bench of the wrapper sets ------------------
+  parameter real VDD   = 1.2,      // V, VDD = VDDA
+  parameter real TEMP  = 27.0,     // C
+  // ---- block parameters, measured on the transistors at (VREF, TREF) -------------------------
+  // Defaults: the figures of the model bench at tt (`signoff sim signoff/tcam.toml model --corner
+  // tt`: dun_tcam.modelbench, extracted tcam_row4, cells 4..15 of the row schematic), so that a
+  // bench that sets nothing else gets typical timing. Each name below is printed by that bench
+  // (in brackets, with its unit).
+  parameter real VREF  = 1.2,      // V, supply of the block runs
+  parameter real TREF  = 27.0,     // C, temperature of the block runs
+  parameter real T_SL    = 0.8199,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
+  parameter real T_MLE   = 0.2768,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch
+                                       //     opening [t_mle_ns]
+  parameter real I_STK   = 54.51e-6,   // A, one compare stack, gates at vdd, ML at vdd/2 [i_stack_ua]
+  parameter real C_ML    = 39.92e-15,  // F, matchline from vdd - 0.1 V to the trip under one
+                                       //    stack's current: cells, wire, mlpre, mlsa and the
+                                       //    keeper's fight [c_ml_ff]
+  parameter real V_TRP   = 0.6187,     // V, sense trip of mlsa: its sense inverter's switching
+                                       //    point [v_trip_v]
+  parameter real K_TRP   = 0.4990,     // V/V, slope of the trip against the supply [k_trip]
+  parameter real T_SA    = 0.4533,     // ns, ML falling through the trip to MISS at vdd/2: sense
+                                       //     inverter and output latch [t_sa_ns]
+  // drive law of one compare stack, ML at half the supply (law_S below)
+  parameter real VT0     = 0.6163,     // V [vt0_v]
+  parameter real KVT     = -0.6382e-3, // V/K [kvt_mv_per_k]
+  parameter real ALPHA   = 1.524,      // [alpha]
+  parameter real MU_EX   = 0.7383,     // [mu_ex]
+  // drive law of a gate, a kit NMOS and PMOS's effective current (law_G): scales T_SL, T_MLE,
+  // T_SA and T_RD
+  parameter real VT0_G   = 0.5667,     // V [vt0_g_v]
+  parameter real KVT_G   = -0.5842e-3, // V/K [kvt_g_mv_per_k]
+  parameter real ALPHA_G = 1.577,      // [alpha_g]
+  parameter real MU_EX_G = 0.5558,     // [mu_ex_g]
+  // ---- not measured by the model bench (the read path and the input latches): estimates -------
+  parameter real T_RD  = 1.00,     // ns, CLK fall to RD and RM (read sense amplifier + latch)
+  parameter real T_SU  = 0.30,     // ns, input setup to CLK rise
+  parameter real T_HD  = 0.30,     // ns, input hold after CLK rise
+  // ---- power-up contents: 0 unknown (x), 1 every cell don't care (0, 0), 2 random (SEED) ------
   parameter int  POWERUP = 0,
   parameter int  SEED    = 1
 ) (
@@ -57,43 +87,60 @@ module tcam16x16 #(
 );
 
   // ---- equations -----------------------------------------------------------------------
-  // drive of a gate at (v, t) against the reference point: mobility times overdrive^alpha
-  function automatic real drive(input real v, input real t);
-    real vt;
-    vt = VT0 + KVT * (t - TREF);
-    drive = ((t + 273.15) / (TREF + 273.15)) ** (-MU_EX) * (v - vt) ** ALPHA;
+  // A drive law: mobility (T/TREF)^-mu_ex, in kelvin, times the overdrive to the power alpha.
+  // Returns 0 where there is no overdrive (the operating point is checked below).
+  function automatic real law(input real v, input real t, input real vt0, input real kvt,
+                              input real alpha, input real mu_ex);
+    real ov;
+    ov = v - vt0 - kvt * (t - TREF);
+    law = (ov > 0.0) ? ((t + 273.15) / (TREF + 273.15)) ** (-mu_ex) * ov ** alpha : 0.0;
   endfunction
 
-  // a gate delay scales as C V / I
+  // a gate's delay scales as C V / I: the block delays at (VDD, TEMP) over those at (VREF, TREF)
   function automatic real gate_scale();
-    gate_scale = (VDD / VREF) * drive(VREF, TREF) / drive(VDD, TEMP);
+    gate_scale = (VDD / VREF) * law(VREF, TREF, VT0_G, KVT_G, ALPHA_G, MU_EX_G)
+                 / law(VDD, TEMP, VT0_G, KVT_G, ALPHA_G, MU_EX_G);
   endfunction
 
-  // stack current with ML at vdd/2: the stack's gates sit at VDD (storage node, searchline)
+  // one stack's current with ML at vdd/2 (its gates, storage node and searchline, at VDD)
   function automatic real i_stack();
-    i_stack = I_STK * drive(VDD, TEMP) / drive(VREF, TREF);
+    i_stack = I_STK * law(VDD, TEMP, VT0, KVT, ALPHA, MU_EX) / law(VREF, TREF, VT0, KVT, ALPHA, MU_EX);
   endfunction
 
-  // the sense inverter's trip follows the supply (a ratioed inverter)
+  // the sense trip follows the supply (a ratioed inverter)
   function automatic real v_trip();
-    v_trip = V_TRP * VDD / VREF;
+    v_trip = V_TRP + K_TRP * (VDD - VREF);
   endfunction
 
-  // CLK rise to MISS of a row that misses in n bits: searchline, matchline fall from the
-  // precharge level VDDA to the trip through n stacks (charge over current), sense and latch
-  function automatic real t_search(input int n);
-    real t_ml;
+  // matchline fall from the precharge level VDDA to the trip through n stacks: charge over current
+  function automatic real t_ml(input int n);
     t_ml = C_ML * (VDD - v_trip()) / (n * i_stack()) * 1e9;   // s -> ns
-    t_search = T_SL * gate_scale() + t_ml + T_SA * gate_scale();
   endfunction
 
   function automatic real t_mle();
     t_mle = T_MLE * gate_scale();
   endfunction
 
+  // CLK rise to MISS of a row that misses in n bits: searchline, matchline to the trip, sense
+  // inverter and latch; never before the MISS latch opens
+  function automatic real t_search(input int n);
+    real t;
+    t = T_SL * gate_scale() + t_ml(n) + T_SA * gate_scale();
+    t_search = (t > t_mle()) ? t : t_mle();
+  endfunction
+
   function automatic real t_rd();
     t_rd = T_RD * gate_scale();
   endfunction
+
+  // the operating point must leave both laws an overdrive, else every delay is meaningless
+  initial begin
+    if (law(VDD, TEMP, VT0, KVT, ALPHA, MU_EX) <= 0.0 ||
+        law(VDD, TEMP, VT0_G, KVT_G, ALPHA_G, MU_EX_G) <= 0.0 ||
+        law(VREF, TREF, VT0, KVT, ALPHA, MU_EX) <= 0.0 ||
+        law(VREF, TREF, VT0_G, KVT_G, ALPHA_G, MU_EX_G) <= 0.0 || VDD <= v_trip())
+      $fatal(1, "tcam16x16: no drive at VDD = %0.3f V, TEMP = %0.1f C", VDD, TEMP);
+  end
 
   // ---- storage ---------------------------------------------------------------------------
   logic [15:0] X [16];
@@ -180,7 +227,8 @@ module tcam16x16 #(
       for (int b = 0; b < 16; b++) if (miss_bits[b] === 1'b1) n++;
       if (op_se !== 1'b1) resolve(r, c, t_mle(), 1'bx);
       else if (n > 0) begin
-        resolve(r, c, t_mle(), 1'bx);           // latch open, ML still falling
+        if (t_mle() < t_search(n))
+          resolve(r, c, t_mle(), 1'bx);         // latch open, ML still falling
         resolve(r, c, t_search(n), 1'b1);
       end else if (^miss_bits === 1'bx) resolve(r, c, t_mle(), 1'bx);
       else resolve(r, c, t_mle(), 1'b0);
