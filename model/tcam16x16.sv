@@ -104,10 +104,11 @@ module tcam16x16 #(
 
   // one stack's current with ML at vdd/2 (its gates, storage node and searchline, at VDD)
   function automatic real i_stack();
-    i_stack = I_STK * law(VDD, TEMP, VT0, KVT, ALPHA, MU_EX) / law(VREF, TREF, VT0, KVT, ALPHA, MU_EX);
+    i_stack = I_STK * law(VDD, TEMP, VT0, KVT, ALPHA, MU_EX)
+              / law(VREF, TREF, VT0, KVT, ALPHA, MU_EX);
   endfunction
 
-  // the sense trip follows the supply (a ratioed inverter)
+  // the sense trip moves with the supply by the slope that the trip deck measured
   function automatic real v_trip();
     v_trip = V_TRP + K_TRP * (VDD - VREF);
   endfunction
