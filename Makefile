@@ -11,13 +11,20 @@
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
 #                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
 #                results under build/signoff/crossings)
+# make timing   the datasheet's pin timing (setup, hold, CLK fall to RD/RM, shortest high and low
+#                times) at the slow corner, -20 and 85 C, and the write, read and idle energy at
+#                typical: block decks of characterisation/timing.toml, outside CI (about 25
+#                CPU-minutes; results under build/signoff/timing-*)
+# make model-sweep  the model's search delay over 1.08..1.32 V and -20..85 C, outside CI
+#                (docs/model_sweep.md, docs/plots/model_delay_vs_vt.png; about 1.5 CPU-minutes)
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings logic lint
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings \
+	logic lint model-sweep timing
 
 all: test
 
@@ -62,4 +69,28 @@ test: generated unit pending layout signoff
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml -j 2
 
+# not part of test: the model bench at the slow corner (its parameters drive the sweep), at the
+# slow corner's other temperature and at typical (their own transistor delays and parameters),
+# then the model alone over the supply and temperature grid (dun_tcam.modelsweep, matplotlib)
+MODEL_SWEEP := build/signoff/model-sweep
+model-sweep: layout
+	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold -j 1 --out $(MODEL_SWEEP)/ss_cold
+	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold --at temp=85 -j 1 \
+	  --out $(MODEL_SWEEP)/ss_cold_85
+	$(SIGNOFF) sim signoff/tcam.toml model --corner tt -j 1 --out $(MODEL_SWEEP)/tt
+	$(PYTHON) -m dun_tcam.modelsweep --table docs/model_sweep.md \
+	  --png docs/plots/model_delay_vs_vt.png \
+	  $(MODEL_SWEEP)/ss_cold/spec/model/ss_cold/params.json \
+	  $(MODEL_SWEEP)/ss_cold_85/spec/model/*/params.json \
+	  $(MODEL_SWEEP)/tt/spec/model/tt/params.json
+
 -include mk/tables.mk
+
+# not part of test: the datasheet's block runs (Datasheet, Pin timing); one signoff sim each
+TIMING_RUNS := t_input:ss_cold t_input:ss_hot t_search:ss_cold t_search:ss_hot t_read:ss_cold \
+	t_read:ss_hot energy_rw:tt
+timing: layout
+	@for r in $(TIMING_RUNS); do b=$${r%%:*}; c=$${r##*:}; \
+	  echo "== signoff sim characterisation/timing.toml $$b --corner $$c"; \
+	  $(SIGNOFF) sim characterisation/timing.toml $$b --corner $$c -j 1 \
+	    --out build/signoff/timing-$$b-$$c || exit 1; done
