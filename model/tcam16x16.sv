@@ -165,11 +165,15 @@ module tcam16x16 #(
   wire [70:0] ins = {WE, RE, SE, A, WD, WM, K, KM};
   realtime t_in = -1.0e9;   // last change of any input
   realtime t_rise = -1.0e9; // last CLK rise
-  logic hold_bad = 1'b0;     // an input changed inside the hold window of this rise
+  logic [70:0] ins_rise;     // the inputs as the latches closed on them
+  logic [70:0] hold_bits;    // inputs that changed inside the hold window of this rise
+  event hold_bad;
   always @(ins) begin
     t_in = $realtime;
-    if ($realtime - t_rise < T_HD && CLK === 1'b1 && t_rise >= 0)
-      hold_bad = 1'b1;
+    if ($realtime - t_rise < T_HD && CLK === 1'b1 && t_rise >= 0) begin
+      hold_bits = hold_bits | (ins ^ ins_rise);
+      -> hold_bad;
+    end
   end
 
   logic       op_we, op_re, op_se;
@@ -179,7 +183,8 @@ module tcam16x16 #(
 
   always @(posedge CLK) begin
     t_rise = $realtime;
-    hold_bad = 1'b0;
+    hold_bits = '0;
+    ins_rise = ins;
     cyc++;
     {op_we, op_re, op_se, op_a, op_wd, op_wm, op_k, op_km} = ins;
     if ($realtime - t_in < T_SU) begin
@@ -195,11 +200,20 @@ module tcam16x16 #(
     if (op_se !== 1'b0) search();
   end
 
-  // a hold violation corrupts what the latches closed on
-  always @(posedge hold_bad) begin
+  // a hold violation corrupts what the latches closed on: each input that changed inside the
+  // window is held as x. A write is redone with those bits; a search's scheduled MISS updates
+  // are dropped (a new tag) and MISS is x; a read returns x at CLK fall (read_row).
+  always @(hold_bad) begin
+    logic [70:0] v;
     $display("%t tcam16x16: hold violation", $realtime);
-    if (op_we !== 1'b0) begin {op_a, op_wd, op_wm} = 'x; write_row(); end
-    if (op_se !== 1'b0) begin MISS = 'x; end
+    v = {op_we, op_re, op_se, op_a, op_wd, op_wm, op_k, op_km};
+    for (int i = 0; i < 71; i++) if (hold_bits[i]) v[i] = 1'bx;
+    {op_we, op_re, op_se, op_a, op_wd, op_wm, op_k, op_km} = v;
+    if (op_we !== 1'b0) write_row();
+    if (op_se !== 1'b0) begin
+      cyc++;
+      MISS = 'x;
+    end
   end
 
   task automatic write_row();
