@@ -5,6 +5,10 @@
 # make layout    draw the core tcam_row4 (layout/tcam_row4.py, gdstk) into build/layout/tcam_row4.gds
 # make layout-png  redraw layout/tcam_row4.png from that GDS (klayout module of $PYTHON_EXE)
 # make tables    simulate the gm/ID and delay tables of sg13_lv devices (design/gmid)
+# make flow      the wrapper logic (rtl/) through the stock OpenROAD flow on ihp-sg13g2, with its
+#                sign-off timing at the slow and fast corners (flow/run.sh; FLOW_HOME set; about
+#                2 minutes on two threads; outputs under build/flow)
+# make flow-png  redraw docs/plots/flow_layout.png from the routed GDS of `make flow`
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
 #                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
 #                results under build/signoff/crossings)
@@ -14,7 +18,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings flow flow-png
 
 all: test
 
@@ -39,6 +43,12 @@ layout:
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/plot_tcam_row4.py build/layout/tcam_row4.gds layout/tcam_row4.png
+
+flow:
+	bash flow/run.sh
+
+flow-png:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds docs/plots/flow_layout.png
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="

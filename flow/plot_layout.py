@@ -1,0 +1,36 @@
+"""Generates docs/plots/flow_layout.png (committed) from the routed wrapper's GDS that the
+stock OpenROAD flow writes (flow/run.sh, build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds).
+
+    $PYTHON_EXE flow/plot_layout.py build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds docs/plots/flow_layout.png
+
+Uses the klayout Python module and the kit's layer colours (sg13g2.lyp); shows Activ, GatPoly,
+Metal1 to Metal5 and TopMetal1 to TopMetal2 (the power ring and stripes). The picture is
+generated: rerun this (`make flow-png`) after the flow has run again.
+"""
+import os
+import sys
+import klayout.lay as lay
+
+if len(sys.argv) != 3:
+    sys.exit("usage: plot_layout.py FINAL.gds OUT.png")
+gds, png = sys.argv[1], sys.argv[2]
+if not os.path.isfile(gds):
+    sys.exit(f"plot_layout.py: no GDS at {gds}")
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
+                                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+# Activ, GatPoly, Metal1..Metal5, TopMetal1, TopMetal2
+shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)}
+it = view.begin_layers()
+while not it.at_end():
+    p = it.current()
+    p.visible = (p.source_layer, p.source_datatype) in shown
+    it.next()
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 720, 720)
+print(f"plot_layout.py: wrote {png}")
