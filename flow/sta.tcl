@@ -4,7 +4,8 @@
 # Environment: FLOW_CORNER (a name), FLOW_LIB (its Liberty), FLOW_ODB, FLOW_SDC, FLOW_RCX,
 # FLOW_OUT (a folder for the SPEF and reports).
 # Prints: setup_slack_ns, hold_slack_ns and the counts of max slew, capacitance and fanout
-# violations, as "name = number"; exits non-zero if a figure can't be had.
+# violations, as "name = number"; exits non-zero if check_setup finds anything (unclocked or
+# unconstrained) or a figure can't be had.
 
 foreach v {FLOW_CORNER FLOW_LIB FLOW_ODB FLOW_SDC FLOW_RCX FLOW_OUT} {
   if {![info exists ::env($v)] || $::env($v) eq ""} { puts stderr "sta.tcl: $v is not set"; exit 1 }
@@ -35,6 +36,12 @@ report_checks -path_delay max -group_path_count 5 -fields {slew cap fanout} -dig
 report_checks -path_delay min -group_path_count 5 -fields {slew cap fanout} -digits 3 > $out/hold_$corner.rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/drv_$corner.rpt
 check_setup -verbose > $out/check_setup_$corner.rpt
+# an unclocked register, an unconstrained endpoint, a port without a delay or a loop: no figure
+if {[file size $out/check_setup_$corner.rpt] > 0} {
+  puts stderr "sta.tcl: check_setup at $corner is not clean:"
+  puts stderr [read [open $out/check_setup_$corner.rpt]]
+  exit 1
+}
 
 set setup [sta::time_sta_ui [sta::worst_slack_cmd max]]
 set hold  [sta::time_sta_ui [sta::worst_slack_cmd min]]
