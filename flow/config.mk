@@ -17,11 +17,14 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# A small block (about 150 flops): 40% utilisation routes cleanly on Metal2 to Metal5.
+# A small block (149 flops, about 860 cells placed): 40% at synthesis (56% once routed) routes
+# cleanly on Metal2 to Metal5; 55% routed too, in 1.7 times the CPU time and with hold at the
+# fast corner 0.10 ns in place of 0.12 ns.
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
-# Liberty's max fanout of 8 binds the clock tree too: leaf clusters of 8, buffered root.
+# Liberty's max fanout of 8 binds the clock tree too: leaf clusters of 8, and buffers at the
+# H-tree's branch points (at 100 um the root drove all 16 leaf buffers, a fanout of 16).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
