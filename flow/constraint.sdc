@@ -10,18 +10,21 @@
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports clk]
 
-# ---- the macro's timing: placeholders until the datasheet's figures ------------------------
-# its input latches (WE RE SE A WD WM K KM) close at CLK rise: setup before the rise
-set macro_in_setup 1.0
-# ... and hold after the rise
+# ---- the macro's timing: the datasheet's pin timing (Datasheet, Pin timing), each the block
+# runs' worst with margin (make timing, characterisation/timing.toml; extracted core) ---------
+# its input latches (WE RE SE A WD WM K KM) close at CLK rise: setup before the rise (worst
+# measured -0.02 ns, SE at ss 85 C: an input may even arrive just after the rise)
+set macro_in_setup 0.5
+# ... and hold after the rise (worst measured 0.49 ns, SE at ss -20 C)
 set macro_in_hold 1.0
-# MISS is valid at the latest this long after CLK rise (search delay)
+# MISS is valid at the latest this long after CLK rise (the specification's search delay;
+# 3.01 ns at ss -20 C)
 set miss_valid_max 4.0
-# MISS changes no earlier than this after CLK rise (the output latch opens)
-set miss_change_min 0.3
-# RD/RM are valid at the latest this long after CLK fall (read sense amplifier)
+# MISS changes no earlier than this after CLK rise (the output latch opens: 0.20 ns at ff_hot)
+set miss_change_min 0.15
+# RD/RM are valid at the latest this long after CLK fall (1.04 ns at ss -20 C)
 set rd_valid_max 2.0
-# RD/RM change no earlier than this after CLK fall
+# RD/RM change no earlier than this after CLK fall (0.44 ns at ff_hot, at vdd/2)
 set rd_change_min 0.3
 # input capacitance of a macro pin with its wire, as the wrapper's load (pF)
 set macro_pin_load 0.010

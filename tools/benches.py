@@ -482,7 +482,9 @@ def energy_rw_deck():
 def leakage_deck():
     """Clock parked low, every input low: wordlines and searchlines low, bitlines and matchlines
     precharged. Current into VDDA, averaged over the last 50 ns of a 300 ns transient that starts
-    from the standby state (.ic, uic) rather than from an operating point."""
+    from the standby state (.ic, uic) rather than from an operating point. Beside the macro, the
+    array's devices again in their standby bias with each group's gate on its own source: their
+    gate current, and its share of the leakage."""
     rng = random.Random(SEED + 3)
     state = [[encode(rng.randint(0, 1), rng.randint(0, 3) == 0) for _ in range(N)] for _ in range(N)]
     lines = [
@@ -512,8 +514,39 @@ def leakage_deck():
     ] + [".ic " + " ".join(f"v(xdut.{b}{c})={{vdd}}" for b in ("blx", "blbx", "bly", "blby"))
          for c in range(N)] + [
         ".ic " + " ".join(f"v(xdut.xrow{r}.ml)={{vdd}}" for r in range(i, i + 8)) for i in (0, 8)])
+    # gate tunnelling of the array (Architecture, Budgets: the bench shows it): the array's
+    # devices again, outside the macro, in their standby bias, a group a bias state, each group's
+    # gates on a source of its own, so that the gate current is that source's current alone
+    cared = sum(1 for row in state for x, y in row if x or y)
+    cells = N * N
     lines += [
-        ".save i(vdda)",
+        "* gate tunnelling of the array: the array's devices again, outside the macro and its",
+        "* supplies, each group of one bias state of standby on its own gate source (the gate",
+        "* current is that source's current); drains, sources and bodies on VFX (vdd) or 0.",
+        "* Storage cells (%d, each holding Q = 1, QB = 0 or the mirror; BL, BLB at vdd, WL low):" % (2 * cells),
+        "VFX vfx 0 {vdd}",
+        "VG1 g1 0 {vdd}",
+        "XG1 0 g1 0 0 sg13_lv_nmos w={0.40u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
+        "VG2 g2 0 0",
+        "XG2 vfx g2 0 0 sg13_lv_nmos w={0.40u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
+        "VG3 g3 0 0",
+        "XG3 vfx g3 vfx vfx sg13_lv_pmos w={0.15u*%d} l=0.30u ng=%d" % (2 * cells, 2 * cells),
+        "VG4 g4 0 {vdd}",
+        "XG4 0 g4 vfx vfx sg13_lv_pmos w={0.15u*%d} l=0.30u ng=%d" % (2 * cells, 2 * cells),
+        "VG5 g5 0 0",
+        "XG5 vfx g5 vfx 0 sg13_lv_nmos w={0.20u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
+        "VG6 g6 0 0",
+        "XG6 vfx g6 0 0 sg13_lv_nmos w={0.20u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
+        "*   XG1 pull-down on (gate at vdd, channel at 0), XG2 pull-down off (drain at vdd),",
+        "*   XG3 pull-up on (gate at 0, channel at vdd), XG4 pull-up off (drain at 0), XG5 access",
+        "*   to the node at vdd (both ends at vdd), XG6 access to the node at 0 (drain at vdd).",
+        "* Compare stacks (ML at vdd, SL and SLB low): every searchline-gated device and every",
+        "* storage-gated device whose storage node is 0, gate at 0 and drain at vdd, source at 0 (its",
+        "* inner node taken at vdd: the larger field); a storage-gated device whose node is 1 sits",
+        "* with gate, drain and source near vdd and is left out (%d of the %d cells are cared)." % (cared, cells),
+        "VG7 g7 0 0",
+        "XG7 vfx g7 0 0 sg13_lv_nmos w={0.30u*%d} l=0.13u ng=%d" % (4 * cells - cared, 4 * cells - cared),
+        ".save i(vdda) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6) i(vg7)",
         ".option method=trap klu",
         ".tran 1n 300n 0 2n uic",
         ".control",
@@ -527,6 +560,16 @@ def leakage_deck():
         "* flat: the 200-250 ns average against the 250-300 ns one",
         "let i_leak_drift_pct = (iearly - iavg) / iavg * 100",
         "echo \"i_leak_drift_pct = $&i_leak_drift_pct\"",
+        "* gate current of the array's devices in standby (the fixture above), and its share",
+        "let igate = 0",
+        "foreach g vg1 vg2 vg3 vg4 vg5 vg6 vg7",
+        "  meas tran ig avg i($g) from=250n to=300n",
+        "  let igate = igate + abs(ig)",
+        "end",
+        "let i_gate_ua = igate * 1e6",
+        "echo \"i_gate_ua = $&i_gate_ua\"",
+        "let gate_share_pct = i_gate_ua / i_leak_ua * 100",
+        "echo \"gate_share_pct = $&gate_share_pct\"",
         "rusage all",
         ".endc",
         ".end",
