@@ -11,6 +11,8 @@ curves: s(c) = xA(c) - xB(c). One lobe is where s > 0, the other where s < 0, an
     SNM = min(max_c s(c), max_c -s(c)),
 evaluated exactly on the piecewise-linear curves (the maximum of a piecewise-linear difference
 lies at a breakpoint of either curve). A lobe that has vanished (a monostable cell) gives 0.
+squares() gives each lobe's largest square with its place (its two corners on the curves), for
+drawing it on the butterfly.
 
 CLI: python3 -m dun_tcam.snm VTC1 VTC2  ->  prints "snm_mv = <number>", exit 0.
 Input files: two numeric columns vin vout a line (ngspice wrdata with wr_singlescale), with an
@@ -18,6 +20,7 @@ optional header line of names and comment lines starting with '#' or '*'. Missin
 garbled input exits non-zero with a message on stderr and prints no figure.
 """
 import bisect
+import collections
 import math
 import sys
 
@@ -26,6 +29,9 @@ RISE_TOL = 0.01
 # each curve's vin range must cover the other's vout range to within this share of the swing
 SPAN_TOL = 0.05
 MIN_POINTS = 3
+
+
+Square = collections.namedtuple("Square", "lobe side c on_vtc1 on_vtc2")
 
 
 class SnmError(ValueError):
@@ -100,8 +106,8 @@ def _interp(xs, ys, x):
     return ys[i - 1] + (ys[i] - ys[i - 1]) * (x - x0) / (x1 - x0)
 
 
-def lobes(vtc1, vtc2):
-    """Largest-square side (V) of each lobe: (upper-left, lower-right), each >= 0."""
+def _profile(vtc1, vtc2):
+    """The butterfly along the lines x - y = c: (grid of c, x on curve A, x on curve B)."""
     vin1, vout1 = vtc1
     vin2, vout2 = vtc2
     swing = max(max(vout1) - min(vout1), max(vout2) - min(vout2))
@@ -122,10 +128,42 @@ def lobes(vtc1, vtc2):
     if c_hi <= c_lo:
         raise SnmError("the two curves do not overlap: not a butterfly")
     grid = sorted({c for c in ca + cb if c_lo <= c <= c_hi} | {c_lo, c_hi})
-    side = [_interp(ca, xa, c) - _interp(cb, xb, c) for c in grid]
+    return grid, [_interp(ca, xa, c) for c in grid], [_interp(cb, xb, c) for c in grid]
+
+
+def lobes(vtc1, vtc2):
+    """Largest-square side (V) of each lobe: (upper-left, lower-right), each >= 0."""
+    grid, xa, xb = _profile(vtc1, vtc2)
+    side = [a - b for a, b in zip(xa, xb)]
     upper_left = max(0.0, max(side))
     lower_right = max(0.0, max(-s for s in side))
     return upper_left, lower_right
+
+
+def squares(vtc1, vtc2):
+    """The largest square of each lobe, with its place: (upper-left, lower-right) Squares.
+
+    A Square holds lobe ("upper-left" or "lower-right"), side (V, as lobes() gives it), c (the
+    line x - y = c of its diagonal, V) and its two opposite corners in the butterfly's axes:
+    on_vtc1, a point (x, y) of curve 1 drawn as y = f1(x), and on_vtc2, a point (x, y) of curve 2
+    drawn mirrored, x = f2(y). Its other corners are (on_vtc1[0], on_vtc2[1]) and
+    (on_vtc2[0], on_vtc1[1]). A lobe that has vanished has side 0 and c and corners None. Where
+    several lines give the same side (a flat maximum), the one with the smallest c is taken.
+    The corners lie on the curves' falling envelope (lobes() removes the same sub-tolerance
+    wiggles), which is the curve wherever the curve falls monotonically.
+    """
+    grid, xa, xb = _profile(vtc1, vtc2)
+    side = [a - b for a, b in zip(xa, xb)]
+    out = []
+    for lobe, sign in (("upper-left", 1.0), ("lower-right", -1.0)):
+        best = max(range(len(grid)), key=lambda i: (sign * side[i], -grid[i]))
+        s = sign * side[best]
+        if s <= 0.0:
+            out.append(Square(lobe, 0.0, None, None, None))
+            continue
+        c = grid[best]
+        out.append(Square(lobe, s, c, (xa[best], xa[best] - c), (xb[best], xb[best] - c)))
+    return tuple(out)
 
 
 def snm(vtc1, vtc2):

@@ -3,7 +3,10 @@
 Known answers:
 - ideal inverters (steps) switching at a and b, supply V: the upper-left lobe holds a square of
   min(a, V - b), the lower-right one of min(V - a, b);
-- identical symmetric piecewise-linear inverters with a transition of width w: (V - w) / 2.
+- identical symmetric piecewise-linear inverters with a transition of width w: (V - w) / 2;
+- the place of each square: ideal inverters switching at a and b = V - a (supply V) make each lobe
+  itself a square, the upper-left one [0, a] x [b, V] (corners (a, V) on curve 1 and (0, b) on
+  curve 2) and the lower-right one [a, V] x [0, b] (corners (a, 0) and (V, b)).
 """
 import os
 import subprocess
@@ -101,6 +104,96 @@ def test_skewed_and_monostable_cells():
     assert snm.snm(step_vtc(0.1), step_vtc(0.9)) == pytest.approx(0.1, abs=1e-4)
     a = pwl_vtc(0.0, 1.2)  # gain 1 everywhere: the curves coincide, no lobe
     assert snm.snm(a, a) == pytest.approx(0.0, abs=2e-3)
+
+
+# --- the place of each square (squares(), for drawing) ---------------------------------------
+
+def on_curve1(vtc, point, tol=1e-9):
+    """The point (x, y) lies on curve 1 drawn as y = f1(x)."""
+    x, y = point
+    return abs(snm._interp(vtc[0], vtc[1], x) - y) <= tol
+
+
+def on_curve2(vtc, point, tol=1e-9):
+    """The point (x, y) lies on curve 2 drawn mirrored, x = f2(y)."""
+    x, y = point
+    return abs(snm._interp(vtc[0], vtc[1], y) - x) <= tol
+
+
+def check_square(sq, v1, v2):
+    """Corners on the curves, on one 45-degree line x - y = c, a side apart in x and in y."""
+    (xa, ya), (xb, yb) = sq.on_vtc1, sq.on_vtc2
+    assert xa - ya == pytest.approx(sq.c, abs=1e-9)
+    assert xb - yb == pytest.approx(sq.c, abs=1e-9)
+    sign = 1.0 if sq.lobe == "upper-left" else -1.0
+    assert sign * (xa - xb) == pytest.approx(sq.side, abs=1e-12)
+    assert sign * (ya - yb) == pytest.approx(sq.side, abs=1e-12)
+    assert on_curve1(v1, sq.on_vtc1) and on_curve2(v2, sq.on_vtc2)
+
+
+@pytest.mark.parametrize("a, small, big", [(0.4, "upper-left", "lower-right"),
+                                           (0.6, "lower-right", "upper-left")])
+def test_squares_known_corners_unequal_lobes(a, small, big):
+    # ideal inverters at a and 1 - a: each lobe is itself a square, so its corners are known;
+    # a = 0.4 makes the upper-left lobe the smaller (0.4 against 0.6), a = 0.6 the lower-right
+    v1, v2 = step_vtc(a), step_vtc(1.0 - a)
+    ul, lr = snm.squares(v1, v2)
+    assert (ul.lobe, lr.lobe) == ("upper-left", "lower-right")
+    assert ul.side == pytest.approx(a, abs=1e-4)
+    assert lr.side == pytest.approx(1.0 - a, abs=1e-4)
+    assert ul.on_vtc1 == pytest.approx((a, 1.0), abs=1e-4)
+    assert ul.on_vtc2 == pytest.approx((0.0, 1.0 - a), abs=1e-4)
+    assert lr.on_vtc1 == pytest.approx((a, 0.0), abs=1e-4)
+    assert lr.on_vtc2 == pytest.approx((1.0, 1.0 - a), abs=1e-4)
+    assert min((ul, lr), key=lambda q: q.side).lobe == small
+    assert max((ul, lr), key=lambda q: q.side).lobe == big
+    for sq in (ul, lr):
+        check_square(sq, v1, v2)
+
+
+@pytest.mark.parametrize("v1, v2", [
+    (step_vtc(0.4), step_vtc(0.3)),            # upper-left the larger
+    (step_vtc(0.6), step_vtc(0.7)),            # lower-right the larger
+    (pwl_vtc(0.48, 0.72), pwl_vtc(0.48, 0.72)),
+    (pwl_vtc(0.40, 0.70), pwl_vtc(0.55, 0.75)),
+])
+def test_squares_agree_with_lobes_and_lie_on_the_curves(v1, v2):
+    ul, lr = snm.squares(v1, v2)
+    assert (ul.side, lr.side) == snm.lobes(v1, v2)  # the same figures, not near ones
+    assert min(ul.side, lr.side) == snm.snm(v1, v2)
+    for sq in (ul, lr):
+        check_square(sq, v1, v2)
+
+
+def test_squares_pwl_symmetric_sits_on_the_diagonal_mirror():
+    # identical symmetric curves: the two squares are mirror images about y = x
+    v = pwl_vtc(0.48, 0.72)
+    ul, lr = snm.squares(v, v)
+    assert ul.side == pytest.approx(lr.side, abs=1e-12)
+    assert ul.c == pytest.approx(-lr.c, abs=1e-9)
+    assert ul.on_vtc1 == pytest.approx(lr.on_vtc2[::-1], abs=1e-9)
+
+
+def test_squares_vanished_lobe_has_no_corners():
+    # curve 1 the straight line y = 1 - x, curve 2 bent below it (x = 0.3 at y = 0.5): the
+    # mirrored curve 2 lies left of curve 1 everywhere, so only the upper-left lobe is there
+    line, bent = ([0.0, 0.5, 1.0], [1.0, 0.5, 0.0]), ([0.0, 0.5, 1.0], [1.0, 0.3, 0.0])
+    ul, lr = snm.squares(line, bent)
+    assert ul.side > 0.05 and ul.on_vtc1 is not None
+    check_square(ul, line, bent)
+    assert lr == ("lower-right", 0.0, None, None, None)
+    assert snm.snm(line, bent) == 0.0
+
+
+def test_squares_garbled_input_fails():
+    good = snm.read_vtc(os.path.join(CASES, "snm_pwl_vtc.txt"))
+    with pytest.raises(snm.SnmError):  # a garbled file is refused before any square
+        snm.squares(good, snm.read_vtc(os.path.join(CASES, "snm_garbled.txt")))
+    short = ([0.4, 0.5, 0.6], [1.0, 0.5, 0.0])  # sweep short of the other curve's swing
+    with pytest.raises(snm.SnmError):
+        snm.squares(good, short)
+    with pytest.raises(snm.SnmError):
+        snm.squares(short, good)
 
 
 # --- the command line -----------------------------------------------------------------------
