@@ -22,6 +22,8 @@ search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the ce
 * figures), and the run ends 4.2 ns after the CLK edge: a MISS slower than the 4 ns limit is
 * missing and voids the run. noopiter: the operating point goes straight to gmin stepping, which it
 * needs anyway (a sixth less time, same figures).
+* Writes search_wave.txt in the run folder: CLK, SL15, row A's ML and MISSA, SLB14, row B's ML
+* and MISSB against time (the datasheet's waveform plot, tools/plots.py); it changes no figure.
 .param tr=0.5n tf=12n
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
@@ -173,8 +175,12 @@ XWSB  MISSB 0 cparasitic c=5f
 
 .tran 20p 5n 0 20p
 .save v(CLK) v(SL15) v(SLB14) v(MISSA) v(MISSB) v(xrowa.xc15.x) v(xrowb.xc15.y)
++ v(xrowa.ml) v(xrowb.ml)
 .control
 run
+set wr_singlescale
+set wr_vecnames
+wrdata search_wave.txt v(CLK) v(SL15) v(xrowa.ml) v(MISSA) v(SLB14) v(xrowb.ml) v(MISSB)
 let tclk = -1
 let tslx = -1
 let tsly = -1
