@@ -8,13 +8,16 @@
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
 #                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
 #                results under build/signoff/crossings)
+# make plots     the datasheet's plots docs/plots/*.png (generated, committed): tools/plots.py runs
+#                hold_snm, read_snm and search_delay once each (one core, under a minute) and draws
+#                them; needs matplotlib; outside CI
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings
+.PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings plots
 
 all: test
 
@@ -52,5 +55,9 @@ test: generated unit pending layout signoff
 # not part of test: CI runs signoff/*.toml only
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml -j 2
+
+# not part of test: the plots' runs are the drawn core's, so the layout comes first
+plots: layout
+	$(PYTHON) tools/plots.py
 
 -include mk/tables.mk
