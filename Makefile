@@ -21,6 +21,9 @@
 #                CPU-minutes; results under build/signoff/timing-*)
 # make model-sweep  the model's search delay over 1.08..1.32 V and -20..85 C, outside CI
 #                (docs/model_sweep.md, docs/plots/model_delay_vs_vt.png; about 1.5 CPU-minutes)
+# make plots     the datasheet's plots docs/plots/*.png (generated, committed): tools/plots.py runs
+#                hold_snm, read_snm and search_delay once each (one core, under a minute) and draws
+#                them; needs matplotlib; outside CI
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -28,7 +31,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all pattern test unit generated signoff netlists pending layout layout-png crossings \
-	logic lint model-sweep timing flow flow-png
+	logic lint model-sweep timing flow flow-png plots
 
 all: test
 
@@ -93,6 +96,10 @@ model-sweep: layout
 	  $(MODEL_SWEEP)/ss_cold/spec/model/ss_cold/params.json \
 	  $(MODEL_SWEEP)/ss_cold_85/spec/model/*/params.json \
 	  $(MODEL_SWEEP)/tt/spec/model/tt/params.json
+
+# not part of test: the plots' runs are the drawn core's, so the layout comes first
+plots: layout
+	$(PYTHON) tools/plots.py
 
 -include mk/tables.mk
 
