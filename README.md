@@ -24,6 +24,10 @@ from gm/ID and delay tables of the kit's devices and fixed on its butterfly marg
 largest square (`dun_tcam.snm`, with tests); see `docs/cell-sizing.md`. Blocks, ports and control
 signals: `docs/blocks.md`.
 
+A chip designer integrating the macro reads the Datasheet first (in `docs/`): pins and their
+timing, operation, every row with its value and source, energy, leakage, area, plots, and what is
+not done.
+
 ## Results
 
 Figures of the transistor circuit: every block as sg13_lv transistors and kit standard cells,
@@ -45,12 +49,12 @@ bench and configuration as committed; "sim" is one bench with `signoff sim signo
 | hold_snm | hold_snm.snm_mv | at least 120 mV, mean - 3 sigma | 350.6 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
 | ml_droop | droop.droop_mv | at most 150 mV | 21.6 mV | ff_hot | extracted core | CI |
 | search_energy | energy.e_search_pj | at most 4.0 pJ | 3.78 pJ, the key inverted every search (1.13 pJ of it from VDDA, 0.27 pJ the key toggling) | tt | extracted core | CI |
-| standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA | ff_hot | extracted core | CI |
-| model_delay | model.delay_err_pct | at most 15% | not built | tt | model | pending |
+| standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA, of it 0.060 uA (6.4%) gate tunnelling of the array's devices (`i_gate_ua`, `gate_share_pct`) | ff_hot | extracted core | CI |
+| model_delay | model.delay_err_pct | at most 15% | 2.49% (model 1.699 ns, transistors 1.742 ns) | tt | model against extracted core | CI |
 | hold_snm_0v9 (stretch) | hold_snm.snm_mv | at least 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V, 30 samples | schematic | CI |
 | read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
-| logic_bench, logic_reset | logic.* | 0 | not built | - | logic | pending |
-| flow_* | flow.* | 0 violations, slack at least 0 | not built | - | flow | pending |
+| logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | - (no corners) | wrapper RTL around the model, Icarus | CI |
+| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 4.43 / 0.29 ns slow, 5.34 / 0.12 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL, stock OpenROAD flow | CI |
 | write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | CI |
 | colio_function (project) | colio_rw.errors | 0 | 0 | every corner | schematic | CI |
 | miss_hold (project) | miss_hold.errors | 0 | 0 at each corner; the missing row's MISS stays within 3.8 mV of vdd from CLK fall to the next CLK rise (`miss_low_mv`, ff_hot) | every corner | extracted core | CI |
@@ -99,6 +103,9 @@ thread a run, every run of the configuration side by side):
 | colio_rw | one column and its periphery | about 1,450 | - | about 20 s a run | 10 |
 | miss_hold | two rows, 16 searchline drivers, ctrl | 447 to 461 (21 ns) | - | about 20 s a run | 10 |
 | dec_wl | ctrl, dec4to16, one real row on WL15, one row's access gates on each other wordline, 40 ns | - | - | about 40 s a run | 10 |
+| model | seven block decks (mlsa, one stack, a kit NMOS and PMOS, ctrl with 16 sldrv, one row twice, the search_delay circuit), then the model in Icarus | - | - | about 30 CPU-s a run (tt only) | 30 (default) |
+| logic | the wrapper RTL and the model in Icarus: tb_wrap twice (2 x 4,346 cycles), tb_reset | - | - | about 4 s | 30 (default) |
+| flow | the wrapper through the stock OpenROAD flow (863 cells), then OpenSTA at each corner | - | - | about 2 CPU-minutes (1.8 min wall on 2 threads) | 30 (default) |
 
 The short benches' run times are CPU seconds a run from `signoff sim` with `-j 2` on this machine
 while it was shared (load average 8 to 9); the three mismatch rows take 30 runs each, about
@@ -154,6 +161,12 @@ wrapper keeps a valid bit per row.
 - The corner crossings, once, outside CI: `make crossings` (that is `signoff run
   crossings/crossings.toml -j 2`; results under `build/signoff/crossings`, written up in
   the Corner crossings document).
+- The wrapper logic: `make logic` (its Icarus bench around the model and its reset test, a few
+  seconds), `make lint` (Verilator), `make flow` (the stock OpenROAD flow on ihp-sg13g2 with its
+  sign-off timing at the slow and fast corners; about 2 minutes; FLOW_HOME set).
+- The datasheet's runs, outside CI: `make timing` (pin timing and read, write and idle energy,
+  block decks of `characterisation/timing.toml`), `make model-sweep` (the model over supply and
+  temperature) and `make plots` (butterflies, one search's waveforms; matplotlib).
 - `make netlists` rewrites the generated netlists and benches (`tools/`); `make tables` simulates
   the gm/ID and delay tables (`design/gmid`, needs matplotlib).
 - `make layout` draws the core into `build/layout/tcam_row4.gds` (gdstk, a second); `make test`
@@ -181,7 +194,15 @@ failed is on the pending list.
 - `layout/`: the gdstk script of the drawn core, and the generator of its PNG (generated, committed).
 - `crossings/`: the configuration of the corner crossings (`crossings.toml`), outside `signoff/` so
   that CI does not run it.
-- `dun_tcam/`: the largest-square SNM extraction. `tests/`: its tests and the netlist checks.
+- `model/`: the real-number SystemVerilog model of the macro (the Model document).
+- `rtl/`: the wrapper logic (SystemVerilog); `benches/logic/`: its Icarus bench and reset test;
+  `flow/`: its stock OpenROAD flow script, constraints and sign-off timing.
+- `characterisation/`: the configuration of the datasheet's block runs (`timing.toml`), outside
+  `signoff/` so that CI does not run it; its decks are in `benches/timing/`.
+- `dun_tcam/`: the largest-square SNM extraction, the model's parameter extraction and bench, the
+  model sweep, the flow's figure reader. `tests/`: their tests and the netlist checks.
+- `docs/datasheet.md`: the datasheet; `docs/plots/`: its plots (generated by `tools/plots.py`,
+  `dun_tcam.modelsweep` and `flow/plot_layout.py`).
 - `design/gmid/`: gm/ID and delay tables and their generator.
 - `docs/`: block list, cell sizing, the drawn core, the corner crossings, design failures, review
   table; `doc/design_review.rst`: the

@@ -156,3 +156,53 @@ simulations unless named otherwise.
    and 126.5 mV once the wire of cells 4..15 follows the extraction (CI), under the 150 mV of
    `ml_droop`: the drawn inner node is smaller than the schematic's default
    junction and shares less charge. The fault stays in, listed in the pending list as not caught.
+
+## Model, wrapper, flow and datasheet runs
+
+25. **The model lost a hold violation**: an input that changed inside the hold window during a
+   search set MISS to x, but the MISS updates already scheduled for that search then wrote the
+   result from before the violation over it; on a read, RD returned the latched row's data.
+   Cause: the violation marked outputs, not the latched inputs. Fix: each input that changed
+   inside the window is held as x in the latched values, a search's scheduled updates are
+   dropped (a new tag) and a read returns x at CLK fall (a short Icarus run: MISS x, RD x, then a
+   clean search right).
+26. **Icarus shared a task's variables between forked threads**: the model's first MISS
+   scheduling forked a thread per row from an automatic task, and every thread saw the last
+   row's arguments (all 16 resolved as row 15). Fix: delayed non-blocking updates of a tag
+   {cycle, value} per row, read by one always block a row.
+27. **The model bench's first fit was not physical**: one supply sweep and one temperature sweep
+   of the stack current gave a negative mobility exponent (-0.44) and a positive threshold
+   coefficient (+0.84 mV/K), because those two sweeps cannot separate mobility from threshold.
+   Fix: a joint fit over 0.95..1.45 V at four temperatures and the corner's. A gate law fitted on
+   saturation currents put the model 2.4% off at ss 85 C; the effective switching current
+   (the mean of two bias points) brought it to +1.0%.
+28. **A node of the model bench's deck was the searchline**: a PWL node named `sl0` is the same
+   net as `SL0` (SPICE names ignore case), which made the matrix singular. Renamed. The same
+   bench's first error scan missed ngspice's capitalised "Error:" lines; the scan is now
+   case-insensitive (the missing tables had stopped the run anyway).
+29. **The wrapper bench wrote x into every row at power-up**: the clock rose before reset, the
+   launch flops held x, and the model wrote x on an unknown WE. Fix in the wrapper, not the
+   bench: reset asserts asynchronously so that the macro idles without a clock; the reason is
+   beside the reset in the RTL.
+30. **The reset test missed a register without reset**: Icarus takes an unknown `if` condition as
+   false, so flags for search done, read done and wake clear left without reset never showed
+   as x. Fix: one encoded `done` register, whose x reaches `srch_valid`; each of the 23 reset
+   assignments removed in turn was then caught.
+31. **The wrapper's clock tree root drove 16 buffers** (the kit's Liberty allows 8) with the
+   tree's buffer distance at 100 um: the sinks span about 120 um, so buffers went only at the
+   root and the leaves. Fix: CTS_BUF_DISTANCE = 50 (root fanout 4, at most 8 anywhere).
+32. **The platform's minimal KLayout deck gave 15 findings on the routed wrapper**, all global
+   density and 800 um coverage rules that apply to a whole chip; metal fill cut them only to 11.
+   They are printed apart (`density_findings`) and not counted in `route_violations`; the kit's
+   full deck (`run_drc.py`, density off) found 0 errors once, outside the bench.
+33. **The flow's SDC stopped with STA-2204**: `get_full_name` on a list of ports. Fix: ports
+   sorted by base name in a loop.
+34. **The plotted butterflies came out at 1.2 V**: `signoff sim --samples 0` drops the rows that
+   carry `at = {vdd = 1.08}`, so the supply fell back to the corner's (hold SNM 466.7 mV). Fix:
+   `--at vdd=1.08`, and the generator checks the deck's vdd.
+35. **The timing decks' bisections lost their variables**: a `let` made after a transient lives in
+   that transient's plot, so the limits computed from the first runs were gone by the next
+   ("vector t_sl is not available"). Fix: every vector that outlives a transient is made before
+   the first one, in the const plot, and each transient's plot is destroyed once read (as in
+   write_margin). A run length that ended at the last CLK edge also lost that edge's
+   measurement; the runs now end 0.8 ns past it.

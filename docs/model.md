@@ -29,7 +29,8 @@ What the model leaves out, by construction: SL and SLB have one delay, T_SL, mea
 (`sldrv` draws both line drivers alike); the keeper's fight is inside C_ML (measured under one
 stack's current, so a miss in several bits slightly overstates it); the sense trip's temperature
 dependence and C_ML's dependence on the supply are not modelled. The read path and the input
-latches (T_RD, T_SU, T_HD) are estimates, not measured by the model bench.
+latches (T_RD, T_SU, T_HD) are not measured by the model bench: T_RD is the t_read block run at
+tt (0.63 ns), T_SU and T_HD are the Datasheet's limits (0.5 and 1.0 ns; Datasheet, Pin timing).
 
 ## The model bench (`dun_tcam.modelbench`, row model_delay)
 
