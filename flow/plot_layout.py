@@ -9,7 +9,8 @@ generated: rerun this (`make flow-png`) after the flow has run again.
 """
 import os
 import sys
-import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from klayout_png import save_png  # noqa: E402  (the layout folder's shared drawing code)
 
 if len(sys.argv) != 3:
     sys.exit("usage: plot_layout.py FINAL.gds OUT.png")
@@ -17,20 +18,7 @@ gds, png = sys.argv[1], sys.argv[2]
 if not os.path.isfile(gds):
     sys.exit(f"plot_layout.py: no GDS at {gds}")
 
-view = lay.LayoutView()
-view.load_layout(gds, True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
-                                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 # Activ, GatPoly, Metal1..Metal5, TopMetal1, TopMetal2
 shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)}
-it = view.begin_layers()
-while not it.at_end():
-    p = it.current()
-    p.visible = (p.source_layer, p.source_datatype) in shown
-    it.next()
-view.max_hier()
-view.zoom_fit()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.save_image(png, 720, 720)
+save_png(gds, png, shown, 720, 720)
 print(f"plot_layout.py: wrote {png}")

@@ -11,7 +11,7 @@ import os
 import sys
 import tempfile
 import klayout.db as db
-import klayout.lay as lay
+from klayout_png import save_png
 
 gds, png = sys.argv[1], sys.argv[2]
 ly = db.Layout()
@@ -27,19 +27,6 @@ opts = db.SaveLayoutOptions()
 opts.add_cell(sheet.cell_index())
 ly.write(tmp, opts)
 
-view = lay.LayoutView()
-view.load_layout(tmp, True)
-view.load_layer_props(os.path.join(os.environ["PDK_ROOT"],
-                                   "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
 shown = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (31, 0),
          (8, 25), (10, 25), (30, 25)}
-it = view.begin_layers()
-while not it.at_end():
-    p = it.current()
-    p.visible = (p.source_layer, p.source_datatype) in shown
-    it.next()
-view.max_hier()
-view.zoom_fit()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.save_image(png, 1400, 420)
+save_png(tmp, png, shown, 1400, 420)

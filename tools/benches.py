@@ -519,24 +519,26 @@ def leakage_deck():
     # gates on a source of its own, so that the gate current is that source's current alone
     cared = sum(1 for row in state for x, y in row if x or y)
     cells = N * N
+    # (name, device, w um, l um, drain, gate, source, body, count): drain, source and body at
+    # vfx (vdd) or 0, the gate at {vdd} or 0 on its own source
+    groups = [("1", "nmos", 0.40, 0.13, "0", "{vdd}", "0", "0", 2 * cells),
+              ("2", "nmos", 0.40, 0.13, "vfx", "0", "0", "0", 2 * cells),
+              ("3", "pmos", 0.15, 0.30, "vfx", "0", "vfx", "vfx", 2 * cells),
+              ("4", "pmos", 0.15, 0.30, "0", "{vdd}", "vfx", "vfx", 2 * cells),
+              ("5", "nmos", 0.20, 0.13, "vfx", "0", "vfx", "0", 2 * cells),
+              ("6", "nmos", 0.20, 0.13, "vfx", "0", "0", "0", 2 * cells),
+              ("7", "nmos", 0.30, 0.13, "vfx", "0", "0", "0", 4 * cells - cared)]
+    fixture = []
+    for name, dev, w, l, d, g, src, body, n in groups:
+        fixture += [f"VG{name} g{name} 0 {g}",
+                    f"XG{name} {d} g{name} {src} {body} sg13_lv_{dev} w={{{w:.2f}u*{n}}} l={l:.2f}u ng={n}"]
     lines += [
         "* gate tunnelling of the array: the array's devices again, outside the macro and its",
         "* supplies, each group of one bias state of standby on its own gate source (the gate",
         "* current is that source's current); drains, sources and bodies on VFX (vdd) or 0.",
         "* Storage cells (%d, each holding Q = 1, QB = 0 or the mirror; BL, BLB at vdd, WL low):" % (2 * cells),
         "VFX vfx 0 {vdd}",
-        "VG1 g1 0 {vdd}",
-        "XG1 0 g1 0 0 sg13_lv_nmos w={0.40u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
-        "VG2 g2 0 0",
-        "XG2 vfx g2 0 0 sg13_lv_nmos w={0.40u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
-        "VG3 g3 0 0",
-        "XG3 vfx g3 vfx vfx sg13_lv_pmos w={0.15u*%d} l=0.30u ng=%d" % (2 * cells, 2 * cells),
-        "VG4 g4 0 {vdd}",
-        "XG4 0 g4 vfx vfx sg13_lv_pmos w={0.15u*%d} l=0.30u ng=%d" % (2 * cells, 2 * cells),
-        "VG5 g5 0 0",
-        "XG5 vfx g5 vfx 0 sg13_lv_nmos w={0.20u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
-        "VG6 g6 0 0",
-        "XG6 vfx g6 0 0 sg13_lv_nmos w={0.20u*%d} l=0.13u ng=%d" % (2 * cells, 2 * cells),
+    ] + fixture[:12] + [
         "*   XG1 pull-down on (gate at vdd, channel at 0), XG2 pull-down off (drain at vdd),",
         "*   XG3 pull-up on (gate at 0, channel at vdd), XG4 pull-up off (drain at 0), XG5 access",
         "*   to the node at vdd (both ends at vdd), XG6 access to the node at 0 (drain at vdd).",
@@ -544,8 +546,7 @@ def leakage_deck():
         "* storage-gated device whose storage node is 0, gate at 0 and drain at vdd, source at 0 (its",
         "* inner node taken at vdd: the larger field); a storage-gated device whose node is 1 sits",
         "* with gate, drain and source near vdd and is left out (%d of the %d cells are cared)." % (cared, cells),
-        "VG7 g7 0 0",
-        "XG7 vfx g7 0 0 sg13_lv_nmos w={0.30u*%d} l=0.13u ng=%d" % (4 * cells - cared, 4 * cells - cared),
+    ] + fixture[12:] + [
         ".save i(vdda) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6) i(vg7)",
         ".option method=trap klu",
         ".tran 1n 300n 0 2n uic",

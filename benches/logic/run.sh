@@ -17,7 +17,7 @@ die() { echo "logic: $*" >&2; exit 1; }
 # compile NAME TOP [iverilog options]: NAME.vvp in $DIR
 compile() {
   name=$1; top=$2; shift 2
-  iverilog -g2012 -o "$DIR/$name.vvp" "$@" "$ROOT/benches/logic/$top.sv" $SRC \
+  iverilog -g2012 -I "$ROOT/benches/logic" -o "$DIR/$name.vvp" "$@" "$ROOT/benches/logic/$top.sv" $SRC \
     > "$DIR/$name.compile.log" 2>&1 || { cat "$DIR/$name.compile.log" >&2; die "$name: compile failed"; }
 }
 

@@ -34,25 +34,8 @@ module tb_reset;
   logic [2:0]  cmd_op = 'x;
   logic [3:0]  cmd_addr = 'x;
   logic [15:0] cmd_data = 'x, cmd_mask = 'x, cmd_key = 'x, cmd_kmask = 'x;
-  wire         srch_valid, srch_hit, wake, rd_valid;
-  wire  [3:0]  srch_index;
-  wire  [15:0] rd_data, rd_mask;
-  wire         WE, RE, SE;
-  wire  [3:0]  A;
-  wire  [15:0] WD, WM, K, KM, RD, RM, MISS;
-
-  tcam_wrap dut (
-    .clk(clk), .rst_n(rst_n),
-    .cmd_op(cmd_op), .cmd_addr(cmd_addr), .cmd_data(cmd_data), .cmd_mask(cmd_mask),
-    .cmd_key(cmd_key), .cmd_kmask(cmd_kmask),
-    .srch_valid(srch_valid), .srch_hit(srch_hit), .srch_index(srch_index), .wake(wake),
-    .rd_valid(rd_valid), .rd_data(rd_data), .rd_mask(rd_mask),
-    .WE(WE), .RE(RE), .SE(SE), .A(A), .WD(WD), .WM(WM), .K(K), .KM(KM),
-    .RD(RD), .RM(RM), .MISS(MISS));
-
-  tcam16x16 #(.POWERUP(0)) mac (
-    .CLK(clk), .WE(WE), .RE(RE), .SE(SE), .A(A), .WD(WD), .WM(WM), .K(K), .KM(KM),
-    .RD(RD), .RM(RM), .MISS(MISS));
+  localparam int MODEL_POWERUP = 0, MODEL_SEED = 1;
+  `include "harness.svh"
 
   always #(TCK / 2) if (clk_on) clk = ~clk;
 
