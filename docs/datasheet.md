@@ -33,9 +33,11 @@ circuit), **extracted** (the drawn core alone), or **model** (the real-number mo
 | RD[15:0], RM[15:0] | out | read data and mask; change only after the CLK fall that ends a read, held until the next read |
 | MISS[15:0] | out | per-row miss flag of the last search (1 = miss); changes only during a search's evaluate, held through the low phase and through read, write and idle cycles |
 
-Loads as simulated: each output drives one standard-cell input (sg13g2_inv_1, buf_1 or a
-dfrbpq_1 D pin) and about 5 fF of wire; each input is driven by a sg13g2_buf_1 (100 ps source
-edges). The input pins are latch inputs (one `dlat`, about 0.5 um of gate, on each pin).
+Loads as simulated: each output drives one standard-cell input (sg13g2_inv_1 on RD and RM,
+sg13g2_dfrbpq_1 on MISS in the whole-macro benches; sg13g2_buf_1 and about 5 fF of wire on MISS
+in the row benches); each input is driven by a sg13g2_buf_1 from a source with 100 ps edges.
+Each input pin is a latch input (one `dlat`: 0.30 um P and 0.20 um N of gate); CLK enters one
+sg13g2_inv_1 in `ctrl`.
 
 ## Operation
 
@@ -107,7 +109,8 @@ capture MISS on CLK fall, qualified by the held SE, and RD/RM on the next CLK ri
 
 ## The specification's rows
 
-From the CI run named in the README's Results (its date and commit there); "sim" where named.
+From the CI run named in the README's Results (on a fresh clone of 7f5e493, 2026-12-25); "sim"
+where named.
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -142,7 +145,7 @@ LVS match (extracted).
 | energy per write: every cell of the row turns over | 2.83 pJ | tt | transistors | timing (energy_rw) |
 | energy per read: a row of eight 1s and eight 0s | 3.42 pJ | tt | transistors | timing (energy_rw) |
 | energy per idle cycle (clock running) | 0.64 pJ | tt | transistors | timing (energy_rw) |
-| standby leakage into VDDA, clock parked low | 0.945 uA | ff_hot | transistors | CI (leakage) |
+| standby leakage into VDDA, clock parked low | 0.945 uA, of it 0.060 uA (6.4%) gate tunnelling of the array's devices (their standby bias, outside the macro) | ff_hot | transistors | CI (leakage) |
 
 Each energy is from VDD and VDDA, from one CLK rise to the next, so the precharge after the
 evaluate is counted. At 20 ns a cycle, a search every cycle is 189 uW at tt. Energy per search
@@ -224,7 +227,9 @@ OpenROAD flow.
 - Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch;
   the setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with
   K and SE, not run on their own lines.
-- The leakage figure's gate-tunnelling share (pending list).
+- The leakage's gate-tunnelling share is taken on the array's devices in their standby bias
+  outside the macro (each group's gates on a source of its own), not inside the macro, and leaves
+  out the storage-gated compare devices whose node is 1 (gate, drain and source near vdd).
 - Sense-amplifier offsets are untrimmed; the read path's margin is the bitline split (816 mV at
   ss_cold in the pattern) against an offset estimated at 55 mV (3 sigma) from the kit's A_Vt.
 - Noise: no noise analysis was run (ngspice's devices are silent in transient).

@@ -17,11 +17,11 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | DR3 MISS reset by its capture edge | clocked output latch in `mlsa`, transparent while MLE (CLK and held SE), holding MISS through the low phase | `pattern` captures MISS with `sg13g2_dfrbpq_1` clocked from the CLK pin through about 0.5 ns of kit cells and also samples the MISS pins after the precharge and through the next cycle (R1); `miss_hold` and its planted fault `mle_ungated`; the logic bench's SE qualification is not built (`logic`) | errors 0 of 768 checks at each corner (CI); `miss_hold` errors 0 at each corner, and 2 at each corner with MLE made from the held SE alone (CI, faults) | met for the macro; the logic bench is not built (open, `logic`) |
 | DR4 a latch clocked at CLK rise decides before ML moves | sense inverter with a long-L keeper (half latch), then the output latch; no strobed latch | row `search_delay` (ss_cold at -20 and 85 C, extracted `tcam_row4`) and `function` at every corner | 3.01 ns at -20 C and 2.94 ns at 85 C against at most 4 ns (CI, ss_cold; extracted core, cells 4..15 schematic with the wire from the extraction, the other rows' heaviest load on the searchlines); `function` errors 0 at every corner (CI) | met |
 | DR5 precharge overlapped searchlines; energy split missed terms | ML and BL precharge only at PRE, after a real `sldrv` replica's searchline has fallen; BL precharge static on search cycles; energy from one CLK rise to the next; the long delay of `ctrl` runs only on read cycles (Design failures 22) | row `search_energy`, now with the key inverted every search (R3); the `energy` bench also prints `i_pre_peak_ua`, the peak VDDA current after CLK fall | 3.78 pJ a search (1.13 pJ of it from VDDA, 0.27 pJ the key toggling) against at most 4.0 pJ; peak VDDA current 1.41 mA after CLK fall (CI, energy, tt, gear, extracted core) | met |
-| DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit maximum step and no print step; trap with xmu 0.45 and KLU, tstep 1 ns, tmax 2 ns; time points and Newton iterations counted in each whole-macro deck (`time_points`, `rusage all`) | measured time points, iterations and run time in the README's bench table; `minutes` set from them with 2x margin; CI's total time and CPU time recorded | pattern 3,568 to 3,846 time points over the five corners (the plan's 5,000 met), 25,126 Newton iterations at tt (61% of the 41,000 before), 19.7 to 22.7 min a corner, five side by side; whole CI on a fresh clone 23.6 min wall and 145.0 CPU-minutes of user time on 8 cores | met for the 5,000-point budget and the 180 CPU-minutes; open for half the iterations (`pattern_newton_iterations`) |
+| DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit maximum step and no print step; trap with xmu 0.45 and KLU, tstep 1 ns, tmax 2 ns; time points and Newton iterations counted in each whole-macro deck (`time_points`, `rusage all`) | measured time points, iterations and run time in the README's bench table; `minutes` set from them with 2x margin; CI's total time and CPU time recorded | pattern 3,568 to 3,846 time points over the five corners (the plan's 5,000 met), 25,126 Newton iterations at tt (61% of the 41,000 before), 19.7 to 22.7 min a corner, five side by side; whole CI on a fresh clone 24.2 min wall and 146.8 CPU-minutes of user time on 8 cores, with the model, the wrapper's logic and flow benches and their faults | met for the 5,000-point budget and the 180 CPU-minutes; open for half the iterations (`pattern_newton_iterations`) |
 | DR7 keeper in no budget; droop split | keeper 0.15/4.0 um: 1.33 uA at sf_cold against 34 uA from one stack (3.9%, at most 5%), 1.59 uA at ff_hot against 15 nA of row leakage (about 100x, at least 10x) (`row_char`, `row_cml`, sim) | rows `search_delay`, `ml_droop` and `function` at sf_cold | droop 21.6 mV at ff_hot against at most 150 mV (CI, extracted core; 17.8 mV before the deck's step was corrected, Design failures 18), 24.4 mV worst of 30 mismatch samples (row `ml_droop_mismatch`, CI); search delay 3.01 ns at ss_cold (CI); `function` errors 0 at sf_cold (CI) | met |
 | DR8 cell ratio 1.5 misses read SNM | cell ratio PD/PG = 0.40/0.20 = 2.0, chosen from the gm/ID tables and the butterfly (Storage-cell sizing) | stretch row `read_snm`, every corner, 30 samples | mean - 3 sigma 119.9 mV worst (ff_hot), 128.6 mV at fs_hot (sim, 30 samples each corner) | met |
-| minor: power-up (1, 1) matches when its key bit is masked | the wrapper's valid bit per row (`rtl/tcam_wrap.sv`): set by a write, cleared by reset and by an invalidate; a row never written never matches | logic bench (`tb_wrap`): searches over never-written rows whose power-up contents (every cell don't care, the model's POWERUP = 1) match every key; planted fault `valid_no_reset` | failures 0 in 2 x 4,346 cycles (sim logic); the fault gives reset_unknowns 481 and failures 167 (scratch copy) | met |
-| minor: gate tunnelling share of leakage | - | the leakage bench: beside the macro, the array's devices again in their standby bias, each group's gates on a source of its own, so that the gate current is those sources' current (`i_gate_ua`, `gate_share_pct`) | 0.060 uA of 0.945 uA, 6.4% at ff_hot (sim leakage); the compare stacks' storage-gated devices whose node is 1 are left out (gate, drain and source near vdd) | met |
+| minor: power-up (1, 1) matches when its key bit is masked | the wrapper's valid bit per row (`rtl/tcam_wrap.sv`): set by a write, cleared by reset and by an invalidate; a row never written never matches | logic bench (`tb_wrap`): searches over never-written rows whose power-up contents (every cell don't care, the model's POWERUP = 1) match every key; planted fault `valid_no_reset` | failures 0 in 2 x 4,346 cycles (CI); the fault gives reset_unknowns 481 and failures 167 (CI) | met |
+| minor: gate tunnelling share of leakage | - | the leakage bench: beside the macro, the array's devices again in their standby bias, each group's gates on a source of its own, so that the gate current is those sources' current (`i_gate_ua`, `gate_share_pct`) | 0.060 uA of 0.945 uA, 6.4% at ff_hot (CI); the compare stacks' storage-gated devices whose node is 1 are left out (gate, drain and source near vdd) | met |
 | minor: no timing view of the macro | input latches and the MISS latch make the interface hold by design | the Datasheet's pin timing: setup and hold (t_input), shortest high and low times (t_search, t_read), CLK fall to RD/RM (t_read), block decks of `characterisation/timing.toml` (`make timing`, outside CI) at ss 1.08 V -20 and 85 C, tt and ff_hot | worst setup -0.03 ns, hold 0.49 ns (SE, ss -20 C), RD/RM 1.04 ns after CLK fall, high 2.62 ns, low 3.62 ns (ss -20 C); the datasheet's limits 0.5, 1.0, 2.0, 4.0, 5.0 ns; the flow's constraints take them | met |
 
 ## Second review
@@ -52,10 +52,10 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 
 | Part | Test or run | Result | State |
 |---|---|---|---|
-| real-number model `model/tcam16x16.sv`, parameters from block runs at the same corner | command bench `model` (`dun_tcam.modelbench`; extraction `dun_tcam.modelfit`, with tests): row `model_delay` at tt | delay_err_pct 2.49 (model 1.699 ns, transistors 1.742 ns, sim model, tt); 2.93 at ss_cold -20 C, 0.64 at ff_hot (sim) | met |
-| a circuit fault that moves a model figure | `tests/faults/slb_driver_narrow.patch` (SLB pull-up 0.16 um for 1.60 um) on row `model_delay` | delay_err_pct 22.58 at tt (scratch copy, sim model) | met |
-| wrapper `rtl/tcam_wrap.sv`: launch on CLK fall, MISS capture qualified by the held SE, valid bits, priority encoder, wake | command bench `logic`: self-checking `tb_wrap` around the model (random and directed, every pair of commands back to back, multi-match, no match, never-written rows); rows `logic_bench`, `logic_reset` | failures 0, reset_unknowns 0 (sim logic) | met |
-| a logic fault | `tests/faults/miss_capture_ungated.patch` (MISS captured without the SE qualification) on `logic_bench`; `tests/faults/valid_no_reset.patch` on `logic_reset` | failures 968; reset_unknowns 481 (scratch copies) | met |
-| the wrapper through the stock OpenROAD flow at slow and fast corners, 5% derate | command bench `flow` (`flow/run.sh`, ORFS on ihp-sg13g2, CORNERS = slow fast, OpenSTA per corner on the final ODB) | route_violations 0; setup / hold slack 4.43 / 0.29 ns slow, 5.34 / 0.12 ns fast (sim flow) | met |
+| real-number model `model/tcam16x16.sv`, parameters from block runs at the same corner | command bench `model` (`dun_tcam.modelbench`; extraction `dun_tcam.modelfit`, with tests): row `model_delay` at tt | delay_err_pct 2.49 (model 1.699 ns, transistors 1.742 ns, tt, CI); 2.93 at ss_cold -20 C, 0.64 at ff_hot (sim model) | met |
+| a circuit fault that moves a model figure | `tests/faults/slb_driver_narrow.patch` (SLB pull-up 0.16 um for 1.60 um) on row `model_delay` | delay_err_pct 22.58 at tt (CI) | met |
+| wrapper `rtl/tcam_wrap.sv`: launch on CLK fall, MISS capture qualified by the held SE, valid bits, priority encoder, wake | command bench `logic`: self-checking `tb_wrap` around the model (random and directed, every pair of commands back to back, multi-match, no match, never-written rows); rows `logic_bench`, `logic_reset` | failures 0, reset_unknowns 0 (CI) | met |
+| a logic fault | `tests/faults/miss_capture_ungated.patch` (MISS captured without the SE qualification) on `logic_bench`; `tests/faults/valid_no_reset.patch` on `logic_reset` | failures 968; reset_unknowns 481 (CI) | met |
+| the wrapper through the stock OpenROAD flow at slow and fast corners, 5% derate | command bench `flow` (`flow/run.sh`, ORFS on ihp-sg13g2, CORNERS = slow fast, OpenSTA per corner on the final ODB) | route_violations 0; setup / hold slack 4.43 / 0.29 ns slow, 5.34 / 0.12 ns fast (CI) | met |
 | datasheet | `docs/datasheet.md`: pins, pin timing from block runs, operation and encoding, every row, energy per search, read and write, leakage, area, plots, what is not done | written | met |
 | march self-test | - | not built (a later part of the specification) | open (`march_selftest`) |
