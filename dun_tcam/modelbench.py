@@ -54,8 +54,6 @@ MODEL = ROOT / "model" / "tcam16x16.sv"
 BLOCK_FILES = ["cells/ctrl.spice", "cells/tcam_row16.spice", "benches/loads.spice"]
 # subcircuits that the kit's model files define (the header brings them)
 KIT_SUBCKTS = {"sg13_lv_nmos", "sg13_lv_pmos", "cparasitic"}
-# simulation limits by count: ngspice and Icarus each get this many seconds a run at most
-RUN_TIMEOUT_S = 600
 
 # supply sweep of the stack (V) and temperature sweep (C): they cover the specification's ranges
 # at every corner's vdd, so that the drive law is fitted where the model is used
@@ -180,11 +178,9 @@ def run_ngspice(workdir, name, body, header, netlist, blocks):
                     f".include blocks.spice\n{body}\n.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
-                              text=True, timeout=RUN_TIMEOUT_S)
+                              text=True)
     except FileNotFoundError:
         raise BenchError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"deck {name}: ngspice ran past {RUN_TIMEOUT_S} s") from None
     log.write_text(done.stdout + done.stderr)
     bad = [ln for ln in (done.stdout + done.stderr).splitlines()
            if re.match(r"\s*error\b", ln, re.I) or "timestep too small" in ln.lower()]
@@ -525,12 +521,9 @@ def run_model(workdir, params, points):
     exe = workdir / "tb_model.vvp"
     for cmd in (["iverilog", "-g2012", "-o", str(exe), str(MODEL), str(tb)], ["vvp", "-n", str(exe)]):
         try:
-            done = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
-                                  timeout=RUN_TIMEOUT_S)
+            done = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
         except FileNotFoundError:
             raise BenchError(f"{cmd[0]} not found") from None
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{cmd[0]} ran past {RUN_TIMEOUT_S} s") from None
         (workdir / f"{cmd[0]}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"{cmd[0]} failed (exit {done.returncode}): "

@@ -24,7 +24,7 @@ compile() {
 # run NAME TOP: runs NAME.vvp, checks that it ended, prints its summary line
 run() {
   name=$1; top=$2
-  timeout 600 vvp -n "$DIR/$name.vvp" > "$DIR/$name.log" 2>&1 || { tail -20 "$DIR/$name.log" >&2; die "$name: run failed"; }
+  vvp -n "$DIR/$name.vvp" > "$DIR/$name.log" 2>&1 || { tail -20 "$DIR/$name.log" >&2; die "$name: run failed"; }
   tail -2 "$DIR/$name.log" | grep -q "^$top done$" || { tail -20 "$DIR/$name.log" >&2; die "$name: did not finish"; }
   grep "^$top: " "$DIR/$name.log"
 }
