@@ -50,8 +50,9 @@ sg13g2_inv_1 in `ctrl`.
 
 After each CLK fall the sequencer sets PRE (matchline and bitline precharge on, input latches
 open) once the searchlines have fallen, a short delay has passed and, on a read, every column's
-sense amplifier has resolved (or a longer delay has passed). The inputs may change from CLK fall
-on.
+sense amplifier has resolved (or a longer delay has passed). The input latches stay closed from
+CLK rise until PRE, so the inputs may change from the hold time after CLK rise on; a wrapper
+changes them at CLK fall.
 
 Storage encoding: each ternary cell holds (X, Y) in two 6T cells. X = 1: matches 0 only;
 Y = 1: matches 1 only; (0, 0): don't care. A row misses when any cared bit differs from an
@@ -73,9 +74,9 @@ the signal at vdd/2. The limit column is what a user designs to: the worst run w
 | hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.25 ns | 0.25 ns | 0.17 ns | - | timing (t_input) |
 | setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.03 ns | -0.02 ns | -0.02 ns | - | timing (t_input, SE through ctrl) |
 | hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.49 ns | 0.48 ns | 0.31 ns | - | timing (t_input) |
-| CLK rise to MISS valid (single-bit miss, the farthest cell) | max 4.0 ns (specification) | 3.01 ns | 2.94 ns | 1.74 ns | - | CI (search_delay; tt: sim model, its search deck) |
+| CLK rise to MISS valid (single-bit miss, the farthest cell) | max 4.0 ns (specification) | 3.01 ns | 2.94 ns | 1.74 ns | - | CI (search_delay; at tt the model bench's own search deck, the same circuit) |
 | the same, worst of 30 mismatch samples | max 4.0 ns | 3.25 ns | - | - | - | CI (search_delay_mismatch) |
-| MISS unchanged after a search's CLK rise: CLK to MLE at vdd/2 (the MISS latch opens), a lower bound | min 0.15 ns | 0.44 ns | 0.44 ns | 0.28 ns | 0.20 ns | sim (model bench, T_MLE) |
+| MISS unchanged after a search's CLK rise: CLK to MLE at vdd/2 (the MISS latch opens), a lower bound | min 0.15 ns | 0.44 ns | 0.44 ns | 0.28 ns | 0.20 ns | model bench's block run, T_MLE (tt: CI; ss: sweep; ff: sim) |
 | CLK fall to RD, RM valid | max 2.0 ns | 1.04 ns | 1.02 ns | 0.63 ns | 0.44 ns | timing (t_read) |
 | RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.44 ns (at vdd/2) | timing (t_read) |
 | CLK high time | min 4.0 ns | 2.62 ns (search), 1.21 ns (read, write) | 2.55 ns, 1.21 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
