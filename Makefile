@@ -17,7 +17,7 @@
 #                results under build/signoff/crossings)
 # make timing   the datasheet's pin timing (setup, hold, CLK fall to RD/RM, shortest high and low
 #                times) at the slow corner, -20 and 85 C, and the write, read and idle energy at
-#                typical: block decks of characterisation/timing.toml, outside CI (about 25
+#                typical: block decks of characterisation/timing.toml, outside CI (about 72
 #                CPU-minutes; results under build/signoff/timing-*)
 # make model-sweep  the model's search delay over 1.08..1.32 V and -20..85 C, outside CI
 #                (docs/model_sweep.md, docs/plots/model_delay_vs_vt.png; about 1.5 CPU-minutes)
