@@ -234,6 +234,8 @@ module tcam16x16 #(
   endtask
 
   // ---- search ------------------------------------------------------------------------------
+  real t_done [16];  // this search's time, from CLK rise, at which each row's MISS is final
+
   task automatic search();
     logic [15:0] sl, slb, miss_bits;
     int n, c;
@@ -244,6 +246,7 @@ module tcam16x16 #(
       miss_bits = (X[r] & sl) | (Y[r] & slb);
       n = 0;
       for (int b = 0; b < 16; b++) if (miss_bits[b] === 1'b1) n++;
+      t_done[r] = (n > 0) ? t_search(n) : t_mle();
       if (op_se !== 1'b1) resolve(r, c, t_mle(), 1'bx);
       else if (n > 0) begin
         if (t_mle() < t_search(n))
@@ -265,27 +268,15 @@ module tcam16x16 #(
     always @(tag[g]) if (tag[g][32:1] == cyc && CLK === 1'b1) MISS[g] = tag[g][0];
   end
 
+  // a row that has not reached its final value when CLK falls (the MISS latch closes) is held x
   always @(negedge CLK) begin
     if (op_se !== 1'b0) begin
       for (int r = 0; r < 16; r++) begin
-        if (!resolved(r)) MISS[r] = 1'bx;
+        if ($realtime - t_rise < t_done[r]) MISS[r] = 1'bx;
       end
     end
     if (op_re !== 1'b0) read_row();
   end
-
-  // has row r reached its final value by now (CLK fall)?
-  function automatic bit resolved(input int r);
-    logic [15:0] sl, slb, miss_bits;
-    int n;
-    sl  = op_k & ~op_km;
-    slb = ~op_k & ~op_km;
-    miss_bits = (X[r] & sl) | (Y[r] & slb);
-    n = 0;
-    for (int b = 0; b < 16; b++) if (miss_bits[b] === 1'b1) n++;
-    if (n == 0) resolved = ($realtime - t_rise) >= t_mle();
-    else resolved = ($realtime - t_rise) >= t_search(n);
-  endfunction
 
   // ---- read ----------------------------------------------------------------------------------
   task automatic read_row();
