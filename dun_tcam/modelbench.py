@@ -249,6 +249,16 @@ def law_temps(temp):
     return sorted(set(LAW_TEMPS) | {temp})
 
 
+def law_sweeps(temp, measure, name, columns):
+    """Control lines of a drive-law deck: at each law temperature, the DC sweep of the supply VA,
+    the current `measure` (a let), and `columns` written to NAME-K.txt (read by law_points)."""
+    body = []
+    for k, t in enumerate(law_temps(temp)):
+        body += [f"option temp={t:.2f}", "dc VA %.4f %.4f %.4f" % V_SWEEP, measure,
+                 f"wrdata {name}-{k}.txt {columns}"]
+    return body
+
+
 def deck_stack(temp):
     """One compare stack (X = 1 held by the storage cell, SL at the supply), ML at half the supply
     through a 0 V ammeter, bitlines at VDDA, WL low, the Y path off; DC over the supply at each
@@ -257,11 +267,8 @@ def deck_stack(temp):
              "XC VDDA VDDA VDDA VDDA 0 SL 0 ML VDDA 0 tcam_cell",
              ".nodeset v(xc.x)={vdd} v(xc.xb)=0 v(xc.y)=0 v(xc.yb)={vdd}",
              ".control", "set wr_singlescale", "set wr_vecnames"]
-    body = []
-    for k, t in enumerate(law_temps(temp)):
-        body += [f"option temp={t:.2f}", "dc VA %.4f %.4f %.4f" % V_SWEEP,
-                 "let ist = -i(VML)", f"wrdata stack-{k}.txt ist v(xc.x)"]
-    return "\n".join(lines + body + [".endc"])
+    return "\n".join(lines + law_sweeps(temp, "let ist = -i(VML)", "stack", "ist v(xc.x)")
+                     + [".endc"])
 
 
 def deck_gate(temp):
@@ -275,11 +282,8 @@ def deck_gate(temp):
              "VP1 vh dp1 0", "XP1 dp1 0 VA VA sg13_lv_pmos w=1.0u l=0.13u",
              "VP2 0 dp2 0", "XP2 dp2 vh VA VA sg13_lv_pmos w=1.0u l=0.13u",
              ".control", "set wr_singlescale", "set wr_vecnames"]
-    body = []
-    for k, t in enumerate(law_temps(temp)):
-        body += [f"option temp={t:.2f}", "dc VA %.4f %.4f %.4f" % V_SWEEP,
-                 "let ig = -(i(VN1) + i(VN2) + i(VP1) + i(VP2)) / 2", f"wrdata gate-{k}.txt ig"]
-    return "\n".join(lines + body + [".endc"])
+    return "\n".join(lines + law_sweeps(temp, "let ig = -(i(VN1) + i(VN2) + i(VP1) + i(VP2)) / 2",
+                                        "gate", "ig") + [".endc"])
 
 
 def law_points(workdir, name, col, temps):

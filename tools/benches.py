@@ -437,16 +437,16 @@ def energy_rw_deck():
     cell of its row over (the new word is the stored one inverted, no mask), each read returns a
     row whose bits are half 1 and half 0."""
     rng = random.Random(SEED + 3)
-    state = [[encode(d, 0) for d in bits(rng.getrandbits(N))] for _ in range(N)]
-    new = []
-    for r in (0, 1):
-        old = sum(decode(*state[r][c])[0] << c for c in range(N))
-        new.append(old ^ (1 << N) - 1)
+    words = [rng.getrandbits(N) for _ in range(N)]
+    ones = (1 << N) - 1
     half = 0x00FF
+    # row 0 holds the inverse of 0x00FF and takes 0x00FF, then is read; row 1 takes the inverse
+    # of its random word, then is read
+    words[0] = half ^ ones
+    state = [[encode(d, 0) for d in bits(w)] for w in words]
     ops = [("I", {}), ("W", dict(WE=1, A=0, WD=half, WM=0)), ("R", dict(RE=1, A=0)),
-           ("W", dict(WE=1, A=1, WD=new[1], WM=0)), ("R", dict(RE=1, A=1)), ("I", {}), ("I", {})]
-    # row 0 takes 0x00FF, then is read; row 1 takes its inverse, then is read
-    state[0] = [encode(d, 0) for d in bits(half ^ (1 << N) - 1)]
+           ("W", dict(WE=1, A=1, WD=words[1] ^ ones, WM=0)), ("R", dict(RE=1, A=1)),
+           ("I", {}), ("I", {})]
     stop = rise(len(ops))
     lines = ["tcam16x16 write, read and idle energy: one cycle each, from its CLK rise to the next"]
     lines += common(pin_values(ops), len(ops))
@@ -521,24 +521,27 @@ def leakage_deck():
     cells = N * N
     # (name, device, w um, l um, drain, gate, source, body, count): drain, source and body at
     # vfx (vdd) or 0, the gate at {vdd} or 0 on its own source
-    groups = [("1", "nmos", 0.40, 0.13, "0", "{vdd}", "0", "0", 2 * cells),
-              ("2", "nmos", 0.40, 0.13, "vfx", "0", "0", "0", 2 * cells),
-              ("3", "pmos", 0.15, 0.30, "vfx", "0", "vfx", "vfx", 2 * cells),
-              ("4", "pmos", 0.15, 0.30, "0", "{vdd}", "vfx", "vfx", 2 * cells),
-              ("5", "nmos", 0.20, 0.13, "vfx", "0", "vfx", "0", 2 * cells),
-              ("6", "nmos", 0.20, 0.13, "vfx", "0", "0", "0", 2 * cells),
-              ("7", "nmos", 0.30, 0.13, "vfx", "0", "0", "0", 4 * cells - cared)]
-    fixture = []
-    for name, dev, w, l, d, g, src, body, n in groups:
-        fixture += [f"VG{name} g{name} 0 {g}",
-                    f"XG{name} {d} g{name} {src} {body} sg13_lv_{dev} w={{{w:.2f}u*{n}}} l={l:.2f}u ng={n}"]
+    storage = [("1", "nmos", 0.40, 0.13, "0", "{vdd}", "0", "0", 2 * cells),
+               ("2", "nmos", 0.40, 0.13, "vfx", "0", "0", "0", 2 * cells),
+               ("3", "pmos", 0.15, 0.30, "vfx", "0", "vfx", "vfx", 2 * cells),
+               ("4", "pmos", 0.15, 0.30, "0", "{vdd}", "vfx", "vfx", 2 * cells),
+               ("5", "nmos", 0.20, 0.13, "vfx", "0", "vfx", "0", 2 * cells),
+               ("6", "nmos", 0.20, 0.13, "vfx", "0", "0", "0", 2 * cells)]
+    compare = [("7", "nmos", 0.30, 0.13, "vfx", "0", "0", "0", 4 * cells - cared)]
+
+    def fixture(groups):
+        lines = []
+        for name, dev, w, l, d, g, src, body, n in groups:
+            lines += [f"VG{name} g{name} 0 {g}",
+                      f"XG{name} {d} g{name} {src} {body} sg13_lv_{dev} w={{{w:.2f}u*{n}}} l={l:.2f}u ng={n}"]
+        return lines
     lines += [
         "* gate tunnelling of the array: the array's devices again, outside the macro and its",
         "* supplies, each group of one bias state of standby on its own gate source (the gate",
         "* current is that source's current); drains, sources and bodies on VFX (vdd) or 0.",
         "* Storage cells (%d, each holding Q = 1, QB = 0 or the mirror; BL, BLB at vdd, WL low):" % (2 * cells),
         "VFX vfx 0 {vdd}",
-    ] + fixture[:12] + [
+    ] + fixture(storage) + [
         "*   XG1 pull-down on (gate at vdd, channel at 0), XG2 pull-down off (drain at vdd),",
         "*   XG3 pull-up on (gate at 0, channel at vdd), XG4 pull-up off (drain at 0), XG5 access",
         "*   to the node at vdd (both ends at vdd), XG6 access to the node at 0 (drain at vdd).",
@@ -546,7 +549,7 @@ def leakage_deck():
         "* storage-gated device whose storage node is 0, gate at 0 and drain at vdd, source at 0 (its",
         "* inner node taken at vdd: the larger field); a storage-gated device whose node is 1 sits",
         "* with gate, drain and source near vdd and is left out (%d of the %d cells are cared)." % (cared, cells),
-    ] + fixture[12:] + [
+    ] + fixture(compare) + [
         ".save i(vdda) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6) i(vg7)",
         ".option method=trap klu",
         ".tran 1n 300n 0 2n uic",
