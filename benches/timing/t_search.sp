@@ -176,99 +176,69 @@ let hi = 0
 let mid = 0
 let it = 0
 let nbad = 0
-let best = 0
 let tstop = 0
-* one search pair: nbad = wrong or missing samples
-* ---- high time: tl = 10 ns
-alterparam tl = 10n
-let lo = 1e-9
-let hi = 10e-9
-let best = -1
-let it = 0
-while it < 8
-  if it = 0
-    let mid = hi
+let phase = 0
+* phase 0: high time (tl = 10 ns); phase 1: low time (th = 10 ns). In each run, nbad counts the
+* wrong or missing MISS samples of the search pair; the first run of a phase is at its 10 ns end
+while phase < 2
+  if phase = 0
+    alterparam tl = 10n
+    let lo = 1e-9
   else
-    let mid = (lo + hi) / 2
+    alterparam th = 10n
+    let lo = 0.5e-9
   end
-  alterparam th = $&mid
-  reset
-  let tstop = 0.5e-9 + 2 * mid + 2 * 10e-9 + 0.8e-9
-  tran 50p $&tstop 0 50p
-  let nbad = 0
-  let va1 = -1
-  let vb1 = -1
-  let va2 = -1
-  let vb2 = -1
-  meas tran tr2 when v(CLK)=half rise=2
-  meas tran tr3 when v(CLK)=half rise=3
-  let ts2 = tr2 - 0.1n
-  let ts3 = tr3 - 0.1n
-  meas tran va1 find v(MISSA) at=$&ts2
-  meas tran vb1 find v(MISSB) at=$&ts2
-  meas tran va2 find v(MISSA) at=$&ts3
-  meas tran vb2 find v(MISSB) at=$&ts3
-  let nbad = (va1 lt half) + (vb1 gt half) + (vb1 lt -0.5) + (va2 gt half) + (va2 lt -0.5) + (vb2 lt half)
-  if it = 0
-    if nbad > 0
-      echo "ERROR: t_search: the search pair fails with a 10 ns high time"
-      let errors = errors + 1
-    end
-  else
-    if nbad = 0
-      let hi = mid
+  let hi = 10e-9
+  let it = 0
+  while it < 8
+    if it = 0
+      let mid = hi
     else
-      let lo = mid
+      let mid = (lo + hi) / 2
     end
-  end
-  destroy all
-  let it = it + 1
-end
-let t_high_min_ns = hi * 1e9
-* ---- low time: th = 10 ns
-alterparam th = 10n
-let lo = 0.5e-9
-let hi = 10e-9
-let it = 0
-while it < 8
-  if it = 0
-    let mid = hi
-  else
-    let mid = (lo + hi) / 2
-  end
-  alterparam tl = $&mid
-  reset
-  let tstop = 0.5e-9 + 2 * 10e-9 + 2 * mid + 0.8e-9
-  tran 50p $&tstop 0 50p
-  let va1 = -1
-  let vb1 = -1
-  let va2 = -1
-  let vb2 = -1
-  meas tran tr2 when v(CLK)=half rise=2
-  meas tran tr3 when v(CLK)=half rise=3
-  let ts2 = tr2 - 0.1n
-  let ts3 = tr3 - 0.1n
-  meas tran va1 find v(MISSA) at=$&ts2
-  meas tran vb1 find v(MISSB) at=$&ts2
-  meas tran va2 find v(MISSA) at=$&ts3
-  meas tran vb2 find v(MISSB) at=$&ts3
-  let nbad = (va1 lt half) + (vb1 gt half) + (vb1 lt -0.5) + (va2 gt half) + (va2 lt -0.5) + (vb2 lt half)
-  if it = 0
-    if nbad > 0
-      echo "ERROR: t_search: the search pair fails with a 10 ns low time"
-      let errors = errors + 1
-    end
-  else
-    if nbad = 0
-      let hi = mid
+    if phase = 0
+      alterparam th = $&mid
     else
-      let lo = mid
+      alterparam tl = $&mid
     end
+    reset
+    let tstop = 0.5e-9 + 2 * (mid + 10e-9) + 0.8e-9
+    tran 50p $&tstop 0 50p
+    let va1 = -1
+    let vb1 = -1
+    let va2 = -1
+    let vb2 = -1
+    meas tran tr2 when v(CLK)=half rise=2
+    meas tran tr3 when v(CLK)=half rise=3
+    let ts2 = tr2 - 0.1n
+    let ts3 = tr3 - 0.1n
+    meas tran va1 find v(MISSA) at=$&ts2
+    meas tran vb1 find v(MISSB) at=$&ts2
+    meas tran va2 find v(MISSA) at=$&ts3
+    meas tran vb2 find v(MISSB) at=$&ts3
+    let nbad = (va1 lt half) + (vb1 gt half) + (vb1 lt -0.5) + (va2 gt half) + (va2 lt -0.5) + (vb2 lt half)
+    if it = 0
+      if nbad > 0
+        echo "ERROR: t_search: the search pair fails with 10 ns phases (phase $&phase)"
+        let errors = errors + 1
+      end
+    else
+      if nbad = 0
+        let hi = mid
+      else
+        let lo = mid
+      end
+    end
+    destroy all
+    let it = it + 1
   end
-  destroy all
-  let it = it + 1
+  if phase = 0
+    let t_high_min_ns = hi * 1e9
+  else
+    let t_low_min_ns = hi * 1e9
+  end
+  let phase = phase + 1
 end
-let t_low_min_ns = hi * 1e9
 print t_high_min_ns t_low_min_ns errors
 .endc
 .end
