@@ -34,7 +34,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from dun_tcam import snm  # noqa: E402
+from dun_tcam import modelfit, snm  # noqa: E402
 
 CONFIG = "signoff/tcam.toml"
 OUT = ROOT / "docs" / "plots"
@@ -201,40 +201,15 @@ WAVES = ["v(clk)", "v(sl15)", "v(xrowa.ml)", "v(missa)", "v(slb14)", "v(xrowb.ml
 
 
 def read_waves(path):
-    """search_wave.txt (wrdata, wr_singlescale, wr_vecnames): {name: list}, time under 'time'."""
-    if not path.exists():
-        raise PlotError(f"{path}: missing")
-    lines = [s for s in path.read_text().splitlines() if s.strip()]
-    if not lines:
-        raise PlotError(f"{path}: empty")
-    names = [n.lower() for n in lines[0].split()]
+    """search_wave.txt (wrdata, wr_singlescale, wr_vecnames; read by dun_tcam.modelfit): {name:
+    list}, time under 'time'; exactly time and WAVES, and at least 50 points."""
+    w = modelfit.read_table(path, need=["time"] + WAVES)
+    names = [k for k in w if k not in ("", "__file__")]
     if names != ["time"] + WAVES:
         raise PlotError(f"{path}: columns {names}, expected time and {WAVES}")
-    cols = [[] for _ in names]
-    for n, line in enumerate(lines[1:], 2):
-        vals = line.split()
-        if len(vals) != len(names):
-            raise PlotError(f"{path}:{n}: {len(vals)} columns")
-        for col, v in zip(cols, vals):
-            col.append(float(v))
-    if len(cols[0]) < 50:
-        raise PlotError(f"{path}: {len(cols[0])} points")
-    return dict(zip(names, cols))
-
-
-def rise_at(t, v, level):
-    """First time that v rises through level (linear between points), as ngspice's meas."""
-    for i in range(1, len(t)):
-        if v[i - 1] < level <= v[i]:
-            return t[i - 1] + (t[i] - t[i - 1]) * (level - v[i - 1]) / (v[i] - v[i - 1])
-    raise PlotError(f"no rise through {level} V")
-
-
-def fall_at(t, v, level, after):
-    for i in range(1, len(t)):
-        if t[i] > after and v[i - 1] > level >= v[i]:
-            return t[i - 1] + (t[i] - t[i - 1]) * (v[i - 1] - level) / (v[i - 1] - v[i])
-    raise PlotError(f"no fall through {level} V")
+    if len(w["time"]) < 50:
+        raise PlotError(f"{path}: {len(w['time'])} points")
+    return w
 
 
 def search_waves(png):
@@ -254,13 +229,11 @@ def search_waves(png):
             raise PlotError(f"{folder}/run.log: no {name} (the run failed)")
     half = vdd / 2
     t = w["time"]
-    tclk = rise_at(t, w["v(clk)"], half)
-    cross = {"v(sl15)": rise_at(t, w["v(sl15)"], half),
-             "v(slb14)": rise_at(t, w["v(slb14)"], half),
-             "v(missa)": rise_at(t, w["v(missa)"], half),
-             "v(missb)": rise_at(t, w["v(missb)"], half),
-             "v(xrowa.ml)": fall_at(t, w["v(xrowa.ml)"], half, tclk),
-             "v(xrowb.ml)": fall_at(t, w["v(xrowb.ml)"], half, tclk)}
+    tclk = modelfit.crossing(t, w["v(clk)"], half, "rise", what="v(clk)")
+    cross = {n: modelfit.crossing(t, w[n], half, "rise", what=n)
+             for n in ("v(sl15)", "v(slb14)", "v(missa)", "v(missb)")}
+    cross.update({n: modelfit.crossing(t, w[n], half, "fall", after=tclk, what=n)
+                  for n in ("v(xrowa.ml)", "v(xrowb.ml)")})
     d = {k: (v - tclk) * 1e9 for k, v in cross.items()}
     for k, name in (("v(sl15)", "t_sl_x_ns"), ("v(missa)", "t_miss_x_ns"),
                     ("v(slb14)", "t_sl_y_ns"), ("v(missb)", "t_miss_y_ns")):
@@ -348,7 +321,7 @@ def main(argv=None):
         t, tx, ty, vdd, temp = search_waves(OUT / png)
         print(f"{png}: search_delay {SEARCH_CORNER} {vdd:g} V {temp:g} C: t_miss {t} ns "
               f"(X path {tx}, Y path {ty})")
-    except (PlotError, snm.SnmError) as e:
+    except (PlotError, snm.SnmError, modelfit.ModelFitError) as e:
         print(f"plots: error: {e}", file=sys.stderr)
         return 1
     return 0
