@@ -38,7 +38,7 @@ cells 4..15 of the row schematic, with their wire estimated from that extraction
 checks and figures are in `docs/layout.md`. signoff's own table prints every row of
 `signoff/tcam.toml` as "met on the schematic", since the rest of the macro is schematic; the run
 folders' `cells.spice` hold the extracted `tcam_row4`. "CI" is the whole `signoff run` of
-`.ci/run` on a fresh clone of main at 40e5756 with an empty HOME, run on 2026-12-25 (the
+`.ci/run` on a fresh clone of main at e8489ac with an empty HOME, run on 2026-12-25 (the
 commits after it change documents only); "sim" is one bench with `signoff sim signoff/tcam.toml BENCH`.
 
 | Row | Figure | Limit | Value | Corner | From | Run |
@@ -122,14 +122,14 @@ leakage bench from `.ic` and `uic` gives 0.9453 uA against 0.9417 uA from its fo
 50 ns windows. Search delay moved by under 0.5% when its deck went to trap (the search-path
 benches' own runs, Review table, R2).
 
-The whole of CI (`.ci/run` on a fresh clone of 40e5756 with an empty HOME, 8 cores, one
-single-threaded characterisation run beside it) took 25.4 min wall and 144.8 CPU-minutes of
-user time (plus 1.0 of system time): the five pattern corners 108 CPU-minutes (20.4 to 23.4 min
-of analysis a corner), everything else about 37, of which the flow about 2, the model bench and
-its fault about 1, the logic bench and its two faults well under 1. On a 2-core machine that is
-about 75 minutes of wall time, by the CPU time; it was not run on one. The run before it, on
-7f5e493 (the same circuits and benches; the model and logic benches then had wall-clock
-time-outs), took 24.2 min and 146.8 CPU-minutes with the same figures.
+The whole of CI (`.ci/run` on a fresh clone of e8489ac with an empty HOME, 8 cores, nothing else
+running) took 29.4 min wall and 176.2 CPU-minutes of user time (plus 1.4 of system time): the five
+pattern corners 122 CPU-minutes (22.9 to 26.7 min of analysis a corner, with the same 25,126
+Newton iterations at tt as before). Two earlier runs of the same circuits and benches took 25.4
+min and 144.8 CPU-minutes (40e5756) and 24.2 min and 146.8 CPU-minutes (7f5e493), with the same
+figures: the host's speed moves the CPU time by a fifth, and the slowest run leaves under 4
+CPU-minutes of the 180 budget. On a 2-core machine that is about 75 to 90 minutes of wall time, by
+the CPU time; it was not run on one.
 
 Every figure names the bench and corner of the run that made it and whether it comes from the
 schematic, an extracted layout or the model. What is not met or not built stands in

@@ -110,7 +110,7 @@ capture MISS on CLK fall, qualified by the held SE, and RD/RM on the next CLK ri
 
 ## The specification's rows
 
-From the CI run named in the README's Results (on a fresh clone of 40e5756, 2026-12-25); "sim"
+From the CI run named in the README's Results (on a fresh clone of e8489ac, 2026-12-25); "sim"
 where named.
 
 | Row | Limit | Value | Corner | From | Run |

@@ -17,7 +17,7 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | DR3 MISS reset by its capture edge | clocked output latch in `mlsa`, transparent while MLE (CLK and held SE), holding MISS through the low phase | `pattern` captures MISS with `sg13g2_dfrbpq_1` clocked from the CLK pin through about 0.5 ns of kit cells and also samples the MISS pins after the precharge and through the next cycle (R1); `miss_hold` and its planted fault `mle_ungated`; the logic bench's SE qualification is not built (`logic`) | errors 0 of 768 checks at each corner (CI); `miss_hold` errors 0 at each corner, and 2 at each corner with MLE made from the held SE alone (CI, faults) | met for the macro; the logic bench is not built (open, `logic`) |
 | DR4 a latch clocked at CLK rise decides before ML moves | sense inverter with a long-L keeper (half latch), then the output latch; no strobed latch | row `search_delay` (ss_cold at -20 and 85 C, extracted `tcam_row4`) and `function` at every corner | 3.01 ns at -20 C and 2.94 ns at 85 C against at most 4 ns (CI, ss_cold; extracted core, cells 4..15 schematic with the wire from the extraction, the other rows' heaviest load on the searchlines); `function` errors 0 at every corner (CI) | met |
 | DR5 precharge overlapped searchlines; energy split missed terms | ML and BL precharge only at PRE, after a real `sldrv` replica's searchline has fallen; BL precharge static on search cycles; energy from one CLK rise to the next; the long delay of `ctrl` runs only on read cycles (Design failures 22) | row `search_energy`, now with the key inverted every search (R3); the `energy` bench also prints `i_pre_peak_ua`, the peak VDDA current after CLK fall | 3.78 pJ a search (1.13 pJ of it from VDDA, 0.27 pJ the key toggling) against at most 4.0 pJ; peak VDDA current 1.41 mA after CLK fall (CI, energy, tt, gear, extracted core) | met |
-| DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit maximum step and no print step; trap with xmu 0.45 and KLU, tstep 1 ns, tmax 2 ns; time points and Newton iterations counted in each whole-macro deck (`time_points`, `rusage all`) | measured time points, iterations and run time in the README's bench table; `minutes` set from them with 2x margin; CI's total time and CPU time recorded | pattern 3,568 to 3,846 time points over the five corners (the plan's 5,000 met), 25,126 Newton iterations at tt (61% of the 41,000 before), 19.7 to 22.7 min a corner, five side by side; whole CI on a fresh clone 25.4 min wall and 144.8 CPU-minutes of user time on 8 cores, with the model, the wrapper's logic and flow benches and their faults | met for the 5,000-point budget and the 180 CPU-minutes; open for half the iterations (`pattern_newton_iterations`) |
+| DR6 CI time of the whole-macro pattern | pattern in 40 cycles with an explicit maximum step and no print step; trap with xmu 0.45 and KLU, tstep 1 ns, tmax 2 ns; time points and Newton iterations counted in each whole-macro deck (`time_points`, `rusage all`) | measured time points, iterations and run time in the README's bench table; `minutes` set from them with 2x margin; CI's total time and CPU time recorded | pattern 3,568 to 3,846 time points over the five corners (the plan's 5,000 met), 25,126 Newton iterations at tt (61% of the 41,000 before), 19.7 to 22.7 min a corner, five side by side; whole CI on a fresh clone 24.2 to 29.4 min wall and 144.8 to 176.2 CPU-minutes of user time on 8 cores over three runs of the same circuits (the host's speed), with the model, the wrapper's logic and flow benches and their faults | met for the 5,000-point budget and the 180 CPU-minutes; open for half the iterations (`pattern_newton_iterations`) |
 | DR7 keeper in no budget; droop split | keeper 0.15/4.0 um: 1.33 uA at sf_cold against 34 uA from one stack (3.9%, at most 5%), 1.59 uA at ff_hot against 15 nA of row leakage (about 100x, at least 10x) (`row_char`, `row_cml`, sim) | rows `search_delay`, `ml_droop` and `function` at sf_cold | droop 21.6 mV at ff_hot against at most 150 mV (CI, extracted core; 17.8 mV before the deck's step was corrected, Design failures 18), 24.4 mV worst of 30 mismatch samples (row `ml_droop_mismatch`, CI); search delay 3.01 ns at ss_cold (CI); `function` errors 0 at sf_cold (CI) | met |
 | DR8 cell ratio 1.5 misses read SNM | cell ratio PD/PG = 0.40/0.20 = 2.0, chosen from the gm/ID tables and the butterfly (Storage-cell sizing) | stretch row `read_snm`, every corner, 30 samples | mean - 3 sigma 119.9 mV worst (ff_hot), 128.6 mV at fs_hot (sim, 30 samples each corner) | met |
 | minor: power-up (1, 1) matches when its key bit is masked | the wrapper's valid bit per row (`rtl/tcam_wrap.sv`): set by a write, cleared by reset and by an invalidate; a row never written never matches | logic bench (`tb_wrap`): searches over never-written rows whose power-up contents (every cell don't care, the model's POWERUP = 1) match every key; planted fault `valid_no_reset` | failures 0 in 2 x 4,346 cycles (CI); the fault gives reset_unknowns 481 and failures 167 (CI) | met |
