@@ -42,23 +42,27 @@ XBA2 A2 in0 VDDP 0 sg13g2_buf_1
 XBA3 A3 in0 VDDP 0 sg13g2_buf_1
 
 * the macro's sequencer: RE = SE = 0, DONE tied high (no read)
-XCTRL CLK WE 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+XCTRL CLK WE 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
 * the decoder under test
-XDEC A0 A1 A2 A3 LE WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP 0 dec4to16
+XDEC A0 A1 A2 A3 LEA WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDDP 0 dec4to16
+XWLA LEA 0 cparasitic c=4f
 * loads of the control lines beyond this bench's circuit, as transistors where they are gates:
-* LE: the two input latches and LEB inverter of 16 colio and 16 sldrv (about 0.6 um P and 0.6 um
-* N each); its 60 fF of wire comes with ctlload below
-XLLP VDDP LE VDDP VDDP sg13_lv_pmos w=19.2u l=0.13u ng=32
-XLLN 0 LE 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=32
-* BLPB: 32 bitline pairs, two 0.30 um precharge and one 0.20 um equaliser PMOS each; wire 20 fF
+* LEW and LEK: the two input latches and LEB inverter of 16 colio and of 16 sldrv (about 0.6 um P
+* and 0.6 um N each), wire 26 fF each (LEK's with ctlload below)
+XLWP VDDP LEW VDDP VDDP sg13_lv_pmos w=9.6u l=0.13u ng=16
+XLWM 0 LEW 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
+XWLW LEW 0 cparasitic c=26f
+XLKP VDDP LEK VDDP VDDP sg13_lv_pmos w=9.6u l=0.13u ng=16
+XLKN 0 LEK 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
+* BLPB: 32 bitline pairs, two 0.30 um precharge and one 0.20 um equaliser PMOS each; wire 26 fF
 XLBL VDDA BLPB VDDA VDDA sg13_lv_pmos w=25.6u l=0.13u ng=32
-XWBL BLPB 0 cparasitic c=20f
-* WEN: 16 colio, four 0.80 um write-stack NMOS each; wire 20 fF
+XWBL BLPB 0 cparasitic c=26f
+* WEN: 16 colio, four 0.80 um write-stack NMOS each; wire 26 fF
 XLWN 0 WEN 0 0 sg13_lv_nmos w=51.2u l=0.13u ng=64
-XWWN WEN 0 cparasitic c=20f
-* PREB, MLE, MLEB: 15 more rows; their wire and that of SLEN and LE (60 fF): ctlload
+XWWN WEN 0 cparasitic c=26f
+* PREB, MLE, MLDB: 15 more rows; their wire and that of SLEN and LEK: ctlload
 * (benches/loads.spice)
-XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=15
+XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=15
 
 * one row's wordline load: 64 access gates of 0.20/0.13 um, drains on the precharged bitlines;
 * in each storage cell one access device faces the node at 0 (channel on once WL rises) and one
@@ -86,7 +90,7 @@ XL13 WL13 VDDA 0 wlrow
 XL14 WL14 VDDA 0 wlrow
 * row 15: a real entry; bitlines held at VDDA (precharge level), searchlines low, precharge
 * and MISS latch from ctrl
-XROW WL15 PREB MLE MLEB MISS15 VDDP VDDA 0
+XROW WL15 PREB MLE MLDB MISS15 VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tcam_row16
 XLMS miss15b MISS15 VDDP 0 sg13g2_buf_1

@@ -1,21 +1,19 @@
-miss_hold: MISS held by the output latch of mlsa through the low phase, until the next CLK rise
-* Two real tcam_row16 and 16 sldrv under the macro's ctrl, one search cycle and the whole low
-* phase after it. Row A misses in one bit (cell 15, X = 1, key 1), row B matches (cell 15 holds
-* Y = 1); columns 0..14 match in both rows. MISS of each row is sampled three times:
-*   1. late in the evaluate, 0.1 ns before CLK falls at the pin;
-*   2. 0.2 ns after the PRE recharge has brought row A's matchline back to 95% of vdd;
-*   3. 0.1 ns before the next CLK rise at the pin.
-* Row A must read 1 and row B 0 at each. An output latch left transparent follows the recharged
-* matchline, and one reset while closed clears MISS at CLK fall: both read 0 at samples 2 and 3
-* (errors 2 on broken copies at tt, schematic). A latch without its feedback inverter holds its
-* node on capacitance through one 10 ns low phase and passes (tt and ff_hot); holding MISS longer
-* than one low phase is not tested here.
-* Prints errors (wrong samples; a sample that cannot be taken counts as an error), miss_low_mv
-* (the lowest MISS of row A from CLK fall to the next CLK rise) and match_high_mv (the highest
-* MISS of row B over the same time).
-* Run settings as search_delay: trap with KLU, the settled precharge state from the operating
-* point, CLK rising 0.5 ns in. A 50 ps step: at tt it gives miss_low_mv 1196.6 and match_high_mv
-* 2.4, against 1196.4 and 3.2 with gear and a 5 ps step (schematic); the samples are levels.
+miss_hold: each row's MISS changes at most once a search and is held until the next CLK rise
+* The search_delay circuit (ctrl, 16 sldrv, each searchline loaded by 12 more rows in their
+* heaviest state) with four real tcam_row16, one search cycle and the whole low phase after it.
+* Rows A and R hold the slowest nominal single-bit miss (cell 15, X = 1, key 1); rows B and C
+* match (cell 15 holds Y = 1). A and B start holding MISS = 0 from a match before, R and C start
+* at MISS = 1 from a miss before:
+*   R (missed, misses again) must stay above 0.9 vdd and B (matched, matches again) below
+*   0.1 vdd at the pins from CLK rise to the next CLK rise;
+*   A must read 1 and C 0 at three samples: 0.1 ns before CLK falls, 0.2 ns after the PRE
+*   recharge has brought row A's matchline back to 95% of vdd, and 0.1 ns before the next rise.
+* A latch that opens its match side with its miss side dips R to a match until the matchline
+* falls; one left transparent follows the recharged matchline; one reset while closed clears
+* MISS at CLK fall.
+* Prints errors (each failed check; a check that cannot be taken counts), miss_low_mv (row R's
+* lowest MISS) and match_high_mv (row B's highest), both from CLK rise to the next rise.
+* Run settings as search_delay (trap, KLU, 20 ps step: a dip lasts a few hundred ps).
 .param tr=0.5n tf=10.5n
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
@@ -33,103 +31,111 @@ VDDP  VDDP  0 {vdd}
 VDDA VDDA 0 {vdd}
 
 * bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin. One 20 ns cycle, 50%
-* duty: rise at tr, fall at tf = tr + 10 ns, and the next rise at tr + 20 ns
+* duty, and the next rise
 VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0 {tr+20n} 0 {tr+20.1n} {vdd})
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
-XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit: 14 more rows and the wire
+XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
+* loads of the control lines beyond this bench's circuit: 12 more rows and the wire
 * (ctlload, benches/loads.spice)
-XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=14
+XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=12
 
 * key: static during the run (inputs of the input latches), tied to the rails
 * column 0: stored (X, Y) = (1, 0) in both rows, key 0
-XSD0 0 0 LE SLEN SL0 SLB0 VDDP 0 sldrv
+XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
 * column 1: stored (X, Y) = (0, 1) in both rows, key 1
-XSD1 VDDP 0 LE SLEN SL1 SLB1 VDDP 0 sldrv
+XSD1 VDDP 0 LEK SLEN SL1 SLB1 VDDP VDDP 0 sldrv
 * column 2: stored (X, Y) = (0, 0) in both rows, key 0
-XSD2 0 0 LE SLEN SL2 SLB2 VDDP 0 sldrv
+XSD2 0 0 LEK SLEN SL2 SLB2 VDDP VDDP 0 sldrv
 * column 3: stored (X, Y) = (1, 0) in both rows, key 0
-XSD3 0 0 LE SLEN SL3 SLB3 VDDP 0 sldrv
+XSD3 0 0 LEK SLEN SL3 SLB3 VDDP VDDP 0 sldrv
 * column 4: stored (X, Y) = (0, 1) in both rows, key 1
-XSD4 VDDP 0 LE SLEN SL4 SLB4 VDDP 0 sldrv
+XSD4 VDDP 0 LEK SLEN SL4 SLB4 VDDP VDDP 0 sldrv
 * column 5: stored (X, Y) = (0, 0) in both rows, key 1
-XSD5 VDDP 0 LE SLEN SL5 SLB5 VDDP 0 sldrv
+XSD5 VDDP 0 LEK SLEN SL5 SLB5 VDDP VDDP 0 sldrv
 * column 6: stored (X, Y) = (1, 0) in both rows, key 0
-XSD6 0 0 LE SLEN SL6 SLB6 VDDP 0 sldrv
+XSD6 0 0 LEK SLEN SL6 SLB6 VDDP VDDP 0 sldrv
 * column 7: stored (X, Y) = (0, 1) in both rows, key 1
-XSD7 VDDP 0 LE SLEN SL7 SLB7 VDDP 0 sldrv
+XSD7 VDDP 0 LEK SLEN SL7 SLB7 VDDP VDDP 0 sldrv
 * column 8: stored (X, Y) = (0, 0) in both rows, key 0
-XSD8 0 0 LE SLEN SL8 SLB8 VDDP 0 sldrv
+XSD8 0 0 LEK SLEN SL8 SLB8 VDDP VDDP 0 sldrv
 * column 9: stored (X, Y) = (1, 0) in both rows, key 0
-XSD9 0 0 LE SLEN SL9 SLB9 VDDP 0 sldrv
+XSD9 0 0 LEK SLEN SL9 SLB9 VDDP VDDP 0 sldrv
 * column 10: stored (X, Y) = (0, 1) in both rows, key 1
-XSD10 VDDP 0 LE SLEN SL10 SLB10 VDDP 0 sldrv
+XSD10 VDDP 0 LEK SLEN SL10 SLB10 VDDP VDDP 0 sldrv
 * column 11: stored (X, Y) = (0, 0) in both rows, key 1
-XSD11 VDDP 0 LE SLEN SL11 SLB11 VDDP 0 sldrv
+XSD11 VDDP 0 LEK SLEN SL11 SLB11 VDDP VDDP 0 sldrv
 * column 12: stored (X, Y) = (1, 0) in both rows, key 0
-XSD12 0 0 LE SLEN SL12 SLB12 VDDP 0 sldrv
+XSD12 0 0 LEK SLEN SL12 SLB12 VDDP VDDP 0 sldrv
 * column 13: stored (X, Y) = (0, 1) in both rows, key 1
-XSD13 VDDP 0 LE SLEN SL13 SLB13 VDDP 0 sldrv
-* column 14: stored (X, Y) = (0, 0) in both rows, key 0
-XSD14 0 0 LE SLEN SL14 SLB14 VDDP 0 sldrv
-* column 15: key 1; row A holds (X, Y) = (1, 0) and misses, row B holds (0, 1) and matches
-XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
+XSD13 VDDP 0 LEK SLEN SL13 SLB13 VDDP VDDP 0 sldrv
+* column 14: key 0; cell 14 (0, 0) matches in every row
+XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
+* column 15: key 1; cell 15 (X, Y) = (1, 0) misses in rows A and R, (0, 1) matches in B and C
+XSD15 VDDP 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
-* searchline load beyond the two rows: the column wire (16 rows, about 80 um, 16 fF) and the
-* compare stacks of 14 more matching rows, whose storage-gated device is off
-XLS0 SL0 VDDA 0 slload_off rows=14
-XLB0 SLB0 VDDA 0 slload_off rows=14
-XLS1 SL1 VDDA 0 slload_off rows=14
-XLB1 SLB1 VDDA 0 slload_off rows=14
-XLS2 SL2 VDDA 0 slload_off rows=14
-XLB2 SLB2 VDDA 0 slload_off rows=14
-XLS3 SL3 VDDA 0 slload_off rows=14
-XLB3 SLB3 VDDA 0 slload_off rows=14
-XLS4 SL4 VDDA 0 slload_off rows=14
-XLB4 SLB4 VDDA 0 slload_off rows=14
-XLS5 SL5 VDDA 0 slload_off rows=14
-XLB5 SLB5 VDDA 0 slload_off rows=14
-XLS6 SL6 VDDA 0 slload_off rows=14
-XLB6 SLB6 VDDA 0 slload_off rows=14
-XLS7 SL7 VDDA 0 slload_off rows=14
-XLB7 SLB7 VDDA 0 slload_off rows=14
-XLS8 SL8 VDDA 0 slload_off rows=14
-XLB8 SLB8 VDDA 0 slload_off rows=14
-XLS9 SL9 VDDA 0 slload_off rows=14
-XLB9 SLB9 VDDA 0 slload_off rows=14
-XLS10 SL10 VDDA 0 slload_off rows=14
-XLB10 SLB10 VDDA 0 slload_off rows=14
-XLS11 SL11 VDDA 0 slload_off rows=14
-XLB11 SLB11 VDDA 0 slload_off rows=14
-XLS12 SL12 VDDA 0 slload_off rows=14
-XLB12 SLB12 VDDA 0 slload_off rows=14
-XLS13 SL13 VDDA 0 slload_off rows=14
-XLB13 SLB13 VDDA 0 slload_off rows=14
-XLS14 SL14 VDDA 0 slload_off rows=14
-XLB14 SLB14 VDDA 0 slload_off rows=14
-XLS15 SL15 VDDA 0 slload_off rows=14
-XLB15 SLB15 VDDA 0 slload_off rows=14
+* searchline load beyond the four rows: the column wire and the compare stacks of 12 more rows
+* in their heaviest state (storage-gated device on, gate at VDDA)
+XLS0 SL0 VDDA 0 slload_on rows=12
+XLB0 SLB0 VDDA 0 slload_on rows=12
+XLS1 SL1 VDDA 0 slload_on rows=12
+XLB1 SLB1 VDDA 0 slload_on rows=12
+XLS2 SL2 VDDA 0 slload_on rows=12
+XLB2 SLB2 VDDA 0 slload_on rows=12
+XLS3 SL3 VDDA 0 slload_on rows=12
+XLB3 SLB3 VDDA 0 slload_on rows=12
+XLS4 SL4 VDDA 0 slload_on rows=12
+XLB4 SLB4 VDDA 0 slload_on rows=12
+XLS5 SL5 VDDA 0 slload_on rows=12
+XLB5 SLB5 VDDA 0 slload_on rows=12
+XLS6 SL6 VDDA 0 slload_on rows=12
+XLB6 SLB6 VDDA 0 slload_on rows=12
+XLS7 SL7 VDDA 0 slload_on rows=12
+XLB7 SLB7 VDDA 0 slload_on rows=12
+XLS8 SL8 VDDA 0 slload_on rows=12
+XLB8 SLB8 VDDA 0 slload_on rows=12
+XLS9 SL9 VDDA 0 slload_on rows=12
+XLB9 SLB9 VDDA 0 slload_on rows=12
+XLS10 SL10 VDDA 0 slload_on rows=12
+XLB10 SLB10 VDDA 0 slload_on rows=12
+XLS11 SL11 VDDA 0 slload_on rows=12
+XLB11 SLB11 VDDA 0 slload_on rows=12
+XLS12 SL12 VDDA 0 slload_on rows=12
+XLB12 SLB12 VDDA 0 slload_on rows=12
+XLS13 SL13 VDDA 0 slload_on rows=12
+XLB13 SLB13 VDDA 0 slload_on rows=12
+XLS14 SL14 VDDA 0 slload_on rows=12
+XLB14 SLB14 VDDA 0 slload_on rows=12
+XLS15 SL15 VDDA 0 slload_on rows=12
+XLB15 SLB15 VDDA 0 slload_on rows=12
 
 * rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
-XROWA 0 PREB MLE MLEB MISSA VDDP VDDA 0
+XROWA 0 PREB MLE MLDB MISSA VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-XROWB 0 PREB MLE MLEB MISSB VDDP VDDA 0
+XROWR 0 PREB MLE MLDB MISSR VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* each MISS drives a standard-cell input and about 5 fF of wire
-XLDA  missab MISSA VDDP 0 sg13g2_buf_1
-XWSA  MISSA 0 cparasitic c=5f
-XLDB  missbb MISSB VDDP 0 sg13g2_buf_1
-XWSB  MISSB 0 cparasitic c=5f
+XROWB 0 PREB MLE MLDB MISSB VDDP VDDA 0
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
+XROWC 0 PREB MLE MLDB MISSC VDDP VDDA 0
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
+* MISS pins: each row's output buffer and wire as in the macro, loaded by a standard-cell input
+XOA MISSA PINA VDDP 0 missout
+XOR MISSR PINR VDDP 0 missout
+XOB MISSB PINB VDDP 0 missout
+XOC MISSC PINC VDDP 0 missout
 
-* stored data (power-up state set by .ic; the storage cells are bistable); both output latches
-* start holding MISS = 0, so that row A's 1 must be captured in this evaluate
+* stored data (power-up state set by .ic; the storage cells are bistable) and each output
+* latch's start state: MISS = 0 (m high) for A and B, MISS = 1 (m low) for R and C
 .ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISSA)=0
++ v(xrowr.ml)={vdd} v(xrowr.xr4.xsa_m)=0 v(MISSR)={vdd}
 + v(xrowb.ml)={vdd} v(xrowb.xr4.xsa_m)={vdd} v(MISSB)=0
++ v(xrowc.ml)={vdd} v(xrowc.xr4.xsa_m)=0 v(MISSC)={vdd}
 + v(xrowa.xr4.xc0_x)={vdd} v(xrowa.xr4.xc0_xb)=0 v(xrowa.xr4.xc0_y)=0 v(xrowa.xr4.xc0_yb)={vdd}
 + v(xrowa.xr4.xc1_x)=0 v(xrowa.xr4.xc1_xb)={vdd} v(xrowa.xr4.xc1_y)={vdd} v(xrowa.xr4.xc1_yb)=0
 + v(xrowa.xr4.xc2_x)=0 v(xrowa.xr4.xc2_xb)={vdd} v(xrowa.xr4.xc2_y)=0 v(xrowa.xr4.xc2_yb)={vdd}
@@ -146,6 +152,22 @@ XWSB  MISSB 0 cparasitic c=5f
 + v(xrowa.xc13.x)=0 v(xrowa.xc13.xb)={vdd} v(xrowa.xc13.y)={vdd} v(xrowa.xc13.yb)=0
 + v(xrowa.xc14.x)=0 v(xrowa.xc14.xb)={vdd} v(xrowa.xc14.y)=0 v(xrowa.xc14.yb)={vdd}
 + v(xrowa.xc15.x)={vdd} v(xrowa.xc15.xb)=0 v(xrowa.xc15.y)=0 v(xrowa.xc15.yb)={vdd}
++ v(xrowr.xr4.xc0_x)={vdd} v(xrowr.xr4.xc0_xb)=0 v(xrowr.xr4.xc0_y)=0 v(xrowr.xr4.xc0_yb)={vdd}
++ v(xrowr.xr4.xc1_x)=0 v(xrowr.xr4.xc1_xb)={vdd} v(xrowr.xr4.xc1_y)={vdd} v(xrowr.xr4.xc1_yb)=0
++ v(xrowr.xr4.xc2_x)=0 v(xrowr.xr4.xc2_xb)={vdd} v(xrowr.xr4.xc2_y)=0 v(xrowr.xr4.xc2_yb)={vdd}
++ v(xrowr.xr4.xc3_x)={vdd} v(xrowr.xr4.xc3_xb)=0 v(xrowr.xr4.xc3_y)=0 v(xrowr.xr4.xc3_yb)={vdd}
++ v(xrowr.xc4.x)=0 v(xrowr.xc4.xb)={vdd} v(xrowr.xc4.y)={vdd} v(xrowr.xc4.yb)=0
++ v(xrowr.xc5.x)=0 v(xrowr.xc5.xb)={vdd} v(xrowr.xc5.y)=0 v(xrowr.xc5.yb)={vdd}
++ v(xrowr.xc6.x)={vdd} v(xrowr.xc6.xb)=0 v(xrowr.xc6.y)=0 v(xrowr.xc6.yb)={vdd}
++ v(xrowr.xc7.x)=0 v(xrowr.xc7.xb)={vdd} v(xrowr.xc7.y)={vdd} v(xrowr.xc7.yb)=0
++ v(xrowr.xc8.x)=0 v(xrowr.xc8.xb)={vdd} v(xrowr.xc8.y)=0 v(xrowr.xc8.yb)={vdd}
++ v(xrowr.xc9.x)={vdd} v(xrowr.xc9.xb)=0 v(xrowr.xc9.y)=0 v(xrowr.xc9.yb)={vdd}
++ v(xrowr.xc10.x)=0 v(xrowr.xc10.xb)={vdd} v(xrowr.xc10.y)={vdd} v(xrowr.xc10.yb)=0
++ v(xrowr.xc11.x)=0 v(xrowr.xc11.xb)={vdd} v(xrowr.xc11.y)=0 v(xrowr.xc11.yb)={vdd}
++ v(xrowr.xc12.x)={vdd} v(xrowr.xc12.xb)=0 v(xrowr.xc12.y)=0 v(xrowr.xc12.yb)={vdd}
++ v(xrowr.xc13.x)=0 v(xrowr.xc13.xb)={vdd} v(xrowr.xc13.y)={vdd} v(xrowr.xc13.yb)=0
++ v(xrowr.xc14.x)=0 v(xrowr.xc14.xb)={vdd} v(xrowr.xc14.y)=0 v(xrowr.xc14.yb)={vdd}
++ v(xrowr.xc15.x)={vdd} v(xrowr.xc15.xb)=0 v(xrowr.xc15.y)=0 v(xrowr.xc15.yb)={vdd}
 + v(xrowb.xr4.xc0_x)={vdd} v(xrowb.xr4.xc0_xb)=0 v(xrowb.xr4.xc0_y)=0 v(xrowb.xr4.xc0_yb)={vdd}
 + v(xrowb.xr4.xc1_x)=0 v(xrowb.xr4.xc1_xb)={vdd} v(xrowb.xr4.xc1_y)={vdd} v(xrowb.xr4.xc1_yb)=0
 + v(xrowb.xr4.xc2_x)=0 v(xrowb.xr4.xc2_xb)={vdd} v(xrowb.xr4.xc2_y)=0 v(xrowb.xr4.xc2_yb)={vdd}
@@ -162,22 +184,40 @@ XWSB  MISSB 0 cparasitic c=5f
 + v(xrowb.xc13.x)=0 v(xrowb.xc13.xb)={vdd} v(xrowb.xc13.y)={vdd} v(xrowb.xc13.yb)=0
 + v(xrowb.xc14.x)=0 v(xrowb.xc14.xb)={vdd} v(xrowb.xc14.y)=0 v(xrowb.xc14.yb)={vdd}
 + v(xrowb.xc15.x)=0 v(xrowb.xc15.xb)={vdd} v(xrowb.xc15.y)={vdd} v(xrowb.xc15.yb)=0
++ v(xrowc.xr4.xc0_x)={vdd} v(xrowc.xr4.xc0_xb)=0 v(xrowc.xr4.xc0_y)=0 v(xrowc.xr4.xc0_yb)={vdd}
++ v(xrowc.xr4.xc1_x)=0 v(xrowc.xr4.xc1_xb)={vdd} v(xrowc.xr4.xc1_y)={vdd} v(xrowc.xr4.xc1_yb)=0
++ v(xrowc.xr4.xc2_x)=0 v(xrowc.xr4.xc2_xb)={vdd} v(xrowc.xr4.xc2_y)=0 v(xrowc.xr4.xc2_yb)={vdd}
++ v(xrowc.xr4.xc3_x)={vdd} v(xrowc.xr4.xc3_xb)=0 v(xrowc.xr4.xc3_y)=0 v(xrowc.xr4.xc3_yb)={vdd}
++ v(xrowc.xc4.x)=0 v(xrowc.xc4.xb)={vdd} v(xrowc.xc4.y)={vdd} v(xrowc.xc4.yb)=0
++ v(xrowc.xc5.x)=0 v(xrowc.xc5.xb)={vdd} v(xrowc.xc5.y)=0 v(xrowc.xc5.yb)={vdd}
++ v(xrowc.xc6.x)={vdd} v(xrowc.xc6.xb)=0 v(xrowc.xc6.y)=0 v(xrowc.xc6.yb)={vdd}
++ v(xrowc.xc7.x)=0 v(xrowc.xc7.xb)={vdd} v(xrowc.xc7.y)={vdd} v(xrowc.xc7.yb)=0
++ v(xrowc.xc8.x)=0 v(xrowc.xc8.xb)={vdd} v(xrowc.xc8.y)=0 v(xrowc.xc8.yb)={vdd}
++ v(xrowc.xc9.x)={vdd} v(xrowc.xc9.xb)=0 v(xrowc.xc9.y)=0 v(xrowc.xc9.yb)={vdd}
++ v(xrowc.xc10.x)=0 v(xrowc.xc10.xb)={vdd} v(xrowc.xc10.y)={vdd} v(xrowc.xc10.yb)=0
++ v(xrowc.xc11.x)=0 v(xrowc.xc11.xb)={vdd} v(xrowc.xc11.y)=0 v(xrowc.xc11.yb)={vdd}
++ v(xrowc.xc12.x)={vdd} v(xrowc.xc12.xb)=0 v(xrowc.xc12.y)=0 v(xrowc.xc12.yb)={vdd}
++ v(xrowc.xc13.x)=0 v(xrowc.xc13.xb)={vdd} v(xrowc.xc13.y)={vdd} v(xrowc.xc13.yb)=0
++ v(xrowc.xc14.x)=0 v(xrowc.xc14.xb)={vdd} v(xrowc.xc14.y)=0 v(xrowc.xc14.yb)={vdd}
++ v(xrowc.xc15.x)=0 v(xrowc.xc15.xb)={vdd} v(xrowc.xc15.y)={vdd} v(xrowc.xc15.yb)=0
 
-.tran 50p 20.9n 0 50p
-.save v(CLK) v(MISSA) v(MISSB) v(xrowa.ml) v(xrowb.ml) v(PREB) v(MLE)
+.tran 20p 20.9n 0 20p
+.save v(CLK) v(PINA) v(PINR) v(PINB) v(PINC) v(xrowa.ml)
 .control
 run
 let nerr = 0
+let tr1 = -1
 let tf1 = -1
 let tr2 = -1
 let trec = -1
+meas tran tr1 when v(CLK)=half rise=1
 meas tran tf1 when v(CLK)=half fall=1
 meas tran tr2 when v(CLK)=half rise=2
 if tf1 > 0
   let lvl = 0.95 * vddc
   meas tran trec when v(xrowa.ml)=$&lvl rise=1 td=$&tf1
 end
-* the three sample times; one that cannot be taken is -1 and counts as two errors (both rows)
+* the three sample times; one that cannot be taken is -1 and counts as two errors (rows A, C)
 let ts1 = -1
 let ts2 = -1
 let ts3 = -1
@@ -205,12 +245,12 @@ while k le 3
     let ts = ts3
   end
   let va = -1
-  let vb = -1
+  let vc = -1
   if ts > 0
-    meas tran va find v(MISSA) at=$&ts
-    meas tran vb find v(MISSB) at=$&ts
+    meas tran va find v(PINA) at=$&ts
+    meas tran vc find v(PINC) at=$&ts
   end
-  if va < -0.5 or vb < -0.5
+  if va < -0.5 or vc < -0.5
     echo "ERROR: miss_hold: sample $&k missing"
     let nerr = nerr + 2
   else
@@ -218,27 +258,37 @@ while k le 3
       echo "miss_hold: sample $&k: row A (missing) reads MISS = 0"
       let nerr = nerr + 1
     end
-    if vb > half
-      echo "miss_hold: sample $&k: row B (matching) reads MISS = 1"
+    if vc > half
+      echo "miss_hold: sample $&k: row C (matching) reads MISS = 1"
       let nerr = nerr + 1
     end
   end
   let k = k + 1
 end
-echo "errors = $&nerr"
+* the repeated miss and the repeated match, from CLK rise to the next rise
 let vlo = -1
 let vhi = -1
-if ts3 > tf1 and tf1 > 0
-  meas tran vlo min v(MISSA) from=$&tf1 to=$&ts3
-  meas tran vhi max v(MISSB) from=$&tf1 to=$&ts3
+if tr1 > 0 and tr2 > tr1
+  meas tran vlo min v(PINR) from=$&tr1 to=$&tr2
+  meas tran vhi max v(PINB) from=$&tr1 to=$&tr2
 end
 if vlo < -0.5 or vhi < -0.5
-  echo "ERROR: miss_hold: MISS levels through the low phase not measured"
+  echo "ERROR: miss_hold: MISS levels from CLK rise to the next rise not measured"
+  let nerr = nerr + 2
 else
+  if vlo < 0.9 * vddc
+    echo "miss_hold: row R (missed, misses again) dips to $&vlo V"
+    let nerr = nerr + 1
+  end
+  if vhi > 0.1 * vddc
+    echo "miss_hold: row B (matched, matches again) rises to $&vhi V"
+    let nerr = nerr + 1
+  end
   let lo_mv = vlo * 1e3
   let hi_mv = vhi * 1e3
   echo "miss_low_mv = $&lo_mv"
   echo "match_high_mv = $&hi_mv"
 end
+echo "errors = $&nerr"
 .endc
 .end

@@ -9,8 +9,8 @@ VDDA VDDA 0 {vdd}
 * ML: held at vdd, ramped to 0 and back (1 ns edges)
 VML ML 0 PWL(0 {vdd} 3n {vdd} 4n 0 5n 0 6n {vdd} 8n {vdd})
 VMLE MLE 0 0
-VMLEB MLEB 0 {vdd}
-XR4 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 VDDP VDDP 0 0 VDDP 0 VDDP 0 VDDP MLE MLEB ML MISS VDDP VDDA 0 tcam_row4
+VMLDB MLDB 0 {vdd}
+XR4 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA 0 VDDP VDDP 0 0 VDDP 0 VDDP 0 VDDP MLE MLDB ML MISS VDDP VDDA 0 tcam_row4
 XC4 VDDA VDDA VDDA VDDA 0 VDDP 0 ML VDDA 0 tcam_cell
 XC5 VDDA VDDA VDDA VDDA 0 VDDP 0 ML VDDA 0 tcam_cell
 XC6 VDDA VDDA VDDA VDDA 0 0 VDDP ML VDDA 0 tcam_cell

@@ -28,45 +28,45 @@ XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
-XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
 * loads of the control lines beyond this bench's circuit: 15 more rows and the wire
 * (ctlload, benches/loads.spice)
-XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=15
+XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=15
 
 * key: static during the run (inputs of the input latches), tied to the rails; KM = 0 on every
 * column so that every column pulses SL or SLB
 * column 15: misses (X = 1, key 1)
 * column 0: stored (X, Y) = (1, 0), key 0
-XSD0 0 0 LE SLEN SL0 SLB0 VDDP 0 sldrv
+XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
 * column 1: stored (X, Y) = (0, 1), key 1
-XSD1 VDDP 0 LE SLEN SL1 SLB1 VDDP 0 sldrv
+XSD1 VDDP 0 LEK SLEN SL1 SLB1 VDDP VDDP 0 sldrv
 * column 2: stored (X, Y) = (0, 0), key 0
-XSD2 0 0 LE SLEN SL2 SLB2 VDDP 0 sldrv
+XSD2 0 0 LEK SLEN SL2 SLB2 VDDP VDDP 0 sldrv
 * column 3: stored (X, Y) = (1, 0), key 0
-XSD3 0 0 LE SLEN SL3 SLB3 VDDP 0 sldrv
+XSD3 0 0 LEK SLEN SL3 SLB3 VDDP VDDP 0 sldrv
 * column 4: stored (X, Y) = (0, 1), key 1
-XSD4 VDDP 0 LE SLEN SL4 SLB4 VDDP 0 sldrv
+XSD4 VDDP 0 LEK SLEN SL4 SLB4 VDDP VDDP 0 sldrv
 * column 5: stored (X, Y) = (0, 0), key 1
-XSD5 VDDP 0 LE SLEN SL5 SLB5 VDDP 0 sldrv
+XSD5 VDDP 0 LEK SLEN SL5 SLB5 VDDP VDDP 0 sldrv
 * column 6: stored (X, Y) = (1, 0), key 0
-XSD6 0 0 LE SLEN SL6 SLB6 VDDP 0 sldrv
+XSD6 0 0 LEK SLEN SL6 SLB6 VDDP VDDP 0 sldrv
 * column 7: stored (X, Y) = (0, 1), key 1
-XSD7 VDDP 0 LE SLEN SL7 SLB7 VDDP 0 sldrv
+XSD7 VDDP 0 LEK SLEN SL7 SLB7 VDDP VDDP 0 sldrv
 * column 8: stored (X, Y) = (0, 0), key 0
-XSD8 0 0 LE SLEN SL8 SLB8 VDDP 0 sldrv
+XSD8 0 0 LEK SLEN SL8 SLB8 VDDP VDDP 0 sldrv
 * column 9: stored (X, Y) = (1, 0), key 0
-XSD9 0 0 LE SLEN SL9 SLB9 VDDP 0 sldrv
+XSD9 0 0 LEK SLEN SL9 SLB9 VDDP VDDP 0 sldrv
 * column 10: stored (X, Y) = (0, 1), key 1
-XSD10 VDDP 0 LE SLEN SL10 SLB10 VDDP 0 sldrv
+XSD10 VDDP 0 LEK SLEN SL10 SLB10 VDDP VDDP 0 sldrv
 * column 11: stored (X, Y) = (0, 0), key 1
-XSD11 VDDP 0 LE SLEN SL11 SLB11 VDDP 0 sldrv
+XSD11 VDDP 0 LEK SLEN SL11 SLB11 VDDP VDDP 0 sldrv
 * column 12: stored (X, Y) = (1, 0), key 0
-XSD12 0 0 LE SLEN SL12 SLB12 VDDP 0 sldrv
+XSD12 0 0 LEK SLEN SL12 SLB12 VDDP VDDP 0 sldrv
 * column 13: stored (X, Y) = (0, 1), key 1
-XSD13 VDDP 0 LE SLEN SL13 SLB13 VDDP 0 sldrv
+XSD13 VDDP 0 LEK SLEN SL13 SLB13 VDDP VDDP 0 sldrv
 * column 14: stored (X, Y) = (0, 0), key 0
-XSD14 0 0 LE SLEN SL14 SLB14 VDDP 0 sldrv
-XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
+XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
+XSD15 VDDP 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
 * searchline load beyond the row under test: the column wire (16 rows, about 80 um, 16 fF) and the
 * compare stacks of 15 matching rows, whose storage-gated device is off on a pulsing line
@@ -104,7 +104,7 @@ XLS15 SL15 VDDA 0 slload_off rows=15
 XLB15 SLB15 VDDA 0 slload_off rows=15
 
 * row under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
-XROW 0 PREB MLE MLEB MISS VDDP VDDA 0
+XROW 0 PREB MLE MLDB MISS VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
 * MISS drives a standard-cell input and about 5 fF of wire

@@ -46,44 +46,44 @@ XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
-XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
 * loads of the control lines beyond this bench's circuit: 14 more rows and the wire
 * (ctlload, benches/loads.spice)
-XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=14
+XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=14
 
 * key: static during the run (inputs of the input latches), tied to the rails
 * column 0: stored (X, Y) = (1, 0) in both rows, key 0
-XSD0 0 0 LE SLEN SL0 SLB0 VDDP 0 sldrv
+XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
 * column 1: stored (X, Y) = (0, 1) in both rows, key 1
-XSD1 VDDP 0 LE SLEN SL1 SLB1 VDDP 0 sldrv
+XSD1 VDDP 0 LEK SLEN SL1 SLB1 VDDP VDDP 0 sldrv
 * column 2: stored (X, Y) = (0, 0) in both rows, key 0
-XSD2 0 0 LE SLEN SL2 SLB2 VDDP 0 sldrv
+XSD2 0 0 LEK SLEN SL2 SLB2 VDDP VDDP 0 sldrv
 * column 3: stored (X, Y) = (1, 0) in both rows, key 0
-XSD3 0 0 LE SLEN SL3 SLB3 VDDP 0 sldrv
+XSD3 0 0 LEK SLEN SL3 SLB3 VDDP VDDP 0 sldrv
 * column 4: stored (X, Y) = (0, 1) in both rows, key 1
-XSD4 VDDP 0 LE SLEN SL4 SLB4 VDDP 0 sldrv
+XSD4 VDDP 0 LEK SLEN SL4 SLB4 VDDP VDDP 0 sldrv
 * column 5: stored (X, Y) = (0, 0) in both rows, key 1
-XSD5 VDDP 0 LE SLEN SL5 SLB5 VDDP 0 sldrv
+XSD5 VDDP 0 LEK SLEN SL5 SLB5 VDDP VDDP 0 sldrv
 * column 6: stored (X, Y) = (1, 0) in both rows, key 0
-XSD6 0 0 LE SLEN SL6 SLB6 VDDP 0 sldrv
+XSD6 0 0 LEK SLEN SL6 SLB6 VDDP VDDP 0 sldrv
 * column 7: stored (X, Y) = (0, 1) in both rows, key 1
-XSD7 VDDP 0 LE SLEN SL7 SLB7 VDDP 0 sldrv
+XSD7 VDDP 0 LEK SLEN SL7 SLB7 VDDP VDDP 0 sldrv
 * column 8: stored (X, Y) = (0, 0) in both rows, key 0
-XSD8 0 0 LE SLEN SL8 SLB8 VDDP 0 sldrv
+XSD8 0 0 LEK SLEN SL8 SLB8 VDDP VDDP 0 sldrv
 * column 9: stored (X, Y) = (1, 0) in both rows, key 0
-XSD9 0 0 LE SLEN SL9 SLB9 VDDP 0 sldrv
+XSD9 0 0 LEK SLEN SL9 SLB9 VDDP VDDP 0 sldrv
 * column 10: stored (X, Y) = (0, 1) in both rows, key 1
-XSD10 VDDP 0 LE SLEN SL10 SLB10 VDDP 0 sldrv
+XSD10 VDDP 0 LEK SLEN SL10 SLB10 VDDP VDDP 0 sldrv
 * column 11: stored (X, Y) = (0, 0) in both rows, key 1
-XSD11 VDDP 0 LE SLEN SL11 SLB11 VDDP 0 sldrv
+XSD11 VDDP 0 LEK SLEN SL11 SLB11 VDDP VDDP 0 sldrv
 * column 12: stored (X, Y) = (1, 0) in both rows, key 0
-XSD12 0 0 LE SLEN SL12 SLB12 VDDP 0 sldrv
+XSD12 0 0 LEK SLEN SL12 SLB12 VDDP VDDP 0 sldrv
 * column 13: stored (X, Y) = (0, 1) in both rows, key 1
-XSD13 VDDP 0 LE SLEN SL13 SLB13 VDDP 0 sldrv
+XSD13 VDDP 0 LEK SLEN SL13 SLB13 VDDP VDDP 0 sldrv
 * column 14: key 0; row A's cell 14 (0, 0) matches, row B's cell 15 (0, 1) misses
-XSD14 0 0 LE SLEN SL14 SLB14 VDDP 0 sldrv
+XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
 * column 15: key 1; row A's cell 15 (X, Y) = (1, 0) misses, row B's cell 14 (0, 0) matches
-XSD15 VDDP 0 LE SLEN SL15 SLB15 VDDP 0 sldrv
+XSD15 VDDP 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
 * searchline load beyond the two rows: the column wire (16 rows, about 80 um, 16 fF) and the
 * compare stacks of 14 more rows in their heaviest state: storage-gated device on (gate at VDDA),
@@ -124,22 +124,26 @@ XLS15 SL15 VDDA 0 slload_on rows=14
 XLB15 SLB15 VDDA 0 slload_on rows=14
 
 * rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
-XROWA 0 PREB MLE MLEB MISSA VDDP VDDA 0
+XROWA 0 PREB MLE MLDB MISSA VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
 * row B: cells 14 and 15 on each other's searchlines (columns 15 and 14)
-XROWB 0 PREB MLE MLEB MISSB VDDP VDDA 0
+XROWB 0 PREB MLE MLDB MISSB VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL15 SLB15 SL14 SLB14 tcam_row16
-* each MISS drives a standard-cell input and about 5 fF of wire
-XLDA  missab MISSA VDDP 0 sg13g2_buf_1
-XWSA  MISSA 0 cparasitic c=5f
-XLDB  missbb MISSB VDDP 0 sg13g2_buf_1
-XWSB  MISSB 0 cparasitic c=5f
+* row C matches, from a miss in the search before: its cell 15 holds (X, Y) = (0, 1), key 1
+XROWC 0 PREB MLE MLDB MISSC VDDP VDDA 0
++ VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
++ SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
+* MISS pins: each row's output buffer and wire as in the macro, loaded by a standard-cell input
+XOA MISSA PINA VDDP 0 missout
+XOB MISSB PINB VDDP 0 missout
+XOC MISSC PINC VDDP 0 missout
 
 * stored data (power-up state set by .ic; the storage cells are bistable)
 .ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISSA)=0
 + v(xrowb.ml)={vdd} v(xrowb.xr4.xsa_m)={vdd} v(MISSB)=0
++ v(xrowc.ml)={vdd} v(xrowc.xr4.xsa_m)=0 v(MISSC)={vdd}
 + v(xrowa.xr4.xc0_x)={vdd} v(xrowa.xr4.xc0_xb)=0 v(xrowa.xr4.xc0_y)=0 v(xrowa.xr4.xc0_yb)={vdd}
 + v(xrowa.xr4.xc1_x)=0 v(xrowa.xr4.xc1_xb)={vdd} v(xrowa.xr4.xc1_y)={vdd} v(xrowa.xr4.xc1_yb)=0
 + v(xrowa.xr4.xc2_x)=0 v(xrowa.xr4.xc2_xb)={vdd} v(xrowa.xr4.xc2_y)=0 v(xrowa.xr4.xc2_yb)={vdd}
@@ -172,38 +176,60 @@ XWSB  MISSB 0 cparasitic c=5f
 + v(xrowb.xc13.x)=0 v(xrowb.xc13.xb)={vdd} v(xrowb.xc13.y)={vdd} v(xrowb.xc13.yb)=0
 + v(xrowb.xc14.x)=0 v(xrowb.xc14.xb)={vdd} v(xrowb.xc14.y)=0 v(xrowb.xc14.yb)={vdd}
 + v(xrowb.xc15.x)=0 v(xrowb.xc15.xb)={vdd} v(xrowb.xc15.y)={vdd} v(xrowb.xc15.yb)=0
++ v(xrowc.xr4.xc0_x)={vdd} v(xrowc.xr4.xc0_xb)=0 v(xrowc.xr4.xc0_y)=0 v(xrowc.xr4.xc0_yb)={vdd}
++ v(xrowc.xr4.xc1_x)=0 v(xrowc.xr4.xc1_xb)={vdd} v(xrowc.xr4.xc1_y)={vdd} v(xrowc.xr4.xc1_yb)=0
++ v(xrowc.xr4.xc2_x)=0 v(xrowc.xr4.xc2_xb)={vdd} v(xrowc.xr4.xc2_y)=0 v(xrowc.xr4.xc2_yb)={vdd}
++ v(xrowc.xr4.xc3_x)={vdd} v(xrowc.xr4.xc3_xb)=0 v(xrowc.xr4.xc3_y)=0 v(xrowc.xr4.xc3_yb)={vdd}
++ v(xrowc.xc4.x)=0 v(xrowc.xc4.xb)={vdd} v(xrowc.xc4.y)={vdd} v(xrowc.xc4.yb)=0
++ v(xrowc.xc5.x)=0 v(xrowc.xc5.xb)={vdd} v(xrowc.xc5.y)=0 v(xrowc.xc5.yb)={vdd}
++ v(xrowc.xc6.x)={vdd} v(xrowc.xc6.xb)=0 v(xrowc.xc6.y)=0 v(xrowc.xc6.yb)={vdd}
++ v(xrowc.xc7.x)=0 v(xrowc.xc7.xb)={vdd} v(xrowc.xc7.y)={vdd} v(xrowc.xc7.yb)=0
++ v(xrowc.xc8.x)=0 v(xrowc.xc8.xb)={vdd} v(xrowc.xc8.y)=0 v(xrowc.xc8.yb)={vdd}
++ v(xrowc.xc9.x)={vdd} v(xrowc.xc9.xb)=0 v(xrowc.xc9.y)=0 v(xrowc.xc9.yb)={vdd}
++ v(xrowc.xc10.x)=0 v(xrowc.xc10.xb)={vdd} v(xrowc.xc10.y)={vdd} v(xrowc.xc10.yb)=0
++ v(xrowc.xc11.x)=0 v(xrowc.xc11.xb)={vdd} v(xrowc.xc11.y)=0 v(xrowc.xc11.yb)={vdd}
++ v(xrowc.xc12.x)={vdd} v(xrowc.xc12.xb)=0 v(xrowc.xc12.y)=0 v(xrowc.xc12.yb)={vdd}
++ v(xrowc.xc13.x)=0 v(xrowc.xc13.xb)={vdd} v(xrowc.xc13.y)={vdd} v(xrowc.xc13.yb)=0
++ v(xrowc.xc14.x)=0 v(xrowc.xc14.xb)={vdd} v(xrowc.xc14.y)=0 v(xrowc.xc14.yb)={vdd}
++ v(xrowc.xc15.x)=0 v(xrowc.xc15.xb)={vdd} v(xrowc.xc15.y)={vdd} v(xrowc.xc15.yb)=0
 
 .tran 20p 5n 0 20p
-.save v(CLK) v(SL15) v(SLB14) v(MISSA) v(MISSB) v(xrowa.xc15.x) v(xrowb.xc15.y)
+.save v(CLK) v(SL15) v(SLB14) v(PINA) v(PINB) v(PINC) v(MLDB) v(xrowa.xc15.x) v(xrowb.xc15.y)
 + v(xrowa.ml) v(xrowb.ml)
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata search_wave.txt v(CLK) v(SL15) v(xrowa.ml) v(MISSA) v(SLB14) v(xrowb.ml) v(MISSB)
+wrdata search_wave.txt v(CLK) v(SL15) v(xrowa.ml) v(PINA) v(SLB14) v(xrowb.ml) v(PINB)
 let tclk = -1
 let tslx = -1
 let tsly = -1
 let tmx = -1
 let tmy = -1
+let tmc = -1
+let tmld = -1
 let qx = -1
 let qy = -1
 meas tran tclk when v(CLK)=half rise=1
 meas tran tslx when v(SL15)=half rise=1
 meas tran tsly when v(SLB14)=half rise=1
-meas tran tmx when v(MISSA)=half rise=1
-meas tran tmy when v(MISSB)=half rise=1
+meas tran tmx when v(PINA)=half rise=1
+meas tran tmy when v(PINB)=half rise=1
+meas tran tmc when v(PINC)=half fall=1
+meas tran tmld when v(MLDB)=half fall=1
 if tclk > 0
   meas tran qx min v(xrowa.xc15.x) from=$&tclk
   meas tran qy min v(xrowb.xc15.y) from=$&tclk
 end
-if tclk < 0 or tslx < tclk or tsly < tclk or tmx < tclk or tmy < tclk or qx < 0 or qy < 0
-  echo "ERROR: search_delay: CLK, searchline, MISS edge or stored level not found"
+if tclk < 0 or tslx < tclk or tsly < tclk or tmx < tclk or tmy < tclk or tmc < tclk or tmld < tclk or qx < 0 or qy < 0
+  echo "ERROR: search_delay: CLK, searchline, MLD, MISS edge or stored level not found"
 else
   let dslx = (tslx - tclk)*1e9
   let dmx = (tmx - tclk)*1e9
   let dsly = (tsly - tclk)*1e9
   let dmy = (tmy - tclk)*1e9
+  let dmc = (tmc - tclk)*1e9
+  let dmld = (tmld - tclk)*1e9
   let worst = dmx
   if dmy > worst
     let worst = dmy
@@ -214,11 +240,18 @@ else
   if dipy > dip
     let dip = dipy
   end
+  let tsearch = worst
+  if dmc > tsearch
+    let tsearch = dmc
+  end
   echo "t_sl_x_ns = $&dslx"
   echo "t_miss_x_ns = $&dmx"
   echo "t_sl_y_ns = $&dsly"
   echo "t_miss_y_ns = $&dmy"
   echo "t_miss_ns = $&worst"
+  echo "t_mld_ns = $&dmld"
+  echo "t_match_ns = $&dmc"
+  echo "t_search_ns = $&tsearch"
   echo "q_dip_x_mv = $&dipx"
   echo "q_dip_y_mv = $&dipy"
   echo "q_dip_mv = $&dip"

@@ -1,5 +1,6 @@
 * colio: periphery of one ternary column (two bitline pairs X and Y).
-* Ports: WD WM LE WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDDA VSS.
+* Ports: WD WM LE WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDDL VDDA VSS (VDDL: the input
+* latches' supply, VDD in the macro).
 * Input latches (dlat) for WD and WM; encode X = NOR(WD, WM), Y = NOR(not WD, WM);
 * per pair a PMOS precharge and equaliser from VDDA (BLPB low = on), a two-NMOS write
 * stack per bitline (WEN on the bitline side, data below), a StrongARM latch with its
@@ -7,13 +8,13 @@
 * Decode: RD = Y, RM = XNOR(X, Y); DONE = NOR(AND(sa outputs X), AND(sa outputs Y)).
 * 100 devices: 2 x 10 latch, 2 LEB, 14 encode, 8 write, 6 precharge, 2 x 9 SA,
 * 2 x 8 SR latch, 8 XNOR, 8 DONE.
-.subckt colio WD WM LE WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDDA VSS
+.subckt colio WD WM LE WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDDL VDDA VSS
 
 * ---- input latches: LEB from one inverter; it drives the two latches' clocked gates only
-XPLE LEB LE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XPLE LEB LE VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u
 XNLE LEB LE VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-XLD WD LE LEB wdl VDD VSS dlat
-XLM WM LE LEB wml VDD VSS dlat
+XLD WD LE LEB wdl VDDL VSS dlat
+XLM WM LE LEB wml VDDL VSS dlat
 
 * ---- encode (static, settles in the low phase long before WEN: minimum devices)
 * wdb = not WD

@@ -1,14 +1,14 @@
 * sldrv: searchline driver of one ternary column, return to zero.
-* Ports: K KM LE SLEN SL SLB VDD VSS.
+* Ports: K KM LE SLEN SL SLB VDD VDDL VSS (VDDL: the input latches' supply, VDD in the macro).
 * K and KM are held in dlat latches (transparent while LE = 1, i.e. during PRE; closed from CLK
 * rise until the evaluate has ended). SL = SLEN and K and not KM, SLB = SLEN and not K and not KM;
 * both are low while SLEN = 0, so the searchlines return to zero before the ML precharge.
 * Load of each line: 16 compare gates (0.30/0.13 um, about 13 fF) and the column wire (about 16 fF).
 .include dlat.spice
-.subckt sldrv K KM LE SLEN SL SLB VDD VSS
-XLEB leb LE VDD VSS sg13g2_inv_1
-XLK K  LE leb kl  VDD VSS dlat
-XLM KM LE leb kml VDD VSS dlat
+.subckt sldrv K KM LE SLEN SL SLB VDD VDDL VSS
+XLEB leb LE VDDL VSS sg13g2_inv_1
+XLK K  LE leb kl  VDDL VSS dlat
+XLM KM LE leb kml VDDL VSS dlat
 XIK kb  kl  VDD VSS sg13g2_inv_1
 XIM kmb kml VDD VSS sg13g2_inv_1
 * select: SLEN on input A, the NAND3 input next to the output, so that the enable edge is fastest

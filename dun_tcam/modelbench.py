@@ -199,13 +199,13 @@ VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0)
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 * the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
-XCTRL CLK 0 0 VDDP""" + " VDDP" * 16 + """ LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+XCTRL CLK 0 0 VDDP""" + " VDDP" * 16 + """ LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
 """
 
 
 def _sldrvs(key):
     """16 searchline drivers with the key tied to the rails (KM = 0)."""
-    return "".join(f"XSD{c} {'VDDP' if key[c] else '0'} 0 LE SLEN SL{c} SLB{c} VDDP 0 sldrv\n"
+    return "".join(f"XSD{c} {'VDDP' if key[c] else '0'} 0 LEK SLEN SL{c} SLB{c} VDDP VDDP 0 sldrv\n"
                    for c in range(16))
 
 
@@ -225,7 +225,7 @@ def _row_ic(inst, row):
     return "\n".join("+ " + " ".join(parts[i:i + 8]) for i in range(0, len(parts), 8))
 
 
-def _row_inst(inst, miss_node, row, ml_ctrl="PREB MLE MLEB"):
+def _row_inst(inst, miss_node, row, ml_ctrl="PREB MLE MLDB"):
     return (f"X{inst} 0 {ml_ctrl} {miss_node} VDDP VDDA 0\n+ " + " ".join(["VDDA"] * 64)
             + f"\n+ {_row_ports(row)} tcam_row16\n")
 
@@ -299,7 +299,7 @@ def deck_sl():
     lines = [".param tr=0.5n tf=12n", ".option klu method=trap noopiter",
              "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}", _ctrl_search_cycle(),
              "* the control lines' load of 16 rows and their wire",
-             "XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=16",
+             "XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=16",
              "* searchline drivers, the search's key; each line loaded by the compare stacks of 16 "
              "rows in their heaviest state and the column wire",
              _sldrvs(KEY)]
@@ -329,7 +329,7 @@ def deck_mlcap(i_sink):
              "* pulled down by a constant current equal to one stack's at ML = vdd/2",
              "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}",
              "VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd})", "XPR PREB pr0 VDDP 0 sg13g2_buf_1",
-             "VMLE MLE 0 {vdd}", "VMLEB MLEB 0 0",
+             "VMLE MLE 0 {vdd}", "VMLDB MLDB 0 0",
              _row_static(ROW_A, miss),
              _row_inst("ROWA", "MISS", ROW_A),
              "XLD missb MISS VDDP 0 sg13g2_buf_1", "XWMS MISS 0 cparasitic c=5f",
@@ -347,7 +347,7 @@ def deck_mlsa():
              "* the other lines sit at their evaluate levels, the MISS latch is transparent",
              "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}",
              "VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd})", "XPR PREB pr0 VDDP 0 sg13g2_buf_1",
-             "VMLE MLE 0 {vdd}", "VMLEB MLEB 0 0"]
+             "VMLE MLE 0 {vdd}", "VMLDB MLDB 0 0"]
     static = _row_static(ROW_A, miss).splitlines()
     c = miss[0]
     static = [ln for ln in static if not ln.startswith(f"VSL{c} ")]
@@ -367,7 +367,7 @@ def deck_search():
     """The transistors' search delay: the circuit of the search_delay bench."""
     lines = [".param tr=0.5n tf=12n", ".option klu method=trap noopiter",
              "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}", _ctrl_search_cycle(),
-             "XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=14",
+             "XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=14",
              _sldrvs(KEY),
              "* each searchline: the column wire and 14 more rows' stacks, heaviest state"]
     lines += [f"XLS{c} SL{c} VDDA 0 slload_on rows=14\nXLB{c} SLB{c} VDDA 0 slload_on rows=14"

@@ -232,9 +232,9 @@ def ternary(x0, k, pins):
 
 
 # --- mlsa: sense inverter, clocked latch, output inverter (own N-well on VDD) ---------------
-# NMOS: MISS | ON m | VSS | IN1 s | n1 | IN2 MLE | m | FN2 MLEB | n2 | FN1 MISS | VSS | SN ML | s
-# PMOS: MISS | OP m | VDD | FP1 MISS | p2 | FP2 MLE | m | IP2 MLEB | p1 | IP1 s | VDD | SP ML | s
-# Gates MLE, MLEB, m and ML are common to both strips; the second and fifth are split (s below,
+# NMOS: MISS | ON m | VSS | IN1 s | n1 | IN2 MLE | m | FN2 MLDB | n2 | FN1 MISS | VSS | SN ML | s
+# PMOS: MISS | OP m | VDD | FP1 MISS | p2 | FP2 MLE | m | IP2 MLDB | p1 | IP1 s | VDD | SP ML | s
+# Gates MLE, MLDB, m and ML are common to both strips; the second and fifth are split (s below,
 # MISS above; MISS below, s above). Split and clock gates take their contacts under the NMOS,
 # where Metal2 joins them; m, MISS and s close in the gap as in the storage cell.
 SA_CG = 0.16                         # contact to gate, with margin for the narrow devices
@@ -296,7 +296,7 @@ def mlsa(pins):
     for g in (G3, G4):                 # 0.30 x 0.31 pads for the labels (M1.d area 0.09)
         box(M1, g - 0.15, g + 0.15, Y_WL - 0.155, Y_WL + 0.155)
     pin(pins, M1, "MLE", G3 - 0.15, G3 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
-    pin(pins, M1, "MLEB", G4 - 0.15, G4 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
+    pin(pins, M1, "MLDB", G4 - 0.15, G4 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
     # MISS: via on the strap's NMOS contact, Metal2 along the NMOS to the fifth gate
     via_stack(K0, -0.15)
     box(M2, K0 - 0.145, G5 - 0.12 + 0.10, -0.25, -0.05)

@@ -39,10 +39,10 @@ VSE s0 0 PWL(0 {vdd*(1-sup)} {tr+ds} {vdd*(1-sup)} {tr+ds+0.1n} {vdd*sup})
 XBS SE s0 VDDP 0 sg13g2_buf_1
 
 * the macro's sequencer on a search cycle: WE = RE = 0, DONE tied high (no read)
-XCTRL CLK 0 0 SE VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDDP 0 ctrl
+XCTRL CLK 0 0 SE VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
 * control-line loads of 16 rows and their wire (ctlload), and LE's latch gates in 16 colio, 16
 * sldrv and the decoder (about 0.6 um P and 0.6 um N each, as dec_wl gives them)
-XLCT PREB MLE MLEB SLEN LE VDDP VDDA 0 ctlload rows=16
+XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=16
 XLLP VDDP LE VDDP VDDP sg13_lv_pmos w=19.2u l=0.13u ng=32
 XLLN 0 LE 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=32
 * SLEN's other 15 searchline drivers: one NAND3 input pair each (about 1 um of gate)
@@ -50,7 +50,7 @@ XLSP VDDP SLEN VDDP VDDP sg13_lv_pmos w=15u l=0.13u ng=30
 XLSN 0 SLEN 0 0 sg13_lv_nmos w=15u l=0.13u ng=30
 
 * the searchline driver under test, KM = 0, and its two lines' loads
-XSD K 0 LE SLEN SL SLB VDDP 0 sldrv
+XSD K 0 LEK SLEN SL SLB VDDP VDDP 0 sldrv
 XLS SL VDDA 0 slload_on rows=16
 XLB SLB VDDA 0 slload_on rows=16
 

@@ -53,9 +53,9 @@ XBWM WM wm0 VDD VSS sg13g2_buf_1
 
 * ---- the macro's sequencer and decoder (address 0, static)
 XCTRL CLK WE RE 0 DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE
-+ LE WLEN WEN SAE SLEN BLPB PREB MLE MLEB VDD VSS ctrl
++ LE WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VSS ctrl
 XDEC 0 0 0 0 LE WLEN wl0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS dec4to16
-XLCT PREB MLE MLEB SLEN LE VDD VDDA VSS ctlload rows=16
+XLCT PREB MLE MLDB SLEN LE VDD VDDA VSS ctlload rows=16
 * LE: the latches of 16 colio, 16 sldrv and the decoder; BLPB: 32 bitline pairs; WEN: 16 colio
 * (as dec_wl); SAE: 15 more colio
 XLLP VDD LE VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=32
