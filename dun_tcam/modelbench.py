@@ -16,20 +16,30 @@ ngspice thread:
   gate    a kit NMOS and PMOS, their effective switching current over the same supplies and
           temperatures: a gate's drive law (VT0_G, KVT_G, ALPHA_G, MU_EX_G)
   sl      ctrl and 16 sldrv on a search cycle, each line loaded by 16 rows: CLK pin at vdd/2 to
-          SL at vdd/2 (T_SL) and to MLE at vdd/2 (T_MLE)
+          SL at vdd/2 (T_SL), to MLE at vdd/2 (T_MLE) and to MLDB falling through vdd/2, the
+          deadline MLD (T_MLD)
   mlcap   one tcam_row16 (extracted core, cells 4..15 schematic) holding row A of the search
           below, searchlines at their evaluate levels with the missing column's held low, ML
           pulled down by a current equal to I_STK: C_ML = I dt / dV from vdd - 0.1 V to the trip
-  mlsa    the same row, its missing stack switched on by SL15 through a kit buffer: ML at the
-          trip to MISS at vdd/2 (T_SA), the sense inverter and the output latch
+  mlsa    the same row, its missing stack switched on by SL15 through a kit buffer, before the
+          deadline (MLDB high): ML at the trip to the MISS pin at vdd/2 (T_SA), the sense
+          inverter, the output latch and the pin's buffer
+  match   row C of the search, which matches, its MISS latch holding 1 from a miss before; MLDB
+          falls through a kit buffer under the other rows' load: MLDB at vdd/2 to the MISS pin
+          falling through vdd/2 (T_LATCH_MATCH)
   search  the transistors' search delay, the circuit of the search_delay bench: ctrl, 16 sldrv,
-          two tcam_row16 each with a single-bit miss in cell 15 (row A on the X path through
-          SL15, row B on the Y path through SLB14), the searchline and control loads
+          three tcam_row16, two with a single-bit miss in cell 15 (row A on the X path through
+          SL15, row B on the Y path through SLB14) from a match before, and row C, which matches
+          from a miss before; each MISS pin with its buffer and wire, the searchline and control
+          loads
 
 Then it runs the model in Icarus (iverilog -g2012, vvp) with those parameters at the corner's
-vdd and temperature: the same two rows are written and searched with the same key, and each
-row's MISS is timed from the CLK rise. It prints every parameter and figure as `name = number`,
-and delay_err_pct, the larger of the two paths' |model - transistors| / transistors * 100.
+vdd and temperature: the same three rows are written, searched once with a key that only row C
+misses, then with the search's key, and each row's MISS is timed from that CLK rise; a third,
+repeated search must leave every MISS still. It prints every parameter and figure as
+`name = number`: miss_err_pct, the larger of the two miss paths' |model - transistors| /
+transistors * 100, match_err_pct, the same for row C's match, and delay_err_pct, the larger of
+the two.
 
 Exit status: 0 when every simulation ran and every figure was measured, 1 otherwise (with the
 reason on stderr); a check that can't run fails.
@@ -77,6 +87,11 @@ KEY = [k for _, k in _COLS] + [0, 1]
 # drives SLB14, Y = 1 misses (the Y path). Each entry: (X, Y, column) of a cell, cells 0..15.
 ROW_A = [(x, y, c) for c, ((x, y), _) in enumerate(_COLS)] + [(0, 0, 14), (1, 0, 15)]
 ROW_B = [(x, y, c) for c, ((x, y), _) in enumerate(_COLS)] + [(0, 0, 15), (0, 1, 14)]
+# row C: row A with cell 15 (0, 1), which matches key 1. The search before it uses KEY_BEFORE
+# (columns 14 and 15 flipped), which only row C misses, so that rows A and B miss from a match
+# and row C matches from a miss.
+ROW_C = ROW_A[:15] + [(0, 1, 15)]
+KEY_BEFORE = KEY[:14] + [1 - KEY[14], 1 - KEY[15]]
 
 
 class BenchError(RuntimeError):
@@ -305,10 +320,47 @@ def deck_sl():
              _sldrvs(KEY)]
     lines += [f"XLS{c} SL{c} VDDA 0 slload_on rows=16\nXLB{c} SLB{c} VDDA 0 slload_on rows=16"
               for c in range(16)]
-    lines += [".tran 20p 4n 0 20p", ".save v(CLK) v(SL15) v(MLE)",
+    lines += [".tran 20p 4n 0 20p", ".save v(CLK) v(SL15) v(MLE) v(MLDB)",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata sl.txt v(CLK) v(SL15) v(MLE)", ".endc"]
+              "wrdata sl.txt v(CLK) v(SL15) v(MLE) v(MLDB)", ".endc"]
     return "\n".join(lines)
+
+
+def sl_delays(table, vdd):
+    """T_SL, T_MLE and T_MLD (ns) of the sl deck's table: CLK pin rising through vdd/2 to SL15
+    and MLE rising through vdd/2, and to MLDB falling through it (MLD is asserted low)."""
+    half = vdd / 2
+    after = lambda col, edge: modelfit.delay(table, "v(clk)", half, "rise", col, half,  # noqa
+                                             edge) * 1e9
+    return {"T_SL": after("v(sl15)", "rise"), "T_MLE": after("v(mle)", "rise"),
+            "T_MLD": after("v(mldb)", "fall")}
+
+
+def match_delay(table, vdd, mldb="v(mldb)", pin="v(pin)"):
+    """Time (ns) from MLDB falling through vdd/2 to a matching row's MISS pin falling through
+    vdd/2. The pin must hold 1 until the deadline: a row whose MISS falls before it has no
+    match delay to measure."""
+    half = vdd / 2
+    t = table[""]
+    t_mld = modelfit.crossing(t, column(table, mldb), half, "fall", what=mldb)
+    t_pin = modelfit.crossing(t, column(table, pin), half, "fall", what=pin)
+    if t_pin < t_mld:
+        raise ModelFitError(f"{table.get('__file__', 'table')}: {pin} falls at {t_pin:.4g} s, "
+                            f"before the deadline ({mldb} at {t_mld:.4g} s)")
+    return (t_pin - t_mld) * 1e9
+
+
+def search_delays(table, vdd):
+    """The transistors' delays (ns) on the search deck's table: CLK pin rising through vdd/2
+    to row A's and row B's MISS pins rising (t_spice_x_ns, t_spice_y_ns), to row C's falling
+    (t_spice_match_ns), and to MLDB falling (t_spice_mld_ns), each through vdd/2."""
+    half = vdd / 2
+    after = lambda col, edge: modelfit.delay(table, "v(clk)", half, "rise", col, half,  # noqa
+                                             edge) * 1e9
+    d = {"t_spice_x_ns": after("v(pina)", "rise"), "t_spice_y_ns": after("v(pinb)", "rise"),
+         "t_spice_match_ns": after("v(pinc)", "fall"), "t_spice_mld_ns": after("v(mldb)", "fall")}
+    match_delay(table, vdd, pin="v(pinc)")     # row C held its 1 until the deadline
+    return d
 
 
 def _row_static(row, hold_low):
@@ -329,10 +381,11 @@ def deck_mlcap(i_sink):
              "* pulled down by a constant current equal to one stack's at ML = vdd/2",
              "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}",
              "VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd})", "XPR PREB pr0 VDDP 0 sg13g2_buf_1",
-             "VMLE MLE 0 {vdd}", "VMLDB MLDB 0 0",
+             "* MISS latch: miss side open, deadline not reached",
+             "VMLE MLE 0 {vdd}", "VMLDB MLDB 0 {vdd}",
              _row_static(ROW_A, miss),
              _row_inst("ROWA", "MISS", ROW_A),
-             "XLD missb MISS VDDP 0 sg13g2_buf_1", "XWMS MISS 0 cparasitic c=5f",
+             "XOUT MISS PIN VDDP 0 missout",
              f"ISK xrowa.ml 0 PWL(0 0 1.5n 0 1.51n {i_sink:.6e})",
              ".ic v(xrowa.ml)={vdd} v(MISS)=0", _row_ic("xrowa", ROW_A),
              ".tran 5p 4n 0 10p", ".save v(xrowa.ml)",
@@ -344,10 +397,11 @@ def deck_mlcap(i_sink):
 def deck_mlsa():
     miss = misses(ROW_A)
     lines = ["* row A of the search: its missing column's SL rises through a kit buffer at 2 ns;",
-             "* the other lines sit at their evaluate levels, the MISS latch is transparent",
+             "* the other lines sit at their evaluate levels; the MISS latch's miss side is open",
+             "* and the deadline not reached, as for a miss in time",
              "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}",
              "VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd})", "XPR PREB pr0 VDDP 0 sg13g2_buf_1",
-             "VMLE MLE 0 {vdd}", "VMLDB MLDB 0 0"]
+             "VMLE MLE 0 {vdd}", "VMLDB MLDB 0 {vdd}"]
     static = _row_static(ROW_A, miss).splitlines()
     c = miss[0]
     static = [ln for ln in static if not ln.startswith(f"VSL{c} ")]
@@ -355,12 +409,36 @@ def deck_mlsa():
     lines += [f"VSLP slin 0 PWL(0 0 2n 0 2.1n {{vdd}})", f"XSLD SL{c} slin VDDP 0 sg13g2_buf_4",
               f"XSLL SL{c} VDDA 0 slload_on rows=15",
               _row_inst("ROWA", "MISS", ROW_A),
-              "XLD missb MISS VDDP 0 sg13g2_buf_1", "XWMS MISS 0 cparasitic c=5f",
+              "XOUT MISS PIN VDDP 0 missout",
               ".ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISS)=0", _row_ic("xrowa", ROW_A),
-              ".tran 5p 4.5n 0 10p", f".save v(SL{c}) v(xrowa.ml) v(MISS)",
+              ".tran 5p 4.5n 0 10p", f".save v(SL{c}) v(xrowa.ml) v(PIN)",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata mlsa.txt v(SL{c}) v(xrowa.ml) v(MISS)", ".endc"]
+              f"wrdata mlsa.txt v(SL{c}) v(xrowa.ml) v(PIN)", ".endc"]
     return "\n".join(lines), c
+
+
+def deck_match():
+    """Row C, which matches the key, its MISS latch holding 1; the deadline MLDB falls at 2 ns
+    through a kit inverter and buf_4, as ctrl drives it, under the other 15 rows' latch gates and
+    the line's wire (ctlload)."""
+    if misses(ROW_C):
+        raise BenchError(f"row C misses the key in columns {misses(ROW_C)}")
+    lines = ["* row C of the search: every line at its evaluate level, the row matches; its MISS",
+             "* latch holds 1 from a miss before, the miss side open, then the deadline comes",
+             "VDDP VDDP 0 {vdd}", "VDDA VDDA 0 {vdd}",
+             "VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd})", "XPR PREB pr0 VDDP 0 sg13g2_buf_1",
+             "VMLE MLE 0 {vdd}",
+             "VMD md0 0 PWL(0 0 2n 0 2.1n {vdd})", "XMDN mldb_i md0 VDDP 0 sg13g2_inv_1",
+             "XMDB MLDB mldb_i VDDP 0 sg13g2_buf_4",
+             "XLCT 0 MLE MLDB 0 0 VDDP VDDA 0 ctlload rows=15",
+             _row_static(ROW_C, []),
+             _row_inst("ROWC", "MISS", ROW_C),
+             "XOUT MISS PIN VDDP 0 missout",
+             ".ic v(xrowc.ml)={vdd} v(xrowc.xr4.xsa_m)=0 v(MISS)={vdd}", _row_ic("xrowc", ROW_C),
+             ".tran 5p 4n 0 10p", ".save v(MLDB) v(xrowc.ml) v(PIN)",
+             ".control", "run", "set wr_singlescale", "set wr_vecnames",
+             "wrdata match.txt v(MLDB) v(xrowc.ml) v(PIN)", ".endc"]
+    return "\n".join(lines)
 
 
 def deck_search():
@@ -373,18 +451,20 @@ def deck_search():
     lines += [f"XLS{c} SL{c} VDDA 0 slload_on rows=14\nXLB{c} SLB{c} VDDA 0 slload_on rows=14"
               for c in range(16)]
     lines += ["* row A misses on the X path (cell 15, SL15), row B on the Y path (cell 15 on "
-              "column 14, SLB14)",
+              "column 14, SLB14), both from a match; row C matches from a miss",
               _row_inst("ROWA", "MISSA", ROW_A), _row_inst("ROWB", "MISSB", ROW_B),
-              "XLDA missab MISSA VDDP 0 sg13g2_buf_1", "XWSA MISSA 0 cparasitic c=5f",
-              "XLDB missbb MISSB VDDP 0 sg13g2_buf_1", "XWSB MISSB 0 cparasitic c=5f",
+              _row_inst("ROWC", "MISSC", ROW_C),
+              "XOA MISSA PINA VDDP 0 missout", "XOB MISSB PINB VDDP 0 missout",
+              "XOC MISSC PINC VDDP 0 missout",
               ".ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISSA)=0",
               "+ v(xrowb.ml)={vdd} v(xrowb.xr4.xsa_m)={vdd} v(MISSB)=0",
-              _row_ic("xrowa", ROW_A), _row_ic("xrowb", ROW_B),
+              "+ v(xrowc.ml)={vdd} v(xrowc.xr4.xsa_m)=0 v(MISSC)={vdd}",
+              _row_ic("xrowa", ROW_A), _row_ic("xrowb", ROW_B), _row_ic("xrowc", ROW_C),
               ".tran 20p 5n 0 20p",
-              ".save v(CLK) v(SL15) v(SLB14) v(MISSA) v(MISSB) v(xrowa.ml) v(xrowb.ml)",
+              ".save v(CLK) v(SL15) v(SLB14) v(MLDB) v(PINA) v(PINB) v(PINC)",
               ".control", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata search.txt v(CLK) v(SL15) v(SLB14) v(MISSA) v(MISSB) v(xrowa.ml) "
-              "v(xrowb.ml)", ".endc"]
+              "wrdata search.txt v(CLK) v(SL15) v(SLB14) v(MLDB) v(PINA) v(PINB) v(PINC)",
+              ".endc"]
     return "\n".join(lines)
 
 
@@ -392,7 +472,7 @@ def deck_search():
 
 def measure(workdir, header, netlist, vdd, temp, search=True):
     """Run the block decks in workdir and return the model's parameters (SI units but times in
-    ns), and, with search, the transistors' delays t_spice_x_ns and t_spice_y_ns."""
+    ns), and, with search, the transistors' delays (search_delays)."""
     workdir = Path(workdir).resolve()
     text = Path(netlist).read_text()
     blocks = inline_blocks(BLOCK_FILES, subckts_of(text))
@@ -427,11 +507,10 @@ def measure(workdir, header, netlist, vdd, temp, search=True):
     p.update({k + "_G": law[k] for k in ("VT0", "KVT", "ALPHA", "MU_EX")})
     p["gate_fit_rms_pct"] = law["rms_pct"]
 
-    # searchline path and the MISS latch's opening
+    # searchline path, the MISS latch's miss side and its deadline
     run("sl", deck_sl())
-    ts = read_table(workdir / "sl.txt", need=["v(clk)", "v(sl15)", "v(mle)"])
-    p["T_SL"] = modelfit.delay(ts, "v(clk)", half, "rise", "v(sl15)", half, "rise") * 1e9
-    p["T_MLE"] = modelfit.delay(ts, "v(clk)", half, "rise", "v(mle)", half, "rise") * 1e9
+    p.update(sl_delays(read_table(workdir / "sl.txt",
+                                  need=["v(clk)", "v(sl15)", "v(mle)", "v(mldb)"]), vdd))
 
     # matchline capacitance from a current ramp equal to one stack's current
     run("mlcap", deck_mlcap(p["I_STK"]))
@@ -439,31 +518,34 @@ def measure(workdir, header, netlist, vdd, temp, search=True):
     p["C_ML"] = modelfit.cap_from_ramp(tc[""], column(tc, "v(xrowa.ml)"), p["I_STK"],
                                        vdd - CAP_TOP, p["V_TRP"], what="ML under the sink")
 
-    # sense inverter and output latch on the row's own discharge
+    # sense inverter, output latch and pin buffer on the row's own discharge
     body, c = deck_mlsa()
     run("mlsa", body)
-    tm = read_table(workdir / "mlsa.txt", need=[f"v(sl{c})", "v(xrowa.ml)", "v(miss)"])
-    p["T_SA"] = modelfit.delay(tm, "v(xrowa.ml)", p["V_TRP"], "fall", "v(miss)", half,
+    tm = read_table(workdir / "mlsa.txt", need=[f"v(sl{c})", "v(xrowa.ml)", "v(pin)"])
+    p["T_SA"] = modelfit.delay(tm, "v(xrowa.ml)", p["V_TRP"], "fall", "v(pin)", half,
                                "rise") * 1e9
     # for the record: the row's own SL to trip time, against the model's ML equation
     p["t_ml_row_ns"] = modelfit.delay(tm, f"v(sl{c})", half, "rise", "v(xrowa.ml)", p["V_TRP"],
                                       "fall") * 1e9
 
+    # the latch's match side, from the deadline
+    run("match", deck_match())
+    p["T_LATCH_MATCH"] = match_delay(read_table(workdir / "match.txt",
+                                                need=["v(mldb)", "v(pin)"]), vdd)
+
     if search:
         run("search", deck_search())
-        tr = read_table(workdir / "search.txt", need=["v(clk)", "v(missa)", "v(missb)"])
-        p["t_spice_x_ns"] = modelfit.delay(tr, "v(clk)", half, "rise", "v(missa)", half,
-                                           "rise") * 1e9
-        p["t_spice_y_ns"] = modelfit.delay(tr, "v(clk)", half, "rise", "v(missb)", half,
-                                           "rise") * 1e9
+        p.update(search_delays(read_table(workdir / "search.txt", need=[
+            "v(clk)", "v(mldb)", "v(pina)", "v(pinb)", "v(pinc)"]), vdd))
     return p
 
 
 # --- the model in Icarus ---------------------------------------------------------------------
 
 # the model's parameters that the block runs give, by the model's names
-MODEL_PARAMS = ["VREF", "TREF", "T_SL", "T_MLE", "I_STK", "C_ML", "V_TRP", "K_TRP", "T_SA",
-                "VT0", "KVT", "ALPHA", "MU_EX", "VT0_G", "KVT_G", "ALPHA_G", "MU_EX_G"]
+MODEL_PARAMS = ["VREF", "TREF", "T_SL", "T_MLE", "T_MLD", "T_LATCH_MATCH", "I_STK", "C_ML",
+                "V_TRP", "K_TRP", "T_SA", "VT0", "KVT", "ALPHA", "MU_EX", "VT0_G", "KVT_G",
+                "ALPHA_G", "MU_EX_G"]
 
 
 def _bits(row):
@@ -480,45 +562,76 @@ def _bits(row):
 
 
 def testbench(params, points):
-    """An Icarus bench: for each (vdd, temp) point a tcam16x16 with the parameters; rows 0 and 1
-    written with rows A and B, then one search with the key; prints each row's CLK-to-MISS time
-    and a count of wrong MISS values at CLK fall."""
-    wa, ma = _bits(ROW_A)
-    wb, mb = _bits(ROW_B)
+    """An Icarus bench: for each (vdd, temp) point a tcam16x16 with the parameters; rows 0, 1 and
+    2 written with rows A, B and C, then three searches: KEY_BEFORE (row C misses), KEY (rows A
+    and B miss, row C matches), KEY again. Prints each point's CLK-to-MISS times of the second
+    search (rows A and B rising, row C falling) and a count of errors: a wrong MISS word before a
+    CLK fall, a row that moves other than once in the second search (row A, B or C) or at all
+    (the rest), a MISS that moves in the repeated search."""
+    words = [_bits(row) for row in (ROW_A, ROW_B, ROW_C)]
     key = sum(b << c for c, b in enumerate(KEY))
+    key_before = sum(b << c for c, b in enumerate(KEY_BEFORE))
     lines = ["`timescale 1ns / 1ps", "module tb;", "  reg CLK = 0, WE = 0, RE = 0, SE = 0;",
              "  reg [3:0] A = 0;", "  reg [15:0] WD = 0, WM = 0, K = 0, KM = 0;",
-             "  realtime tr = 0;   // the search's CLK rise"]
+             "  realtime tr = 0;   // the timed search's CLK rise",
+             "  integer phase = 0; // 2 the timed search, 3 the repeated one",
+             "  integer errors = 0;"]
     for n, (v, t) in enumerate(points):
         ov = ", ".join(f".{k}({params[k]!r})" for k in MODEL_PARAMS)
         lines += [f"  wire [15:0] RD{n}, RM{n}, MISS{n};",
                   f"  tcam16x16 #(.VDD({v!r}), .TEMP({t!r}), .POWERUP(1), {ov}) dut{n} "
                   f"(.CLK(CLK), .WE(WE), .RE(RE), .SE(SE), .A(A), .WD(WD), .WM(WM), .K(K), "
                   f".KM(KM), .RD(RD{n}), .RM(RM{n}), .MISS(MISS{n}));",
-                  f"  realtime ta{n} = -1, tb{n} = -1;",
-                  f"  always @(MISS{n}[0]) if (SE && CLK && MISS{n}[0] === 1'b1 && ta{n} < 0) "
+                  f"  realtime ta{n} = -1, tb{n} = -1, tc{n} = -1;",
+                  f"  always @(MISS{n}[0]) if (phase == 2 && MISS{n}[0] === 1'b1 && ta{n} < 0) "
                   f"ta{n} = $realtime - tr;",
-                  f"  always @(MISS{n}[1]) if (SE && CLK && MISS{n}[1] === 1'b1 && tb{n} < 0) "
-                  f"tb{n} = $realtime - tr;"]
-    lines += ["  integer errors = 0;",
-              "  task cycle; begin #10 CLK = 1; tr = $realtime; #10 CLK = 0; end endtask",
+                  f"  always @(MISS{n}[1]) if (phase == 2 && MISS{n}[1] === 1'b1 && tb{n} < 0) "
+                  f"tb{n} = $realtime - tr;",
+                  f"  always @(MISS{n}[2]) if (phase == 2 && MISS{n}[2] === 1'b0 && tc{n} < 0) "
+                  f"tc{n} = $realtime - tr;",
+                  f"  integer flips{n} [16];",
+                  f"  integer moves{n} = 0;",
+                  f"  reg [15:0] last{n};",
+                  f"  initial for (int b = 0; b < 16; b++) flips{n}[b] = 0;",
+                  f"  always @(MISS{n}) begin",
+                  f"    for (int b = 0; b < 16; b++)",
+                  f"      if (phase == 2 && MISS{n}[b] !== last{n}[b]) flips{n}[b]++;",
+                  f"    if (phase == 3) moves{n}++;",
+                  f"    last{n} = MISS{n};",
+                  "  end"]
+    lines += ["  task search(input [15:0] key, input integer ph, input [15:0] want);",
+              "    begin",
+              "      K = key; #15 CLK = 1; phase = ph; tr = $realtime; #10;"]
+    for n, _ in enumerate(points):
+        lines += [f"      if (MISS{n} !== want) begin errors = errors + 1; "
+                  f"$display(\"point {n}: MISS = %b before CLK fall, not %b\", MISS{n}, want); end"]
+    lines += ["      CLK = 0; phase = 0;", "    end", "  endtask",
               "  initial begin",
-              "    #5;",
-              f"    WE = 1; A = 0; WD = 16'h{wa:04x}; WM = 16'h{ma:04x}; #5 cycle;",
-              f"    WE = 1; A = 1; WD = 16'h{wb:04x}; WM = 16'h{mb:04x}; #5 cycle;",
-              f"    WE = 0; SE = 1; K = 16'h{key:04x}; KM = 16'h0000; #5 #10 CLK = 1; "
-              "tr = $realtime; #10;"]
-    for n, (v, t) in enumerate(points):
-        lines += [f"    if (MISS{n} !== 16'h0003) begin errors = errors + 1; "
-                  f"$display(\"point {n}: MISS = %b at CLK fall\", MISS{n}); end",
-                  f"    $display(\"point {n} %0.6f %0.6f\", ta{n}, tb{n});"]
-    lines += ["    CLK = 0; SE = 0;", "    $display(\"errors %0d\", errors);", "    $finish;",
-              "  end", "endmodule"]
+              "    #5;"]
+    for r, (wd, wm) in enumerate(words):
+        lines.append(f"    WE = 1; A = {r}; WD = 16'h{wd:04x}; WM = 16'h{wm:04x}; "
+                     "#15 CLK = 1; #10 CLK = 0;")
+    lines += ["    WE = 0; SE = 1;",
+              f"    search(16'h{key_before:04x}, 1, 16'h0004);",
+              f"    search(16'h{key:04x}, 2, 16'h0003);",
+              f"    search(16'h{key:04x}, 3, 16'h0003);",
+              "    SE = 0;"]
+    for n, _ in enumerate(points):
+        lines += [f"    for (int b = 0; b < 16; b++) if (flips{n}[b] != (b < 3)) begin",
+                  "      errors = errors + 1;",
+                  f"      $display(\"point {n}: row %0d's MISS moved %0d times in the search\", "
+                  f"b, flips{n}[b]);",
+                  "    end",
+                  f"    if (moves{n}) begin errors = errors + 1; "
+                  f"$display(\"point {n}: MISS moved in the repeated search\"); end",
+                  f"    $display(\"point {n} %0.6f %0.6f %0.6f\", ta{n}, tb{n}, tc{n});"]
+    lines += ["    $display(\"errors %0d\", errors);", "    $finish;", "  end", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
 def run_model(workdir, params, points):
-    """Run the model at each (vdd, temp) point; returns [(t_x_ns, t_y_ns)], one a point."""
+    """Run the model at each (vdd, temp) point; returns [(t_x_ns, t_y_ns, t_match_ns)], one a
+    point: rows A and B's misses and row C's match, from the CLK rise."""
     workdir = Path(workdir).resolve()
     tb = workdir / "tb_model.sv"
     tb.write_text(testbench(params, points))
@@ -537,30 +650,46 @@ def run_model(workdir, params, points):
     if not m:
         raise BenchError(f"the model bench printed no error count:\n{out[:500]}")
     if int(m.group(1)):
-        raise BenchError(f"the model gave {m.group(1)} wrong MISS words:\n{out[:500]}")
+        raise BenchError(f"the model gave {m.group(1)} wrong MISS words or moves:\n{out[:800]}")
     res = []
     for n in range(len(points)):
-        m = re.search(rf"^point {n} (\S+) (\S+)$", out, re.M)
+        m = re.search(rf"^point {n} (\S+) (\S+) (\S+)$", out, re.M)
         if not m:
             raise BenchError(f"no times for point {n}:\n{out[:500]}")
-        tx, ty = float(m.group(1)), float(m.group(2))
-        if tx <= 0 or ty <= 0:
-            raise BenchError(f"point {n}: a missing row's MISS never rose in the evaluate "
-                             f"({tx}, {ty})")
-        res.append((tx, ty))
+        times = tuple(float(g) for g in m.groups())
+        if min(times) <= 0:
+            raise BenchError(f"point {n}: a row's MISS never moved in the evaluate {times}")
+        res.append(times)
     return res
 
 
 # --- the bench -------------------------------------------------------------------------------
 
 FIGURES = [  # printed name, parameter, scale
-    ("t_sl_ns", "T_SL", 1), ("t_mle_ns", "T_MLE", 1), ("i_stack_ua", "I_STK", 1e6),
+    ("t_sl_ns", "T_SL", 1), ("t_mle_ns", "T_MLE", 1), ("t_mld_ns", "T_MLD", 1),
+    ("t_latch_match_ns", "T_LATCH_MATCH", 1), ("i_stack_ua", "I_STK", 1e6),
     ("c_ml_ff", "C_ML", 1e15), ("v_trip_v", "V_TRP", 1), ("k_trip", "K_TRP", 1),
     ("t_sa_ns", "T_SA", 1), ("vt0_v", "VT0", 1), ("kvt_mv_per_k", "KVT", 1e3),
     ("alpha", "ALPHA", 1), ("mu_ex", "MU_EX", 1), ("stack_fit_rms_pct", "stack_fit_rms_pct", 1),
     ("vt0_g_v", "VT0_G", 1), ("kvt_g_mv_per_k", "KVT_G", 1e3), ("alpha_g", "ALPHA_G", 1),
     ("mu_ex_g", "MU_EX_G", 1), ("gate_fit_rms_pct", "gate_fit_rms_pct", 1),
     ("t_ml_row_ns", "t_ml_row_ns", 1)]
+
+
+def compare(model, spice):
+    """The model's delays against the transistors': model (t_x, t_y, t_match) and spice
+    {t_spice_x_ns, t_spice_y_ns, t_spice_match_ns}. Returns the figures to print, in order:
+    each path's error, miss_err_pct (the worse miss path), match_err_pct, and delay_err_pct
+    with t_model_ns and t_spice_ns of the comparison that sets it."""
+    tx, ty, tc = model
+    sx, sy, sc = spice["t_spice_x_ns"], spice["t_spice_y_ns"], spice["t_spice_match_ns"]
+    miss, k = modelfit.worst_error_pct([(tx, sx), (ty, sy)])
+    match = modelfit.error_pct(tc, sc)
+    worst, j = modelfit.worst_error_pct([((tx, ty)[k], (sx, sy)[k]), (tc, sc)])
+    return [("err_x_pct", modelfit.error_pct(tx, sx)), ("err_y_pct", modelfit.error_pct(ty, sy)),
+            ("miss_err_pct", miss), ("match_err_pct", match),
+            ("t_model_ns", ((tx, ty)[k], tc)[j]), ("t_spice_ns", ((sx, sy)[k], sc)[j]),
+            ("delay_err_pct", worst)]
 
 
 def env(name):
@@ -582,15 +711,13 @@ def main():
             if shutil.which(tool) is None:
                 raise BenchError(f"{tool} not found")
         p = measure(workdir, header, netlist, vdd, temp)
-        (tx, ty), = run_model(workdir, p, [(vdd, temp)])
+        (tx, ty, tc), = run_model(workdir, p, [(vdd, temp)])
         # this run's parameters and delays, for the model sweep (make model-sweep)
         rec = dict(p, corner=os.environ.get("SIGNOFF_CORNER", ""),
                    process=os.environ.get("SIGNOFF_PROCESS", ""), t_model_x_ns=tx,
-                   t_model_y_ns=ty)
+                   t_model_y_ns=ty, t_model_match_ns=tc)
         (Path(workdir) / "params.json").write_text(json.dumps(rec, indent=1) + "\n")
-        err, k = modelfit.worst_error_pct([(tx, p["t_spice_x_ns"]), (ty, p["t_spice_y_ns"])])
-        ex = modelfit.error_pct(tx, p["t_spice_x_ns"])
-        ey = modelfit.error_pct(ty, p["t_spice_y_ns"])
+        errs = compare((tx, ty, tc), p)
     except (BenchError, ModelFitError, ValueError, OSError) as e:
         print(f"model: error: {e}", file=sys.stderr)
         return 1
@@ -600,11 +727,11 @@ def main():
     print(f"t_spice_x_ns = {p['t_spice_x_ns']:.6g}")
     print(f"t_model_y_ns = {ty:.6g}")
     print(f"t_spice_y_ns = {p['t_spice_y_ns']:.6g}")
-    print(f"err_x_pct = {ex:.4g}")
-    print(f"err_y_pct = {ey:.4g}")
-    print(f"t_model_ns = {(tx, ty)[k]:.6g}")
-    print(f"t_spice_ns = {(p['t_spice_x_ns'], p['t_spice_y_ns'])[k]:.6g}")
-    print(f"delay_err_pct = {err:.4g}")
+    print(f"t_model_match_ns = {tc:.6g}")
+    print(f"t_spice_match_ns = {p['t_spice_match_ns']:.6g}")
+    print(f"t_spice_mld_ns = {p['t_spice_mld_ns']:.6g}")
+    for name, value in errs:
+        print(f"{name} = {value:.6g}" if name.startswith("t_") else f"{name} = {value:.4g}")
     return 0
 
 

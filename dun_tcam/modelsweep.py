@@ -45,10 +45,10 @@ def load(path):
 
 
 def sweep(rec, workdir):
-    """Model delays (the worse of the X and Y paths, ns) on the V x T grid: {(v, t): ns}."""
+    """Model miss delays (the worse of the X and Y paths, ns) on the V x T grid: {(v, t): ns}."""
     pts = [(v, t) for t in T_GRID for v in V_GRID]
     res = run_model(workdir, rec, pts)
-    return {pt: max(r) for pt, r in zip(pts, res)}
+    return {pt: max(r[:2]) for pt, r in zip(pts, res)}
 
 
 def where(rec):
@@ -67,7 +67,8 @@ def table_md(rec, grid):
 
 
 def params_md(recs):
-    keys = [("T_SL", "ns", 1), ("T_MLE", "ns", 1), ("I_STK", "uA", 1e6), ("C_ML", "fF", 1e15),
+    keys = [("T_SL", "ns", 1), ("T_MLE", "ns", 1), ("T_MLD", "ns", 1), ("T_LATCH_MATCH", "ns", 1),
+            ("I_STK", "uA", 1e6), ("C_ML", "fF", 1e15),
             ("V_TRP", "V", 1), ("K_TRP", "V/V", 1), ("T_SA", "ns", 1), ("VT0", "V", 1),
             ("KVT", "mV/K", 1e3), ("ALPHA", "", 1), ("MU_EX", "", 1), ("VT0_G", "V", 1),
             ("KVT_G", "mV/K", 1e3), ("ALPHA_G", "", 1), ("MU_EX_G", "", 1)]
@@ -94,7 +95,7 @@ def compare_md(base, base_grid, recs, workdir):
         if r["process"] != base["process"]:
             lines.append(head + "- | - |")
             continue
-        m = base_grid[pt] if pt in base_grid else max(run_model(workdir, base, [pt])[0])
+        m = base_grid[pt] if pt in base_grid else max(run_model(workdir, base, [pt])[0][:2])
         rows.append((pt, s, own, m))
         lines.append(head + f"{m:.3f} | {(m - s) / s * 100.0:+.1f}% |")
     return "\n".join(lines), rows

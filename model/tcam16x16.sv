@@ -8,7 +8,9 @@
 //   CLK rise : the input latches close on WE, RE, SE, A, WD, WM, K, KM (one-hot operation, none =
 //              idle). Write: (X, Y) of row A := (NOR(WD, WM), NOR(not WD, WM)).
 //              Search: SL = K & ~KM, SLB = ~K & ~KM; row r misses in n_r bits; MISS[r] goes to
-//              1 at t_search(n_r) after CLK rise, a matching row to 0 once the MISS latch opens.
+//              1 at t_search(n_r) after CLK rise, a matching row to 0 at t_match, the deadline
+//              MLD and the latch's match side. Until then MISS keeps its last value, so a
+//              repeated miss or match leaves it still.
 //   CLK fall : the MISS latches close and hold through the low phase until the next search.
 //              Read: RD = Y, RM = XNOR(X, Y) of row A, valid T_RD after CLK fall, held until the
 //              next read.
@@ -18,6 +20,7 @@
 //
 // Timing, from the CLK rise at the pin, at supply VDD and temperature TEMP:
 //   t_search(n) = max(T_SL g + C_ML (VDD - v_trip) / (n i_stack) + T_SA g,  T_MLE g)
+//   t_match     = (T_MLD + T_LATCH_MATCH) g
 //   g           = (VDD / VREF) law_G(VREF, TREF) / law_G(VDD, TEMP)    a gate's delay, as C V / I
 //   i_stack     = I_STK law_S(VDD, TEMP) / law_S(VREF, TREF)           one stack, ML at vdd/2
 //   v_trip      = V_TRP + K_TRP (VDD - VREF)
@@ -26,8 +29,10 @@
 // (a kit NMOS and PMOS); each is fitted over 0.95..1.45 V and -20..85 C at the extraction corner.
 // The searchline delay T_SL is measured on SL and taken for SLB too (sldrv draws both line
 // drivers alike); the keeper's fight is inside C_ML, measured under one stack's current. Not
-// modelled: the trip's temperature dependence and C_ML's dependence on the supply. The model
-// bench compares this model with the transistors on both paths at each corner it runs.
+// modelled: the trip's temperature dependence and C_ML's dependence on the supply. A miss that
+// comes after t_match races the open match side: MISS is x from t_match until t_search(n). The
+// model bench compares this model with the transistors on both miss paths and on the match at
+// each corner it runs.
 `timescale 1ns / 1ps
 
 module tcam16x16 #(
@@ -41,25 +46,30 @@ module tcam16x16 #(
   // (in brackets, with its unit).
   parameter real VREF  = 1.2,      // V, supply of the block runs
   parameter real TREF  = 27.0,     // C, temperature of the block runs
-  parameter real T_SL    = 0.8199,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
-  parameter real T_MLE   = 0.2768,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch
-                                       //     opening [t_mle_ns]
+  parameter real T_SL    = 0.8214,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
+  parameter real T_MLE   = 0.2706,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch's
+                                       //     miss side opening [t_mle_ns]
+  parameter real T_MLD   = 1.868,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
+                                       //     deadline, the latch's match side opening [t_mld_ns]
+  parameter real T_LATCH_MATCH = 0.2208, // ns, MLDB falling through vdd/2 to a matching row's MISS
+                                       //     pin falling through vdd/2: latch, output inverter
+                                       //     and buffer [t_latch_match_ns]
   parameter real I_STK   = 54.51e-6,   // A, one compare stack, gates at vdd, ML at vdd/2 [i_stack_ua]
-  parameter real C_ML    = 39.92e-15,  // F, matchline from vdd - 0.1 V to the trip under one
+  parameter real C_ML    = 39.61e-15,  // F, matchline from vdd - 0.1 V to the trip under one
                                        //    stack's current: cells, wire, mlpre, mlsa and the
                                        //    keeper's fight [c_ml_ff]
   parameter real V_TRP   = 0.6187,     // V, sense trip of mlsa: its sense inverter's switching
                                        //    point [v_trip_v]
   parameter real K_TRP   = 0.4990,     // V/V, slope of the trip against the supply [k_trip]
-  parameter real T_SA    = 0.4533,     // ns, ML falling through the trip to MISS at vdd/2: sense
-                                       //     inverter and output latch [t_sa_ns]
+  parameter real T_SA    = 0.5039,     // ns, ML falling through the trip to the MISS pin at vdd/2:
+                                       //     sense inverter, output latch and buffer [t_sa_ns]
   // drive law of one compare stack, ML at half the supply (law_S below)
   parameter real VT0     = 0.6163,     // V [vt0_v]
   parameter real KVT     = -0.6382e-3, // V/K [kvt_mv_per_k]
   parameter real ALPHA   = 1.524,      // [alpha]
   parameter real MU_EX   = 0.7383,     // [mu_ex]
   // drive law of a gate, a kit NMOS and PMOS's effective current (law_G): scales T_SL, T_MLE,
-  // T_SA and T_RD
+  // T_SA, T_MLD, T_LATCH_MATCH and T_RD
   parameter real VT0_G   = 0.5667,     // V [vt0_g_v]
   parameter real KVT_G   = -0.5842e-3, // V/K [kvt_g_mv_per_k]
   parameter real ALPHA_G = 1.577,      // [alpha_g]
@@ -124,6 +134,11 @@ module tcam16x16 #(
 
   function automatic real t_mle();
     t_mle = T_MLE * gate_scale();
+  endfunction
+
+  // CLK rise to MISS of a matching row: the deadline MLD, then the latch's match side
+  function automatic real t_match();
+    t_match = (T_MLD + T_LATCH_MATCH) * gate_scale();
   endfunction
 
   // CLK rise to MISS of a row that misses in n bits: searchline, matchline to the trip, sense
@@ -246,14 +261,14 @@ module tcam16x16 #(
       miss_bits = (X[r] & sl) | (Y[r] & slb);
       n = 0;
       for (int b = 0; b < 16; b++) if (miss_bits[b] === 1'b1) n++;
-      t_done[r] = (n > 0) ? t_search(n) : t_mle();
+      t_done[r] = (n > 0) ? t_search(n) : t_match();
       if (op_se !== 1'b1) resolve(r, c, t_mle(), 1'bx);
       else if (n > 0) begin
-        if (t_mle() < t_search(n))
-          resolve(r, c, t_mle(), 1'bx);         // latch open, ML still falling
+        if (t_match() < t_search(n))
+          resolve(r, c, t_match(), 1'bx);       // match side open, ML still above the trip
         resolve(r, c, t_search(n), 1'b1);
       end else if (^miss_bits === 1'bx) resolve(r, c, t_mle(), 1'bx);
-      else resolve(r, c, t_mle(), 1'b0);
+      else resolve(r, c, t_match(), 1'b0);
     end
   endtask
 
