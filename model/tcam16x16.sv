@@ -142,7 +142,7 @@ module tcam16x16 #(
   endfunction
 
   // CLK rise to MISS of a row that misses in n bits: searchline, matchline to the trip, sense
-  // inverter and latch; never before the MISS latch opens
+  // inverter, latch and pin buffer; never before the latch's miss side opens
   function automatic real t_search(input int n);
     real t;
     t = T_SL * gate_scale() + t_ml(n) + T_SA * gate_scale();

@@ -187,9 +187,10 @@ the searchline into the missing cell, the matchline, MISS; CLK to SL 1.325 ns, s
 
 ![Search delay against supply and temperature](plots/model_delay_vs_vt.png)
 
-Search delay from the model over 1.08 to 1.32 V and -20 to 85 C, its parameters extracted at
-ss_cold (sweep). At the slow corner the model gives 2.923 ns (-20 C) and 2.969 ns (85 C) against
-the transistors' 3.011 and 2.940 ns.
+Search delay (a single-bit miss) from the model over 1.08 to 1.32 V and -20 to 85 C, its
+parameters extracted at ss_cold (sweep, model bench runs at tt, ss_cold and ss_cold 85 C with the
+two-step MISS latch). At the slow corner the model gives 3.005 ns (-20 C) and 3.052 ns (85 C)
+against the transistors' 3.141 and 3.067 ns.
 
 ![Wrapper logic after the stock flow](plots/flow_layout.png)
 

@@ -3,27 +3,38 @@
 `model/tcam16x16.sv` is a real-number SystemVerilog model of the macro: the pins of the
 transistor top, the storage encoding (Architecture, Storage encoding), write, read, search with
 key mask and stored don't cares, MISS held through the low phase, unknown power-up contents, and
-the search delay from equations in `real` arithmetic. Icarus runs it (`iverilog -g2012`). A bench
-of the wrapper sets only VDD, TEMP, POWERUP and SEED; every other parameter defaults to the
-figures that the model bench measured at tt, so such a bench gets typical timing.
+the search delay in both directions of MISS from equations in `real` arithmetic. Icarus runs it
+(`iverilog -g2012`). A bench of the wrapper sets only VDD, TEMP, POWERUP and SEED; every other
+parameter defaults to the figures that the model bench measured at tt, so such a bench gets
+typical timing.
 
 ## Equations
 
-From the CLK rise at the pin, for a row that misses in n bits, at supply VDD and temperature TEMP:
+From the CLK rise at the pin, for a row that misses in n bits (MISS 0 to 1) and for a row that
+matches (MISS 1 to 0), at supply VDD and temperature TEMP:
 
     t_search(n) = max(T_SL g + C_ML (VDD - v_trip) / (n i_stack) + T_SA g,  T_MLE g)
+    t_match     = (T_MLD + T_LATCH_MATCH) g
     g           = (VDD / VREF) law_G(VREF, TREF) / law_G(VDD, TEMP)     a gate's delay, C V / I
     i_stack     = I_STK law_S(VDD, TEMP) / law_S(VREF, TREF)            one stack, ML at vdd/2
     v_trip      = V_TRP + K_TRP (VDD - VREF)
     law(V, T)   = (T / TREF)^-MU_EX (V - VT0 - KVT (T - TREF))^ALPHA    T in kelvin
 
 The searchline (T_SL), the matchline falling from the precharge level to the sense trip through
-n compare stacks (charge over current), then the sense inverter and the output latch (T_SA); MISS
-cannot rise before its latch opens (T_MLE). law_S is one compare stack's current with ML at half
+n compare stacks (charge over current), then the sense inverter, the output latch and the pin's
+buffer (T_SA); MISS cannot rise before the latch's miss side opens (T_MLE). A match is the
+absence of a miss by the deadline: the latch's match side opens only at MLD (T_MLD, CLK to MLDB
+falling), and MISS falls T_LATCH_MATCH later. Until its own time MISS keeps its last value, so a
+repeated miss or match leaves it still. A miss that would come after t_match races the open
+match side, so the model drives MISS as x from t_match until t_search(n). The deadline is placed
+after the slowest nominal single-bit miss has passed the sense trip, and the model bench fails if
+the model's own search shows such a race. law_S is one compare stack's current with ML at half
 the supply; law_G a gate's effective switching current, the mean of I(Vgs = V, Vds = V/2) and
 I(Vgs = V/2, Vds = V) of a kit NMOS and PMOS, 1.0/0.13 um (Na et al., "The effective drive
 current in CMOS inverters", IEDM 2002). Both laws are fitted over 0.95..1.45 V and -20..85 C at
-the corner of the block runs.
+the corner of the block runs. The deadline's chain (`mldly` stages, NAND2 and buf_4 in `ctrl`)
+is scaled by the same gate law; its stages of stacked minimum devices slow a little more with
+temperature than the law says (see Sweep).
 
 What the model leaves out, by construction: SL and SLB have one delay, T_SL, measured on SL
 (`sldrv` draws both line drivers alike); the keeper's fight is inside C_ML (measured under one
@@ -44,57 +55,77 @@ and measures on their `wrdata` tables with `dun_tcam.modelfit` (tests in `tests/
 | trip | `mlsa` alone, DC transfer of ML at vdd and vdd +- 0.12 V | V_TRP (switching point, s = ML), K_TRP |
 | stack | one `tcam_cell`, X = 1, SL at the supply, ML at half of it; DC over 0.95..1.45 V at -20, 10, 40, 85 C and the corner's | I_STK, VT0, KVT, ALPHA, MU_EX |
 | gate | a kit NMOS and PMOS, the same sweeps | VT0_G, KVT_G, ALPHA_G, MU_EX_G |
-| sl | `ctrl` and 16 `sldrv` on a search cycle, each line loaded by 16 rows' stacks and the column wire | T_SL (CLK pin to SL15 at vdd/2), T_MLE |
+| sl | `ctrl` and 16 `sldrv` on a search cycle, each line loaded by 16 rows' stacks and the column wire | T_SL (CLK pin to SL15 at vdd/2), T_MLE, T_MLD (CLK pin to MLDB falling through vdd/2) |
 | mlcap | one `tcam_row16` (extracted core, cells 4..15 schematic) with the search's row A, lines at their evaluate levels, the missing column's held low; ML pulled down by a current equal to I_STK | C_ML = I dt / dV from vdd - 0.1 V to the trip |
-| mlsa | the same row, its missing stack switched on by SL15 through a kit buffer | T_SA (ML at the trip to MISS at vdd/2); t_ml_row_ns for the record |
-| search | the search_delay bench's circuit: `ctrl`, 16 `sldrv`, two `tcam_row16` with a single-bit miss each (row A on the X path through SL15, row B on the Y path through SLB14) | t_spice_x_ns, t_spice_y_ns |
+| mlsa | the same row, its missing stack switched on by SL15 through a kit buffer, MLDB high (a miss before the deadline), MISS through its pin buffer and wire (`missout`) | T_SA (ML at the trip to the MISS pin at vdd/2); t_ml_row_ns for the record |
+| match | row C of the search, which matches, its latch holding MISS = 1; MLDB falls through a kit inverter and buf_4 under 15 more rows' latch gates and the line's wire | T_LATCH_MATCH (MLDB at vdd/2 to the MISS pin falling through vdd/2; a pin that falls before MLDB is an error) |
+| search | the search_delay bench's circuit: `ctrl`, 16 `sldrv`, three `tcam_row16`: row A (X path through SL15) and row B (Y path through SLB14) miss in one bit from a match, row C matches from a miss; each MISS pin with its buffer | t_spice_x_ns, t_spice_y_ns, t_spice_match_ns, t_spice_mld_ns |
 
-Then the model runs in Icarus at the corner's vdd and temperature with those parameters: rows A
-and B are written, the key searched, and each row's MISS timed from the CLK rise (the other rows
-match, and are checked to). It prints every parameter, both paths' delays, and
-`delay_err_pct`, the larger of the two paths' |model - transistors| / transistors x 100. Any
-ngspice error, missing table, signal that never crosses or wrong MISS word exits non-zero.
+Then the model runs in Icarus at the corner's vdd and temperature with those parameters: rows A,
+B and C are written and searched three times. The first key misses in row C alone, the second is
+the search's key, under which rows A and B miss and row C matches, and the third repeats it. Each
+row's MISS is timed from the second CLK rise. Rows A, B and C must move exactly once in the second
+search and every other row never, and no MISS may move in the third. The bench prints every
+parameter and every delay, `miss_err_pct` (the worse of the two miss paths' |model - transistors|
+/ transistors x 100), `match_err_pct` (the same for row C) and `delay_err_pct`, the worse of the
+two. Any ngspice error, missing table, signal that never crosses, early match, wrong MISS word or
+extra move exits non-zero.
 
 The bench runs at the corners of its rows only: CI runs it at tt (as it runs energy at tt alone
-and leakage at ff_hot alone). One run took 25 s of CPU at tt and 30 s at ss_cold (this machine,
-one thread).
+and leakage at ff_hot alone). It takes under a CPU-minute a corner.
 
 ## Figures (model against transistors; extracted tcam_row4, cells 4..15 schematic)
 
-| Corner | t_sl_ns | i_stack_ua | c_ml_ff | v_trip_v | t_sa_ns | t_model_ns | t_spice_ns | delay_err_pct |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.820 | 54.51 | 39.92 | 0.619 | 0.453 | 1.699 | 1.742 | 2.49 |
-| ss_cold, 1.08 V, -20 C | 1.325 | 29.96 | 40.89 | 0.552 | 0.877 | 2.923 | 3.011 | 2.93 |
-| ss_cold, 1.08 V, 85 C | 1.305 | 29.34 | 41.12 | 0.558 | 0.822 | 2.859 | 2.940 | 2.77 |
+Miss (row A, X path; the Y path is within 0.01%):
 
-Runs: `signoff sim signoff/tcam.toml model --corner tt -j 1`, and the same with `--corner
-ss_cold` and `--corner ss_cold --at temp=85` (the three runs of `make model-sweep`). The
-transistor delays equal the search_delay bench's (3.011 and 2.940 ns at ss_cold in CI). The model
-is fast by 2.5 to 2.9%, mostly in the matchline term: at tt the model's C_ML (VDD - V_TRP) /
-I_STK is 0.426 ns, the row's own SL-to-trip time 0.438 ns (mlsa deck) and the search's 0.470 ns
-(a searchline that rises through the stack's threshold, and the stored 1 that sags while its
-stack conducts).
+| Corner | t_sl_ns | i_stack_ua | c_ml_ff | v_trip_v | t_sa_ns | t_model_x_ns | t_spice_x_ns | miss_err_pct |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.821 | 54.51 | 39.61 | 0.619 | 0.504 | 1.748 | 1.817 | 3.82 |
+| ss_cold, 1.08 V, -20 C | 1.330 | 29.96 | 40.55 | 0.552 | 0.960 | 3.005 | 3.141 | 4.34 |
+| ss_cold, 1.08 V, 85 C | 1.310 | 29.34 | 40.78 | 0.558 | 0.901 | 2.936 | 3.067 | 4.26 |
+
+Match (row C) and the row's figure:
+
+| Corner | t_mld_ns | t_latch_match_ns | t_spice_mld_ns | t_model_match_ns | t_spice_match_ns | match_err_pct | delay_err_pct |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 1.868 | 0.221 | 1.869 | 2.089 | 2.091 | 0.07 | 3.82 |
+| ss_cold, 1.08 V, -20 C | 3.028 | 0.366 | 3.029 | 3.395 | 3.397 | 0.06 | 4.34 |
+| ss_cold, 1.08 V, 85 C | 3.112 | 0.360 | 3.114 | 3.472 | 3.475 | 0.10 | 4.26 |
+
+Runs (model bench, the model against the schematic with the extracted core): `signoff sim
+signoff/tcam.toml model --corner tt -j 1`, and the same with `--corner ss_cold` and `--corner
+ss_cold --at temp=85` (the three runs of `make model-sweep`). The transistor delays equal the
+search_delay bench's at ss_cold (t_miss 3.14 and 3.07 ns, MLD 3.03 and 3.11 ns, t_match 3.40 and
+3.48 ns at -20 and 85 C). The match is the slower direction at all three points, and the model gets it
+within 0.1%, since T_MLD and T_LATCH_MATCH are measured on the same circuit that sets it. The
+miss is fast by 3.8 to 4.3%, all of it in the matchline term: at ss_cold -20 C the search's
+searchline (1.333 ns) and its trip to pin (0.959 ns) equal T_SL and T_SA, while its SL-to-trip
+time is 0.849 ns against the model's C_ML (VDD - V_TRP) / I_STK of 0.715 ns and the row's own
+0.749 ns (mlsa deck). The search's searchline rises slowly through the stack's threshold, and
+the stored 1 sags while its stack conducts.
 
 ## Sweep (`make model-sweep`, outside CI)
 
 The model bench at ss_cold, at ss_cold 85 C and at tt (about 1.5 CPU-minutes), then the model
 alone over 1.08..1.32 V and -20..85 C from the ss_cold (-20 C) parameters, and from the tt ones:
-the Model sweep document (generated) and its plot.
+the Model sweep document (generated) and its plot. The sweep times the miss.
 
 ![Search delay against supply and temperature, from the model](plots/model_delay_vs_vt.png)
 
-At the slow corner the model from the -20 C parameters gives 2.923 ns at -20 C and 2.969 ns at
-85 C (1.08 V), against the transistors' 3.011 and 2.940 ns: -2.9% and +1.0%. Its drive laws put
-the slowest point at 1.08 V and 55..85 C, within 0.05 ns; the transistors are 0.07 ns faster hot
-than cold at 1.08 V, which the laws do not reproduce (the sense inverter's delay on a slow
-matchline falls with temperature at ss 1.08 V: 0.877 ns at -20 C, 0.822 ns at 85 C).
+At the slow corner the model from the -20 C parameters gives a miss in 3.005 ns at -20 C and
+3.052 ns at 85 C (1.08 V), against the transistors' 3.141 and 3.067 ns (-4.3% and -0.5%), and a
+match in 3.395 and 3.437 ns against 3.397 and 3.475 ns (-0.1% and -1.1%). The deadline's chain
+slows by 2.8% from -20 to 85 C (3.029 to 3.114 ns) where the gate law gives 1.2%. The laws put
+the slowest miss at 1.08 V and 55..85 C, within 0.05 ns, while the transistors' miss is 0.07 ns
+faster hot than cold at 1.08 V (the sense inverter and latch on a slow matchline: T_SA 0.960 ns
+at -20 C, 0.901 ns at 85 C).
 
 ## Planted fault `slb_driver_narrow`
 
 `tests/faults/slb_driver_narrow.patch`: the PMOS that pulls SLB up in `sldrv` drawn 0.16 um wide
 in place of 1.60 um. The model bench's block run times SL only, so the model keeps the SL timing
-on both paths, while its transistor search's Y path (through SLB14) slows: at tt SLB rises in
-0.72 ns (10-90%) against 0.14 ns, CLK to SLB at vdd/2 1.09 ns against 0.82 ns, and the Y-path
-miss takes 2.196 ns against the model's 1.700 ns: delay_err_pct = 22.58, over the 15 of
-model_delay (run on a scratch copy with the patch applied: `signoff sim signoff/tcam.toml model
---corner tt -j 1`; err_x_pct 2.47 on the untouched X path).
+on both paths, while its transistor search's Y path (through SLB14) slows. At tt the Y-path miss
+takes 2.293 ns against the model's 1.749 ns: delay_err_pct = 23.71, over the 15 of model_delay
+(run on a scratch copy with the patch applied: `signoff sim signoff/tcam.toml model --corner tt
+-j 1`; err_x_pct 3.74 on the untouched X path, match_err_pct 0.08, since the deadline's chain
+starts from the replica's SL).
