@@ -19,7 +19,7 @@
 .include dlat.spice
 .include sldrv.spice
 
-* mldly: one stage of the MLD deadline chain. Two minimum devices in series on each side halve
+* mldly: a delay stage (DSHORT and the MLD deadline). Two minimum devices in series on each side halve
 * the current and a 0.5/0.5 um NMOS gate capacitor loads the output: about 0.2 ns a stage at ss
 * 1.08 V for about 6 fF switched, a fifth of a kit delay cell's energy. Its delay rises about
 * 12% from -20 to 85 C (ss), which the deadline's place allows for.
@@ -48,8 +48,12 @@ XWR  wr  wel rel VDD VSS sg13g2_or2_1
 XPRE pre  ck  pren VDD VSS sg13g2_nor2_1
 XPRN pren set pre  VDD VSS sg13g2_nor2_1
 * S = CLK low and replica SL low and DSHORT and (not read, or all DONE, or DLONG)
-XDS1 d1 ckbb VDD VSS sg13g2_dlygate4sd3_1
-XDS2 d2 d1   VDD VSS sg13g2_dlygate4sd3_1
+* DSHORT: four mldly stages (about 1 ns at ss 1.08 V), at a fifth of a kit delay cell's energy,
+* since they switch on every cycle
+XDS1 d1a ckbb VDD VSS mldly
+XDS2 d1  d1a  VDD VSS mldly
+XDS3 d2a d1   VDD VSS mldly
+XDS4 d2  d2a  VDD VSS mldly
 * DLONG runs only while the held RE is 1: on search, write and idle cycles its five delay cells
 * stay low instead of toggling twice a cycle (rdok is 1 there whatever d7 is)
 XDLG dlg d2 rel VDD VSS sg13g2_and2_1

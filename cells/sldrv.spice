@@ -6,7 +6,9 @@
 * Load of each line: 16 compare gates (0.30/0.13 um, about 13 fF) and the column wire (about 16 fF).
 .include dlat.spice
 .subckt sldrv K KM LE SLEN SL SLB VDD VDDL VSS
-XLEB leb LE VDDL VSS sg13g2_inv_1
+* LEB: one minimum inverter for the two latches' clocked gates (as in colio), a light load on LE
+XPLE leb LE VDDL VDDL sg13_lv_pmos w=0.30u l=0.13u
+XNLE leb LE VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XLK K  LE leb kl  VDDL VSS dlat
 XLM KM LE leb kml VDDL VSS dlat
 XIK kb  kl  VDD VSS sg13g2_inv_1

@@ -1,8 +1,8 @@
 t_input: setup and hold of the macro's inputs to the CLK rise, at their input latches
-* The macro's inputs are held by dlat latches, transparent while LE (= PRE) is 1 and closed from
-* the CLK rise until PRE: A, WD, WM, K and KM by latches on LE from ctrl's buf_8 with each block's
-* own LEB inverter (sldrv, colio, dec4to16 alike); WE, RE and SE by ctrl's three latches on lei
-* and leib. This deck measures one of each kind where its line is used soonest after CLK rise:
+* The macro's inputs are held by dlat latches, transparent while their enable is 1 and closed
+* from the CLK rise until PRE: K and KM on LEK (PRE and the SE pin), WD and WM on LEW (PRE and WE),
+* A on LEA (PRE and WE or RE), each block with its own LEB inverter; WE, RE and SE by ctrl's three
+* latches on lei and leib (PRE alone). SE also opens the key latches, so its setup covers theirs. This deck measures one of each kind where its line is used soonest after CLK rise:
 *   K  through a real sldrv: its searchlines SL and SLB, each loaded by 16 rows' compare stacks in
 *      their heaviest state and the column wire (slload_on, benches/loads.spice);
 *   SE through the real ctrl: SLEN and MLE.
@@ -40,11 +40,14 @@ XBS SE s0 VDDP 0 sg13g2_buf_1
 
 * the macro's sequencer on a search cycle: WE = RE = 0, DONE tied high (no read)
 XCTRL CLK 0 0 SE VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
-* control-line loads of 16 rows and their wire (ctlload), and LE's latch gates in 16 colio, 16
-* sldrv and the decoder (about 0.6 um P and 0.6 um N each, as dec_wl gives them)
+* control-line loads of 16 rows and their wire (ctlload), and the latch gates of 15 more sldrv on
+* LEK and of 16 colio on LEW (about 0.6 um P and 0.6 um N each, as dec_wl gives them)
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=16
-XLLP VDDP LE VDDP VDDP sg13_lv_pmos w=19.2u l=0.13u ng=32
-XLLN 0 LE 0 0 sg13_lv_nmos w=19.2u l=0.13u ng=32
+XLKP VDDP LEK VDDP VDDP sg13_lv_pmos w=9.0u l=0.13u ng=15
+XLKN 0 LEK 0 0 sg13_lv_nmos w=9.0u l=0.13u ng=15
+XLWP VDDP LEW VDDP VDDP sg13_lv_pmos w=9.6u l=0.13u ng=16
+XLWN 0 LEW 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
+XWLW LEW 0 cparasitic c=26f
 * SLEN's other 15 searchline drivers: one NAND3 input pair each (about 1 um of gate)
 XLSP VDDP SLEN VDDP VDDP sg13_lv_pmos w=15u l=0.13u ng=30
 XLSN 0 SLEN 0 0 sg13_lv_nmos w=15u l=0.13u ng=30
@@ -55,7 +58,7 @@ XLS SL VDDA 0 slload_on rows=16
 XLB SLB VDDA 0 slload_on rows=16
 
 .options reltol=1e-4
-.save v(CLK) v(K) v(SE) v(LE) v(SLEN) v(MLE) v(SL) v(SLB)
+.save v(CLK) v(K) v(SE) v(LEK) v(SLEN) v(MLE) v(SL) v(SLB)
 
 .control
 * every vector that outlives one transient is made here, in the const plot, and each transient's

@@ -3,7 +3,7 @@ t_read: CLK fall to RD and RM, and the shortest CLK high and low times for write
 * (row 0 on WL0, rows 1..15 off) and their wire, as colio_rw has them; WL0 also carries the access
 * gates and wire of the other 15 columns (wlrow, as dec_wl). All 16 DONE inputs of ctrl take this
 * column's DONE (the slowest column is this one). Loads of the control lines beyond one column as
-* dec_wl gives them (LE, BLPB, WEN) and SAE's 15 more columns (two 1.0 um tails and four 0.3 um
+* dec_wl gives them (LEW, LEK, BLPB, WEN) and SAE's 15 more columns (two 1.0 um tails and four 0.3 um
 * reset PMOS each).
 * Four operations on entry 0, each launched 0.2 ns after the CLK fall before it (the wrapper's
 * launch): write (WD, WM) = (1, 0) -> (X, Y) = (0, 1); read -> RD = 1, RM = 0; write (0, 0) ->
@@ -53,13 +53,17 @@ XBWM WM wm0 VDD VSS sg13g2_buf_1
 
 * ---- the macro's sequencer and decoder (address 0, static)
 XCTRL CLK WE RE 0 DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE
-+ LE WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VSS ctrl
-XDEC 0 0 0 0 LE WLEN wl0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS dec4to16
-XLCT PREB MLE MLDB SLEN LE VDD VDDA VSS ctlload rows=16
-* LE: the latches of 16 colio, 16 sldrv and the decoder; BLPB: 32 bitline pairs; WEN: 16 colio
-* (as dec_wl); SAE: 15 more colio
-XLLP VDD LE VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=32
-XLLN VSS LE VSS VSS sg13_lv_nmos w=19.2u l=0.13u ng=32
++ LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDD VSS ctrl
+XDEC 0 0 0 0 LEA WLEN wl0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VDD VSS dec4to16
+XWLA LEA VSS cparasitic c=4f
+XLCT PREB MLE MLDB SLEN LEK VDD VDDA VSS ctlload rows=16
+* LEW: the latches of 15 more colio, wire 26 fF; LEK: the latches of 16 sldrv; BLPB: 32 bitline
+* pairs; WEN: 16 colio (as dec_wl); SAE: 15 more colio
+XLWP VDD LEW VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=15
+XLWN VSS LEW VSS VSS sg13_lv_nmos w=9.0u l=0.13u ng=15
+XWLW LEW VSS cparasitic c=26f
+XLKP VDD LEK VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=16
+XLKN VSS LEK VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=16
 XLBL VDDA BLPB VDDA VDDA sg13_lv_pmos w=25.6u l=0.13u ng=32
 XWBL BLPB VSS cparasitic c=20f
 XLWN VSS WEN VSS VSS sg13_lv_nmos w=51.2u l=0.13u ng=64
@@ -76,7 +80,7 @@ XW  WL VSS cparasitic c=42.6f
 XLW0 wl0 VDDA VSS wlrow
 
 * ---- the column under test
-Xcol WD WM LE WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDDA VSS colio
+Xcol WD WM LEW WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDD VDDA VSS colio
 XLrd rdo RD VDD VSS sg13g2_inv_1
 XLrm rmo RM VDD VSS sg13g2_inv_1
 
