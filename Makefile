@@ -105,7 +105,7 @@ plots: layout
 
 # not part of test: the datasheet's block runs (Datasheet, Pin timing); one signoff sim each
 TIMING_RUNS := t_input:ss_cold t_input:ss_hot t_search:ss_cold t_search:ss_hot t_read:ss_cold \
-	t_read:ss_hot t_read:ff_hot t_input:tt t_read:tt energy_rw:tt
+	t_read:ss_hot t_read:ff_hot t_read:ff_cold t_input:tt t_read:tt energy_rw:tt
 timing: layout
 	@for r in $(TIMING_RUNS); do b=$${r%%:*}; c=$${r##*:}; \
 	  echo "== signoff sim characterisation/timing.toml $$b --corner $$c"; \

@@ -46,23 +46,11 @@ XCTRL CLK WE 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDD
 * the decoder under test
 XDEC A0 A1 A2 A3 LEA WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDDP 0 dec4to16
 XWLA LEA 0 cparasitic c=4f
-* loads of the control lines beyond this bench's circuit, as transistors where they are gates:
-* LEW and LEK: the two input latches and LEB inverter of 16 colio and of 16 sldrv (about 0.6 um P
-* and 0.6 um N each), wire 26 fF each (LEK's with ctlload below)
-XLWP VDDP LEW VDDP VDDP sg13_lv_pmos w=9.6u l=0.13u ng=16
-XLWM 0 LEW 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
-XWLW LEW 0 cparasitic c=26f
-XLKP VDDP LEK VDDP VDDP sg13_lv_pmos w=9.6u l=0.13u ng=16
-XLKN 0 LEK 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
-* BLPB: 32 bitline pairs, two 0.30 um precharge and one 0.20 um equaliser PMOS each; wire 26 fF
-XLBL VDDA BLPB VDDA VDDA sg13_lv_pmos w=25.6u l=0.13u ng=32
-XWBL BLPB 0 cparasitic c=26f
-* WEN: 16 colio, four 0.80 um write-stack NMOS each; wire 26 fF
-XLWN 0 WEN 0 0 sg13_lv_nmos w=51.2u l=0.13u ng=64
-XWWN WEN 0 cparasitic c=26f
-* PREB, MLE, MLDB: 15 more rows; their wire and that of SLEN and LEK: ctlload
-* (benches/loads.spice)
-XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=15
+XWWE WLEN 0 cparasitic c=16f
+* loads of the control lines beyond this bench's circuit, as transistors where they are gates,
+* with the macro's wire: 16 columns (colload) and 16 rows (ctlload, benches/loads.spice)
+XLCL LEW LEK WEN SAE BLPB VDDP VDDA 0 colload cols=16
+XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=16
 
 * one row's wordline load: 64 access gates of 0.20/0.13 um, drains on the precharged bitlines;
 * in each storage cell one access device faces the node at 0 (channel on once WL rises) and one

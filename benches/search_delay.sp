@@ -1,25 +1,27 @@
 search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the cell farthest from mlsa
-* Two real tcam_row16 and 16 sldrv under the macro's ctrl; each searchline carries both rows and
+* Three real tcam_row16 and 16 sldrv under the macro's ctrl; each searchline carries the rows and
 * the compare stacks of 14 more rows in their heaviest state (storage-gated device on) and the
 * column wire. KM = 0 on every column, so every column pulses SL or SLB; columns 0..13 match in
-* both rows (don't cares included). One search, two single-bit misses, each in a row's cell 15,
-* the farthest from its mlsa:
-*   row A misses on the X path: its cell 15 holds X = 1 on column 15, key 1 (SL15 pulses);
-*   row B misses on the Y path: its cell 15 holds Y = 1 and sits on column 14, key 0 (SLB14
-*   pulses). Row B's cells 14 and 15 take each other's searchlines, so that both paths, each
-*   through its own kind of line driver (SL, SLB), run in one transient.
+* every row (don't cares included). One search, both directions of MISS:
+*   row A misses on the X path from a match before: its cell 15, the farthest from its mlsa,
+*   holds X = 1 on column 15, key 1 (SL15 pulses);
+*   row B misses on the Y path from a match before: its cell 15 holds Y = 1 and sits on column 14,
+*   key 0 (SLB14 pulses). Row B's cells 14 and 15 take each other's searchlines, so that both
+*   paths, each through its own kind of line driver (SL, SLB), run in one transient;
+*   row C matches from a miss before (MISS = 1 at the start): its MISS falls at the deadline MLD.
 * The heaviest state of the other rows adds about 5 ps against the lightest (storage-gated device
-* off): 2.792 -> 2.798 ns at -20 C, 2.731 -> 2.736 ns at 85 C (ss_cold, one row run once for each
-* path, gear with a 20 ps step, schematic); these two rows in one run give 2.798 and 2.736 ns.
-* Prints the CLK-to-searchline and CLK-to-MISS times of each path and t_miss_ns, the worse; and
-* q_dip_mv, the dip of the missing cell's stored 1 (row A's x, row B's y of cell 15) below vdd
-* while its stack discharges the matchline, the larger of the two.
+* off; ss_cold, one row run once for each path, gear with a 20 ps step, schematic).
+* Prints, from CLK at the macro pin to each MISS pin (output buffer, 5 fF, a standard-cell input):
+* the CLK-to-searchline and CLK-to-MISS times of each missing row and t_miss_ns, the worse;
+* t_mld_ns (MLDB falls), t_match_ns (row C) and t_search_ns, the later of t_miss_ns and
+* t_match_ns; and q_dip_mv, the dip of the missing cell's stored 1 (row A's x, row B's y of cell
+* 15) below vdd while its stack discharges the matchline, the larger of the two.
 * Run length and step (ss_cold -20 C, schematic, against gear with a 5 ps step: t_miss_ns 2.785,
 * q_dip_mv 46.1): trap with KLU and a 20 ps step gives 2.788 (+0.1%) and 45.4 (-1.4%); gear with
 * 20 ps gave 2.798 and 42.0, trap with 50 ps 2.821 and 41.1 (the dip lasts tens of ps, so a
 * coarse step misses its bottom). This deck's .option takes over from the configuration's gear.
 * The operating point is the settled precharge state, so CLK rises 0.5 ns in (2 ns gave the same
-* figures), and the run ends 4.2 ns after the CLK edge: a MISS slower than the 4 ns limit is
+* figures), and the run ends 4.5 ns after the CLK edge: a MISS slower than that is
 * missing and voids the run. noopiter: the operating point goes straight to gmin stepping, which it
 * needs anyway (a sixth less time, same figures).
 * Writes search_wave.txt in the run folder: CLK, SL15, row A's ML and MISSA, SLB14, row B's ML

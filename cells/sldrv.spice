@@ -13,9 +13,22 @@ XLK K  LE leb kl  VDDL VSS dlat
 XLM KM LE leb kml VDDL VSS dlat
 XIK kb  kl  VDD VSS sg13g2_inv_1
 XIM kmb kml VDD VSS sg13g2_inv_1
-* select: SLEN on input A, the NAND3 input next to the output, so that the enable edge is fastest
-XNS sln  SLEN kl  kmb VDD VSS sg13g2_nand3_1
-XNB slbn SLEN kb kmb VDD VSS sg13g2_nand3_1
+* select: sln = NAND(SLEN, kl, kmb), slbn = NAND(SLEN, kb, kmb), SLEN next to the output so that
+* the enable edge is fastest. Each drives only its line driver's gates (about 4 fF), so minimum
+* PMOS and a 0.50 um NMOS stack serve: SLEN sees about 1.2 fF a gate, against 2.9 fF of a kit
+* nand3_1, on a line that reaches 34 of them and switches twice a search
+XPS1 sln  SLEN VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+XPS3 sln  kl   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+XPS4 sln  kmb  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+XNS1 sln  SLEN ns1  VSS sg13_lv_nmos w=0.50u l=0.13u
+XNS3 ns1  kl   ns2  VSS sg13_lv_nmos w=0.50u l=0.13u
+XNS4 ns2  kmb  VSS  VSS sg13_lv_nmos w=0.50u l=0.13u
+XPB1 slbn SLEN VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+XPB3 slbn kb   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+XPB4 slbn kmb  VDD  VDD sg13_lv_pmos w=0.30u l=0.13u
+XNB1 slbn SLEN nb1  VSS sg13_lv_nmos w=0.50u l=0.13u
+XNB3 nb1  kb   nb2  VSS sg13_lv_nmos w=0.50u l=0.13u
+XNB4 nb2  kmb  VSS  VSS sg13_lv_nmos w=0.50u l=0.13u
 * line drivers: P 1.60 / N 0.80 um into 16 compare gates and 16 fF of wire: SL rises 10-90% in
 * 0.19 ns at ss_cold (limit 0.6), SLEN to SL 0.31 ns (search_delay circuit, schematic); about 4 fF
 * on the NAND3

@@ -23,7 +23,9 @@ T0 = 10.0          # ns, first CLK rise: a 10 ns power-up precharge phase before
 LAUNCH = 0.15      # ns, inputs switch this long after the CLK fall (a kit flip-flop's clock-to-Q)
 EDGE = 0.1         # ns, edges of every source
 SEED = 2026        # power-up contents and the pattern's data
-ENERGY_TMAX = 0.25  # ns, the energy bench's step ceiling
+# ns, the energy bench's step ceiling: e_search_pj against a 10 ps ceiling (3.5752 pJ, tt) read
+# -0.72% at 0.25 ns, -0.52% at 0.1 ns and -0.08% at 0.05 ns (2,051 points, 6.1 CPU-minutes)
+ENERGY_TMAX = 0.05
 
 
 # the macro's body in a deck: tcam16x16 holds it as its one instance XRAILS
@@ -414,7 +416,7 @@ def energy_deck():
     rails = [g.lower() for g, _ in GROUPS]
     lines.append(".save v(clk) i(vdda) " + " ".join(f"i(v{net})" for net in rails))
     # gear: the trapezoidal rule at 2 ns steps rings on the supply currents and misreads the
-    # integral (Design failures, Whole macro); the step ceiling is within 0.5% of a 10 ps run
+    # integral (Design failures, Whole macro)
     lines.append(".option method=gear klu")
     lines.append(f".tran 0.1n {stop + 0.5:g}n 0 {ENERGY_TMAX:g}n uic")
     lines += [

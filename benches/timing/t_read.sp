@@ -2,17 +2,17 @@ t_read: CLK fall to RD and RM, and the shortest CLK high and low times for write
 * One column under the macro's ctrl and dec4to16: colio, its two bitline pairs with 16 sram6t each
 * (row 0 on WL0, rows 1..15 off) and their wire, as colio_rw has them; WL0 also carries the access
 * gates and wire of the other 15 columns (wlrow, as dec_wl). All 16 DONE inputs of ctrl take this
-* column's DONE (the slowest column is this one). Loads of the control lines beyond one column as
-* dec_wl gives them (LEW, LEK, BLPB, WEN) and SAE's 15 more columns (two 1.0 um tails and four 0.3 um
-* reset PMOS each).
+* column's DONE (the slowest column is this one). The control lines carry the other columns and
+* rows (colload, ctlload) and the macro's wire. RD and RM pass through the macro's output buffers
+* to pins with 5 fF of wire and a standard-cell input each.
 * Four operations on entry 0, each launched 0.2 ns after the CLK fall before it (the wrapper's
 * launch): write (WD, WM) = (1, 0) -> (X, Y) = (0, 1); read -> RD = 1, RM = 0; write (0, 0) ->
 * (1, 0); read -> RD = 0, RM = 0. Row 0 starts at (1, 0), so the first write flips both cells;
 * the read latch starts at RD = 0, RM = 1, so the first read moves both outputs.
 * Checks: X and Y of row 0 just before the CLK rise after each write, RD and RM 0.1 ns before the
-* CLK rise after each read. Prints t_rd_ns (CLK pin fall to RD or RM at vdd/2, the later of the
-* three output moves: RD up and RM down in read 1, RD down in read 2) with 10 ns high and low
-* times, and t_high_min_ns and t_low_min_ns, by bisection (7 steps) of the high time between 1
+* CLK rise after each read. Prints t_rd_ns and t_rd_min_ns (CLK pin fall to the RD or RM pin at
+* vdd/2, the later and the earlier of the three output moves: RD up and RM down in read 1, RD down
+* in read 2) with 10 ns high and low times, and t_high_min_ns and t_low_min_ns, by bisection (7 steps) of the high time between 1
 * and 10 ns with a 10 ns low time, then of the low time between 0.5 and 10 ns with a 10 ns high
 * time; errors counts runs at the 10 ns ends that failed.
 * Run settings as colio_rw: trap with KLU, a 500 ps maximum step (200 ps here: the shortest
@@ -57,20 +57,9 @@ XCTRL CLK WE RE 0 DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DO
 XDEC 0 0 0 0 LEA WLEN wl0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VDD VSS dec4to16
 XWLA LEA VSS cparasitic c=4f
 XLCT PREB MLE MLDB SLEN LEK VDD VDDA VSS ctlload rows=16
-* LEW: the latches of 15 more colio, wire 26 fF; LEK: the latches of 16 sldrv; BLPB: 32 bitline
-* pairs; WEN: 16 colio (as dec_wl); SAE: 15 more colio
-XLWP VDD LEW VDD VDD sg13_lv_pmos w=9.0u l=0.13u ng=15
-XLWN VSS LEW VSS VSS sg13_lv_nmos w=9.0u l=0.13u ng=15
-XWLW LEW VSS cparasitic c=26f
-XLKP VDD LEK VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=16
-XLKN VSS LEK VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=16
-XLBL VDDA BLPB VDDA VDDA sg13_lv_pmos w=25.6u l=0.13u ng=32
-XWBL BLPB VSS cparasitic c=20f
-XLWN VSS WEN VSS VSS sg13_lv_nmos w=51.2u l=0.13u ng=64
-XWWN WEN VSS cparasitic c=20f
-XLSN VSS SAE VSS VSS sg13_lv_nmos w=30u l=0.13u ng=30
-XLSP VDD SAE VDD VDD sg13_lv_pmos w=18u l=0.13u ng=60
-XWSA SAE VSS cparasitic c=20f
+XLCL LEW LEK WEN SAE BLPB VDD VDDA VSS colload cols=15
+XWWE WLEN VSS cparasitic c=16f
+XWDN DONE VSS cparasitic c=13f
 * WL0: the other 15 columns' access gates and the row's wire
 .subckt wlrow WL VDDA VSS
 XA0 VDDA WL VSS  VSS sg13_lv_nmos w=6.0u l=0.13u ng=30
@@ -81,14 +70,19 @@ XLW0 wl0 VDDA VSS wlrow
 
 * ---- the column under test
 Xcol WD WM LEW WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDD VDDA VSS colio
-XLrd rdo RD VDD VSS sg13g2_inv_1
-XLrm rmo RM VDD VSS sg13g2_inv_1
+* the macro's output buffers, their wire and a standard-cell input on each pin
+XOrd RDP RD VDD VSS sg13g2_buf_2
+XOrm RMP RM VDD VSS sg13g2_buf_2
+XWrd RDP VSS cparasitic c=5f
+XWrm RMP VSS cparasitic c=5f
+XLrd rdo RDP VDD VSS sg13g2_inv_1
+XLrm rmo RMP VDD VSS sg13g2_inv_1
 
-* ---- bitline wire: 16 rows at about 3 um plus the run to colio, about 60 um of metal, 10 fF
-XCbx  BLX  VSS cparasitic c=10f
-XCbbx BLBX VSS cparasitic c=10f
-XCby  BLY  VSS cparasitic c=10f
-XCbby BLBY VSS cparasitic c=10f
+* ---- bitline wire of the macro's column
+XCbx  BLX  VSS cparasitic c=16f
+XCbbx BLBX VSS cparasitic c=16f
+XCby  BLY  VSS cparasitic c=16f
+XCbby BLBY VSS cparasitic c=16f
 
 * ---- 16 storage cells on each pair (only row 0's wordline is driven)
 Xcx0  BLX BLBX wl0  qx0 qbx0 VDDA VSS sram6t
@@ -143,7 +137,7 @@ Xcy15 BLY BLBY VSS  qy15 qby15 VDDA VSS sram6t
 .ic v(xcol.xr)=0 v(xcol.xrb)={vdd} v(RD)=0 v(xcol.yrb)={vdd}
 
 .options reltol=1e-4
-.save v(CLK) v(RD) v(RM) v(qx0) v(qy0)
+.save v(CLK) v(RDP) v(RMP) v(qx0) v(qy0)
 
 .control
 * every vector that outlives one transient is made here, in the const plot; each transient's
@@ -156,6 +150,7 @@ let mid = 0
 let it = 0
 let tstop = 0
 let t_rd = 0
+let t_rd_min = 0
 let phase = 0
 * phase 0: high time (tl = 10 ns); phase 1: low time (th = 10 ns)
 while phase < 2
@@ -201,12 +196,12 @@ while phase < 2
     let s4 = tr4 - 0.1n
     meas tran xq find v(qx0) at=$&s1
     meas tran yq find v(qy0) at=$&s1
-    meas tran rd1 find v(RD) at=$&s2
-    meas tran rm1 find v(RM) at=$&s2
+    meas tran rd1 find v(RDP) at=$&s2
+    meas tran rm1 find v(RMP) at=$&s2
     meas tran xq2 find v(qx0) at=$&s3
     meas tran yq2 find v(qy0) at=$&s3
-    meas tran rd2 find v(RD) at=$&s4
-    meas tran rm2 find v(RM) at=$&s4
+    meas tran rd2 find v(RDP) at=$&s4
+    meas tran rm2 find v(RMP) at=$&s4
     let nbad = (xq gt half) + (xq lt -0.5) + (yq lt half) + (rd1 lt half) + (rm1 gt half) + (rm1 lt -0.5)
     let nbad = nbad + (xq2 lt half) + (yq2 gt half) + (yq2 lt -0.5) + (rd2 gt half) + (rd2 lt -0.5) + (rm2 gt half) + (rm2 lt -0.5)
     if it = 0
@@ -218,15 +213,22 @@ while phase < 2
           * 10 ns high and low: CLK fall to RD and RM
           meas tran tf2 when v(CLK)=half fall=2
           meas tran tf4 when v(CLK)=half fall=4
-          meas tran trd1 when v(RD)=half rise=1
-          meas tran trm1 when v(RM)=half fall=1
-          meas tran trd2 when v(RD)=half fall=1
+          meas tran trd1 when v(RDP)=half rise=1
+          meas tran trm1 when v(RMP)=half fall=1
+          meas tran trd2 when v(RDP)=half fall=1
           let t_rd = trd1 - tf2
+          let t_rd_min = t_rd
           if (trm1 - tf2) > t_rd
             let t_rd = trm1 - tf2
           end
           if (trd2 - tf4) > t_rd
             let t_rd = trd2 - tf4
+          end
+          if (trm1 - tf2) < t_rd_min
+            let t_rd_min = trm1 - tf2
+          end
+          if (trd2 - tf4) < t_rd_min
+            let t_rd_min = trd2 - tf4
           end
         end
       end
@@ -248,6 +250,7 @@ while phase < 2
   let phase = phase + 1
 end
 let t_rd_ns = t_rd * 1e9
-print t_rd_ns t_high_min_ns t_low_min_ns errors
+let t_rd_min_ns = t_rd_min * 1e9
+print t_rd_ns t_rd_min_ns t_high_min_ns t_low_min_ns errors
 .endc
 .end
