@@ -37,8 +37,8 @@ XPYB yb y VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XNYB yb y VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ---- bitline precharge and equaliser (VDDA, BLPB low = on)
-* 0.3 um restores a bitline from 0 V (16 access drains + 10 fF wire) to 95% of VDDA in
-* 0.6 ns at ss_cold (colio_rw, schematic: t_pre_ps), against a 2 ns target, so that a wire
+* 0.3 um restores a bitline from 0 V (16 access drains + 16 fF wire) to 95% of VDDA in
+* 0.75 ns at ss_cold (colio_rw, schematic: t_pre_ps), against a 2 ns target, so that a wire
 * twice the estimate still fits; the 0.2 um equaliser evens out the last mV. Small devices
 * keep the load on BLPB (32 pairs in the macro) and its switching energy low.
 XPPX1 BLX  BLPB VDDA VDDA sg13_lv_pmos w=0.30u l=0.13u
@@ -51,7 +51,8 @@ XPEY  BLY  BLPB BLBY VDDA sg13_lv_pmos w=0.20u l=0.13u
 * ---- write drivers: two series NMOS w=0.8u l=0.13u per bitline (the stack that the storage
 * cell's write margin assumes). BLB low writes Q = 1, BL low writes Q = 0. The other bitline
 * floats (precharge off): at sf_cold 1.08 V it dips to 0.52 V while the cell flips, 0.24 to
-* 0.32 ns after WEN (colio_rw, schematic); the writes pass at all five corners.
+* 0.32 ns after WEN (colio_rw with 10 fF of bitline wire, schematic); the writes pass at all
+* five corners.
 XNWX1 BLBX WEN wbx VSS sg13_lv_nmos w=0.80u l=0.13u
 XNWX2 wbx  x   VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 XNWX3 BLX  WEN wtx VSS sg13_lv_nmos w=0.80u l=0.13u
@@ -65,8 +66,9 @@ XNWY4 wty  yb  VSS VSS sg13_lv_nmos w=0.80u l=0.13u
 * VDD - Vtn through the cross-coupled NMOS). sxp high = BL above BLB = stored Q = 1.
 * Input pair 0.6/0.15 um: sigma(dVt) = 3.9 mV um / sqrt(0.09 um2) * sqrt(2) = 18 mV from the
 * kit's A_Vt (estimate), 3 sigma 55 mV, far below half of the split at SAE rise: the 10 ns
-* wordline pulse leaves 1106 mV at ss_cold (colio_rw, schematic, bl_split_mv).
-* Tail 1.0 um: SAE rise to DONE 279 ps at ss_cold (colio_rw, schematic, t_sa_ps);
+* wordline pulse leaves 1097 mV at ss_cold (colio_rw, schematic, bl_split_mv).
+* Tail 1.0 um: SAE rise to DONE 567 ps at ss_cold, DONE driving 13 fF of wire to ctrl (colio_rw,
+* schematic, t_sa_ps);
 * SAE drives 32 tails in the macro, so the tail is not made wider.
 XNTX  tx   SAE VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XNIX1 dxp  BLX  tx VSS sg13_lv_nmos w=0.60u l=0.15u

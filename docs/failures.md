@@ -157,6 +157,74 @@ simulations unless named otherwise.
    `ml_droop`: the drawn inner node is smaller than the schematic's default
    junction and shares less charge. The fault stays in, listed in the pending list as not caught.
 
+## Every wire in the macro, MISS once a search
+
+36. **The search energy held only without the macro's own wire**: `tcam16x16` carried wire on
+   bitlines and searchlines only; with the control and MISS wire of the row benches added, the
+   energy bench printed 4.08 pJ at tt (limit 4.0), and its 0.25 ns step ceiling read low. Fix:
+   every line's wire is set in `tools/netlists.py` (control lines 16 fF along the rows, 26 fF
+   across the columns, DONE 13 fF, each output 5 fF behind a `sg13g2_buf_2`), the row and column
+   benches take their loads from the same numbers (`benches/loads.spice`), the macro's periphery
+   supplies are split in groups so that the bench prints where the energy goes, and the step
+   ceiling was set from a convergence run (entry 37). Four attempts to cut the energy followed,
+   each on the macro with every wire (sim energy, tt):
+   - latch enables gated by the next operation (LEA, LEW, LEK), the two-step MISS latch with its
+     deadline made of kit delay cells (entry 38), the output buffers and the ML couplings
+     (entry 42): 3.915 pJ at a 0.25 ns step (searchlines 1.090, matchlines 1.363, control 1.243,
+     input latches 0.216, column 0.003). A run with a zero-volt source on each group of `ctrl`
+     gave SLEN 0.236, the latch enables 0.213, the PRE latch 0.175 and the MLD chain of five kit
+     delay cells 0.299 pJ;
+   - the MLD chain of five `mldly` stages (two minimum devices in series each side and a 0.5/0.5 um
+     gate capacitor, about a fifth of a kit delay cell's energy): 3.716 pJ (control 1.054);
+   - DSHORT of four `mldly` stages, and `sldrv`'s LEB from one minimum inverter: 3.549 pJ at a
+     0.25 ns step, 3.572 pJ at the 0.05 ns step that CI now runs, 3.575 pJ at 10 ps, just under
+     the 3.6 pJ aimed at;
+   - `sldrv`'s two select gates drawn by hand (minimum PMOS and a 0.50 um NMOS stack, SLEN's load
+     1.2 fF a gate against 2.9 fF of a kit `nand3_1`): 3.387 pJ at 0.05 ns (searchlines 1.006,
+     matchlines 1.376, control 0.836, input latches 0.166, column 0.003, the key toggling 0.231).
+     SLEN's lighter line also made CLK to SL 0.09 ns faster (1.243 against 1.33 ns, sim
+     search_delay, ss_cold -20 C).
+   Weighed and left: moving the keeper's gate from the sense node to MISS, which toggles only
+   when the result changes (about 0.15 pJ). Driven by MISS the keeper's gate sits at 0 V while a
+   matching row's ML falls through vdd/2, where the sense node puts it near 0.5 V; by the square
+   law its current would rise about 14 times, and the keeper's share of one stack's current (3.9%
+   at sf_cold, at most 5%) would not hold.
+37. **The energy bench's step ceiling read 0.7% low**: against a 10 ps ceiling (3.5752 pJ, 9,129
+   points, 20 CPU-minutes) gear read -0.72% at 0.25 ns, -0.52% at 0.1 ns and -0.08% at 0.05 ns
+   (2,051 points, 6.1 CPU-minutes; sim energy, tt, the third attempt's circuit, decks run outside
+   CI). Fix: tmax 0.05 ns.
+38. **A kit delay cell is slower hot, so the deadline moved the wrong way**: the first MLD chain
+   of `sg13g2_dlygate4sd3_1` cells took 14% longer at 85 C than at -20 C (ss), while the rows
+   get faster hot: MLD came at 2.74 ns at -20 C and 3.11 ns at 85 C. A chain of `mldly` stages
+   rises 6 to 12% over the range; with five of them from the replica searchline's rise, MLD
+   comes at 2.941 ns at -20 C, after the slowest nominal miss's sense node has tripped (its MISS
+   reaches the pin at 3.055 ns, and `miss_hold` sees no dip), and the match at 3.309 ns at -20 C
+   and 3.387 ns at 85 C (sim search_delay, ss_cold, the fourth attempt's circuit).
+39. **`miss_hold` passed the dip of a repeated miss** (Design review, R21): it sampled MISS from
+   CLK fall on, so a row that missed, fell to 0 V inside the evaluate and rose again passed. Fix:
+   the bench watches four rows from CLK rise to the next rise (a miss from a match, a repeated
+   miss with the slowest nominal stack, a repeated match, a match from a miss), with the
+   heaviest searchline load; a repeated miss must stay above 0.9 vdd and a repeated match below
+   0.1 vdd. The planted patch that ties MLD to MLE (the former latch) gives errors 1 at each of the
+   five corners.
+40. **The planted `mle_ungated` fault is no longer caught**: with MLE made from the held SE
+   alone, `miss_hold` prints errors 0 at tt, ss_cold, ff_hot and sf_cold. The two-step latch's
+   miss side sets MISS only while a matchline is low, which happens only in the evaluate, and MLD
+   still closes on its chain before the precharge. The fault stays in, listed in the pending
+   list as not caught.
+41. **The column bench ran a lighter column than the macro** (Design review, R9): 10 fF of
+   bitline wire, a `sg13g2_buf_1` into two cells for the wordline and PRE one delay cell after
+   CLK fall. On the macro's column (16 fF, the decoder's driver into all 64 access gates and
+   42.6 fF of wordline wire, the real `ctrl`, the control lines' loads from `colload`) the
+   bitline precharge takes 745 ps at ss_cold and SAE to DONE 567 ps with DONE's 13 fF of wire
+   (errors 0 at each corner and in 30 mismatch samples; sim colio_rw). The deck then took 2,000
+   points a run; reltol 3e-4 gives 1,254 with every figure within 0.3%.
+42. **The matchline wire of cells 4..15 went all to ground** (Design review, R8): the extraction
+   couples each cell's ML to its SL and SLB (0.093 fF each), WL (0.49 fF) and its four bitlines
+   (0.2 fF each). With those couplings in `tcam_row16`, droop at ff_hot rose from 21.6 to 42.8 mV
+   and the planted stack-order fault from 126.5 to 150.3 mV, over the 150 mV of `ml_droop` by a
+   hair (sim droop, ff_hot).
+
 ## Model, wrapper, flow and datasheet runs
 
 25. **The model lost a hold violation**: an input that changed inside the hold window during a

@@ -45,8 +45,8 @@ diffusion contacts' straps).
 - **Ternary cell**: X (mirrored, so its Q faces the stack) | compare | Y, with 0.51 um between
   neighbouring diffusion contacts (Act.b 0.21). Q of X and Y reaches the gates x and y on the lower
   track, over the BL contacts.
-- **`mlsa`**: NMOS MISS | m | VSS | s | n1 | MLE | m | MLEB | n2 | MISS | VSS | ML | s, PMOS the
-  same columns with MISS, MLE, MLEB, s in the split and clocked columns (see the script's header
+- **`mlsa`**: NMOS MISS | m | VSS | s | n1 | MLE | m | MLDB | n2 | MISS | VSS | ML | s, PMOS the
+  same columns with MISS, MLE, MLDB, s in the split and clocked columns (see the script's header
   of the block). The split gates and the clock gates take their contacts under the NMOS; Metal2
   joins MISS and s across the m strap, and s runs under the row along the VSS rail to the well gap,
   where it rises to the Metal1 track that reaches the keeper's gate.
@@ -72,7 +72,7 @@ Metal1 8/0 (local wiring; VSS rail on a p+ substrate tie along the whole row, VD
 on N+ well ties), Via1 19/0, Metal2 10/0, Via2 29/0, Metal3 30/0; ports as pin (8/2, 10/2, 30/2)
 and text (8/25, 10/25, 30/25) in the top cell with the schematic's port names: bitlines and
 searchlines on their Metal2 lines at the top edge, WL and ML on Metal3 at the right end, VSS,
-VDD, VDDA on their rails, PREB, MLE, MLEB on Metal1 landings, MISS on its Metal1 strap. nSD
+VDD, VDDA on their rails, PREB, MLE, MLDB on Metal1 landings, MISS on its Metal1 strap. nSD
 (7/0) is not drawn: the N+ regions are diffusion without pSD, as in the kit's standard cells, and
 Magic extracts them as sg13_lv_nmos and ntap. Two N-wells: VDD under the `mlsa` PMOS and VDDA
 under the keeper, `mlpre` and the storage cells, as the schematic's bodies are.
