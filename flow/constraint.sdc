@@ -17,18 +17,19 @@ create_clock -name clk -period $clk_period [get_ports clk]
 set macro_in_setup 0.5
 # ... and hold after the rise (worst measured 0.49 ns, SE at ss -20 C)
 set macro_in_hold 1.0
-# MISS is valid at the latest this long after CLK rise (the specification's search delay;
-# 3.01 ns at ss -20 C)
+# MISS is valid at the latest this long after CLK rise (the specification's search delay; the
+# later direction, a match at the deadline MLD, 3.39 ns at ss 85 C)
 set miss_valid_max 4.0
-# MISS changes no earlier than this after CLK rise (the output latch opens: 0.20 ns at ff_hot)
+# MISS changes no earlier than this after CLK rise (no matchline falls before its searchline
+# rises: CLK to SL 0.51 ns at ff 1.32 V -20 C)
 set miss_change_min 0.15
-# RD/RM are valid at the latest this long after CLK fall (1.04 ns at ss -20 C)
+# RD/RM are valid at the latest this long after CLK fall (1.17 ns at ss -20 C, at the pins)
 set rd_valid_max 2.0
-# RD/RM change no earlier than this after CLK fall (0.44 ns at ff_hot, at vdd/2)
+# RD/RM change no earlier than this after CLK fall (0.40 ns at ff 1.32 V -20 C, at vdd/2)
 set rd_change_min 0.3
 # input capacitance of a macro pin with its wire, as the wrapper's load (pF)
 set macro_pin_load 0.010
-# the macro's output drivers, as a kit cell
+# the macro's output drivers: each RD, RM and MISS pin is a kit sg13g2_buf_2 in the macro
 set macro_driver sg13g2_buf_2
 
 # ---- the host side: a plain budget of 20% of the cycle around CLK rise ---------------------

@@ -13,8 +13,9 @@ Storage encoding (Architecture, Storage encoding): a ternary cell holds (X, Y).
 """
 import random
 import sys
+from pathlib import Path
 
-from generated import write_or_check
+from generated import ROOT, write_or_check
 from netlists import GROUPS
 
 N = 16
@@ -101,8 +102,8 @@ class Pattern:
                                 f"{why}: MISS{r}"))
 
 
-def build_pattern():
-    p = Pattern(SEED)
+def build_pattern(seed=SEED):
+    p = Pattern(seed)
     for r in range(14):
         p.write(r)
     p.read(0)                                                   # W-R
@@ -118,7 +119,7 @@ def build_pattern():
     for r in range(9, 16):                                      # S-R
         p.read(r)
     km = 0
-    for b in random.Random(SEED + 1).sample(range(N), 4):
+    for b in random.Random(seed + 1).sample(range(N), 4):
         km |= 1 << b
     p.search(p.data[9] ^ km, km, "entry 9 with four key-masked bits flipped")
     p.search(p.data[12] ^ p.mask[12], 0, "entry 12 with its stored don't-care bits flipped")
@@ -259,8 +260,8 @@ def sample_loop(group, nodes, times, what):
     ]
 
 
-def pattern_deck():
-    p = build_pattern()
+def pattern_deck(seed=SEED):
+    p = build_pattern(seed)
     cycles = len(p.ops)
     stop = rise(cycles) + 2.0
     lines = ["tcam16x16 pattern: 16 writes, 16 reads and searches, every wrong bit and flag counted"]
@@ -284,11 +285,12 @@ def pattern_deck():
     saves += [f"v({MACRO}.sae)", f"v({MACRO}.xctrl.done)"]
     saves += [f"v({MACRO}.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
-    # Trapezoidal integration with KLU and a 2 ns ceiling on the step: 61% of the Newton
-    # iterations of gear with a 0.25 ns ceiling at tt, and under half its run time. xmu = 0.45 damps
-    # the rule slightly: undamped, it stopped with "timestep too small" at tt and ff_hot once
-    # the core was extracted (Design failures, Whole macro: the pattern's cost)
-    lines.append(".option method=trap klu xmu=0.45")
+    # Gear with KLU, tstep 1 ns and a 2 ns ceiling on the step. The trapezoidal rule (xmu 0.45)
+    # took 61% of gear's iterations but stopped with "timestep too small" at ss_cold on every
+    # sequence run, 1.3 to 1.8 ns after a CLK fall as ctrl's PRE latch sets; no tolerance, damping,
+    # solver or bench change held it on all sequences, and gear ran four whole sequences through
+    # at ss_cold (Design failures 43)
+    lines.append(".option method=gear klu")
     lines.append(f".tran 1n {stop:g}n 0 2n uic")
     lines.append(".control")
     lines.append("run")
@@ -475,10 +477,10 @@ def energy_rw_deck():
     lines = ["tcam16x16 write, read and idle energy: one cycle each, from its CLK rise to the next"]
     lines += common(pin_values(ops), len(ops))
     lines += initial_conditions(state)
-    lines.append(".save v(clk) i(vdd) i(vdda)")
-    lines.append("* gear with a 0.25 ns ceiling, as the search energy bench (Design failures, Whole macro)")
+    lines.append(".save v(clk) i(vvdd) i(vdda)")
+    lines.append("* gear with a 0.05 ns ceiling, as the search energy bench (Design failures 37)")
     lines.append(".option method=gear klu")
-    lines.append(f".tran 0.1n {stop + 0.5:g}n 0 0.25n uic")
+    lines.append(f".tran 0.1n {stop + 0.5:g}n 0 0.05n uic")
     lines += [
         ".control",
         "run",
@@ -486,7 +488,7 @@ def energy_rw_deck():
         "meas tran t5 when v(clk)=vh rise=5",
         "meas tran t6 when v(clk)=vh rise=6",
         "meas tran t7 when v(clk)=vh rise=7",
-        "let p = -(i(vdd) + i(vdda)) * vsup",
+        "let p = -(i(vvdd) + i(vdda)) * vsup",
         "meas tran ewr integ p from=t4 to=t5",
         "meas tran erd integ p from=t5 to=t6",
         "meas tran eid integ p from=t6 to=t7",
@@ -610,6 +612,16 @@ FILES = {"benches/pattern.sp": pattern_deck, "benches/energy.sp": energy_deck,
 
 
 def main(argv):
+    if "--pattern-seed" in argv:
+        # the pattern with other data, for runs outside CI: python3 tools/benches.py --pattern-seed 7 --out DIR
+        seed = int(argv[argv.index("--pattern-seed") + 1])
+        out = Path(argv[argv.index("--out") + 1]).resolve()
+        out.mkdir(parents=True, exist_ok=True)
+        deck = out / "pattern.sp"
+        text = pattern_deck(seed).replace(".include ../cells/", f".include {ROOT / 'cells'}/")
+        deck.write_text(text)
+        print(deck)
+        return 0
     return write_or_check(FILES, argv, "tools/benches.py")
 
 

@@ -166,7 +166,7 @@ def top():
         ".include ctrl.spice",
         ".include dec4to16.spice",
         ".include colio.spice",
-        ".include sldrv.spice",
+        "* sldrv comes with ctrl.spice (its searchline replica is one)",
         ".include tcam_row16.spice",
         f".subckt tcam16x16_rails {rails} VSS VDDA {' '.join(pins)}",
         f"XCTRL CLK WE RE SE {bus('DONE')} LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDCK VDDL "
