@@ -24,8 +24,9 @@ search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the ce
 * figures), and the run ends 4.5 ns after the CLK edge: a MISS slower than that is
 * missing and voids the run. noopiter: the operating point goes straight to gmin stepping, which it
 * needs anyway (a sixth less time, same figures).
-* Writes search_wave.txt in the run folder: CLK, SL15, row A's ML and MISSA, SLB14, row B's ML
-* and MISSB against time (the datasheet's waveform plot, tools/plots.py); it changes no figure.
+* Writes search_wave.txt in the run folder: CLK, SL15, row A's ML and MISS pin (PINA), SLB14,
+* row B's ML and MISS pin (PINB) against time (the datasheet's waveform plot, tools/plots.py); it
+* changes no figure.
 .param tr=0.5n tf=12n
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)

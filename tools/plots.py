@@ -197,7 +197,7 @@ def butterfly(bench, png):
 
 # --- one search's waveforms ---------------------------------------------------------------------
 
-WAVES = ["v(clk)", "v(sl15)", "v(xrowa.ml)", "v(missa)", "v(slb14)", "v(xrowb.ml)", "v(missb)"]
+WAVES = ["v(clk)", "v(sl15)", "v(xrowa.ml)", "v(pina)", "v(slb14)", "v(xrowb.ml)", "v(pinb)"]
 
 
 def read_waves(path):
@@ -231,12 +231,12 @@ def search_waves(png):
     t = w["time"]
     tclk = modelfit.crossing(t, w["v(clk)"], half, "rise", what="v(clk)")
     cross = {n: modelfit.crossing(t, w[n], half, "rise", what=n)
-             for n in ("v(sl15)", "v(slb14)", "v(missa)", "v(missb)")}
+             for n in ("v(sl15)", "v(slb14)", "v(pina)", "v(pinb)")}
     cross.update({n: modelfit.crossing(t, w[n], half, "fall", after=tclk, what=n)
                   for n in ("v(xrowa.ml)", "v(xrowb.ml)")})
     d = {k: (v - tclk) * 1e9 for k, v in cross.items()}
-    for k, name in (("v(sl15)", "t_sl_x_ns"), ("v(missa)", "t_miss_x_ns"),
-                    ("v(slb14)", "t_sl_y_ns"), ("v(missb)", "t_miss_y_ns")):
+    for k, name in (("v(sl15)", "t_sl_x_ns"), ("v(pina)", "t_miss_x_ns"),
+                    ("v(slb14)", "t_sl_y_ns"), ("v(pinb)", "t_miss_y_ns")):
         if abs(d[k] - fig_[name]) > AGREE_NS:
             raise PlotError(f"{k}: 50% at {d[k]:.4f} ns here, the bench's {name} = {fig_[name]}")
     ns = [(x - tclk) * 1e9 for x in t]
@@ -248,9 +248,9 @@ def search_waves(png):
          ("t_sl_x_ns", "v(sl15)", "CLK to SL15")),
         ("matchline", [("v(xrowa.ml)", "row A's ML", "tab:green"),
                        ("v(xrowb.ml)", "row B's ML", None)], None),
-        ("MISS", [("v(missa)", "MISS of row A", "tab:red"),
-                  ("v(missb)", "MISS of row B", None)],
-         ("t_miss_x_ns", "v(missa)", "search delay, CLK to MISS")),
+        ("MISS", [("v(pina)", "MISS of row A", "tab:red"),
+                  ("v(pinb)", "MISS of row B", None)],
+         ("t_miss_x_ns", "v(pina)", "search delay, CLK to MISS")),
     ]
     fig, axes = plt.subplots(len(panels), 1, sharex=True, figsize=(8, 8.6), dpi=DPI)
     for ax, (ylabel, traces, mark) in zip(axes, panels):

@@ -31,13 +31,20 @@ circuit), **extracted** (the drawn core alone), or **model** (the real-number mo
 | WD[15:0], WM[15:0] | in | write data and mask (WM = 1: don't care) |
 | K[15:0], KM[15:0] | in | search key and key mask (KM = 1: this bit matches anything) |
 | RD[15:0], RM[15:0] | out | read data and mask; change only after the CLK fall that ends a read, held until the next read |
-| MISS[15:0] | out | per-row miss flag of the last search (1 = miss); changes only during a search's evaluate, held through the low phase and through read, write and idle cycles |
+| MISS[15:0] | out | per-row miss flag of the last search (1 = miss); rises (a miss) from the matchline's fall, falls (a match after a miss) only at the deadline MLD; changes at most once a search for every row faster than MLD; held through the low phase and through read, write and idle cycles |
 
-Loads as simulated: each output drives one standard-cell input (sg13g2_inv_1 on RD and RM,
-sg13g2_dfrbpq_1 on MISS in the whole-macro benches; sg13g2_buf_1 and about 5 fF of wire on MISS
-in the row benches); each input is driven by a sg13g2_buf_1 from a source with 100 ps edges.
-Each input pin is a latch input (one `dlat`: 0.30 um P and 0.20 um N of gate); CLK enters one
-sg13g2_inv_1 in `ctrl`.
+Outputs: each RD, RM and MISS pin is driven by a kit `sg13g2_buf_2` inside the macro (RD and RM
+from the column periphery, MISS from the row's `mlsa`), with 5 fF of the macro's own wire to its
+edge. Loads as run: one standard-cell input on each output (`sg13g2_inv_1` on RD and RM,
+`sg13g2_dfrbpq_1` on MISS in the whole-macro benches; `sg13g2_buf_1` on MISS in the row benches).
+Maximum load for the timing below: 50 fF on a pin beyond its own wire. That figure is not a run:
+it is the kit's slow Liberty for `sg13g2_buf_2` (1.08 V, 125 C), 2.4 ps/fF rising and 2.2 ps/fF
+falling, so 50 fF adds at most 0.12 ns to every output time in the tables below; the Liberty
+allows the cell 0.6 pF.
+
+Inputs: each is driven in every bench by a `sg13g2_buf_1` from a source with 100 ps edges. Each
+input pin is a latch input (one `dlat`: 0.30 um P and 0.20 um N of gate) and, for WE, RE and SE,
+one or two gates of `ctrl`; CLK enters one `sg13g2_inv_1` in `ctrl`.
 
 ## Operation
 
@@ -45,7 +52,7 @@ sg13g2_inv_1 in `ctrl`.
 |---|---|---|---|
 | write (WE) | input latches close | wordline A and the write drivers on; the row takes (X, Y) = (NOR(WD, WM), NOR(not WD, WM)) | wordline and drivers off |
 | read (RE) | input latches close | wordline A on; the bitline split grows | the read sense amplifiers fire; RD = Y, RM = XNOR(X, Y) follow |
-| search (SE) | input latches close, matchline precharge off, MISS latches open | SL = K and not KM, SLB = not K and not KM; a missing row's matchline falls and its MISS rises | searchlines off, MISS latches close |
+| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM; a missing row's matchline falls and its MISS rises; at the deadline MLD (five `mldly` stages after the replica searchline rises) the match side opens and a row whose matchline held gets MISS = 0 | searchlines off, both sides of the MISS latches close |
 | idle | input latches close | nothing | nothing |
 
 After each CLK fall the sequencer sets PRE (matchline and bitline precharge on, input latches
@@ -64,23 +71,26 @@ wrapper keeps a valid bit per row (below).
 ## Pin timing
 
 Block runs of the macro's own blocks (**transistors**; the search path with the extracted core)
-at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), the typical corner, and
-the fast corner ff 1.32 V 85 C for the earliest output change. Times from the CLK pin at vdd/2 to
-the signal at vdd/2. The limit column is what a user designs to: the worst run with margin.
+at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), the typical corner, and the
+fast corner ff 1.32 V at 85 and -20 C for the earliest output changes. Times from the CLK pin at
+vdd/2 to the signal at vdd/2, outputs loaded as above. The limit column is what a user designs
+to: the worst run with margin.
 
-| Parameter | Limit | ss -20 C | ss 85 C | tt | ff 85 C | Run (bench) |
-|---|---|---|---|---|---|---|
-| setup of A, WD, WM, K, KM to CLK rise | min 0.5 ns | -0.24 ns | -0.23 ns | -0.15 ns | - | timing (t_input, K through a real sldrv) |
-| hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.25 ns | 0.25 ns | 0.17 ns | - | timing (t_input) |
-| setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.03 ns | -0.02 ns | -0.02 ns | - | timing (t_input, SE through ctrl) |
-| hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.49 ns | 0.48 ns | 0.31 ns | - | timing (t_input) |
-| CLK rise to MISS valid (single-bit miss, the farthest cell) | max 4.0 ns (specification) | 3.01 ns | 2.94 ns | 1.74 ns | - | CI (search_delay; at tt the model bench's own search deck, the same circuit) |
-| the same, worst of 30 mismatch samples | max 4.0 ns | 3.25 ns | - | - | - | CI (search_delay_mismatch) |
-| MISS unchanged after a search's CLK rise: CLK to MLE at vdd/2 (the MISS latch opens), a lower bound | min 0.15 ns | 0.44 ns | 0.44 ns | 0.28 ns | 0.20 ns | model bench's block run, T_MLE (tt: CI; ss: sweep; ff: sim) |
-| CLK fall to RD, RM valid | max 2.0 ns | 1.04 ns | 1.02 ns | 0.63 ns | 0.44 ns | timing (t_read) |
-| RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.44 ns (at vdd/2) | timing (t_read) |
-| CLK high time | min 4.0 ns | 2.62 ns (search), 1.21 ns (read, write) | 2.55 ns, 1.21 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
-| CLK low time | min 5.0 ns | 1.76 ns (search), 3.62 ns (read, write) | 1.91 ns, 3.54 ns | 2.21 ns (read, write) | 1.61 ns (read, write) | timing (t_read, t_search) |
+| Parameter | Limit | ss -20 C | ss 85 C | tt | ff 85 C | ff -20 C | Run (bench) |
+|---|---|---|---|---|---|---|---|
+| setup of A, WD, WM, K, KM to CLK rise | min 0.5 ns | -0.33 ns | -0.33 ns | -0.21 ns | - | - | timing (t_input, K through a real sldrv) |
+| hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.36 ns | 0.35 ns | 0.23 ns | - | - | timing (t_input) |
+| setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.02 ns | -0.01 ns | -0.01 ns | - | - | timing (t_input, SE through ctrl) |
+| hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.48 ns | 0.47 ns | 0.30 ns | - | - | timing (t_input) |
+| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 3.05 ns | 2.98 ns | 1.76 ns | 1.21 ns | 1.14 ns | CI (search_delay; tt: the model bench's search deck); ff: sim search_delay |
+| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.31 ns | 3.39 ns | 2.03 ns | 1.47 ns | 1.35 ns | CI (search_delay); ff: sim search_delay |
+| the same two, worst of 30 mismatch samples | max 4.0 ns | 3.20 ns (the miss), 3.40 ns (the match) | 3.47 ns (the match; the miss is held at -20 C only) | - | - | - | CI (search_delay_mismatch, search_match_mismatch) |
+| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.31 ns | 3.39 ns | - | 1.47 ns | 1.35 ns | as above |
+| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.54 ns | 0.51 ns | sim search_delay (`t_sl_x_ns`) |
+| CLK fall to RD, RM valid | max 2.0 ns | 1.17 ns | 1.15 ns | 0.71 ns | 0.50 ns | 0.47 ns | timing (t_read) |
+| RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.43 ns | 0.40 ns | timing (t_read, `t_rd_min_ns`) |
+| CLK high time | min 4.0 ns | 2.76 ns (search), 1.28 ns (read, write) | 2.83 ns, 1.28 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
+| CLK low time | min 5.0 ns | 1.91 ns (search), 3.99 ns (read, write) | 1.98 ns, 3.91 ns | 2.43 ns (read, write) | 1.69 ns (read, write) | 1.61 ns (read, write) | timing (t_search, t_read) |
 
 How each was taken:
 - **Setup and hold** (t_input): the input switches once, d after the CLK edge, in both
@@ -92,16 +102,27 @@ How each was taken:
   LE, which follows CLK through ctrl. A, WD, WM and KM share K's latch and clocking (a `dlat` on
   LE with the block's own LEB inverter); WE and RE share SE's (ctrl's latches). Their own lines
   (wordline, write drivers) are used later than SL and SLEN and were not run.
-- **CLK rise to MISS**: the search_delay bench (the row's single-bit miss in cell 15, the farthest
-  from mlsa, on both the X and the Y path, each searchline loaded by 16 rows in their heaviest
-  state; extracted core).
+- **CLK rise to MISS** (search_delay): row A misses in cell 15, the farthest from `mlsa`, on the X
+  path and row B in cell 15 on the Y path, both from a match before (MISS rising); row C matches
+  after a miss (MISS falling at the deadline); each searchline loaded by 16 rows in their heaviest
+  state, the matchline with its couplings; extracted core. The deadline MLD comes 2.94 ns after
+  CLK at ss -20 C and 3.03 ns at 85 C, after the slowest nominal single-bit miss has tripped its
+  sense node.
+- **A slow row may dip**: a row whose matchline is still above the sense trip when MLD opens the
+  latch's match side reads as a match from then until its matchline falls, then rises to a miss.
+  At the nominal slow corner no row is that slow (`miss_hold`: a repeated miss on the slowest
+  stack stays above 0.9 vdd from CLK rise to the next rise, every corner, CI). In 30 mismatch
+  samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`) the repeated miss stayed within
+  0.03 mV of vdd in every sample: none dipped. A row slower than those would dip for as long as
+  its matchline takes past MLD. Sample MISS at CLK fall, as the wrapper does, and no dip reaches
+  the host.
 - **Shortest high and low times** (t_search: two searches whose missing rows swap, MISS sampled
   0.1 ns before each next rise; t_read: write, read, write, read on one column under the real ctrl
-  and dec4to16; bisection, 7 steps). The limits cover the search delay's 4.0 ns and the read's
-  bitline precharge and sense amplifiers with margin; the cycle as run everywhere else is 20 ns
-  at 50% duty.
+  and dec4to16; bisection, 7 steps). The limits cover the search's 4.0 ns and the read's bitline
+  precharge and sense amplifiers with margin; the cycle as run everywhere else is 20 ns at 50%
+  duty.
 - **CLK fall to RD and RM** (t_read): the later of RD rising, RM falling (read 1) and RD falling
-  (read 2), with 10 ns phases.
+  (read 2), with 10 ns phases; `t_rd_min_ns` is the earliest of them, at the pins.
 
 For a wrapper: launch every input on CLK fall (it then has half a cycle of setup and of hold),
 capture MISS on CLK fall, qualified by the held SE, and RD/RM on the next CLK rise. That is what
@@ -110,19 +131,18 @@ capture MISS on CLK fall, qualified by the held SE, and RD/RM on the next CLK ri
 
 ## The specification's rows
 
-From the CI run named in the README's Results (on a fresh clone of e8489ac, 2026-12-25); "sim"
-where named.
+From the CI run named in the README's Results (on a fresh clone of 2b499af, 2026-12-25).
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
 | function_tt: pattern errors (16 writes, 17 reads, 6 searches, every change of operation) | 0 | 0 of 768 checks | tt | transistors | CI |
 | function: the same | 0 | 0 of 768 at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | transistors | CI |
-| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 3.01 ns (-20 C), 2.94 ns (85 C) | ss 1.08 V | transistors | CI |
+| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 3.05 ns (-20 C), 2.98 ns (85 C) | ss 1.08 V | transistors | CI |
 | hold_snm: mean - 3 sigma, 30 samples | min 120 mV | 350.6 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
-| ml_droop: matching row, 10 ns evaluate | max 150 mV | 21.6 mV | ff_hot | transistors | CI |
-| search_energy | max 4.0 pJ | 3.78 pJ | tt | transistors | CI |
+| ml_droop: matching row, 10 ns evaluate | max 150 mV | 42.4 mV | ff_hot | transistors | CI |
+| search_energy | max 4.0 pJ | 3.39 pJ | tt | transistors | CI |
 | standby_leakage: into VDDA, clock parked low | max 1.5 uA | 0.945 uA | ff_hot | transistors | CI |
-| model_delay: model against transistors | max 15% | 2.49% (model 1.699 ns, transistors 1.742 ns) | tt | model | CI |
+| model_delay: model against transistors | max 15% | 4.08% (model 1.690 ns, transistors 1.762 ns) | tt | model | CI |
 | hold_snm_0v9 (stretch) | min 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V | schematic | CI |
 | read_snm (stretch) | min 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
@@ -132,26 +152,40 @@ where named.
 | flow setup / hold slack, fast corner, 5% derate | min 0 ns | 5.34 / 0.12 ns | kit fast Liberty | flow | CI |
 
 The project's own rows (same run): write_margin 225.4 mV (mean - 3 sigma, sf_cold, schematic);
-colio_function 0 errors at every corner and in 30 mismatch samples at sf_cold (schematic);
-miss_hold 0 errors at every corner; search_delay_mismatch 3.25 ns worst of 30 samples;
-ml_droop_mismatch 24.4 mV worst of 30 samples; dec_function 0 errors at every corner; and, on the
-drawn core alone (`signoff/tcam_row4.toml`), ml_discharge 0.76 ns worst (ss_cold), 0 DRC errors,
-LVS match (extracted).
+colio_function 0 errors at every corner and in 30 mismatch samples at sf_cold (the column under the
+real `ctrl` and decoder); miss_hold 0 errors at every corner; search_delay_mismatch 3.20 ns worst
+of 30 samples (-20 C); search_match_mismatch 3.40 ns (-20 C) and 3.47 ns (85 C) worst of 30
+samples each; ml_droop_mismatch 44.2 mV worst of 30 samples; dec_function 0 errors at every
+corner; and, on the drawn core alone (`signoff/tcam_row4.toml`), ml_discharge 0.76 ns worst
+(ss_cold), 0 DRC errors, LVS match (extracted).
 
 ## Energy and leakage
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
-| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted | 3.78 pJ (1.13 pJ of it from VDDA; the key's toggling 0.27 pJ) | tt | transistors | CI (energy) |
-| energy per write: every cell of the row turns over | 2.83 pJ | tt | transistors | timing (energy_rw) |
-| energy per read: a row of eight 1s and eight 0s | 3.42 pJ | tt | transistors | timing (energy_rw) |
-| energy per idle cycle (clock running) | 0.64 pJ | tt | transistors | timing (energy_rw) |
+| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.39 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
+| energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw) |
+| energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw) |
+| energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw) |
 | standby leakage into VDDA, clock parked low | 0.945 uA, of it 0.060 uA (6.4%) gate tunnelling of the array's devices (their standby bias, outside the macro) | ff_hot | transistors | CI (leakage) |
 
+Where a search's energy goes (the same run; each group of the periphery has a supply of its own
+in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
+
+| Part | Energy | What it holds |
+|---|---|---|
+| searchlines | 1.006 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
+| matchlines | 1.376 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
+| control and clock | 0.836 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD and DSHORT chains, the control lines' drivers and wire |
+| input latches | 0.166 pJ | the `dlat` of K, KM (the only latches that a search opens) and of A, WD, WM where their enables run |
+| column periphery | 0.003 pJ | `colio`, the decoder and the RD/RM buffers (idle on a search) |
+| the key toggling | 0.231 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
+
 Each energy is from VDD and VDDA, from one CLK rise to the next, so the precharge after the
-evaluate is counted. At 20 ns a cycle, a search every cycle is 189 uW at tt. Energy per search
-was over 4 pJ at 1.32 V in the corner crossings run (4.26 and 4.69 pJ at ff, on the circuit
-before the core was drawn); the specification's energy row is at typical.
+evaluate is counted; gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling (Design
+failures 37). At 20 ns a cycle, a search every cycle is 169 uW at tt. Energy per search was over
+4 pJ at 1.32 V in the corner crossings run (4.26 and 4.69 pJ at ff, on the circuit before the core
+was drawn and before every line had its wire); the specification's energy row is at typical.
 
 ## Area
 
@@ -181,16 +215,16 @@ The hold and read butterflies of one `sram6t` at tt, 1.08 V, 27 C, nominal (no m
 ![One search at ss_cold](plots/search_waveforms_ss_cold.png)
 
 One search at ss_cold, 1.08 V, -20 C, nominal, **transistors** (extracted core): CLK at the pin,
-the searchline into the missing cell, the matchline, MISS; CLK to SL 1.325 ns, search delay
-3.011 ns. Generator: `tools/plots.py`, from the search_delay bench
+the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 1.243 ns, search
+delay 3.054 ns. Generator: `tools/plots.py`, from the search_delay bench
 (`signoff sim signoff/tcam.toml search_delay --corner ss_cold --samples 0`).
 
 ![Search delay against supply and temperature](plots/model_delay_vs_vt.png)
 
 Search delay (a single-bit miss) from the model over 1.08 to 1.32 V and -20 to 85 C, its
-parameters extracted at ss_cold (sweep, model bench runs at tt, ss_cold and ss_cold 85 C with the
-two-step MISS latch). At the slow corner the model gives 3.005 ns (-20 C) and 3.052 ns (85 C)
-against the transistors' 3.141 and 3.067 ns.
+parameters extracted at ss_cold (sweep, model bench runs at tt, ss_cold and ss_cold 85 C). At the
+slow corner the model gives 2.915 ns (-20 C) and 2.961 ns (85 C) against the transistors' 3.054
+and 2.981 ns (the Model sweep document).
 
 ![Wrapper logic after the stock flow](plots/flow_layout.png)
 
@@ -222,10 +256,15 @@ OpenROAD flow.
 - The macro is drawn only in its core (four cells of a row with `mlpre` and `mlsa`); the rest is
   schematic with wire estimated from that drawing. No wire resistance, antenna or density check
   on the core.
-- The pattern takes 61% of its former Newton iterations, not the half that was aimed at (pending
-  list).
-- The planted stack-order fault is not caught on the drawn core (126.5 mV of droop under the
-  150 mV limit; pending list).
+- The pattern runs on gear and takes 39,196 Newton iterations at tt, over the half of its former
+  41,000 that was aimed at; the trapezoidal rule stopped at ss_cold on every sequence tried
+  (Design failures 43). CI then takes 236 CPU-minutes, over the 180 aimed at (pending list,
+  README).
+- The planted fault that makes MLE from the held SE alone is not caught: the two-step latch's
+  miss side sets MISS only while a matchline is low, which happens only in the evaluate (pending
+  list). The planted stack-order fault is caught by 0.2 mV (150.2 mV of droop against 150 mV).
+- The corner crossings were not run again on this circuit (the Corner crossings document gives
+  the last run, on the circuit before the core was drawn).
 - Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch;
   the setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with
   K and SE, not run on their own lines.
@@ -233,5 +272,5 @@ OpenROAD flow.
   outside the macro (each group's gates on a source of its own), not inside the macro, and leaves
   out the storage-gated compare devices whose node is 1 (gate, drain and source near vdd).
 - Sense-amplifier offsets are untrimmed; the read path's margin is the bitline split (816 mV at
-  ss_cold in the pattern) against an offset estimated at 55 mV (3 sigma) from the kit's A_Vt.
+  ss_cold in the pattern, CI) against an offset estimated at 55 mV (3 sigma) from the kit's A_Vt.
 - Noise: no noise analysis was run (ngspice's devices are silent in transient).

@@ -224,6 +224,27 @@ simulations unless named otherwise.
    (0.2 fF each). With those couplings in `tcam_row16`, droop at ff_hot rose from 21.6 to 42.8 mV
    and the planted stack-order fault from 126.5 to 150.3 mV, over the 150 mV of `ml_droop` by a
    hair (sim droop, ff_hot).
+43. **The pattern stopped at ss_cold on every sequence** (Design review, R11): on the circuit of
+   entries 36 to 42 the pattern's trapezoidal rule (xmu 0.45, KLU) stopped with "timestep too
+   small" at 21.53 ns at ss_cold on the committed sequence and on three others from the deck
+   writer (`tools/benches.py --pattern-seed 7`, 11 and 42); at ff_hot the three ran through with
+   errors 0 (sim pattern, outside CI). Every stop came 1.3 to 1.8 ns after a CLK fall, as `ctrl`'s
+   SET gate takes the end of DSHORT and the PRE latch sets; Newton then failed at every step down
+   to 2.5e-21 s (1,313 iterations at the last point), and the nodes named were the bench's input
+   pins or buffers. Tried on the failing decks (runs to 24 or 130 ns, some whole): abstol 0.1 nA,
+   vntol 10 and 100 uV, chgtol 0.1 fC, itl4 100, rshunt 1e12, xmu 0.4, 0.3 and 0.2, pivrel 0.1,
+   Sparse in place of KLU, gear with trtol 15; in a copy of the circuit, a kit buffer squaring
+   DSHORT's end, a linear load in place of `mldly`'s gate capacitor, `mldly` without series
+   devices (their inner nodes swing 0.3 V past the rails), 8 fF of wire on every input pin, the
+   inputs driven straight from their sources, no capture flip-flops. Each moved the stop to
+   another PRE (21.4 to 321.7 ns) or to another sequence. A dump of every node at a stop showed
+   the trapezoidal rule's ringing (DSHORT's third stage swinging about 0 V by 20 mV a step) and no
+   node out of its range beyond those inner nodes. Gear with its default trtol ran the four
+   sequences whole at ss_cold and the committed one at tt with errors 0 of 768 (39,196 Newton
+   iterations at tt, 1.56 times the trapezoidal rule's 25,126), the three others at ff_hot with
+   errors 0 (sim), and the committed one at the five corners in CI (errors 0, 31 to 32 min a
+   corner). Fix: the pattern runs on gear with KLU. Its cost is listed as unmet
+   (`pattern_newton_iterations`), and CI's CPU time is given in the README.
 
 ## Model, wrapper, flow and datasheet runs
 

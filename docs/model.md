@@ -80,29 +80,27 @@ Miss (row A, X path; the Y path is within 0.01%):
 
 | Corner | t_sl_ns | i_stack_ua | c_ml_ff | v_trip_v | t_sa_ns | t_model_x_ns | t_spice_x_ns | miss_err_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.821 | 54.51 | 39.61 | 0.619 | 0.504 | 1.748 | 1.817 | 3.82 |
-| ss_cold, 1.08 V, -20 C | 1.330 | 29.96 | 40.55 | 0.552 | 0.960 | 3.005 | 3.141 | 4.34 |
-| ss_cold, 1.08 V, 85 C | 1.310 | 29.34 | 40.78 | 0.558 | 0.901 | 2.936 | 3.067 | 4.26 |
+| tt, 1.2 V, 27 C | 0.764 | 54.51 | 39.61 | 0.619 | 0.504 | 1.690 | 1.762 | 4.08 |
+| ss_cold, 1.08 V, -20 C | 1.241 | 29.96 | 40.55 | 0.552 | 0.960 | 2.915 | 3.054 | 4.57 |
+| ss_cold, 1.08 V, 85 C | 1.222 | 29.34 | 40.78 | 0.558 | 0.901 | 2.848 | 2.981 | 4.46 |
 
 Match (row C) and the row's figure:
 
 | Corner | t_mld_ns | t_latch_match_ns | t_spice_mld_ns | t_model_match_ns | t_spice_match_ns | match_err_pct | delay_err_pct |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.868 | 0.221 | 1.869 | 2.089 | 2.091 | 0.07 | 3.82 |
-| ss_cold, 1.08 V, -20 C | 3.028 | 0.366 | 3.029 | 3.395 | 3.397 | 0.06 | 4.34 |
-| ss_cold, 1.08 V, 85 C | 3.112 | 0.360 | 3.114 | 3.472 | 3.475 | 0.10 | 4.26 |
+| tt, 1.2 V, 27 C | 1.811 | 0.221 | 1.812 | 2.032 | 2.033 | 0.07 | 4.08 |
+| ss_cold, 1.08 V, -20 C | 2.940 | 0.366 | 2.941 | 3.307 | 3.309 | 0.07 | 4.57 |
+| ss_cold, 1.08 V, 85 C | 3.024 | 0.360 | 3.026 | 3.385 | 3.387 | 0.06 | 4.46 |
 
 Runs (model bench, the model against the schematic with the extracted core): `signoff sim
 signoff/tcam.toml model --corner tt -j 1`, and the same with `--corner ss_cold` and `--corner
-ss_cold --at temp=85` (the three runs of `make model-sweep`). The transistor delays equal the
-search_delay bench's at ss_cold (t_miss 3.14 and 3.07 ns, MLD 3.03 and 3.11 ns, t_match 3.40 and
-3.48 ns at -20 and 85 C). The match is the slower direction at all three points, and the model gets it
-within 0.1%, since T_MLD and T_LATCH_MATCH are measured on the same circuit that sets it. The
-miss is fast by 3.8 to 4.3%, all of it in the matchline term: at ss_cold -20 C the search's
-searchline (1.333 ns) and its trip to pin (0.959 ns) equal T_SL and T_SA, while its SL-to-trip
-time is 0.849 ns against the model's C_ML (VDD - V_TRP) / I_STK of 0.715 ns and the row's own
-0.749 ns (mlsa deck). The search's searchline rises slowly through the stack's threshold, and
-the stored 1 sags while its stack conducts.
+ss_cold --at temp=85` (the three runs of `make model-sweep`, on the circuit of CI at 2b499af). The
+transistor delays equal the search_delay bench's at ss_cold (t_miss 3.054 and 2.981 ns, MLD 2.941
+and 3.026 ns, t_match 3.309 and 3.387 ns at -20 and 85 C). The match is the slower direction at
+all three points, and the model gets it within 0.1%, since T_MLD and T_LATCH_MATCH are measured on
+the same circuit that sets it. The miss is fast by 4.1 to 4.6%, all of it in the matchline term:
+the search's searchline rises slowly through the stack's threshold, and the stored 1 sags while
+its stack conducts, which C_ML (VDD - V_TRP) / I_STK leaves out.
 
 ## Sweep (`make model-sweep`, outside CI)
 
@@ -112,20 +110,17 @@ the Model sweep document (generated) and its plot. The sweep times the miss.
 
 ![Search delay against supply and temperature, from the model](plots/model_delay_vs_vt.png)
 
-At the slow corner the model from the -20 C parameters gives a miss in 3.005 ns at -20 C and
-3.052 ns at 85 C (1.08 V), against the transistors' 3.141 and 3.067 ns (-4.3% and -0.5%), and a
-match in 3.395 and 3.437 ns against 3.397 and 3.475 ns (-0.1% and -1.1%). The deadline's chain
-slows by 2.8% from -20 to 85 C (3.029 to 3.114 ns) where the gate law gives 1.2%. The laws put
-the slowest miss at 1.08 V and 55..85 C, within 0.05 ns, while the transistors' miss is 0.07 ns
-faster hot than cold at 1.08 V (the sense inverter and latch on a slow matchline: T_SA 0.960 ns
-at -20 C, 0.901 ns at 85 C).
+At the slow corner the model from the -20 C parameters gives a miss in 2.915 ns at -20 C and
+2.961 ns at 85 C (1.08 V), against the transistors' 3.054 and 2.981 ns (-4.6% and -0.7%; the Model
+sweep document). The laws put the slowest miss at 1.08 V and 55 C, within 0.01 ns of 85 C, while
+the transistors' miss is 0.07 ns faster hot than cold at 1.08 V (the sense inverter and latch on
+a slow matchline: T_SA 0.960 ns at -20 C, 0.901 ns at 85 C).
 
 ## Planted fault `slb_driver_narrow`
 
 `tests/faults/slb_driver_narrow.patch`: the PMOS that pulls SLB up in `sldrv` drawn 0.16 um wide
 in place of 1.60 um. The model bench's block run times SL only, so the model keeps the SL timing
 on both paths, while its transistor search's Y path (through SLB14) slows. At tt the Y-path miss
-takes 2.293 ns against the model's 1.749 ns: delay_err_pct = 23.71, over the 15 of model_delay
-(run on a scratch copy with the patch applied: `signoff sim signoff/tcam.toml model --corner tt
--j 1`; err_x_pct 3.74 on the untouched X path, match_err_pct 0.08, since the deadline's chain
-starts from the replica's SL).
+takes 2.227 ns against the model's 1.692 ns: delay_err_pct = 24.03, over the 15 of model_delay
+(CI, the faults of the run at 2b499af); err_x_pct 3.92 on the untouched X path, match_err_pct
+0.08, since the deadline's chain starts from the replica's SL.
