@@ -37,8 +37,8 @@ in every bench that holds a row: "extracted core" means that core extracted and 
 row schematic, with their wire and matchline couplings estimated from that extraction (the Drawn
 core document). signoff's own table prints every row as "met on the schematic", since the rest of
 the macro is schematic. "CI" is the whole `signoff run` of `.ci/run` on a fresh clone of main at
-2b499af with an empty HOME, run on 2026-12-25; "sim" is one bench with
-`signoff sim signoff/tcam.toml BENCH`.
+2b499af with an empty HOME, run on 2026-12-25 (a second run at 886018f gave the same figures);
+"sim" is one bench with `signoff sim signoff/tcam.toml BENCH`.
 
 | Row | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|---|
@@ -77,13 +77,14 @@ match after a miss comes at the deadline MLD plus the latch: 3.31 ns (-20 C) and
 ss 1.08 V (`t_match_ns`); a miss from a match 3.05 and 2.98 ns. The datasheet gives every pin time,
 the write, read and idle energy and how long a slow row may dip.
 
-Cost: the whole of CI (`.ci/run` on a fresh clone of 2b499af, empty HOME, 8 cores; three other
-ngspice runs shared the machine in its last 6 minutes) took 36.8 min of wall time and 236
-CPU-minutes of user time, over the 180 aimed at; the five pattern corners took 159 CPU-minutes (31
-to 32 min a corner) of it. The pattern runs on gear, since the trapezoidal rule stopped at ss_cold
-on every sequence tried (Design failures 43), and takes 1.56 times its Newton iterations
-(`pattern_newton_iterations` in the pending list). On a 2-core machine that is about 118 minutes of
-wall time, by the CPU time; it was not run on one.
+Cost: the whole of CI (`.ci/run` on a fresh clone, empty HOME, 8 cores) took 36.8 min of wall time
+and 236 CPU-minutes of user time at 2b499af, and 38.4 min and 227 CPU-minutes at 886018f (documents
+only between them; other ngspice runs shared the machine during part of each), over the 180 aimed
+at; the five pattern corners take 159 to 168 CPU-minutes (31 to 34 min a corner) of it. The pattern
+runs on gear, since the trapezoidal rule stopped at ss_cold on every sequence tried and gear with a
+looser reltol stopped too (Design failures 43); it takes 1.56 times the trapezoidal rule's Newton
+iterations (`pattern_newton_iterations` in the pending list). On a 2-core machine that is about 115
+to 120 minutes of wall time, by the CPU time; it was not run on one.
 
 The corner crossings (`make crossings`, outside CI) were last run on the circuit before this
 one's wire, MISS latch and outputs (the Corner crossings document); they were not repeated here.

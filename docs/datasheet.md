@@ -258,7 +258,7 @@ OpenROAD flow.
   on the core.
 - The pattern runs on gear and takes 39,196 Newton iterations at tt, over the half of its former
   41,000 that was aimed at; the trapezoidal rule stopped at ss_cold on every sequence tried
-  (Design failures 43). CI then takes 236 CPU-minutes, over the 180 aimed at (pending list,
+  (Design failures 43). CI then takes 227 to 236 CPU-minutes, over the 180 aimed at (pending list,
   README).
 - The planted fault that makes MLE from the held SE alone is not caught: the two-step latch's
   miss side sets MISS only while a matchline is low, which happens only in the evaluate (pending

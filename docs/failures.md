@@ -243,7 +243,8 @@ simulations unless named otherwise.
    sequences whole at ss_cold and the committed one at tt with errors 0 of 768 (39,196 Newton
    iterations at tt, 1.56 times the trapezoidal rule's 25,126), the three others at ff_hot with
    errors 0 (sim), and the committed one at the five corners in CI (errors 0, 31 to 32 min a
-   corner). Fix: the pattern runs on gear with KLU. Its cost is listed as unmet
+   corner). Gear with reltol 2e-3, tried to bring the cost down, stopped at ss_cold on the
+   committed sequence (81.5 ns) and on seed 7 (161.5 ns). Fix: the pattern runs on gear with KLU. Its cost is listed as unmet
    (`pattern_newton_iterations`), and CI's CPU time is given in the README.
 
 ## Model, wrapper, flow and datasheet runs

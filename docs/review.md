@@ -60,12 +60,12 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | Finding | Fix in the design | Test or run | Result | State |
 |---|---|---|---|---|
 | R14 a replica-matchline strobe leaves too little delay margin | none built: no strobe opens the latch both ways; the miss side stays open from MLE, so a miss is taken as soon as the row's matchline falls | `search_delay` and its mismatch rows time both directions | a miss from a match 3.054 ns at -20 C and 2.981 ns at 85 C, a match from a miss 3.309 and 3.387 ns (ss 1.08 V, CI); 30 samples: the miss 3.198 ns worst, the match 3.396 ns (-20 C) and 3.474 ns (85 C) worst, 0.53 ns inside 4.0 ns (CI) | met |
-| R15 the repairs would push CI past 180 CPU-minutes | colio_rw at reltol 3e-4 (37% fewer points); energy at tmax 0.05 ns (6.1 CPU-minutes, not 10 ps); the pattern's method (R11) | CPU time of the whole CI on a fresh clone | 36.8 min wall and 236 CPU-minutes of user time on 8 cores (CI on a fresh clone of 2b499af); the five pattern corners 159 of them (31 to 32 min a corner on gear), the rest 77 | unmet: 56 CPU-minutes over, from the pattern's gear (R11, Design failures 43) |
+| R15 the repairs would push CI past 180 CPU-minutes | colio_rw at reltol 3e-4 (37% fewer points); energy at tmax 0.05 ns (6.1 CPU-minutes, not 10 ps); the pattern's method (R11) | CPU time of the whole CI on a fresh clone | 36.8 min wall and 236 CPU-minutes of user time on 8 cores (CI on a fresh clone of 2b499af; 38.4 min and 227 at 886018f); the five pattern corners 159 of them (31 to 32 min a corner on gear), the rest 77; gear with reltol 2e-3 stopped at ss_cold (Design failures 43) | unmet: 56 CPU-minutes over, from the pattern's gear (R11, Design failures 43) |
 | R16 the energy target of 3.4 pJ is out of reach of the listed measures | target 3.6 pJ at tt with every wire, reached by measured cuts (Design failures 36) | row `search_energy` and its breakdown | 3.387 pJ at tt (CI, energy) | met |
 | R19 sampling MISS at CLK fall costs the 4 ns row and the model's comparison | two-step latch (R7); the miss keeps its own delay, so `search_delay` and `model_delay` still measure the row | `model_delay` compares the miss and the match direction (`miss_err_pct`, `match_err_pct`); planted `slb_driver_narrow` | delay_err_pct 4.08 (model 1.690 ns, transistors 1.762 ns, the miss); match_err_pct 0.07 (model 2.032 ns, transistors 2.033 ns) (CI, tt) | met |
 | R20 the match direction is the slowest output and nothing times it | MLD placed after the slowest nominal single-bit miss's sense trip at ss 1.08 V -20 C | `search_delay` prints `t_match_ns` (row C, a match from a miss); project row `search_match_mismatch` (at most 4.0 ns, ss_cold at -20 and 85 C, 30 samples) | 3.396 ns worst at -20 C (mean 3.315, sigma 0.039) and 3.474 ns at 85 C (mean 3.392, sigma 0.038), 30 samples each (CI) | met |
 | R21 `miss_hold` cannot see a dip inside the evaluate | the bench (R7): four rows, both start states, from CLK rise to the next rise, the slowest nominal miss with the heaviest searchline load | project row `miss_hold` at every corner; planted `mld_tied_to_mle.patch` | errors 0 at each corner; the patch tying MLD to MLE fails it at each corner with errors 1 (CI) | met |
-| R22 an MLD that is ungated or closes late clears every MISS | MLD = NAND(MLE's own AND of CLK and the held SE, the chain's end): it closes with CLK, and its chain moves only on searches (it starts from the replica searchline) | `miss_hold` (a repeated miss held through the low phase and the next cycle); planted `mle_ungated.patch` | miss_hold errors 0 at every corner (CI); `mle_ungated` not caught (errors 0 at tt, ss_cold, ff_hot, sf_cold, sim): the latch's miss side sets MISS only while a matchline is low, and MLD still closes on its chain (Design failures 40) | met; the fault is a listed miss (`mle_ungated`) |
+| R22 an MLD that is ungated or closes late clears every MISS | MLD = NAND(MLE's own AND of CLK and the held SE, the chain's end): it closes with CLK, and its chain moves only on searches (it starts from the replica searchline) | `miss_hold` (a repeated miss held through the low phase and the next cycle); planted `mle_ungated.patch` | miss_hold errors 0 at every corner (CI); `mle_ungated` not caught (errors 0 at each of the five corners, CI faults): the latch's miss side sets MISS only while a matchline is low, and MLD still closes on its chain (Design failures 40) | met; the fault is a listed miss (`mle_ungated`) |
 | R23 the new line costs energy | two lines to the rows, MLE and MLDB (MLEB retired); the MLD chain of `mldly` stages (about a fifth of a kit delay cell's energy) | row `search_energy`; a run with a zero-volt source on each group of `ctrl` | MLD chain of kit delay cells 0.299 pJ a search, of `mldly` stages control fell by 0.19 pJ (3.915 to 3.716 pJ, sim energy, tt, 0.25 ns step, Design failures 36) | met |
 
 ## Corner crossings
