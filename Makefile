@@ -42,7 +42,7 @@ logic:
 	sh benches/logic/run.sh
 
 lint:
-	verilator --lint-only -Wall rtl/tcam_wrap.sv
+	verilator --lint-only -Wall rtl/tcam_wrap.sv rtl/tcam_march.sv
 
 netlists:
 	$(PYTHON) tools/netlists.py

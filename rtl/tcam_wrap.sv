@@ -1,77 +1,11 @@
 // tcam_wrap: synchronous wrapper of the tcam16x16 hard macro (16 entries x 16 bits, ternary).
 //
-// The top of the wrapper logic, without the macro: the macro's pins are ports of this module
-// (upper-case names, as the macro's own pins), and the macro sits beside it. Both take the same
-// bench clock on `clk` / CLK (20 ns cycle, 50% duty): CLK low precharges, CLK high evaluates.
-// Architecture, Timing and Later parts.
-//
-// Ports
-//   clk            in   the bench clock, the macro's CLK
-//   rst_n          in   reset, low active; asserts asynchronously, released through two flops
-//                       clocked at CLK fall (only their reset pins see rst_n)
-//   -- host command port: one command a cycle, sampled at CLK fall
-//   cmd_op[2:0]    in   0 NOP, 1 WRITE, 2 READ, 3 SEARCH, 4 INVAL (one row), 5 INVAL_ALL,
-//                       6 WAKE_CLR, 7 reserved (taken as NOP)
-//   cmd_addr[3:0]  in   row of WRITE, READ and INVAL
-//   cmd_data[15:0] in   WRITE data
-//   cmd_mask[15:0] in   WRITE mask, 1 = don't care
-//   cmd_key[15:0]  in   SEARCH key
-//   cmd_kmask[15:0] in  SEARCH key mask, 1 = this bit matches anything
-//   -- host results: registered at CLK rise, 1.5 cycles after the command's sampling fall
-//   srch_valid     out  1 for one cycle: srch_hit and srch_index are the result of a new search
-//   srch_hit       out  the last search matched a valid row; held until the next search
-//   srch_index[3:0] out the lowest valid matching row of the last search (0 without a hit); held
-//   wake           out  set by a search with a hit, cleared by WAKE_CLR or reset (a level for a
-//                       sleeping host)
-//   rd_valid       out  1 for one cycle: rd_data and rd_mask are the result of a new read
-//   rd_data[15:0]  out  data of the row read (a don't-care bit reads 0); held until the next read
-//   rd_mask[15:0]  out  mask of the row read (1 = don't care); held until the next read
-//   -- to the macro: launched at CLK fall, held through the next rise (its input latches close there)
-//   WE, RE, SE     out  one-hot operation of the next evaluate, none = idle
-//   A[3:0]         out  row address (held from the last WRITE or READ)
-//   WD[15:0], WM[15:0] out write data and mask (held from the last WRITE)
-//   K[15:0], KM[15:0]  out search key and key mask (held from the last SEARCH)
-//   -- from the macro
-//   RD[15:0], RM[15:0] in read data and mask, valid t_SA after the CLK fall that ends a read;
-//                       captured at the next CLK rise
-//   MISS[15:0]     in   per-row miss of the last search, valid t_search after CLK rise, held by
-//                       the macro through the low phase; captured at CLK fall, only at the end of
-//                       a cycle whose held SE is 1
-//
-// Pipeline (f = CLK fall, r = CLK rise; the command sampled at f0)
-//   f0  launch: WE/RE/SE, A, WD/WM, K/KM to the macro; the row's valid bit set (WRITE) or cleared
-//       (INVAL, INVAL_ALL) at once, so that later searches see it and earlier ones don't
-//   r1  the macro's input latches close; it writes, reads or searches in the high phase
-//   f1  a search cycle (held SE = 1): match := ~MISS & valid, the valid bits as they stand before
-//       any command sampled at this same fall; a read cycle: the read is marked done
-//   r2  results: srch_hit, srch_index from the captured match; rd_data, rd_mask from RD, RM
-//       (RD and RM have settled t_SA after f1); wake set by a hit or cleared by a WAKE_CLR
-// Results follow the command order: a search sees every earlier WRITE and INVAL, none later.
-//
-// Reset: asynchronous assertion, release synchronised to CLK fall by two flops. Asserting it
-// without a running clock must at once force the macro idle (WE = RE = SE = 0) and every valid bit
-// to 0, since at power-up the clock may start with the launch flops in any state and a stray WE
-// would write a row; an asynchronous release could free the flops on either side of an edge, so
-// it is synchronised. Every flop is reset, so every output is known from reset on. Commands
-// sampled at the first two CLK falls after rst_n rises are dropped (three, if rst_n rises too
-// close before a fall for the first synchroniser flop to take it).
-//
-// Timing at the macro's pins, for the flow (one clock, 20 ns; the macro's datasheet figures are
-// not written yet, so these are the Architecture's and the model's):
-//   WE RE SE A WD WM K KM  launched by flops on CLK fall; the macro's input latches close at the
-//                          next CLK rise: setup T_SU before and hold T_HD after that rise (0.3 ns
-//                          each in the model): output delay -max T_SU, -min -T_HD, to CLK rise
-//   MISS                   valid at most 4 ns after CLK rise (the specification's search delay),
-//                          held until the next search's rise; captured at CLK fall: input delay
-//                          -max 4.0, -min 0, from CLK rise
-//   RD RM                  valid t_SA after the CLK fall that ends a read (1 to 2 ns), held
-//                          until the next read's fall; captured at CLK rise: input delay -max 2.0,
-//                          -min 0, from CLK fall
-// Flops on CLK fall are flops on an inverted clock in the kit's library (it has no falling-edge
-// flop): synthesis puts one inverter on the clock.
-//
-// Entries are kept from matching until written: the macro's power-up contents are unknown, and a
-// row of don't cares would match every key (Architecture, Storage encoding).
+// The host gives one command a cycle at CLK fall; the wrapper launches the macro's inputs at that
+// fall, captures MISS at the fall that ends a search and RD/RM at the rise after a read, and keeps
+// a valid bit per row so that unwritten rows never match. Results go to the host at CLK rise, 1.5
+// cycles after the command, as the lowest valid matching row, a hit flag and a wake level. A
+// MARCH command hands the macro's pins to the march self-test (tcam_march) until it is done.
+// The Datasheet (Wrapper) gives the commands, pins and pin timing.
 
 module tcam_wrap (
   input  logic        clk,
@@ -91,6 +25,11 @@ module tcam_wrap (
   output logic        rd_valid,
   output logic [15:0] rd_data,
   output logic [15:0] rd_mask,
+  output logic        march_busy,
+  output logic        march_done,
+  output logic        march_pass,
+  output logic [3:0]  march_row,
+  output logic [3:0]  march_bit,
   // macro pins
   output logic        WE,
   output logic        RE,
@@ -111,9 +50,13 @@ module tcam_wrap (
   localparam logic [2:0] OP_INVAL    = 3'd4;
   localparam logic [2:0] OP_INVALALL = 3'd5;
   localparam logic [2:0] OP_WAKECLR  = 3'd6;
+  localparam logic [2:0] OP_MARCH    = 3'd7;
 
   // ---- reset: asynchronous assertion, release synchronised to CLK fall ------------------------
+  // The launch flops take this reset synchronously on purpose (R13): the host side acts at once.
+  /* verilator lint_off SYNCASYNCNET */
   logic rst_s1, rst_s2;
+  /* verilator lint_on SYNCASYNCNET */
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rst_s1 <= 1'b0;
@@ -125,21 +68,46 @@ module tcam_wrap (
   end
   wire rstn_i = rst_s2;
 
-  // ---- launch (CLK fall): the macro's inputs and the valid bits -----------------------------
-  logic [15:0] valid;
-  logic        wclr;          // a WAKE_CLR in this cycle
+  // ---- march self-test -----------------------------------------------------------------------
+  logic        m_we, m_re, m_se;
+  logic [3:0]  m_a;
+  logic [15:0] m_wd, m_wm, m_k, m_km;
+  wire         host = !march_busy;
 
-  always_ff @(negedge clk or negedge rstn_i) begin
+  tcam_march march (
+    .clk(clk), .rst_n(rstn_i), .start(host && cmd_op == OP_MARCH), .busy(march_busy),
+    .we(m_we), .re(m_re), .se(m_se), .a(m_a), .wd(m_wd), .wm(m_wm), .k(m_k), .km(m_km),
+    .RD(RD), .RM(RM), .MISS(MISS),
+    .done(march_done), .pass(march_pass), .fail_row(march_row), .fail_bit(march_bit));
+
+  // ---- launch (CLK fall): the macro's inputs --------------------------------------------------
+  // Reset reaches these flops only at CLK fall, never inside the macro's hold window after a rise.
+  logic by_march;             // the op launched at this fall is the march's
+
+  always_ff @(negedge clk) begin
     if (!rstn_i) begin
       WE <= 1'b0; RE <= 1'b0; SE <= 1'b0;
       A  <= '0;   WD <= '0;   WM <= '0;  K <= '0;  KM <= '0;
-      valid <= '0;
-      wclr  <= 1'b0;
+      by_march <= 1'b0;
+    end else if (march_busy) begin
+      WE <= m_we;
+      RE <= m_re;
+      SE <= m_se;
+      by_march <= 1'b1;
+      if (m_we || m_re) A <= m_a;
+      if (m_we) begin
+        WD <= m_wd;
+        WM <= m_wm;
+      end
+      if (m_se) begin
+        K  <= m_k;
+        KM <= m_km;
+      end
     end else begin
-      WE   <= (cmd_op == OP_WRITE);
-      RE   <= (cmd_op == OP_READ);
-      SE   <= (cmd_op == OP_SEARCH);
-      wclr <= (cmd_op == OP_WAKECLR);
+      WE <= (cmd_op == OP_WRITE);
+      RE <= (cmd_op == OP_READ);
+      SE <= (cmd_op == OP_SEARCH);
+      by_march <= 1'b0;
       if (cmd_op == OP_WRITE || cmd_op == OP_READ) A <= cmd_addr;
       if (cmd_op == OP_WRITE) begin
         WD <= cmd_data;
@@ -149,12 +117,28 @@ module tcam_wrap (
         K  <= cmd_key;
         KM <= cmd_kmask;
       end
-      case (cmd_op)
-        OP_WRITE:    valid[cmd_addr] <= 1'b1;
-        OP_INVAL:    valid[cmd_addr] <= 1'b0;
-        OP_INVALALL: valid <= '0;
-        default:     ;
-      endcase
+    end
+  end
+
+  // ---- valid bits (CLK fall) ---------------------------------------------------------------
+  logic [15:0] valid;
+  logic        wclr;          // a WAKE_CLR in this cycle
+
+  always_ff @(negedge clk or negedge rstn_i) begin
+    if (!rstn_i) begin
+      valid <= '0;
+      wclr  <= 1'b0;
+    end else begin
+      wclr <= host && (cmd_op == OP_WAKECLR);
+      if (host) begin
+        case (cmd_op)
+          OP_WRITE:    valid[cmd_addr] <= 1'b1;
+          OP_INVAL:    valid[cmd_addr] <= 1'b0;
+          OP_INVALALL,
+          OP_MARCH:    valid <= '0;
+          default:     ;
+        endcase
+      end
     end
   end
 
@@ -171,8 +155,9 @@ module tcam_wrap (
       match <= '0;
       done  <= DONE_NONE;
     end else begin
-      if (SE) match <= ~MISS & valid;
-      done <= SE ? DONE_SEARCH : RE ? DONE_READ : wclr ? DONE_WAKECLR : DONE_NONE;
+      if (SE && !by_march) match <= ~MISS & valid;
+      done <= by_march ? DONE_NONE :
+              SE ? DONE_SEARCH : RE ? DONE_READ : wclr ? DONE_WAKECLR : DONE_NONE;
     end
   end
 

@@ -10,7 +10,7 @@ set -u
 ROOT=$(pwd)
 DIR=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$DIR" || exit 1
-SRC="$ROOT/rtl/tcam_wrap.sv $ROOT/model/tcam16x16.sv"
+SRC="$ROOT/rtl/tcam_wrap.sv $ROOT/rtl/tcam_march.sv $ROOT/model/tcam16x16.sv"
 
 die() { echo "logic: $*" >&2; exit 1; }
 

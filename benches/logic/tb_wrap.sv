@@ -9,9 +9,11 @@
 // after each rise and each fall; an unknown counts as a failure.
 //
 // Also checked: WE, RE and SE one-hot or idle at every CLK rise; the macro's inputs change only
-// while CLK is low and are stable at least T_SETUP before each rise; every ordered pair of
-// commands (NOP, WRITE, READ, SEARCH, INVAL, INVAL_ALL, WAKE_CLR) issued back to back at least
-// once; at least MIN_CHECKS comparisons made. The run ends with
+// while CLK is low, reset included, and are stable at least T_SETUP before each rise; every
+// ordered pair of commands (NOP, WRITE, READ, SEARCH, INVAL, INVAL_ALL, WAKE_CLR) issued back to
+// back at least once; one march self-test, which must pass, ignore host commands and leave no row
+// valid; a reset 0.5 ns after the CLK rise of a write, which must complete the write; at least
+// MIN_CHECKS comparisons made. The run ends with
 //   failures = N
 // and a last line `tb_wrap done`; a run that stops before it has not passed.
 //
@@ -19,7 +21,7 @@
 // match every key: no hit, since no row is valid); directed writes, reads and searches (exact,
 // single-bit miss, don't cares, key mask, no match, several matches, priority, invalidate);
 // every back-to-back pair on one row; a reset in mid-run (valid bits cleared, contents kept);
-// NRAND random commands (fixed SEED).
+// a reset inside a write's hold window; the march; NRAND random commands (fixed SEED).
 `timescale 1ns / 1ps
 
 module tb_wrap;
@@ -31,11 +33,12 @@ module tb_wrap;
   localparam int  MIN_CHECKS = 20000;
 
   localparam logic [2:0] NOP = 3'd0, WRITE = 3'd1, READ = 3'd2, SEARCH = 3'd3, INVAL = 3'd4,
-                         INVALALL = 3'd5, WAKECLR = 3'd6, RESERVED = 3'd7;
+                         INVALALL = 3'd5, WAKECLR = 3'd6, MARCH = 3'd7;
+  localparam logic [15:0] MARCH_LAST = 16'hff00;  // every row's data after a march
   localparam int NOPS = 7;          // commands 0..6 in the pair coverage
 
   // ---- the design and the model ---------------------------------------------------------
-  logic        clk = 1'b0;
+  logic        clk = 1'b1;
   logic        rst_n;
   logic [2:0]  cmd_op;
   logic [3:0]  cmd_addr;
@@ -43,7 +46,9 @@ module tb_wrap;
   localparam int MODEL_POWERUP = POWERUP, MODEL_SEED = SEED;
   `include "harness.svh"
 
-  always #(TCK / 2) clk = ~clk;     // rises at 10 ns, 30 ns, ...
+  // The clock starts high, so that the reset's first CLK fall comes before the first rise: the
+  // macro's inputs leave their power-up state only at a fall.
+  always #(TCK / 2) clk = ~clk;     // falls at 10 ns, rises at 20 ns, ...
 
   // ---- counts ------------------------------------------------------------------------------
   int failures = 0;
@@ -171,6 +176,7 @@ module tb_wrap;
     known("srch_valid", srch_valid); known("srch_hit", srch_hit);
     known("srch_index", srch_index); known("wake", wake);
     known("rd_valid", rd_valid); known("rd_data", rd_data); known("rd_mask", rd_mask);
+    known("march", {march_busy, march_done, march_pass, march_row, march_bit});
     known("WE", WE); known("RE", RE); known("SE", SE); known("A", A);
     known("WD", WD); known("WM", WM); known("K", K); known("KM", KM);
   endtask
@@ -230,7 +236,7 @@ module tb_wrap;
   always @(WE, RE, SE, A, WD, WM, K, KM) begin
     t_change = $realtime;
     checks++;
-    if (clk !== 1'b0 && rst_n === 1'b1 && started)   // reset forces them at any time
+    if (clk !== 1'b0 && started)
       fail("macro input changed while CLK is high");
   end
   always @(posedge clk) begin
@@ -240,12 +246,12 @@ module tb_wrap;
   end
 
   // ---- reset: the host's reference of the outputs goes to the reset values at once -------
-  // asserted at once when now is set (at power-up, before the first CLK rise), else 1 ns after
-  // a CLK rise; held for n rises; released 1 ns after a rise
-  task automatic reset_for(input int n, input bit now = 1'b0);
+  // asserted at once when now is set (at power-up, before the first CLK fall), else delay ns
+  // after a CLK rise; held for n rises; released 1 ns after a rise
+  task automatic reset_for(input int n, input bit now = 1'b0, input real delay = 1.0);
     if (!now) begin
       @(posedge clk);
-      #1;
+      #(delay);
     end
     rst_n = 1'b0;
     started = 1'b1;
@@ -261,6 +267,50 @@ module tb_wrap;
     last_op = NOP;
     // the release reaches the flops at the second CLK fall; commands before it are lost
     @(posedge clk);
+  endtask
+
+  always @(mac.hold_bad) fail("the model reports a hold violation");
+
+  // ---- the march self-test -------------------------------------------------------------------
+  // Host commands while the march runs are ignored; no result is given for its own ops; every
+  // row holds MARCH_LAST after it, and none is valid.
+  localparam int MARCH_CYCLES = 4000;
+
+  task automatic drive(input logic [2:0] op, input logic [3:0] addr, input logic [15:0] value);
+    @(posedge clk);
+    #1;
+    cmd_op = op; cmd_addr = addr; cmd_data = value; cmd_mask = 16'h0000;
+    cmd_key = value; cmd_kmask = 16'h0000;
+  endtask
+
+  task automatic march_run();
+    int n;
+    issue(MARCH, 4'd0, rnd16(), rnd16(), rnd16(), rnd16());
+    r_valid = '0;
+    drive(WRITE, 4'd3, 16'h1234);
+    drive(SEARCH, 4'd0, 16'h1234);
+    drive(NOP, 4'd0, 16'h0000);
+    n = 0;
+    while (march_done !== 1'b1 && n < MARCH_CYCLES) begin
+      @(posedge clk);
+      n++;
+    end
+    #2;
+    checks++;
+    if (march_done !== 1'b1) fail($sformatf("the march not done in %0d cycles", MARCH_CYCLES));
+    checks++;
+    if (march_pass !== 1'b1)
+      fail($sformatf("the march failed on the fault-free model: row %0d bit %0d", march_row,
+                     march_bit));
+    for (int r = 0; r < 16; r++) begin
+      r_data[r] = MARCH_LAST; r_mask[r] = '0; r_written[r] = 1'b1;
+    end
+    last_op = NOP;
+    sr(16'h1234, 16'h0000);         // the WRITE during the march was not taken: no hit
+    sr(16'h0000, 16'hFFFF);
+    rd(4'd3);
+    rd(4'd12);
+    nop(2);
   endtask
 
   // ---- stimulus ------------------------------------------------------------------------------
@@ -322,7 +372,6 @@ module tb_wrap;
     sr(16'h0000, 16'hFFFF);         // every valid row: index 0, wake
     issue(INVALALL, 0, 0, 0, 0, 0);
     sr(16'h0000, 16'hFFFF);         // nothing valid
-    issue(RESERVED, 4'd2, 16'h1111, 16'h0000, 16'h1111, 16'h0000); // taken as NOP
     nop(2);
   endtask
 
@@ -374,7 +423,6 @@ module tb_wrap;
       end else if (u < 80) inv(4'(r));
       else if (u < 82) issue(INVALALL, 4'(r), rnd16(), rnd16(), rnd16(), rnd16());
       else if (u < 88) issue(WAKECLR, 4'(r), rnd16(), rnd16(), rnd16(), rnd16());
-      else if (u < 89) issue(RESERVED, 4'(r), rnd16(), rnd16(), rnd16(), rnd16());
       else nop(1);
     end
   endtask
@@ -393,7 +441,7 @@ module tb_wrap;
       r_written[r] = 1'b0; r_data[r] = '0; r_mask[r] = '0;
     end
     for (int i = 0; i < 4; i++) due[i] = '0;
-    // power-up: reset asserted before the first CLK rise, so that the macro never closes its
+    // power-up: reset asserted before the first CLK fall, so that the macro never closes its
     // latches on unknown WE, RE, SE (it would take them as a write to an unknown row)
     rst_n = 1'bx;
     #1;
@@ -406,6 +454,12 @@ module tb_wrap;
     sr(16'h0000, 16'hFFFF);         // every row holds an entry, none is valid: no hit
     rd(4'd0);
     nop(2);
+    // a reset 0.5 ns after the CLK rise of a write, inside the macro's hold window
+    wr(4'd6, 16'h3C5A, 16'h0000);
+    reset_for(2, 1'b0, 0.5);
+    rd(4'd6);
+    nop(2);
+    march_run();
     random_commands(NRAND);
     nop(4);
     // coverage
