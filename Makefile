@@ -11,7 +11,7 @@
 # make flow      the wrapper logic (rtl/) through the stock OpenROAD flow on ihp-sg13g2, with its
 #                sign-off timing at the slow and fast corners (flow/run.sh; FLOW_HOME set; about
 #                2 minutes on two threads; outputs under build/flow)
-# make flow-png  redraw docs/plots/flow_layout.png from the routed GDS of `make flow`
+# make flow-png  redraw doc/plots/flow_layout.png from the routed GDS of `make flow`
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
 #                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
 #                results under build/signoff/crossings)
@@ -20,8 +20,8 @@
 #                typical: block decks of characterisation/timing.toml, outside CI (about 72
 #                CPU-minutes; results under build/signoff/timing-*)
 # make model-sweep  the model's search delay over 1.08..1.32 V and -20..85 C, outside CI
-#                (docs/model_sweep.md, docs/plots/model_delay_vs_vt.png; about 1.5 CPU-minutes)
-# make plots     the datasheet's plots docs/plots/*.png (generated, committed): tools/plots.py runs
+#                (doc/model_sweep.md, doc/plots/model_delay_vs_vt.png; about 1.5 CPU-minutes)
+# make plots     the datasheet's plots doc/plots/*.png (generated, committed): tools/plots.py runs
 #                hold_snm, read_snm and search_delay once each (one core, under a minute) and draws
 #                them; needs matplotlib; outside CI
 
@@ -67,7 +67,7 @@ flow:
 	bash flow/run.sh
 
 flow-png:
-	$${PYTHON_EXE:-python3} flow/plot_layout.py build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds docs/plots/flow_layout.png
+	$${PYTHON_EXE:-python3} flow/plot_layout.py build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds doc/plots/flow_layout.png
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet =="
@@ -91,8 +91,8 @@ model-sweep: layout
 	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold --at temp=85 -j 1 \
 	  --out $(MODEL_SWEEP)/ss_cold_85
 	$(SIGNOFF) sim signoff/tcam.toml model --corner tt -j 1 --out $(MODEL_SWEEP)/tt
-	$(PYTHON) -m dun_tcam.modelsweep --table docs/model_sweep.md \
-	  --png docs/plots/model_delay_vs_vt.png \
+	$(PYTHON) -m dun_tcam.modelsweep --table doc/model_sweep.md \
+	  --png doc/plots/model_delay_vs_vt.png \
 	  $(MODEL_SWEEP)/ss_cold/spec/model/ss_cold/params.json \
 	  $(MODEL_SWEEP)/ss_cold_85/spec/model/*/params.json \
 	  $(MODEL_SWEEP)/tt/spec/model/tt/params.json

@@ -1,6 +1,6 @@
 """The model's search delay over the specification's supply and temperature ranges.
 
-    python3 -m dun_tcam.modelsweep --table docs/model_sweep.md --png docs/plots/model_delay_vs_vt.png \
+    python3 -m dun_tcam.modelsweep --table doc/model_sweep.md --png doc/plots/model_delay_vs_vt.png \
         BASE.json [OTHER.json ...]
 
 Each JSON file is the params.json that a run of the model bench (dun_tcam.modelbench) leaves in

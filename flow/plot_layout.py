@@ -1,7 +1,7 @@
-"""Generates docs/plots/flow_layout.png (committed) from the routed wrapper's GDS that the
+"""Generates doc/plots/flow_layout.png (committed) from the routed wrapper's GDS that the
 stock OpenROAD flow writes (flow/run.sh, build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds).
 
-    $PYTHON_EXE flow/plot_layout.py build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds docs/plots/flow_layout.png
+    $PYTHON_EXE flow/plot_layout.py build/flow/results/ihp-sg13g2/tcam_wrap/base/6_final.gds doc/plots/flow_layout.png
 
 Uses the klayout Python module and the kit's layer colours (sg13g2.lyp); shows Activ, GatPoly,
 Metal1 to Metal5 and TopMetal1 to TopMetal2 (the power ring and stripes). The picture is

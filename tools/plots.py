@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots of tcam16x16 into docs/plots/ (generated files, committed).
+"""Draws the datasheet's plots of tcam16x16 into doc/plots/ (generated files, committed).
 
     make plots                       the three runs below, then the PNGs (make layout first)
     python3 tools/plots.py           the same, once build/layout/tcam_row4.gds is there
@@ -37,7 +37,7 @@ sys.path.insert(0, str(ROOT))
 from dun_tcam import modelfit, snm  # noqa: E402
 
 CONFIG = "signoff/tcam.toml"
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 SNM_VDD = 1.08          # V, the SNM rows' supply (their `at`)
 SNM_CORNER = "tt"
 SEARCH_CORNER = "ss_cold"

@@ -83,5 +83,5 @@ with the kit's PSP models unless named otherwise; "CI" names the whole `signoff 
 | wrapper `rtl/tcam_wrap.sv`: launch on CLK fall, MISS capture qualified by the held SE, valid bits, priority encoder, wake | command bench `logic`: self-checking `tb_wrap` around the model (random and directed, every pair of commands back to back, multi-match, no match, never-written rows); rows `logic_bench`, `logic_reset` | failures 0, reset_unknowns 0 (CI) | met |
 | a logic fault | `tests/faults/miss_capture_ungated.patch` (MISS captured without the SE qualification) on `logic_bench`; `tests/faults/valid_no_reset.patch` on `logic_reset` | failures 968; reset_unknowns 481 (CI) | met |
 | the wrapper through the stock OpenROAD flow at slow and fast corners, 5% derate | command bench `flow` (`flow/run.sh`, ORFS on ihp-sg13g2, CORNERS = slow fast, OpenSTA per corner on the final ODB) | route_violations 0; setup / hold slack 4.43 / 0.29 ns slow, 5.34 / 0.12 ns fast (CI) | met |
-| datasheet | `docs/datasheet.md`: pins, pin timing from block runs, operation and encoding, every row, energy per search, read and write, leakage, area, plots, what is not done | written | met |
+| datasheet | `doc/datasheet.md`: pins, pin timing from block runs, operation and encoding, every row, energy per search, read and write, leakage, area, plots, what is not done | written | met |
 | march self-test | - | not built (a later part of the specification) | open (`march_selftest`) |
