@@ -6,53 +6,53 @@ sensor-event codes in it, with don't-care bits, and sleeps until a search key ma
 each row's MISS flag is low when its entry matches. One clock: CLK low precharges, CLK high
 evaluates. One operation a cycle: write, read, search or idle.
 
-Sources of the figures. Every figure names the run that made it and what it comes from:
-**transistors** (every block as sg13_lv transistors and kit standard cells, the drawn core
-`tcam_row4` as Magic's extraction of its layout, capacitance only, cells 4..15 of each row
-schematic with wire estimated from that extraction), **schematic** (no drawn block in the
-circuit), **extracted** (the drawn core alone), or **model** (the real-number model,
-`model/tcam16x16.sv`). Runs:
-- **CI**: the whole `signoff run signoff/tcam.toml` of `.ci/run` on a fresh clone (README,
-  Results, names the commit and date).
-- **sim**: one bench at one corner, `signoff sim signoff/tcam.toml BENCH --corner C`.
-- **timing**: `make timing`, block decks of `characterisation/timing.toml` (outside CI), one
-  `signoff sim` a bench and corner; results under `build/signoff/timing-BENCH-CORNER`.
-- **sweep**: `make model-sweep` (outside CI), the Model sweep document.
+Every figure names the run that made it and its source. **Transistors** means every block as
+sg13_lv transistors and kit standard cells, with the drawn core `tcam_row4` as Magic's extraction
+of its layout (capacitance only) and cells 4..15 of each row schematic, their wire estimated from
+that extraction. **Schematic** means that no drawn block is in the circuit, **extracted** the drawn
+core alone, and **model** the real-number model (`model/tcam16x16.sv`). The runs are:
+- **CI**, the whole `signoff run signoff/tcam.toml` of `.ci/run` on a fresh clone of 2b499af,
+  run on 2026-12-25.
+- **sim**, one bench at one corner (`signoff sim signoff/tcam.toml BENCH --corner C`).
+- **timing**, the block decks of `characterisation/timing.toml` run by `make timing` outside CI,
+  one `signoff sim` for each bench and corner, with results under
+  `build/signoff/timing-BENCH-CORNER`.
+- **sweep**, `make model-sweep` outside CI (the Model sweep document).
 
 ## Pins
 
 | Pin | Dir | Meaning |
 |---|---|---|
 | VDD, VSS | supply | periphery: decoder, drivers, sense amplifiers, control |
-| VDDA | supply | storage cells, bitline and matchline precharge, matchline keepers; equal to VDD, apart so that array leakage is one current |
+| VDDA | supply | storage cells, bitline and matchline precharge, matchline keepers (equal to VDD, kept apart so that array leakage is one current) |
 | CLK | in | low = precharge, high = evaluate |
-| WE, RE, SE | in | one-hot operation of the next evaluate (none = idle); two at once is illegal |
+| WE, RE, SE | in | one-hot operation of the next evaluate (none = idle). Two at once is illegal. |
 | A[3:0] | in | row of a write or read |
 | WD[15:0], WM[15:0] | in | write data and mask (WM = 1: don't care) |
 | K[15:0], KM[15:0] | in | search key and key mask (KM = 1: this bit matches anything) |
-| RD[15:0], RM[15:0] | out | read data and mask; change only after the CLK fall that ends a read, held until the next read |
-| MISS[15:0] | out | per-row miss flag of the last search (1 = miss); rises (a miss) from the matchline's fall, falls (a match after a miss) only at the deadline MLD; changes at most once a search for every row faster than MLD; held through the low phase and through read, write and idle cycles |
+| RD[15:0], RM[15:0] | out | read data and mask. They change only after the CLK fall that ends a read and are held until the next read. |
+| MISS[15:0] | out | per-row miss flag of the last search (1 = miss). It rises (a miss) as the matchline falls and falls (a match after a miss) only at the deadline MLD, so it changes at most once a search in every row faster than MLD. It is held through the low phase and through read, write and idle cycles. |
 
-Outputs: each RD, RM and MISS pin is driven by a kit `sg13g2_buf_2` inside the macro (RD and RM
-from the column periphery, MISS from the row's `mlsa`), with 5 fF of the macro's own wire to its
-edge. Loads as run: one standard-cell input on each output (`sg13g2_inv_1` on RD and RM,
-`sg13g2_dfrbpq_1` on MISS in the whole-macro benches; `sg13g2_buf_1` on MISS in the row benches).
-Maximum load for the timing below: 50 fF on a pin beyond its own wire. That figure is not a run:
-it is the kit's slow Liberty for `sg13g2_buf_2` (1.08 V, 125 C), 2.4 ps/fF rising and 2.2 ps/fF
-falling, so 50 fF adds at most 0.12 ns to every output time in the tables below; the Liberty
-allows the cell 0.6 pF.
+Each RD, RM and MISS pin is driven by a kit `sg13g2_buf_2` inside the macro (RD and RM from the
+column periphery, MISS from the row's `mlsa`), with 5 fF of the macro's own wire to its edge. The
+benches load each output with one standard-cell input (`sg13g2_inv_1` on RD and RM and
+`sg13g2_dfrbpq_1` on MISS in the whole-macro benches, `sg13g2_buf_1` on MISS in the row benches).
+The timing below holds for up to 50 fF on a pin beyond its own wire. That figure is not a run. It
+comes from the kit's slow Liberty for `sg13g2_buf_2` (1.08 V, 125 C), 2.4 ps/fF rising and
+2.2 ps/fF falling, so 50 fF adds at most 0.12 ns to every output time in the tables below. The
+Liberty allows the cell 0.6 pF.
 
-Inputs: each is driven in every bench by a `sg13g2_buf_1` from a source with 100 ps edges. Each
-input pin is a latch input (one `dlat`: 0.30 um P and 0.20 um N of gate) and, for WE, RE and SE,
-one or two gates of `ctrl`; CLK enters one `sg13g2_inv_1` in `ctrl`.
+Every bench drives each input through a `sg13g2_buf_1` from a source with 100 ps edges. Each input
+pin is a latch input (one `dlat`, with 0.30 um of PMOS and 0.20 um of NMOS gate), and WE, RE and
+SE also drive one or two gates of `ctrl`. CLK enters one `sg13g2_inv_1` in `ctrl`.
 
 ## Operation
 
 | Cycle | At CLK rise | In the evaluate | At CLK fall |
 |---|---|---|---|
-| write (WE) | input latches close | wordline A and the write drivers on; the row takes (X, Y) = (NOR(WD, WM), NOR(not WD, WM)) | wordline and drivers off |
-| read (RE) | input latches close | wordline A on; the bitline split grows | the read sense amplifiers fire; RD = Y, RM = XNOR(X, Y) follow |
-| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM; a missing row's matchline falls and its MISS rises; at the deadline MLD (five `mldly` stages after the replica searchline rises) the match side opens and a row whose matchline held gets MISS = 0 | searchlines off, both sides of the MISS latches close |
+| write (WE) | input latches close | wordline A and the write drivers are on, and the row takes (X, Y) = (NOR(WD, WM), NOR(not WD, WM)) | wordline and drivers off |
+| read (RE) | input latches close | wordline A is on and the bitline split grows | the read sense amplifiers fire, and RD = Y, RM = XNOR(X, Y) follow |
+| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM. A missing row's matchline falls and its MISS rises. At the deadline MLD (five `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
 | idle | input latches close | nothing | nothing |
 
 After each CLK fall the sequencer sets PRE (matchline and bitline precharge on, input latches
@@ -61,20 +61,20 @@ sense amplifier has resolved (or a longer delay has passed). The input latches s
 CLK rise until PRE, so the inputs may change from the hold time after CLK rise on; a wrapper
 changes them at CLK fall.
 
-Storage encoding: each ternary cell holds (X, Y) in two 6T cells. X = 1: matches 0 only;
-Y = 1: matches 1 only; (0, 0): don't care. A row misses when any cared bit differs from an
-unmasked key bit. Read decodes RD = Y, RM = XNOR(X, Y): a written don't-care bit reads RD = 0,
-RM = 1 whatever WD was; (1, 1), which no write makes, reads RD = 1, RM = 1 and matches only where
-the key bit is masked. **Power-up contents are random**: a row never written may match; the
-wrapper keeps a valid bit per row (below).
+Each ternary cell holds the encoded pair (X, Y) in two 6T cells. X = 1 matches 0 only, Y = 1
+matches 1 only, and (0, 0) is don't care. A row misses when any cared bit differs from an unmasked
+key bit. A read decodes RD = Y and RM = XNOR(X, Y), so a written don't-care bit reads RD = 0,
+RM = 1 whatever WD was. The state (1, 1), which no write makes, reads RD = 1, RM = 1 and matches
+only where the key bit is masked. **Power-up contents are random**, so a row never written may
+match. The wrapper keeps a valid bit per row (below).
 
 ## Pin timing
 
-Block runs of the macro's own blocks (**transistors**; the search path with the extracted core)
-at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), the typical corner, and the
-fast corner ff 1.32 V at 85 and -20 C for the earliest output changes. Times from the CLK pin at
-vdd/2 to the signal at vdd/2, outputs loaded as above. The limit column is what a user designs
-to: the worst run with margin.
+The figures come from runs of the macro's own blocks (**transistors**, with the extracted core
+on the search path) at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), at the
+typical corner, and at the fast corner ff 1.32 V at 85 and -20 C for the earliest output changes.
+Times run from the CLK pin at vdd/2 to the signal at vdd/2, with the outputs loaded as above. The
+limit column is what a user designs to, the worst run with margin.
 
 | Parameter | Limit | ss -20 C | ss 85 C | tt | ff 85 C | ff -20 C | Run (bench) |
 |---|---|---|---|---|---|---|---|
@@ -82,9 +82,9 @@ to: the worst run with margin.
 | hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.36 ns | 0.35 ns | 0.23 ns | - | - | timing (t_input) |
 | setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.02 ns | -0.01 ns | -0.01 ns | - | - | timing (t_input, SE through ctrl) |
 | hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.48 ns | 0.47 ns | 0.30 ns | - | - | timing (t_input) |
-| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 3.05 ns | 2.98 ns | 1.76 ns | 1.21 ns | 1.14 ns | CI (search_delay; tt: the model bench's search deck); ff: sim search_delay |
-| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.31 ns | 3.39 ns | 2.03 ns | 1.47 ns | 1.35 ns | CI (search_delay); ff: sim search_delay |
-| the same two, worst of 30 mismatch samples | max 4.0 ns | 3.20 ns (the miss), 3.40 ns (the match) | 3.47 ns (the match; the miss is held at -20 C only) | - | - | - | CI (search_delay_mismatch, search_match_mismatch) |
+| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 3.05 ns | 2.98 ns | 1.76 ns | 1.21 ns | 1.14 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
+| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.31 ns | 3.39 ns | 2.03 ns | 1.47 ns | 1.35 ns | CI (search_delay), ff from sim search_delay |
+| the same two, worst of 30 mismatch samples | max 4.0 ns | 3.20 ns (the miss), 3.40 ns (the match) | 3.47 ns (the match, as the miss's row runs at -20 C only) | - | - | - | CI (search_delay_mismatch, search_match_mismatch) |
 | t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.31 ns | 3.39 ns | - | 1.47 ns | 1.35 ns | as above |
 | MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.54 ns | 0.51 ns | sim search_delay (`t_sl_x_ns`) |
 | CLK fall to RD, RM valid | max 2.0 ns | 1.17 ns | 1.15 ns | 0.71 ns | 0.50 ns | 0.47 ns | timing (t_read) |
@@ -93,45 +93,46 @@ to: the worst run with margin.
 | CLK low time | min 5.0 ns | 1.91 ns (search), 3.99 ns (read, write) | 1.98 ns, 3.91 ns | 2.43 ns (read, write) | 1.69 ns (read, write) | 1.61 ns (read, write) | timing (t_search, t_read) |
 
 How each was taken:
-- **Setup and hold** (t_input): the input switches once, d after the CLK edge, in both
-  directions; a run passes for the new value when the line that the new value selects (SL or SLB;
-  SLEN and MLE for SE) reaches vdd/2 within 10% of its time with the input settled early and stays
-  up to 0.1 ns before CLK falls, while the other line stays below vdd/4. Setup is minus the latest
-  passing d, hold the earliest d that keeps the old value; bisection between -3 and +3 ns to 12 ps.
-  A negative setup means that the input may arrive that long after the rise: the latches close on
-  LE, which follows CLK through ctrl. A, WD, WM and KM share K's latch and clocking (a `dlat` on
-  LE with the block's own LEB inverter); WE and RE share SE's (ctrl's latches). Their own lines
-  (wordline, write drivers) are used later than SL and SLEN and were not run.
-- **CLK rise to MISS** (search_delay): row A misses in cell 15, the farthest from `mlsa`, on the X
-  path and row B in cell 15 on the Y path, both from a match before (MISS rising); row C matches
-  after a miss (MISS falling at the deadline); each searchline loaded by 16 rows in their heaviest
-  state, the matchline with its couplings; extracted core. The deadline MLD comes 2.94 ns after
-  CLK at ss -20 C and 3.03 ns at 85 C, after the slowest nominal single-bit miss has tripped its
-  sense node.
-- **A slow row may dip**: a row whose matchline is still above the sense trip when MLD opens the
-  latch's match side reads as a match from then until its matchline falls, then rises to a miss.
-  At the nominal slow corner no row is that slow (`miss_hold`: a repeated miss on the slowest
-  stack stays above 0.9 vdd from CLK rise to the next rise, every corner, CI). In 30 mismatch
-  samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`) the repeated miss stayed within
-  0.03 mV of vdd in every sample: none dipped. A row slower than those would dip for as long as
-  its matchline takes past MLD. Sample MISS at CLK fall, as the wrapper does, and no dip reaches
-  the host.
-- **Shortest high and low times** (t_search: two searches whose missing rows swap, MISS sampled
-  0.1 ns before each next rise; t_read: write, read, write, read on one column under the real ctrl
-  and dec4to16; bisection, 7 steps). The limits cover the search's 4.0 ns and the read's bitline
-  precharge and sense amplifiers with margin; the cycle as run everywhere else is 20 ns at 50%
-  duty.
-- **CLK fall to RD and RM** (t_read): the later of RD rising, RM falling (read 1) and RD falling
-  (read 2), with 10 ns phases; `t_rd_min_ns` is the earliest of them, at the pins.
+- **Setup and hold** (t_input). The input switches once, d after the CLK edge, in both
+  directions. A run passes for the new value when the line that the new value selects (SL or SLB,
+  and SLEN and MLE for SE) reaches vdd/2 within 10% of its time with the input settled early and
+  stays up until 0.1 ns before CLK falls, while the other line stays below vdd/4. Setup is minus
+  the latest passing d and hold the earliest d that keeps the old value, found by bisection
+  between -3 and +3 ns to 12 ps. A negative setup means that the input may arrive that long after
+  the rise, because the latches close on LE, which follows CLK through `ctrl`. A, WD, WM and KM
+  share K's latch and clocking (a `dlat` on LE with the block's own LEB inverter), and WE and RE
+  share SE's (the latches of `ctrl`). Their own lines (wordline, write drivers) are used later
+  than SL and SLEN and were not run.
+- **CLK rise to MISS** (search_delay). Row A misses in cell 15, the farthest from `mlsa`, on the
+  X path, and row B in cell 15 on the Y path, both from a match before (MISS rising). Row C matches
+  after a miss (MISS falling at the deadline). Each searchline is loaded by 16 rows in their
+  heaviest state, and the matchline carries its couplings, on the extracted core. The deadline
+  MLD comes 2.94 ns after CLK at ss -20 C and 3.03 ns at 85 C, after the slowest nominal
+  single-bit miss has tripped its sense node.
+- **A slow row may dip.** A row whose matchline is still above the sense trip when MLD opens the
+  latch's match side reads as a match from then until its matchline falls, and then rises to a
+  miss. At the nominal slow corner no row is that slow (`miss_hold`, CI: a repeated miss on the
+  slowest stack stays above 0.9 vdd from CLK rise to the next rise at every corner). In 30
+  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`) the repeated miss stayed
+  within 0.03 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
+  long as its matchline takes past MLD. A wrapper that samples MISS at CLK fall, as ours does,
+  passes no dip to the host.
+- **Shortest high and low times** (t_search, t_read). t_search runs two searches whose missing
+  rows swap and samples MISS 0.1 ns before each next rise. t_read runs write, read, write, read on
+  one column under the real `ctrl` and `dec4to16`. Both bisect in 7 steps. The limits cover the
+  search's 4.0 ns and the read's bitline precharge and sense amplifiers with margin. Everywhere
+  else the cycle is run at 20 ns with 50% duty.
+- **CLK fall to RD and RM** (t_read). The figure is the later of RD rising, RM falling (read 1)
+  and RD falling (read 2), with 10 ns phases. `t_rd_min_ns` is the earliest of them, at the pins.
 
-For a wrapper: launch every input on CLK fall (it then has half a cycle of setup and of hold),
-capture MISS on CLK fall, qualified by the held SE, and RD/RM on the next CLK rise. That is what
-`rtl/tcam_wrap.sv` does, and its flow constrains the macro's pins with the limits above
+A wrapper should launch every input on CLK fall, which gives it half a cycle of setup and of
+hold, capture MISS on CLK fall qualified by the held SE, and capture RD/RM on the next CLK rise.
+`rtl/tcam_wrap.sv` does this, and its flow constrains the macro's pins with the limits above
 (`flow/constraint.sdc`).
 
 ## The specification's rows
 
-From the CI run named in the README's Results (on a fresh clone of 2b499af, 2026-12-25).
+From the CI run (on a fresh clone of 2b499af, 2026-12-25).
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -142,7 +143,7 @@ From the CI run named in the README's Results (on a fresh clone of 2b499af, 2026
 | ml_droop: matching row, 10 ns evaluate | max 150 mV | 42.4 mV | ff_hot | transistors | CI |
 | search_energy | max 4.0 pJ | 3.39 pJ | tt | transistors | CI |
 | standby_leakage: into VDDA, clock parked low | max 1.5 uA | 0.945 uA | ff_hot | transistors | CI |
-| model_delay: model against transistors | max 15% | 4.08% (model 1.690 ns, transistors 1.762 ns) | tt | model | CI |
+| model_delay: model against transistors | max 15% | 4.08% on the miss (model 1.690 ns, transistors 1.762 ns), 0.07% on the match (`match_err_pct`) | tt | model | CI |
 | hold_snm_0v9 (stretch) | min 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V | schematic | CI |
 | read_snm (stretch) | min 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
@@ -151,13 +152,34 @@ From the CI run named in the README's Results (on a fresh clone of 2b499af, 2026
 | flow setup / hold slack, slow corner, 5% derate | min 0 ns | 4.43 / 0.29 ns | kit slow Liberty | flow | CI |
 | flow setup / hold slack, fast corner, 5% derate | min 0 ns | 5.34 / 0.12 ns | kit fast Liberty | flow | CI |
 
-The project's own rows (same run): write_margin 225.4 mV (mean - 3 sigma, sf_cold, schematic);
-colio_function 0 errors at every corner and in 30 mismatch samples at sf_cold (the column under the
-real `ctrl` and decoder); miss_hold 0 errors at every corner; search_delay_mismatch 3.20 ns worst
-of 30 samples (-20 C); search_match_mismatch 3.40 ns (-20 C) and 3.47 ns (85 C) worst of 30
-samples each; ml_droop_mismatch 44.2 mV worst of 30 samples; dec_function 0 errors at every
-corner; and, on the drawn core alone (`signoff/tcam_row4.toml`), ml_discharge 0.76 ns worst
-(ss_cold), 0 DRC errors, LVS match (extracted).
+The project's own rows, from the same run:
+
+| Row | Limit | Value | Corner | From | Run |
+|---|---|---|---|---|---|
+| write_margin: mean - 3 sigma, 30 samples | min 40 mV | 225.4 mV | sf_cold 1.08 V | schematic | CI |
+| colio_function: read and write errors of one column under the real `ctrl` and decoder | 0 | 0 at every corner | every corner | schematic | CI |
+| colio_function_mismatch: the same, 30 samples | 0 in every sample | 0 in each sample | sf_cold | schematic | CI |
+| miss_hold: a repeated miss stays above 0.9 vdd and a repeated match below 0.1 vdd from CLK rise to the next rise | 0 errors | 0 at every corner | every corner | transistors | CI |
+| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 3.20 ns worst (mean 3.10, sigma 0.056) | ss 1.08 V, -20 C | transistors | CI |
+| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 3.40 ns worst at -20 C (mean 3.32, sigma 0.039), 3.47 ns at 85 C (mean 3.39, sigma 0.038) | ss 1.08 V, -20 and 85 C | transistors | CI |
+| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 44.2 mV worst (40.3 to 44.2 mV) | ff_hot | transistors | CI |
+| dec_function: decoder errors on WL15 | 0 | 0 at every corner | every corner | transistors | CI |
+| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
+| tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
+
+## Planted faults
+
+Each fault is a patch applied to a copy of the project by `signoff run` (CI).
+
+| Fault | Row | Result |
+|---|---|---|
+| `stack_order_swapped`: the compare stack in the other order, schematic and layout | ml_droop | caught: 150.2 mV at ff_hot, 0.2 mV over the limit |
+| `mld_tied_to_mle`: MLD tied to MLE (the former latch) | miss_hold | caught: 1 error at every corner |
+| `slb_driver_narrow`: a narrow SLB pull-up | model_delay | caught: 24.0% |
+| `miss_capture_ungated`: MISS captured without the SE qualification | logic_bench | caught: 968 failures |
+| `valid_no_reset`: the valid bits without reset | logic_reset | caught: 481 unknowns after reset |
+| `ml_via_dropped`: the Via2 of ML on the keeper and `mlpre` left out (`signoff/tcam_row4.toml`) | lvs | caught |
+| `mle_ungated`: MLE from the held SE alone | miss_hold | not caught (pending list) |
 
 ## Energy and leakage
 
@@ -181,11 +203,12 @@ in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
 | column periphery | 0.003 pJ | `colio`, the decoder and the RD/RM buffers (idle on a search) |
 | the key toggling | 0.231 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
 
-Each energy is from VDD and VDDA, from one CLK rise to the next, so the precharge after the
-evaluate is counted; gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling (Design
-failures 37). At 20 ns a cycle, a search every cycle is 169 uW at tt. Energy per search was over
-4 pJ at 1.32 V in the corner crossings run (4.26 and 4.69 pJ at ff, on the circuit before the core
-was drawn and before every line had its wire); the specification's energy row is at typical.
+Each energy is taken from VDD and VDDA from one CLK rise to the next, so the precharge after the
+evaluate is counted. The runs use gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling
+(Design failures 37). At 20 ns a cycle, a search every cycle takes 169 uW at tt. Energy per search
+was over 4 pJ at 1.32 V in the corner crossings run (4.26 and 4.69 pJ at ff, on the circuit before
+the core was drawn and before every line had its wire). The specification's energy row is at
+typical.
 
 ## Area
 
@@ -196,7 +219,7 @@ macro is not drawn, so no macro area is given. The wrapper logic after the stock
 
 ## Plots
 
-Generated, each by the script named; none is a measurement of its own.
+Each plot is generated by the script named and is no measurement of its own.
 
 ![Layout of the drawn core](../layout/tcam_row4.png)
 
@@ -232,45 +255,50 @@ The wrapper `tcam_wrap` routed by the stock OpenROAD flow on ihp-sg13g2 (`flow/p
 
 ## The model
 
-`model/tcam16x16.sv`: the macro's pins and behaviour, with the search delay in real arithmetic:
-CLK to searchline, the matchline's fall from VDDA to the sense trip through the missing stacks
-(C_ML (VDD - V_trip) / (n I_stack)), the sense inverter and latch, each scaled with supply and
-temperature by a drive law fitted to block runs (the Model document). Its defaults are the tt
-figures; setup, hold and T_RD are this datasheet's. It drives x where it can't decide: an input
-inside its setup or hold window, two operations at once, an evaluate too short for a row,
-unknown power-up contents.
+`model/tcam16x16.sv` models the macro's pins and behaviour, with the search delay in real
+arithmetic. The delay is CLK to searchline, then the matchline's fall from VDDA to the sense trip
+through the missing stacks (C_ML (VDD - V_trip) / (n I_stack)), then the sense inverter and latch,
+each scaled with supply and temperature by a drive law fitted to block runs (the Model document).
+Its defaults are the tt figures, and its setup, hold and T_RD are this datasheet's. It drives x
+where it cannot decide, as for an input inside its setup or hold window, two operations at once,
+an evaluate too short for a row, or unknown power-up contents.
 
 ## The wrapper
 
-`rtl/tcam_wrap.sv` (synthesisable SystemVerilog): launch flops on CLK fall for every macro input,
-MISS captured on CLK fall only at the end of a search cycle, RD/RM on the next CLK rise, a valid
-bit per row (set by a write, cleared by reset and by an invalidate), the lowest matching valid row
-and a hit flag, and a registered wake output. Reset asserts asynchronously (it must idle the macro
-without a clock) and is released through two flops on CLK fall. Its self-checking Icarus bench
-around the model and its reset test are the logic bench; the flow bench runs it through the stock
-OpenROAD flow.
+`rtl/tcam_wrap.sv` is synthesisable SystemVerilog. It launches every macro input from a flop on
+CLK fall, captures MISS on CLK fall only at the end of a search cycle and RD/RM on the next CLK
+rise, and keeps a valid bit per row (set by a write, cleared by reset and by an invalidate). It
+gives the lowest matching valid row, a hit flag and a registered wake output. Reset asserts
+asynchronously, because it must idle the macro without a clock, and is released through two flops
+on CLK fall. The logic bench is its self-checking Icarus bench around the model with its reset
+test, and the flow bench runs it through the stock OpenROAD flow.
+
+## March self-test
+
+The march self-test is part of the wrapper logic and will be described with the wrapper.
 
 ## What is not done
 
 - The march self-test (a later part of the specification) is not built.
-- The macro is drawn only in its core (four cells of a row with `mlpre` and `mlsa`); the rest is
-  schematic with wire estimated from that drawing. No wire resistance, antenna or density check
-  on the core.
+- The macro is drawn only in its core (four cells of a row with `mlpre` and `mlsa`), and the rest
+  is schematic with wire estimated from that drawing. No wire resistance, antenna or density
+  check is run on the core.
 - The pattern runs on gear and takes 39,196 Newton iterations at tt, over the half of its former
-  41,000 that was aimed at; the trapezoidal rule stopped at ss_cold on every sequence tried
-  (Design failures 43). CI then takes 227 to 236 CPU-minutes, over the 180 aimed at (pending list,
-  README).
-- The planted fault that makes MLE from the held SE alone is not caught: the two-step latch's
-  miss side sets MISS only while a matchline is low, which happens only in the evaluate (pending
-  list). The planted stack-order fault is caught by 0.2 mV (150.2 mV of droop against 150 mV).
-- The corner crossings were not run again on this circuit (the Corner crossings document gives
-  the last run, on the circuit before the core was drawn).
-- Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch;
-  the setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with
-  K and SE, not run on their own lines.
+  41,000 that was aimed at, because the trapezoidal rule stopped at ss_cold on every sequence
+  tried (Design failures 43). CI then takes 227 to 236 CPU-minutes, over the 180 aimed at (pending
+  list, Design failures 47).
+- The planted fault that makes MLE from the held SE alone is not caught, because the two-step
+  latch's miss side sets MISS only while a matchline is low, which happens only in the evaluate
+  (pending list). The planted stack-order fault is caught by 0.2 mV (150.2 mV of droop against
+  150 mV).
+- The corner crossings were not run again on this circuit. The Corner crossings document gives
+  the last run, on the circuit before the core was drawn.
+- Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch. The
+  setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with K
+  and SE, not run on their own lines.
 - The leakage's gate-tunnelling share is taken on the array's devices in their standby bias
-  outside the macro (each group's gates on a source of its own), not inside the macro, and leaves
+  outside the macro (each group's gates on a source of its own), not inside the macro. It leaves
   out the storage-gated compare devices whose node is 1 (gate, drain and source near vdd).
-- Sense-amplifier offsets are untrimmed; the read path's margin is the bitline split (816 mV at
+- Sense-amplifier offsets are untrimmed. The read path's margin is the bitline split (816 mV at
   ss_cold in the pattern, CI) against an offset estimated at 55 mV (3 sigma) from the kit's A_Vt.
-- Noise: no noise analysis was run (ngspice's devices are silent in transient).
+- No noise analysis was run (ngspice's devices are silent in transient).

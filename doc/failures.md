@@ -244,8 +244,9 @@ simulations unless named otherwise.
    iterations at tt, 1.56 times the trapezoidal rule's 25,126), the three others at ff_hot with
    errors 0 (sim), and the committed one at the five corners in CI (errors 0, 31 to 32 min a
    corner). Gear with reltol 2e-3, tried to bring the cost down, stopped at ss_cold on the
-   committed sequence (81.5 ns) and on seed 7 (161.5 ns). Fix: the pattern runs on gear with KLU. Its cost is listed as unmet
-   (`pattern_newton_iterations`), and CI's CPU time is given in the README.
+   committed sequence (81.5 ns) and on seed 7 (161.5 ns). Fix: the pattern runs on gear with
+   KLU. Its cost is listed as unmet (`pattern_newton_iterations`), and CI's CPU time is given in
+   entry 47.
 
 ## Model, wrapper, flow and datasheet runs
 
@@ -296,3 +297,56 @@ simulations unless named otherwise.
    the first one, in the const plot, and each transient's plot is destroyed once read (as in
    write_margin). A run length that ended at the last CLK edge also lost that edge's
    measurement; the runs now end 0.8 ns past it.
+
+## Figures of the design review
+
+44. **The first review's fixes were first judged on a row lighter than the drawn one.** Cause:
+   cells 4..15 carried 1.2 fF of wire a cell, estimated for a 6 um cell where the drawn one is
+   8.17 um wide, their matchline wire went all to ground, and the wordline wire was estimated.
+   Fix: the wire of cells 4..15 and of the wordline follows the core's extraction (entries 22 and
+   42). The figures moved as follows (CI unless named):
+   - The smallest bitline split at SAE rise was 1,096, 1,098 and 1,219 mV at ss_cold, sf_cold and
+     tt with the former wordline estimate, then 816, 803 and 893 mV, with the slowest SAE to DONE
+     of all columns at 943, 682 and 549 ps. One column alone gave 1,106 mV and 286 ps at ss_cold
+     (sim colio_rw, 279 ps with the deck's former gear and 100 ps step).
+   - Search delay at ss_cold was 3.01 ns (-20 C) and 2.94 ns (85 C) on the extracted core with the
+     matchline wire to ground, then 3.05 and 2.98 ns.
+   - Droop at ff_hot was 17.8 mV before the deck's step was corrected (entry 18), 21.6 mV on the
+     extracted core, then 42.4 mV. The worst of 30 mismatch samples went from 24.4 to 44.2 mV.
+   - The dip of a missing cell's stored 1 (`q_dip_mv`) was 45.4 mV at -20 C and 47.3 mV at 85 C on
+     the schematic core (sim search_delay, ss_cold; 46.1 mV at -20 C with gear and a 5 ps step),
+     mean 44.8 mV, sigma 1.0 mV and worst 47.1 mV over 30 samples at -20 C (sim), then 45.2 and
+     46.9 mV on the extracted core (CI). No figure after the couplings of entry 42 is recorded.
+   - Search energy was 3.78 pJ at tt (1.13 pJ of it from VDDA, 0.27 pJ the key toggling) with a
+     peak VDDA current of 1.41 mA after CLK fall, before every line had its wire (entry 36).
+45. **`search_delay` loaded each searchline with the lightest state of the other rows** (Design
+   review, R2): their storage-gated devices were off. Fix: each searchline carries 14 more rows'
+   compare stacks with the storage-gated device on and the inner node on a matchline held at
+   VDDA, and the other real row, with both paths (X through an SL driver, Y through an SLB driver)
+   in one run of two rows. The heaviest load against the lightest moved the delay only from
+   2.792 to 2.798 ns at -20 C and from 2.731 to 2.736 ns at 85 C (one row, gear with a 20 ps step,
+   schematic). The bench then printed 2.788 and 2.727 ns (sim search_delay, ss_cold), and 30
+   mismatch samples at -20 C gave a mean of 2.837 ns, sigma 0.047 ns and worst 2.943 ns (sim).
+46. **`miss_hold` passes a MISS latch without its feedback inverter** (Design review, R1). Copies
+   of `mlsa` were run through the first `miss_hold` (two rows, one search and the low phase): a
+   latch left transparent and a latch reset while closed each gave errors 2 at tt, while a latch
+   without its feedback inverter passed at tt and ff_hot. Cause: the latch node holds on its
+   capacitance through one 10 ns low phase. The latch as built then kept the missing row's MISS
+   within 3.7 mV of vdd from CLK fall to the next rise and the matching row's under 4.3 mV (sim
+   miss_hold, ff_hot). No fix: the latch as built has its feedback inverter, and no bench holds
+   MISS longer than one low phase.
+47. **CI takes more CPU time than the 180 CPU-minutes aimed at** (Design review, DR6, R15, R24).
+   Cause: the pattern on gear (entry 43). On the trapezoidal rule it took 3,568 to 3,846 time
+   points a corner and 25,126 Newton iterations at tt, and the whole CI 144.8 to 176.2 CPU-minutes
+   over three runs of the same circuit. On gear the committed sequence takes 6,080 to 6,406 points
+   and 38,062 to 39,571 iterations a corner (31 to 34 min, five side by side), and the held-out
+   sequences (seeds 7, 11 and 42) took 6,209 to 6,242 points at ss_cold and 6,271 to 6,292 at
+   ff_hot (sim). The whole of CI on a fresh clone with an empty HOME and 8 cores took 36.8 min of
+   wall time and 236 CPU-minutes of user time at 2b499af, and 38.4 min and 227 CPU-minutes at
+   886018f (documents only between them, other ngspice runs sharing the machine during part of
+   each), and 34.9 min and 225 CPU-minutes at 5eefc61 (Design review, R24). The five pattern
+   corners take 159 to 168 CPU-minutes of it. On a 2-core machine that is about 115 to 120 minutes
+   of wall time, by the CPU time; it was not run on one. Cuts taken so far: `colio_rw` at reltol
+   3e-4 (37% fewer points, entry 41) and `energy` at tmax 0.05 ns (6.1 CPU-minutes where 10 ps
+   takes 20, entry 37). Not fixed yet: the cost stands in the pending list
+   (`pattern_newton_iterations`).

@@ -138,7 +138,8 @@ wire in `tcam_row16` now follows this extraction: 1.5 fF of ML and 2.66 fF of WL
   24.4 mV the worst of 30 mismatch samples (row `ml_droop_mismatch`, CI).
 - Every deck that holds a row (`pattern`, `energy`, `leakage`, `search_delay`, `droop`,
   `miss_hold`, `dec_wl`) names cells 0..3 as the extraction does and simulates the extracted
-  core in CI.
+  core in CI. signoff's own table still prints each of their rows as "met on the
+  schematic", since the rest of the macro is schematic.
 
 ## Not done
 
