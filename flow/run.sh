@@ -8,6 +8,8 @@
 # of the sign-off timing) and klayout_drc (the platform's KLayout deck on the final GDS, its
 # width, space, enclosure and layer rules). The deck's global density and 800 um window
 # coverage findings are chip-level fill rules: printed as density_findings, not counted.
+# Then the kit's LU.b and wide-line spaces measured on the final GDS by dun_tcam/rules.py, each
+# figure prefixed wrap_ (wrap_lub_max_um, wrap_m1_wide_space_um, wrap_m1_wide_lines, ...).
 # Exits non-zero when a step fails or a figure can't be read.
 #
 #   FLOW_RTL   the wrapper's SystemVerilog folder (default: rtl)
@@ -76,3 +78,9 @@ print("flow: %d cells, %.1f um2 of cells (fillers aside), core %.1f um2, die %.1
 PY
 python3 -m dun_tcam.flowfig --route "$LOGS/5_2_route.json" --lyrdb "$REPORTS/6_drc.lyrdb" \
   --sta slow="$WORK/sta/sta_slow.log" --sta fast="$WORK/sta/sta_fast.log"
+
+# LU.b and the wide-line spaces of the routed wrapper
+start=$(date +%s)
+rules=$(python3 -m dun_tcam.rules "$RESULTS/6_final.gds") || die "the rule measurement of $RESULTS/6_final.gds failed"
+echo "flow: rules took $(( $(date +%s) - start )) s"
+sed 's/^/wrap_/' <<<"$rules"

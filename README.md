@@ -64,6 +64,8 @@ the macro is schematic. "CI" is the whole `signoff run` of `.ci/run` on a fresh 
 | dec_function (project) | dec_wl.errors | 0 | 0 at each corner | every corner | extracted core on WL15 | CI |
 | ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
 | tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
+| latchup_tie (project, `signoff/tcam_row4.toml`) | rules.lub_max_um | at most 20 um (LU.b) | 0.96 um; no line is wide enough for a wide-line class | - (no corners) | drawn core, `dun_tcam/rules.py` | sim |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 1.69 um beside the 0.62 um Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | sim |
 
 Planted faults (CI): the swapped compare stack (layout and schematic) droops 150.2 mV at ff_hot,
 over `ml_droop` by 0.2 mV; MLD tied to MLE gives `miss_hold` errors 1 at every corner; the narrow

@@ -85,6 +85,7 @@ under the keeper, `mlpre` and the storage cells, as the schematic's bodies are.
 | lvs | Magic extraction of the flattened GDS, netgen against `cells/tcam_row4.spice` | circuits match uniquely: 78 devices, 64 nets, 33 ports; W and L as the schematic's |
 | pex | Magic, capacitance only (`parasitics = "c"`) | `build/extracted/tcam_row4.spice`, 343 capacitors, 43.6 fF of wiring in all (`tcam_row4.wiring_fF`) |
 | spec | row `ml_discharge` on the extracted core | met at tt, ss_cold, ff_hot (below) |
+| spec | row `latchup_tie`, LU.b measured on the GDS by the project's own `dun_tcam/rules.py` (bench `rules`) | met: every point of N+Activ lies within 0.96 um of a substrate tie; the rails are 0.30 um, so no line is wide enough for a wide-line space rule |
 | faults | `tests/faults/ml_via_dropped.patch` (the Via2 of ML on the keeper and `mlpre` drain left out), `make layout` in the copy | caught by LVS: port ML lacks the two PMOS drains |
 
 The whole run took 12 s (18.5 s of user and 2.3 s of system CPU time, -j 2, on this 8-core
