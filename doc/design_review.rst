@@ -209,10 +209,14 @@ block runs. The run histories behind these figures are in the Design failures.
      - open
    * - R13. An asynchronous reset 0.5 ns into a write moves A and WD inside their hold window.
      - serious
-     - The launch flops of the macro's inputs reset at CLK fall, so no input moves inside its
-       hold window.
-     - not built yet (a reset 0.5 ns into a write in the logic bench)
-     - open
+     - The launch flops of the macro's inputs take reset at CLK fall only. The host side and the
+       valid bits still reset at once. At power-up the clock must fall once under reset before
+       the macro's inputs are known.
+     - ``logic``: a reset 0.5 ns after a write's CLK rise, then a read of that row; every macro
+       input change checked to fall while CLK is low, reset included; ``tb_reset`` counts the
+       macro side from the first CLK fall under reset. 0 failures (sim). The former asynchronous
+       reset gives 17,938 failures and a hold violation on that case (sim, scratch copy).
+     - met
    * - R14. A replica-matchline strobe leaves too little delay margin: a quarter to a half of dies
        would strobe a false match.
      - serious
@@ -238,8 +242,10 @@ block runs. The run histories behind these figures are in the Design failures.
      - serious
      - The march runs the solid and four column-stripe backgrounds in both polarities. X = 1
        forcing Y = 0 is left out of the count with its reason.
-     - not built yet (march bench, rows ``march_selftest`` and ``march_coverage``)
-     - open
+     - ``march`` (rows ``march_selftest``, ``march_coverage``): 306 of 306 coupling defects
+       between neighbouring columns, neighbouring rows and X and Y of one cell detected, 6 left
+       out; 0 false fails (sim). Planted ``march_no_descend``: 93.19%.
+     - met
    * - R18. The model follows each row's own matchline.
      - \-
      - Withdrawn: it held only for a strobe that opens the latch both ways, which R14 rejects.

@@ -265,21 +265,112 @@ an evaluate too short for a row, or unknown power-up contents.
 
 ## The wrapper
 
-`rtl/tcam_wrap.sv` is synthesisable SystemVerilog. It launches every macro input from a flop on
-CLK fall, captures MISS on CLK fall only at the end of a search cycle and RD/RM on the next CLK
-rise, and keeps a valid bit per row (set by a write, cleared by reset and by an invalidate). It
-gives the lowest matching valid row, a hit flag and a registered wake output. Reset asserts
-asynchronously, because it must idle the macro without a clock, and is released through two flops
-on CLK fall. The logic bench is its self-checking Icarus bench around the model with its reset
-test, and the flow bench runs it through the stock OpenROAD flow.
+`rtl/tcam_wrap.sv` (with `rtl/tcam_march.sv`) is synthesisable SystemVerilog that sits beside the
+macro on the same clock. The host gives one command a cycle, sampled at CLK fall. The wrapper
+launches the macro's inputs from flops at that fall, captures MISS at the fall that ends a search
+(qualified by its held SE) and RD/RM at the next CLK rise, and keeps a valid bit per row so that a
+row is never reported before it is written. Results reach the host at CLK rise, 1.5 cycles after
+the command's sampling fall, in command order.
+
+| cmd_op | Command | Effect |
+|---|---|---|
+| 0 | NOP | nothing |
+| 1 | WRITE | row cmd_addr := (cmd_data, cmd_mask), its valid bit set |
+| 2 | READ | rd_data, rd_mask of row cmd_addr with rd_valid |
+| 3 | SEARCH | srch_hit and srch_index (lowest valid matching row) with srch_valid; wake set on a hit |
+| 4 | INVAL | valid bit of row cmd_addr cleared |
+| 5 | INVAL_ALL | every valid bit cleared |
+| 6 | WAKE_CLR | wake cleared |
+| 7 | MARCH | the march self-test (below) |
+
+| Host output | Meaning |
+|---|---|
+| srch_valid | 1 for one cycle with a new search result |
+| srch_hit, srch_index[3:0] | the last search hit a valid row, and the lowest such row (0 without a hit); held |
+| wake | set by a search with a hit, cleared by WAKE_CLR or reset |
+| rd_valid, rd_data[15:0], rd_mask[15:0] | 1 for one cycle with a new read; a don't-care bit reads data 0, mask 1; held |
+| march_busy, march_done, march_pass, march_row[3:0], march_bit[3:0] | the march's registers (below) |
+
+Reset (rst_n, low active) clears the host outputs and every valid bit at once and is released
+through two flops on CLK fall, so the commands sampled at the first two falls after release are
+dropped. The flops that drive the macro's inputs take reset only at a CLK fall: an input changed
+by an asynchronous reset just after a rise would fall inside the macro's 1.0 ns hold window and
+corrupt the operation in flight. An operation already launched therefore completes, and from the
+first CLK fall under reset the macro is idle. At power-up the macro's inputs are unknown until
+that fall, so the clock must fall once under reset before its first rise with the macro (start it
+high, or give the macro its first rise only after reset has seen a fall). The logic bench checks
+both cases, a reset 0.5 ns after a write's CLK rise and a reset during a march.
+
+The logic bench is the wrapper's self-checking Icarus bench around the model, with its reset test,
+and the flow bench takes it through the stock OpenROAD flow.
 
 ## March self-test
 
-The march self-test is part of the wrapper logic and will be described with the wrapper.
+A MARCH command hands the macro's pins to the march, which runs through the macro's own write,
+read and search operations at one op a cycle and stops at the first mismatch. It clears every
+valid bit when it starts, and host commands are ignored while march_busy is 1. It takes 2,982
+cycles from the command to march_done (59.6 us at the 20 ns cycle) when it passes, and it leaves
+every row holding data FF00 with no don't-care bit.
+
+| Register | Meaning |
+|---|---|
+| march_busy | the march owns the macro's pins (changes at CLK fall) |
+| march_done | the last march has ended; held until the next MARCH or reset |
+| march_pass | the last march ended without a mismatch (valid with march_done) |
+| march_row[3:0], march_bit[3:0] | the first failing row and bit (0 when it passed). For a search, the bit is the key bit under test |
+
+It runs in two parts.
+
+1. **Compare path.** Every row is filled with data 0000 (X = 1 in every cell) and then searched
+   with the same key (a match in every row), and for each column a key with that bit flipped (a
+   miss through the X path of that column in every row) followed by the same key with that bit
+   masked (a match). Then the same with data FFFF, which exercises the Y path and SLB. So every
+   compare stack, every searchline driver and every MISS is exercised in both directions, and
+   all 16 MISS flags are checked at every search.
+2. **Storage.** A ten-element march over the states that a write can make, with the data
+   background D and the states S0 (data D, X = not D, Y = D), S1 (data not D) and SC (every bit
+   don't care, X = Y = 0):
+
+   | Element | Order | Ops |
+   |---|---|---|
+   | 0 | up | write S0 |
+   | 1, 2 | up | read S0, write S1; read S1, write S0 |
+   | 3, 4 | down | read S0, write S1; read S1, write S0 |
+   | 5, 6 | up, down | read S0, write SC; read SC, write S1 |
+   | 7, 8 | up, down | read S1, write SC; read SC, write S0 |
+   | 9 | up | read S0 |
+
+   Elements 1 to 4 are March C-, and 5 to 8 add the transitions in and out of the don't-care
+   state. The march runs over five backgrounds, the solid one and the column stripes 5555, 3333,
+   0F0F and 00FF, each in both polarities, since a row is written whole and only differing
+   neighbours in one word show a coupling between them. Every read checks RD and RM.
+
+The march bench (`benches/logic/march.sh`, command bench `march`) runs the march around the
+model with defects that the bench injects into the model's storage and onto its RD, RM and MISS
+pins, one defect a run, and fault-free at typical and at the model's 1.08 V, -20 C timing.
+Figures from `signoff sim signoff/tcam.toml march` (the model, not transistors):
+
+| Defect class | Where | Detected |
+|---|---|---|
+| stuck-at 0 and 1 on X and Y | 64 cells: both ends of every row and column, four inside | 256 of 256 |
+| transition (cannot rise, cannot fall) on X and Y | the same cells | 256 of 256 |
+| coupling (rising or falling aggressor forces 0 or 1) | adjacent columns of rows 0, 7, 15; adjacent rows of columns 0, 7, 15; X and Y of three cells on each other | 306 of 306, 6 left out |
+| address reaches no row | every address | 16 of 16 |
+| address reaches a second row | every address, with the row differing in bit 0 and in bit 3 | 32 of 32 |
+| compare stack stuck open (never misses) | both stacks of the 64 cells | 128 of 128 |
+| compare stack stuck conducting (always misses) | two cells a row | 32 of 32 |
+| MISS stuck at 0 and at 1 | every row | 32 of 32 |
+
+The six left out are X rising forcing Y to 0 in one cell, and Y rising forcing X to 0. A write
+never makes (1, 1), so X rises only while Y is written 0 and the fault changes nothing that a
+sequence on the pins can see. Neither fault-free run reported a failure (`march_selftest`), and
+100% of the 1,058 observable defects were reported (`march_coverage`, at least 95%). The bench
+models a row-less address as reading (0, 0) on every bitline pair and a double row as a read
+where a 0 on either row wins. The planted slip `march_no_descend` (the descending elements run
+ascending) gives 93.19%.
 
 ## What is not done
 
-- The march self-test (a later part of the specification) is not built.
 - The macro is drawn only in its core (four cells of a row with `mlpre` and `mlsa`), and the rest
   is schematic with wire estimated from that drawing. No wire resistance, antenna or density
   check is run on the core.

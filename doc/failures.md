@@ -350,3 +350,22 @@ simulations unless named otherwise.
    3e-4 (37% fewer points, entry 41) and `energy` at tmax 0.05 ns (6.1 CPU-minutes where 10 ps
    takes 20, entry 37). Not fixed yet: the cost stands in the pending list
    (`pattern_newton_iterations`).
+48. **The wrapper's reset moved the macro's inputs inside their hold window** (Design review,
+   R13). The launch flops reset asynchronously, so a reset 0.5 ns after a write's CLK rise changed
+   WE, A and WD inside the macro's 1.0 ns hold window. The model then reported a hold violation and
+   made every row unknown. Both logic benches had asserted reset exactly 1.0 ns after a rise,
+   and they excused any input change under reset. Fix: the launch flops take reset at CLK fall
+   only, and the host outputs and valid bits still reset at once. The logic bench now resets
+   0.5 ns into a write and reads the row back, and it checks that every input change falls while
+   CLK is low, reset included. With the former reset on a scratch copy the bench gave 17,938
+   failures (sim logic). Since the macro's inputs are then unknown from power-up until the first
+   CLK fall under reset, `tb_wrap` starts its clock high, and `tb_reset` counts the macro side
+   from that fall.
+49. **A planted slip in the march's element table went unseen.** Three slips were tried on copies
+   of `tcam_march` against the march bench (sim march): element 1 without its read, the march
+   one background short, and every element ascending. Only the last moved the coverage (93.19%,
+   with 234 of 306 coupling defects detected). The first two left 100%, since the other elements'
+   reads and the 5555 background already see every injected defect, whose couplings are all
+   between adjacent columns or rows. A fourth slip, a row counter one row short, made the
+   fault-free march fail (false fails 3). The descending-order slip is the planted fault
+   (`march_no_descend`, row `march_coverage`).
