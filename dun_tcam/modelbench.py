@@ -41,6 +41,12 @@ repeated search must leave every MISS still. It prints every parameter and figur
 transistors * 100, match_err_pct, the same for row C's match, and delay_err_pct, the larger of
 the two.
 
+The model as shipped, with the defaults written in model/tcam16x16.sv and only VDD and TEMP set,
+runs the same search at the corner and is set against the same transistor delays:
+shipped_err_pct, the worse of its miss and match errors, as delay_err_pct is built. Its wrong
+MISS words or moves (a miss after its own deadline) are counted in shipped_errors and do not
+stop the bench; each row's delay is then taken at its final value.
+
 Exit status: 0 when every simulation ran and every figure was measured, 1 otherwise (with the
 reason on stderr); a check that can't run fails.
 
@@ -562,12 +568,13 @@ def _bits(row):
 
 
 def testbench(params, points):
-    """An Icarus bench: for each (vdd, temp) point a tcam16x16 with the parameters; rows 0, 1 and
-    2 written with rows A, B and C, then three searches: KEY_BEFORE (row C misses), KEY (rows A
-    and B miss, row C matches), KEY again. Prints each point's CLK-to-MISS times of the second
-    search (rows A and B rising, row C falling) and a count of errors: a wrong MISS word before a
-    CLK fall, a row that moves other than once in the second search (row A, B or C) or at all
-    (the rest), a MISS that moves in the repeated search."""
+    """An Icarus bench: for each (vdd, temp) point a tcam16x16 with the parameters (None: the
+    model's own defaults, only VDD and TEMP set); rows 0, 1 and 2 written with rows A, B and C,
+    then three searches: KEY_BEFORE (row C misses), KEY (rows A and B miss, row C matches), KEY
+    again. Prints each point's CLK-to-MISS times of the second search (rows A and B rising, row
+    C falling) and a count of errors: a wrong MISS word before a CLK fall, a row that moves other
+    than once in the second search (row A, B or C) or at all (the rest), a MISS that moves in
+    the repeated search."""
     words = [_bits(row) for row in (ROW_A, ROW_B, ROW_C)]
     key = sum(b << c for c, b in enumerate(KEY))
     key_before = sum(b << c for c, b in enumerate(KEY_BEFORE))
@@ -576,10 +583,10 @@ def testbench(params, points):
              "  realtime tr = 0;   // the timed search's CLK rise",
              "  integer phase = 0; // 2 the timed search, 3 the repeated one",
              "  integer errors = 0;"]
+    ov = "" if params is None else "".join(f", .{k}({params[k]!r})" for k in MODEL_PARAMS)
     for n, (v, t) in enumerate(points):
-        ov = ", ".join(f".{k}({params[k]!r})" for k in MODEL_PARAMS)
         lines += [f"  wire [15:0] RD{n}, RM{n}, MISS{n};",
-                  f"  tcam16x16 #(.VDD({v!r}), .TEMP({t!r}), .POWERUP(1), {ov}) dut{n} "
+                  f"  tcam16x16 #(.VDD({v!r}), .TEMP({t!r}), .POWERUP(1){ov}) dut{n} "
                   f"(.CLK(CLK), .WE(WE), .RE(RE), .SE(SE), .A(A), .WD(WD), .WM(WM), .K(K), "
                   f".KM(KM), .RD(RD{n}), .RM(RM{n}), .MISS(MISS{n}));",
                   f"  realtime ta{n} = -1, tb{n} = -1, tc{n} = -1;",
@@ -629,19 +636,21 @@ def testbench(params, points):
     return "\n".join(lines) + "\n"
 
 
-def run_model(workdir, params, points):
-    """Run the model at each (vdd, temp) point; returns [(t_x_ns, t_y_ns, t_match_ns)], one a
-    point: rows A and B's misses and row C's match, from the CLK rise."""
+def model_times(workdir, params, points, name):
+    """Run the model at each (vdd, temp) point, with params (None: as shipped); returns the
+    times [(t_x_ns, t_y_ns, t_match_ns)], one a point (rows A and B's misses and row C's match,
+    from the CLK rise, each at the row's final value), and the lines in which the bench reported
+    a wrong MISS word or move. Writes NAME.sv, NAME.vvp and their logs in workdir."""
     workdir = Path(workdir).resolve()
-    tb = workdir / "tb_model.sv"
+    tb = workdir / f"{name}.sv"
     tb.write_text(testbench(params, points))
-    exe = workdir / "tb_model.vvp"
+    exe = workdir / f"{name}.vvp"
     for cmd in (["iverilog", "-g2012", "-o", str(exe), str(MODEL), str(tb)], ["vvp", "-n", str(exe)]):
         try:
             done = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True)
         except FileNotFoundError:
             raise BenchError(f"{cmd[0]} not found") from None
-        (workdir / f"{cmd[0]}.log").write_text(done.stdout + done.stderr)
+        (workdir / f"{name}.{cmd[0]}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"{cmd[0]} failed (exit {done.returncode}): "
                              f"{(done.stderr or done.stdout).strip()[:300]}")
@@ -649,8 +658,10 @@ def run_model(workdir, params, points):
     m = re.search(r"^errors (\d+)$", out, re.M)
     if not m:
         raise BenchError(f"the model bench printed no error count:\n{out[:500]}")
-    if int(m.group(1)):
-        raise BenchError(f"the model gave {m.group(1)} wrong MISS words or moves:\n{out[:800]}")
+    wrong = re.findall(r"^point \d+: .*$", out, re.M)
+    if len(wrong) != int(m.group(1)):
+        raise BenchError(f"the model bench counted {m.group(1)} errors and reported "
+                         f"{len(wrong)}:\n{out[:800]}")
     res = []
     for n in range(len(points)):
         m = re.search(rf"^point {n} (\S+) (\S+) (\S+)$", out, re.M)
@@ -658,8 +669,18 @@ def run_model(workdir, params, points):
             raise BenchError(f"no times for point {n}:\n{out[:500]}")
         times = tuple(float(g) for g in m.groups())
         if min(times) <= 0:
-            raise BenchError(f"point {n}: a row's MISS never moved in the evaluate {times}")
+            raise BenchError(f"point {n}: a row's MISS never moved in the evaluate {times}"
+                             + "".join("\n" + w for w in wrong))
         res.append(times)
+    return res, wrong
+
+
+def run_model(workdir, params, points, name="tb_model"):
+    """The times of model_times(), which must report no wrong MISS word or move."""
+    res, wrong = model_times(workdir, params, points, name)
+    if wrong:
+        raise BenchError(f"the model gave {len(wrong)} wrong MISS words or moves:\n"
+                         + "\n".join(wrong))
     return res
 
 
@@ -692,6 +713,15 @@ def compare(model, spice):
             ("delay_err_pct", worst)]
 
 
+def compare_shipped(model, spice):
+    """The model as shipped against the same transistor delays as compare(): its delays
+    (t_x, t_y, t_match) and shipped_err_pct, the worse of its miss and match errors."""
+    tx, ty, tc = model
+    worst = dict(compare(model, spice))["delay_err_pct"]
+    return [("t_shipped_x_ns", tx), ("t_shipped_y_ns", ty), ("t_shipped_match_ns", tc),
+            ("shipped_err_pct", worst)]
+
+
 def env(name):
     v = os.environ.get(name)
     if not v:
@@ -712,12 +742,18 @@ def main():
                 raise BenchError(f"{tool} not found")
         p = measure(workdir, header, netlist, vdd, temp)
         (tx, ty, tc), = run_model(workdir, p, [(vdd, temp)])
+        # the model as shipped may race its own deadline on a stale default: its wrong moves
+        # are counted, not raised, so that the bad default fails model_shipped alone
+        (shipped,), shipped_wrong = model_times(workdir, None, [(vdd, temp)], "tb_shipped")
+
         # this run's parameters and delays, for the model sweep (make model-sweep)
         rec = dict(p, corner=os.environ.get("SIGNOFF_CORNER", ""),
                    process=os.environ.get("SIGNOFF_PROCESS", ""), t_model_x_ns=tx,
-                   t_model_y_ns=ty, t_model_match_ns=tc)
+                   t_model_y_ns=ty, t_model_match_ns=tc, t_shipped_x_ns=shipped[0],
+                   t_shipped_y_ns=shipped[1], t_shipped_match_ns=shipped[2],
+                   shipped_errors=len(shipped_wrong))
         (Path(workdir) / "params.json").write_text(json.dumps(rec, indent=1) + "\n")
-        errs = compare((tx, ty, tc), p)
+        errs = compare((tx, ty, tc), p) + compare_shipped(shipped, p)
     except (BenchError, ModelFitError, ValueError, OSError) as e:
         print(f"model: error: {e}", file=sys.stderr)
         return 1
@@ -732,6 +768,9 @@ def main():
     print(f"t_spice_mld_ns = {p['t_spice_mld_ns']:.6g}")
     for name, value in errs:
         print(f"{name} = {value:.6g}" if name.startswith("t_") else f"{name} = {value:.4g}")
+    print(f"shipped_errors = {len(shipped_wrong)}")
+    for line in shipped_wrong:
+        print(f"model: the model as shipped: {line}", file=sys.stderr)
     return 0
 
 

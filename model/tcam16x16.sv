@@ -32,7 +32,7 @@
 // modelled: the trip's temperature dependence and C_ML's dependence on the supply. A miss that
 // comes after t_match races the open match side: MISS is x from t_match until t_search(n). The
 // model bench compares this model with the transistors on both miss paths and on the match at
-// each corner it runs.
+// each corner it runs, once with the parameters it measures and once with the defaults below.
 `timescale 1ns / 1ps
 
 module tcam16x16 #(
@@ -46,10 +46,10 @@ module tcam16x16 #(
   // (in brackets, with its unit).
   parameter real VREF  = 1.2,      // V, supply of the block runs
   parameter real TREF  = 27.0,     // C, temperature of the block runs
-  parameter real T_SL    = 0.8214,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
+  parameter real T_SL    = 0.7641,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
   parameter real T_MLE   = 0.2706,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch's
                                        //     miss side opening [t_mle_ns]
-  parameter real T_MLD   = 1.868,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
+  parameter real T_MLD   = 1.811,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
                                        //     deadline, the latch's match side opening [t_mld_ns]
   parameter real T_LATCH_MATCH = 0.2208, // ns, MLDB falling through vdd/2 to a matching row's MISS
                                        //     pin falling through vdd/2: latch, output inverter

@@ -2,7 +2,8 @@
 netlist assembly of its decks, the measurements on the decks' tables (known answers on generated
 tables, each edge told from the other), the comparison, and the real-number model's timing in
 Icarus against its own equations (a known answer at the reference point, the drive laws away
-from it, a miss and a match on their own terms, MISS still on a repeated result).
+from it, a miss and a match on their own terms, MISS still on a repeated result, the model as
+shipped on its written defaults).
 
 The Icarus tests run iverilog and vvp; without them they fail (a check that can't run fails).
 """
@@ -285,6 +286,37 @@ def test_compare_needs_every_delay():
         modelbench.compare((1.0, 1.0, 2.0), dict(SPICE, t_spice_match_ns=0.0))
 
 
+def test_shipped_known_answer():
+    c = dict(modelbench.compare_shipped((1.1, 1.0, 2.04), SPICE))
+    assert c["shipped_err_pct"] == pytest.approx(10.0)
+    assert (c["t_shipped_x_ns"], c["t_shipped_y_ns"], c["t_shipped_match_ns"]) == (1.1, 1.0, 2.04)
+    # a model that is fast by as much reads the same
+    assert dict(modelbench.compare_shipped((0.9, 1.0, 2.0), SPICE))["shipped_err_pct"] == \
+        pytest.approx(10.0)
+
+
+def test_shipped_takes_the_worse_of_miss_and_match_in_either_order():
+    miss = dict(modelbench.compare_shipped((1.3, 1.0, 2.1), SPICE))
+    match = dict(modelbench.compare_shipped((1.05, 1.0, 2.6), SPICE))
+    assert miss["shipped_err_pct"] == pytest.approx(30.0)
+    assert match["shipped_err_pct"] == pytest.approx(30.0)
+    for order in ((1.0, 1.25, 2.0), (1.25, 1.0, 2.0)):
+        assert dict(modelbench.compare_shipped(order, SPICE))["shipped_err_pct"] == \
+            pytest.approx(25.0)
+    assert modelbench.compare_shipped((1.0, 1.0, 2.0), SPICE)[-1][0] == "shipped_err_pct"
+
+
+def test_shipped_needs_every_delay():
+    with pytest.raises(KeyError):
+        modelbench.compare_shipped((1.0, 1.0, 2.0), {"t_spice_x_ns": 1.0, "t_spice_match_ns": 2.0})
+    with pytest.raises(ValueError):
+        modelbench.compare_shipped((1.0, 2.0), SPICE)
+    with pytest.raises(ModelFitError):
+        modelbench.compare_shipped((1.0, float("nan"), 2.0), SPICE)
+    with pytest.raises(ModelFitError):
+        modelbench.compare_shipped((1.0, 1.0, 0.0), SPICE)
+
+
 # --- the model in Icarus --------------------------------------------------------------------
 
 P = {"VREF": 1.2, "TREF": 27.0, "T_SL": 1.0, "T_MLE": 0.3, "T_MLD": 1.8, "T_LATCH_MATCH": 0.4,
@@ -315,6 +347,33 @@ def expected(p, v, t):
     i = p["I_STK"] * drive(v, t, law_s) / drive(p["VREF"], p["TREF"], law_s)
     trip = p["V_TRP"] + p["K_TRP"] * (v - p["VREF"])
     return max((p["T_SL"] + p["T_SA"]) * g + p["C_ML"] * (v - trip) / i * 1e9, p["T_MLE"] * g)
+
+
+def written_defaults():
+    """The real parameters' defaults as model/tcam16x16.sv writes them."""
+    text = modelbench.MODEL.read_text()
+    return {k: float(v) for k, v in
+            re.findall(r"parameter real (\w+)\s*=\s*([-+0-9.eE]+)", text)}
+
+
+def test_shipped_bench_sets_only_the_operating_point():
+    shipped = modelbench.testbench(None, [(1.08, -20.0)])
+    assert "tcam16x16 #(.VDD(1.08), .TEMP(-20.0), .POWERUP(1)) dut0 " in shipped
+    fitted = modelbench.testbench(P, [(1.08, -20.0)])
+    assert "tcam16x16 #(.VDD(1.08), .TEMP(-20.0), .POWERUP(1), .VREF(1.2), " in fitted
+    assert ".T_SL(1.0), " in fitted and ".T_SL(" not in shipped
+
+
+def test_shipped_model_runs_on_its_written_defaults(tmp_path):
+    d = written_defaults()
+    assert set(modelbench.MODEL_PARAMS) <= set(d)
+    pts = [(1.2, 27.0), (1.08, -20.0)]
+    res = modelbench.run_model(tmp_path, None, pts, name="tb_shipped")
+    for (v, t), (tx, ty, tc) in zip(pts, res):
+        assert tx == pytest.approx(expected(d, v, t), abs=0.002)
+        assert ty == tx
+        assert tc == pytest.approx(expected_match(d, v, t), abs=0.002)
+    assert (tmp_path / "tb_shipped.vvp.log").exists()
 
 
 def test_model_known_answer_at_reference(tmp_path):
@@ -395,6 +454,19 @@ def miss_events(tmp_path, p):
     out = subprocess.run(["vvp", "-n", str(exe)], check=True, capture_output=True,
                          text=True).stdout
     return [(int(a), float(b), c) for a, b, c in re.findall(r"^(\d+) (\S+) ([01xz])$", out, re.M)]
+
+
+def test_shipped_run_reports_a_race_and_keeps_the_final_times(tmp_path):
+    # the match side opens at 1.4 ns, before the miss at 2.1: rows A and B go x, then 1; the
+    # times are the final values', and every wrong move is reported, not raised
+    res, wrong = modelbench.model_times(tmp_path, dict(P, T_MLD=1.0), [(1.2, 27.0)], "tb_race")
+    (tx, ty, tc), = res
+    assert (tx, ty) == (pytest.approx(2.1, abs=0.002), pytest.approx(2.1, abs=0.002))
+    assert tc == pytest.approx(1.4, abs=0.002)
+    assert "point 0: row 0's MISS moved 2 times in the search" in wrong
+    assert "point 0: row 1's MISS moved 2 times in the search" in wrong
+    assert "point 0: MISS moved in the repeated search" in wrong
+    assert len(wrong) == 3
 
 
 def test_miss_is_still_on_a_repeated_result(tmp_path):
