@@ -11,11 +11,8 @@ Vdda VDDA 0 {vdd}
 Vss  VSS  0 0
 
 * ---- pins through kit buffers
-* CLK rise k at 2 + 20k ns, fall 10 ns later; the other pins switch 0.2 ns after CLK fall
-* k=0 write (WD,WM) = (1,0) -> (X,Y) = (0,1)     k=1 read -> RD = 1, RM = 0
-* k=2 write (0,0) -> (1,0)                       k=3 read -> RD = 0, RM = 0
-* k=4 write (0,1), don't care -> (0,0)           k=5 read -> RD = 0, RM = 1
-* WD and WM carry other values on reads, which must not reach the cells
+* write (WD,WM) = (1,0), read, write (0,0), read, write (0,1), read; 20 ns cycles
+* WD and WM carry other values on reads, which must not reach the cells.
 Vclk clk_s 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
 Vwe  we_s  0 PWL(0 {vdd} 12.2n {vdd} 12.3n 0 32.2n 0 32.3n {vdd} 52.2n {vdd} 52.3n 0 72.2n 0 72.3n {vdd} 92.2n {vdd} 92.3n 0)
 Vre  re_s  0 PWL(0 0 12.2n 0 12.3n {vdd} 32.2n {vdd} 32.3n 0 52.2n 0 52.3n {vdd} 72.2n {vdd} 72.3n 0 92.2n 0 92.3n {vdd})
@@ -28,38 +25,34 @@ XBwd  WD  wd_s  VDD VSS sg13g2_buf_1
 XBwm  WM  wm_s  VDD VSS sg13g2_buf_1
 
 * ---- sequencer, decoder at address 0, SE low
-* DONE1..DONE15 are tied high, so this column's DONE alone sets PRE on a read: the macro's case
-* where this column is the last of the 16 to resolve.
+* DONE1..DONE15 tied high: this column is the last to resolve
 XCTRL CLK WE RE VSS DONE VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD LEA LEW LEK
 + WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDD VSS ctrl
 XDEC VSS VSS VSS VSS LEA WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VDD VSS dec4to16
 
-* ---- control lines: the other 15 columns, 16 searchline drivers and 16 rows, with the macro's wire
+* ---- control line loads and wire
 XLCT PREB MLE MLDB SLEN LEK VDD VDDA VSS ctlload rows=16
 XLCL LEW LEK WEN SAE BLPB VDD VDDA VSS colload cols=15
 XWLA LEA  VSS cparasitic c=4f
 XWWE WLEN VSS cparasitic c=16f
 XWDN DONE VSS cparasitic c=13f
 
-* ---- WL0: the other 60 access gates and the row's wire
-* Half the gates face a node at 0 V (channel on once WL0 rises), half a node at vdd; the wire is
-* the drawn core's 10.6 fF and the three lumps of tcam_row16.
+* ---- WL0: the other 60 access gates, half facing a node at 0 V, and the row's wire
 XA0 VDDA WL0 VSS  VSS sg13_lv_nmos w=6.0u l=0.13u ng=30
 XA1 VDDA WL0 VDDA VSS sg13_lv_nmos w=6.0u l=0.13u ng=30
 XWWL WL0 VSS cparasitic c=42.6f
-* WL1..WL15 carry this column's two access gates only. The address stays 0, so their drivers hold
-* them low through the run and no edge is timed on them; less capacitance also lets the bitlines
+* WL1..WL15 carry only this column's gates. They stay low, and the light load lets the bitlines
 * couple more onto them, the harder case for the unaddressed cells.
 
-* ---- column under test and its output loads
+* ---- column under test, output loads
 Xcol WD WM LEW WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDD VDDA VSS colio
 XOrd rdp RD VDD VSS sg13g2_buf_2
 XOrm rmp RM VDD VSS sg13g2_buf_2
 XWrd rdp VSS cparasitic c=5f
 XWrm rmp VSS cparasitic c=5f
 
-* ---- bitline wire of the macro's column
+* ---- bitline wire
 XCbx  BLX  VSS cparasitic c=16f
 XCbbx BLBX VSS cparasitic c=16f
 XCby  BLY  VSS cparasitic c=16f
@@ -98,9 +91,8 @@ Xcy12 BLY BLBY WL12 qy12 qby12 VDDA VSS sram6t
 Xcy13 BLY BLBY WL13 qy13 qby13 VDDA VSS sram6t
 Xcy14 BLY BLBY WL14 qy14 qby14 VDDA VSS sram6t
 Xcy15 BLY BLBY WL15 qy15 qby15 VDDA VSS sram6t
-* Row 0 starts at (X,Y) = (1,0), so the first write flips both cells. Rows 1..15 hold (1,1), a
-* power-up state opposite to the read data of X in reads 1 and 5 and of Y in reads 3 and 5, so
-* that their access leakage works against the split.
+* Row 0 starts at (1,0), so the first write flips both cells. Rows 1..15 hold (1,1), against the
+* data of the reads, so that their access leakage works against the split.
 .ic v(qx1)={vdd} v(qbx1)=0 v(qy1)={vdd} v(qby1)=0
 .ic v(qx2)={vdd} v(qbx2)=0 v(qy2)={vdd} v(qby2)=0
 .ic v(qx3)={vdd} v(qbx3)=0 v(qy3)={vdd} v(qby3)=0
@@ -117,16 +109,14 @@ Xcy15 BLY BLBY WL15 qy15 qby15 VDDA VSS sram6t
 .ic v(qx14)={vdd} v(qbx14)=0 v(qy14)={vdd} v(qby14)=0
 .ic v(qx15)={vdd} v(qbx15)=0 v(qy15)={vdd} v(qby15)=0
 .ic v(qx0)={vdd} v(qbx0)=0 v(qy0)=0 v(qby0)={vdd}
-* colio's read latches start at (X,Y) = (0,0): RD = 0, RM = 1, opposite to read 1 on both outputs
+* read latches start opposite to read 1
 .ic v(xcol.xr)=0 v(xcol.xrb)={vdd} v(RD)=0 v(xcol.yrb)={vdd}
 
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
-* This .option takes over from the configuration's gear. Trap with a 500 ps maximum step gives every
-* figure within 0.2% of gear with 100 ps at ss_cold and sf_cold in 58% of the time points (1,952
-* against 3,377 at ss_cold; colio_rw, schematic, the former column). On the macro's column reltol
-* 3e-4 moves t_sa_ps, bl_split_mv and t_pre_ps by under 0.3% against 1e-4 in 63% of the points
-* (1,254 against 2,000, ss_cold).
+* This .option takes over from the configuration's gear. Trap with a 500 ps step kept every figure
+* within 0.2% of gear with 100 ps, and reltol 3e-4 within 0.3% of 1e-4, each in about 60% of the
+* time points (ss_cold).
 .option reltol=3e-4
 .option klu method=trap
 .save v(CLK) v(WD) v(WM) v(LEW) v(WEN) v(BLPB) v(SAE) v(WLEN) v(WL0) v(xctrl.pre) v(BLX) v(BLBX)
@@ -137,8 +127,7 @@ Xcy15 BLY BLBY WL15 qy15 qby15 VDDA VSS sram6t
 tran 500p 122n 0 500p
 let nfail = 0
 let nerr = 0
-* ---- logic checks: node level at a time (just before the next CLK rise) against 0 / 1
-* each check: let lv = -1, meas, then a failed meas counts in nfail, a wrong level in nerr
+* ---- logic checks just before the next CLK rise: a failed meas counts in nfail, a wrong level in nerr
 let lv = -1
 meas tran lv find v(qx0) at=21.9n
 let nfail = nfail + (lv lt -0.5)
@@ -221,7 +210,7 @@ meas tran lv min v(qy15) from=2n to=121.9n
 let nfail = nfail + (lv lt -0.5)
 let nerr = nerr + abs((lv gt half) - 1)
 
-* ---- sense timing and split, for each of the 3 reads (SAE rises once a read)
+* ---- sense timing and split of each read
 let dx = abs(v(BLX) - v(BLBX))
 let dy = abs(v(BLY) - v(BLBY))
 let tsa_max = 0
@@ -251,7 +240,7 @@ while k le 3
   let k = k + 1
 end
 
-* ---- precharge restore after each of the 6 operations
+* ---- precharge restore after each operation
 let b1 = (v(BLX) lt v(BLBX)) * v(BLX) + (v(BLX) ge v(BLBX)) * v(BLBX)
 let b2 = (v(BLY) lt v(BLBY)) * v(BLY) + (v(BLY) ge v(BLBY)) * v(BLBY)
 let blmin = (b1 lt b2) * b1 + (b1 ge b2) * b2

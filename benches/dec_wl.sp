@@ -1,18 +1,4 @@
 dec_wl: the wordline decoder under the macro's ctrl, one idle cycle then one write cycle to row 15
-* ctrl and dec4to16 as in tcam16x16; WL15 carries a real tcam_row16 (its 64 access gates, the
-* storage cells behind them and the row's WL wire), WL0..WL14 one row's access gates each as
-* transistors and the same wire. The bench clock and the inputs reach the pins through kit buffers.
-* Cycle 20 ns, CLK high 10 ns: rise k at 2 + 20k ns, fall k at 12 + 20k ns.
-*   k=0 idle (WE = RE = SE = 0), address 0 latched: no wordline may rise.
-*   0.15 ns after CLK fall 0, WE = 1 and A = 15: every address bit flips while the latches are open.
-*   k=1 write to row 15: WL15 rises to a full level within the evaluate and falls at CLK fall,
-*       below 10% of vdd before the bitline precharge returns (BLPB falling); the others stay low.
-*   0.15 ns after CLK fall 1, WE = 0 and A = 0 again: WL0 must stay low when the latches reopen.
-* Prints: errors (each failed check, see the control block), t_wl_ns (CLK pin rise to WL15 at
-* vdd/2), t_wl_off_ns (CLK pin fall to WL15 at vdd/2), t_wl_pre_ns (WL15 at 10% of vdd to BLPB
-* at vdd/2, the margin before the bitline precharge), wl_high_mv (WL15 at CLK fall; a check holds
-* it above 90% of vdd from its first reaching that level to CLK fall) and wl_other_mv (the highest
-* level of any other wordline, and of WL15 outside its pulse, over the whole run).
 .param tr0=2n tf0=12n tr1=22n tf1=32n tin0=12.15n tin1=32.15n
 .include ../cells/ctrl.spice
 .include ../cells/dec4to16.spice
@@ -24,16 +10,17 @@ dec_wl: the wordline decoder under the macro's ctrl, one idle cycle then one wri
 .csparam tfall1 = {tf1}
 .csparam trise1 = {tr1}
 
-* supplies: the periphery node is VDDP, not VDD (ngspice 45 takes a node named like the parameter
-* vdd for that parameter past the 100th node of an instance line; the row's line has 104)
+* The periphery node is VDDP, not VDD: past the 100th node of an instance line ngspice 45 takes a
+* node named like the parameter vdd for it, and the row's line has 104.
 VDDP VDDP 0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin
+* bench clock through kit cells to the CLK pin
 VCK  ck0 0 PWL(0 0 {tr0} 0 {tr0+0.1n} {vdd} {tf0} {vdd} {tf0+0.1n} 0 {tr1} 0 {tr1+0.1n} {vdd} {tf1} {vdd} {tf1+0.1n} 0)
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
-* WE and A0..A3: low, high from 0.15 ns after CLK fall 0, low again from 0.15 ns after CLK fall 1
+* WE and A0..A3 high from 0.15 ns after the first CLK fall, every address bit flipping while the
+* latches are open, and low again after the write
 VIN  in0 0 PWL(0 0 {tin0} 0 {tin0+0.1n} {vdd} {tin1} {vdd} {tin1+0.1n} 0)
 XBWE WE in0 VDDP 0 sg13g2_buf_1
 XBA0 A0 in0 VDDP 0 sg13g2_buf_1
@@ -41,21 +28,17 @@ XBA1 A1 in0 VDDP 0 sg13g2_buf_1
 XBA2 A2 in0 VDDP 0 sg13g2_buf_1
 XBA3 A3 in0 VDDP 0 sg13g2_buf_1
 
-* the macro's sequencer: RE = SE = 0, DONE tied high (no read)
+* sequencer, no read or search
 XCTRL CLK WE 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
 * the decoder under test
 XDEC A0 A1 A2 A3 LEA WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDDP 0 dec4to16
 XWLA LEA 0 cparasitic c=4f
 XWWE WLEN 0 cparasitic c=16f
-* loads of the control lines beyond this bench's circuit, as transistors where they are gates,
-* with the macro's wire: 16 columns (colload) and 16 rows (ctlload, benches/loads.spice)
+* control line loads of 16 columns and 16 rows
 XLCL LEW LEK WEN SAE BLPB VDDP VDDA 0 colload cols=16
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=16
 
-* one row's wordline load: 64 access gates of 0.20/0.13 um, drains on the precharged bitlines;
-* in each storage cell one access device faces the node at 0 (channel on once WL rises) and one
-* the node at vdd; and the row's WL wire, 16 cells at 2.66 fF, as tcam_row16 estimates it from the
-* drawn core's extraction
+* one row's wordline load: 64 access gates, half facing a node at 0, and the row's wire
 .subckt wlrow WL VDDA VSS
 XA0 VDDA WL VSS  VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
 XA1 VDDA WL VDDA VSS sg13_lv_nmos w=6.4u l=0.13u ng=32
@@ -76,13 +59,12 @@ XL11 WL11 VDDA 0 wlrow
 XL12 WL12 VDDA 0 wlrow
 XL13 WL13 VDDA 0 wlrow
 XL14 WL14 VDDA 0 wlrow
-* row 15: a real entry; bitlines held at VDDA (precharge level), searchlines low, precharge
-* and MISS latch from ctrl
+* row 15: a real entry, bitlines at VDDA, searchlines low
 XROW WL15 PREB MLE MLDB MISS15 VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tcam_row16
 XLMS miss15b MISS15 VDDP 0 sg13g2_buf_1
-* row 15's contents, (X, Y) = (1, 0) in every cell (the storage cells are bistable)
+* row 15 holds (1, 0) in every cell
 .ic v(xrow.ml)={vdd} v(xrow.xr4.xc0_x)={vdd} v(xrow.xr4.xc0_xb)=0 v(xrow.xr4.xc0_y)=0 v(xrow.xr4.xc0_yb)={vdd} v(xrow.xr4.xc1_x)={vdd} v(xrow.xr4.xc1_xb)=0 v(xrow.xr4.xc1_y)=0 v(xrow.xr4.xc1_yb)={vdd} v(xrow.xr4.xc2_x)={vdd} v(xrow.xr4.xc2_xb)=0 v(xrow.xr4.xc2_y)=0 v(xrow.xr4.xc2_yb)={vdd}
 .ic v(xrow.xr4.xc3_x)={vdd} v(xrow.xr4.xc3_xb)=0 v(xrow.xr4.xc3_y)=0 v(xrow.xr4.xc3_yb)={vdd} v(xrow.xc4.x)={vdd} v(xrow.xc4.xb)=0 v(xrow.xc4.y)=0 v(xrow.xc4.yb)={vdd} v(xrow.xc5.x)={vdd} v(xrow.xc5.xb)=0 v(xrow.xc5.y)=0 v(xrow.xc5.yb)={vdd} v(xrow.xc6.x)={vdd} v(xrow.xc6.xb)=0 v(xrow.xc6.y)=0 v(xrow.xc6.yb)={vdd}
 .ic v(xrow.xc7.x)={vdd} v(xrow.xc7.xb)=0 v(xrow.xc7.y)=0 v(xrow.xc7.yb)={vdd} v(xrow.xc8.x)={vdd} v(xrow.xc8.xb)=0 v(xrow.xc8.y)=0 v(xrow.xc8.yb)={vdd} v(xrow.xc9.x)={vdd} v(xrow.xc9.xb)=0 v(xrow.xc9.y)=0 v(xrow.xc9.yb)={vdd} v(xrow.xc10.x)={vdd} v(xrow.xc10.xb)=0 v(xrow.xc10.y)=0 v(xrow.xc10.yb)={vdd}
@@ -96,8 +78,7 @@ XLMS miss15b MISS15 VDDP 0 sg13g2_buf_1
 .control
 run
 let nerr = 0
-* clock edges at the pin: rise 2 and fall 2 bound the write's evaluate; BLPB's first fall after
-* CLK fall 2 is the bitline precharge's return
+* the write's CLK edges and the bitline precharge's return
 let tck = -1
 let tckf = -1
 let tbl = -1
@@ -108,8 +89,7 @@ if tck < 0 or tckf < tck or tbl < tckf
   echo "ERROR: dec_wl: CLK or BLPB edge not found"
   let nerr = nerr + 1
 end
-* WL15: rises through vdd/2 and 90% within the evaluate, holds, falls through vdd/2 after CLK
-* fall and below 10% before the bitline precharge returns
+* WL15 above 90% within the evaluate, below 10% before the bitline precharge returns
 let twr = -1
 let t90 = -1
 let twf = -1
@@ -144,8 +124,7 @@ else
   let t_wl_pre_ns = (tbl - t10)*1e9
   echo "t_wl_pre_ns = $&t_wl_pre_ns"
 end
-* every other wordline stays below 10% of vdd over the whole run, and WL15 before the write's CLK
-* rise (the idle cycle) and after the precharge has returned (the next address is 0)
+* every other wordline below 10% over the run, and WL15 outside its pulse
 let vmax = 0
 foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let lv = -1

@@ -1,11 +1,5 @@
 * hold_snm: hold static noise margin of one sram6t, the largest square of its butterfly
-* Hold: WL low (through a kit buffer, as the wordline driver holds it), BL and BLB at vdd (the
-* precharged standby state). The loop is broken by forcing one storage node at a time through
-* RFQ or RFQB, each 1 ohm while it forces and 1 Tohm while open (1 pA at 1 V, far below the
-* inverters' currents): sweep 1 forces QB and reads Q (inverter MN1/MP1), sweep 2 forces Q and
-* reads QB (inverter MN2/MP2). Both sweeps run on the same instance, so one mismatch sample is
-* one cell. The VTCs go to vtc_inv1.txt and vtc_inv2.txt in the run folder; the bench's post
-* step (python3 -m dun_tcam.snm) prints snm_mv.
+* Both sweeps run on the same instance, so that one mismatch sample is one cell.
 
 XDUT BL BLB WL Q QB VDDA 0 sram6t
 
@@ -17,7 +11,7 @@ VBLB BLB  0 {vdd}
 VWLIN wlin 0 0
 XWL WL wlin VDD 0 sg13g2_buf_1
 
-* loop breaking: forcing sources
+* loop breaking: 1 ohm while forcing, 1 Tohm (1 pA) while open
 VFQ  fq  0 0
 VFQB fqb 0 0
 RFQ  fq  Q  1e12

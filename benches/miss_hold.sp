@@ -1,20 +1,9 @@
 miss_hold: each row's MISS changes at most once a search and is held until the next CLK rise
-* The search_delay circuit (ctrl, 16 sldrv, each searchline loaded by 12 more rows in their
-* heaviest state) with four real tcam_row16, one search cycle and the whole low phase after it.
-* Rows A and R hold the slowest nominal single-bit miss (cell 15, X = 1, key 1); rows B and C
-* match (cell 15 holds Y = 1). A and B start holding MISS = 0 from a match before, R and C start
-* at MISS = 1 from a miss before:
-*   R (missed, misses again) must stay above 0.9 vdd and B (matched, matches again) below
-*   0.1 vdd at the pins from CLK rise to the next CLK rise;
-*   A must read 1 and C 0 at three samples: 0.1 ns before CLK falls, 0.2 ns after the PRE
-*   recharge has brought row A's matchline back to 95% of vdd, and 0.1 ns before the next rise.
-* A latch that opens its match side with its miss side dips R to a match until the matchline
-* falls; one left transparent follows the recharged matchline; one reset while closed clears
-* MISS at CLK fall.
-* Prints errors (each failed check; a check that cannot be taken counts), miss_low_mv (row R's
-* lowest MISS) and match_high_mv (row B's highest), both from CLK rise to the next rise.
-* Run settings as search_delay (trap, KLU, 20 ps step: a dip lasts a few hundred ps).
+* A latch that opens its match side with its miss side dips row R to a match until the matchline
+* falls; one left transparent follows the recharged matchline; one reset while closed clears MISS
+* at CLK fall.
 .param tr=0.5n tf=10.5n
+* run settings as search_delay: a dip lasts a few hundred ps
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
@@ -23,26 +12,23 @@ miss_hold: each row's MISS changes at most once a search and is held until the n
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
 
-* supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
-* the corner's vdd. The periphery node is not named VDD: ngspice 45 takes a node named like a
-* parameter (vdd) for that parameter when it stands past the 100th node of an instance line (the
-* 104-node tcam_row16 line had its supplies last until they were moved first), and that VDD floats
+* supplies: VDDA for the array, VDDP for the periphery
+* The periphery node is not named VDD: past the 100th node of an instance line ngspice 45 takes a
+* node named like the parameter vdd for it.
 VDDP  VDDP  0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin. One 20 ns cycle, 50%
-* duty, and the next rise
+* bench clock to the CLK pin: one 20 ns cycle and the next rise
 VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0 {tr+20n} 0 {tr+20.1n} {vdd})
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
-* the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
+* sequencer on a search cycle
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit: 12 more rows and the wire
-* (ctlload, benches/loads.spice)
+* control line loads of 12 more rows
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=12
 
-* key: static during the run (inputs of the input latches), tied to the rails
+* key tied to the rails
 * column 0: stored (X, Y) = (1, 0) in both rows, key 0
 XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
 * column 1: stored (X, Y) = (0, 1) in both rows, key 1
@@ -76,8 +62,7 @@ XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
 * column 15: key 1; cell 15 (X, Y) = (1, 0) misses in rows A and R, (0, 1) matches in B and C
 XSD15 VDDP 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
-* searchline load beyond the four rows: the column wire and the compare stacks of 12 more rows
-* in their heaviest state (storage-gated device on, gate at VDDA)
+* searchline load of 12 more rows in their heaviest state, and the column wire
 XLS0 SL0 VDDA 0 slload_on rows=12
 XLB0 SLB0 VDDA 0 slload_on rows=12
 XLS1 SL1 VDDA 0 slload_on rows=12
@@ -111,7 +96,8 @@ XLB14 SLB14 VDDA 0 slload_on rows=12
 XLS15 SL15 VDDA 0 slload_on rows=12
 XLB15 SLB15 VDDA 0 slload_on rows=12
 
-* rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
+* rows under test, bitlines at VDDA, WL low: A and R miss in cell 15 (the slowest nominal
+* single-bit miss), B and C match
 XROWA 0 PREB MLE MLDB MISSA VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
@@ -124,14 +110,13 @@ XROWB 0 PREB MLE MLDB MISSB VDDP VDDA 0
 XROWC 0 PREB MLE MLDB MISSC VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* MISS pins: each row's output buffer and wire as in the macro, loaded by a standard-cell input
+* MISS pins: buffer, wire and a cell input
 XOA MISSA PINA VDDP 0 missout
 XOR MISSR PINR VDDP 0 missout
 XOB MISSB PINB VDDP 0 missout
 XOC MISSC PINC VDDP 0 missout
 
-* stored data (power-up state set by .ic; the storage cells are bistable) and each output
-* latch's start state: MISS = 0 (m high) for A and B, MISS = 1 (m low) for R and C
+* stored data; A and B start at MISS = 0 from a match before, R and C at 1 from a miss before
 .ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISSA)=0
 + v(xrowr.ml)={vdd} v(xrowr.xr4.xsa_m)=0 v(MISSR)={vdd}
 + v(xrowb.ml)={vdd} v(xrowb.xr4.xsa_m)={vdd} v(MISSB)=0
@@ -217,7 +202,8 @@ if tf1 > 0
   let lvl = 0.95 * vddc
   meas tran trec when v(xrowa.ml)=$&lvl rise=1 td=$&tf1
 end
-* the three sample times; one that cannot be taken is -1 and counts as two errors (rows A, C)
+* A reads 1 and C 0 before CLK fall, after the ML recharge and before the next rise; a sample
+* that cannot be taken counts as two errors
 let ts1 = -1
 let ts2 = -1
 let ts3 = -1
@@ -265,7 +251,7 @@ while k le 3
   end
   let k = k + 1
 end
-* the repeated miss and the repeated match, from CLK rise to the next rise
+* the repeated miss R above 0.9 vdd and the repeated match B below 0.1 vdd
 let vlo = -1
 let vhi = -1
 if tr1 > 0 and tr2 > tr1

@@ -1,15 +1,11 @@
 ml_cap: matchline capacitance of the drawn core, from the charge that recharges it
-* tcam_row4 alone (the extracted layout under signoff, the schematic with --schematic). Cell 3
-* (X = 1) discharges ML while SL3 is high; SL3 falls and PREB falls at 3 ns, and mlpre with the
-* keeper recharges ML from VDDA. Prints c_ml_ff: the charge drawn from VDDA over the recharge
-* (less VDDA's quiescent current) over ML's swing. It counts everything that ML moves: wire,
-* junctions, gates and overlaps, and cell 3's inner node n1, which follows ML while X = 1.
+* The recharge also counts cell 3's inner node n1, which follows ML while X = 1.
 .include ../cells/tcam_row4.spice
 
 VDDP VDDP 0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* precharge off from 1 ns to 3 ns, SL3 high from 1.2 ns to 2.9 ns, through kit buffers
+* precharge off 1 to 3 ns, SL3 high 1.2 to 2.9 ns
 VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0)
 XPR PREB pr0 VDDP 0 sg13g2_buf_1
 VSL sl0 0 PWL(0 0 1.2n 0 1.3n {vdd} 2.9n {vdd} 3n 0)

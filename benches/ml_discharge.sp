@@ -1,9 +1,4 @@
 ml_discharge: matchline discharge through one compare stack of the drawn core, to the sense trip
-* tcam_row4 (the extracted layout under signoff run) on a whole row's matchline: the row's other
-* twelve cells as schematic tcam_cell with their estimated wire (as tcam_row16 draws them), all
-* don't care. Cell 3 of the core, the farthest from mlsa, misses on its X path (X = 1, SL3 rises);
-* every other searchline stays low. Prints t_ml_ns: SL3 rising through vdd/2 to ML falling
-* through vdd/2 (the sense inverter trips near vdd/2: 0.55 V at ss_cold, 0.68 V at ff_hot, row_char).
 .include ../cells/tcam_row4.spice
 .include loads.spice
 .csparam half = {vdd/2}
@@ -11,25 +6,22 @@ ml_discharge: matchline discharge through one compare stack of the drawn core, t
 VDDP VDDP 0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* precharge gate: low (on) until 1 ns, then off; searchline 3 rises at 2 ns; both through kit
-* buffers from PWL sources with 100 ps edges
+* precharge off at 1 ns, SL3 up at 2 ns
 VPR pr0 0 PWL(0 0 1n 0 1.1n {vdd})
 XPR PREB pr0 VDDP 0 sg13g2_buf_1
 VSL sl0 0 PWL(0 0 2n 0 2.1n {vdd})
 XSL SL3 sl0 VDDP 0 sg13g2_buf_4
-* SL3 load beyond this row: the compare stacks of 15 rows that do not discharge (storage-gated
-* device off) and 80 um of column wire, as in droop (benches/loads.spice)
+* SL3 load of 15 more rows, storage-gated devices off
 XSL3 SL3 VDDA 0 slload_off rows=15
 
-* the drawn core: bitlines at VDDA (precharged on a search), WL low, MISS latch transparent
+* drawn core, cell 3 (farthest from mlsa) misses on its X path
 XDUT VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + 0 0 0 0 0 0 SL3 0 0 PREB VDDP 0 ML MISS VDDP VDDA 0 tcam_row4
-* MISS drives a standard-cell input and about 5 fF of wire
+* MISS load
 XLD missb MISS VDDP 0 sg13g2_buf_1
 XWMS MISS 0 cparasitic c=5f
 
-* the row's cells 4..15, don't care, searchlines low, and their ML wire as tcam_row16 estimates it
-* from the drawn core's extraction (6.1 fF a lump of four cells; WL is tied low, so its wire is left out)
+* cells 4..15, don't care, with their ML wire (WL tied low, its wire left out)
 XL4 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL5 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell
 XL6 VDDA VDDA VDDA VDDA 0 0 0 ML VDDA 0 tcam_cell

@@ -1,10 +1,7 @@
 row_char: one compare stack, the keeper and the sense inverter's trip (characterisation)
-* Device currents under forced node voltages, for the sizes in tcam_cell and mlsa: the stack
-* (X = 1, SL = vdd) and the keeper (gate low) with ML held at vdd/2, and the sense inverter's
-* trip (input tied to output). Prints istack_ua, ikeep_ua, keep_pct (keeper over stack) and
-* vtrip_v. The forced sources make this a characterisation, not a bench of the macro.
 .include ../cells/tcam_cell.spice
 VDD vdd 0 {vdd}
+* stack, X = 1 and SL high, ML at vdd/2
 VML ml 0 {vdd/2}
 VSL sl 0 {vdd}
 XC 0 0 0 0 0 sl 0 ml vdd 0 tcam_cell

@@ -1,12 +1,8 @@
 row_cml: matchline capacitance and leakage of a matching row, ML forced (characterisation)
-* tcam_row4 and cells 4..15 wired as in tcam_row16 (with its wire estimate), ML reached through
-* row4's ML port and forced by a source: held at vdd it gives the leakage of a matching row
-* (every column's SL or SLB high, data matching), ramped to 0 the charge gives C_ML. Prints
-* c_ml_ff and i_leak_row_na. The forced source makes this a characterisation, not a bench.
 .include ../cells/tcam_row4.spice
 VDDP VDDP 0 {vdd}
 VDDA VDDA 0 {vdd}
-* ML: held at vdd, ramped to 0 and back (1 ns edges)
+* ML held at vdd for the leakage, then ramped to 0 and back for the charge
 VML ML 0 PWL(0 {vdd} 3n {vdd} 4n 0 5n 0 6n {vdd} 8n {vdd})
 VMLE MLE 0 0
 VMLDB MLDB 0 {vdd}

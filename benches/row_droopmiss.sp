@@ -1,13 +1,6 @@
 row_droopmiss: the droop deck with column 15 missing (known answer of the droop measure)
-* Same circuit and measure as droop, but column 15's key is 1 against X = 1, so the row misses
-* and ML falls to 0 V: droop_mv must read the whole swing, vdd plus the PREB kick (about 1340
-* at ff_hot), not half of it and not a negative figure.
-* One real tcam_row16 and 16 sldrv under the macro's ctrl, each searchline loaded by the compare
-* stacks of 15 more matching rows and the column wire. Every column pulses SL or
-* SLB (KM = 0) and the row holds data that matches the key, don't cares included; column 15
-* holds X = 1 with key 0 (SLB15 pulses, Y = 0). Prints droop_mv: ML at the end of precharge
-* (PREB rising through vdd/2) less the lowest ML until the precharge returns (PREB falling),
-* which takes in the searchline fall after CLK fall.
+* Column 15's key is 1 against X = 1, so ML falls to 0 V: droop_mv must read the whole swing, vdd
+* plus the PREB kick (about 1340 at ff_hot), not half of it and not a negative figure.
 .param tr=2n tf=12n
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
@@ -15,26 +8,23 @@ row_droopmiss: the droop deck with column 15 missing (known answer of the droop 
 .include loads.spice
 .csparam half = {vdd/2}
 
-* supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
-* the corner's vdd. The periphery node is not named VDD: ngspice 45 takes a node named like a
-* parameter (vdd) for that parameter when it stands past the 100th node of an instance line (the
-* 104-node tcam_row16 line had its supplies last until they were moved first), and that VDD floats
+* supplies: VDDA for the array, VDDP for the periphery
+* The periphery node is not named VDD: past the 100th node of an instance line ngspice 45 takes a
+* node named like the parameter vdd for it.
 VDDP  VDDP  0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin
+* bench clock through kit cells to the CLK pin
 VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0)
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
-* the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
+* sequencer on a search cycle
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit: 15 more rows and the wire
-* (ctlload, benches/loads.spice)
+* control line loads of 15 more rows
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=15
 
-* key: static during the run (inputs of the input latches), tied to the rails; KM = 0 on every
-* column so that every column pulses SL or SLB
+* key tied to the rails, KM = 0: every column pulses SL or SLB
 * column 15: misses (X = 1, key 1)
 * column 0: stored (X, Y) = (1, 0), key 0
 XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
@@ -68,8 +58,7 @@ XSD13 VDDP 0 LEK SLEN SL13 SLB13 VDDP VDDP 0 sldrv
 XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
 XSD15 VDDP 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
-* searchline load beyond the row under test: the column wire (16 rows, about 80 um, 16 fF) and the
-* compare stacks of 15 matching rows, whose storage-gated device is off on a pulsing line
+* searchline load of 15 matching rows, storage-gated devices off, and the column wire
 XLS0 SL0 VDDA 0 slload_off rows=15
 XLB0 SLB0 VDDA 0 slload_off rows=15
 XLS1 SL1 VDDA 0 slload_off rows=15
@@ -103,15 +92,15 @@ XLB14 SLB14 VDDA 0 slload_off rows=15
 XLS15 SL15 VDDA 0 slload_off rows=15
 XLB15 SLB15 VDDA 0 slload_off rows=15
 
-* row under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
+* row under test, bitlines at VDDA, WL low
 XROW 0 PREB MLE MLDB MISS VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* MISS drives a standard-cell input and about 5 fF of wire
+* MISS load
 XLD  missb MISS VDDP 0 sg13g2_buf_1
 XWMS MISS 0 cparasitic c=5f
 
-* stored data (power-up state set by .ic; the storage cells are bistable)
+* stored data
 .ic v(xrow.ml)={vdd} v(xrow.xr4.xsa_m)={vdd} v(MISS)=0
 + v(xrow.xr4.xc0_x)={vdd} v(xrow.xr4.xc0_xb)=0 v(xrow.xr4.xc0_y)=0 v(xrow.xr4.xc0_yb)={vdd}
 + v(xrow.xr4.xc1_x)=0 v(xrow.xr4.xc1_xb)={vdd} v(xrow.xr4.xc1_y)={vdd} v(xrow.xr4.xc1_yb)=0

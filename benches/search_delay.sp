@@ -1,33 +1,9 @@
 search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the cell farthest from mlsa
-* Three real tcam_row16 and 16 sldrv under the macro's ctrl; each searchline carries the rows and
-* the compare stacks of 14 more rows in their heaviest state (storage-gated device on) and the
-* column wire. KM = 0 on every column, so every column pulses SL or SLB; columns 0..13 match in
-* every row (don't cares included). One search, both directions of MISS:
-*   row A misses on the X path from a match before: its cell 15, the farthest from its mlsa,
-*   holds X = 1 on column 15, key 1 (SL15 pulses);
-*   row B misses on the Y path from a match before: its cell 15 holds Y = 1 and sits on column 14,
-*   key 0 (SLB14 pulses). Row B's cells 14 and 15 take each other's searchlines, so that both
-*   paths, each through its own kind of line driver (SL, SLB), run in one transient;
-*   row C matches from a miss before (MISS = 1 at the start): its MISS falls at the deadline MLD.
-* The heaviest state of the other rows adds about 5 ps against the lightest (storage-gated device
-* off; ss_cold, one row run once for each path, gear with a 20 ps step, schematic).
-* Prints, from CLK at the macro pin to each MISS pin (output buffer, 5 fF, a standard-cell input):
-* the CLK-to-searchline and CLK-to-MISS times of each missing row and t_miss_ns, the worse;
-* t_mld_ns (MLDB falls), t_match_ns (row C) and t_search_ns, the later of t_miss_ns and
-* t_match_ns; and q_dip_mv, the dip of the missing cell's stored 1 (row A's x, row B's y of cell
-* 15) below vdd while its stack discharges the matchline, the larger of the two.
-* Run length and step (ss_cold -20 C, schematic, against gear with a 5 ps step: t_miss_ns 2.785,
-* q_dip_mv 46.1): trap with KLU and a 20 ps step gives 2.788 (+0.1%) and 45.4 (-1.4%); gear with
-* 20 ps gave 2.798 and 42.0, trap with 50 ps 2.821 and 41.1 (the dip lasts tens of ps, so a
-* coarse step misses its bottom). This deck's .option takes over from the configuration's gear.
-* The operating point is the settled precharge state, so CLK rises 0.5 ns in (2 ns gave the same
-* figures), and the run ends 4.5 ns after the CLK edge: a MISS slower than that is
-* missing and voids the run. noopiter: the operating point goes straight to gmin stepping, which it
-* needs anyway (a sixth less time, same figures).
-* Writes search_wave.txt in the run folder: CLK, SL15, row A's ML and MISS pin (PINA), SLB14,
-* row B's ML and MISS pin (PINB) against time (the datasheet's waveform plot, tools/plots.py); it
-* changes no figure.
+* CLK rises 0.5 ns in, from the settled precharge; a MISS later than 4.5 ns voids the run.
 .param tr=0.5n tf=12n
+* This .option takes over from the configuration's gear. Trap with a 20 ps step is within 1.4% of
+* gear with 5 ps (ss_cold -20 C), and it catches the bottom of the stored 1's dip, which lasts tens
+* of ps. noopiter goes straight to gmin stepping, which the operating point needs anyway.
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
@@ -36,25 +12,23 @@ search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the ce
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
 
-* supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
-* the corner's vdd. The periphery node is not named VDD: ngspice 45 takes a node named like a
-* parameter (vdd) for that parameter when it stands past the 100th node of an instance line (the
-* 104-node tcam_row16 line had its supplies last until they were moved first), and that VDD floats
+* supplies: VDDA for the array, VDDP for the periphery
+* The periphery node is not named VDD: past the 100th node of an instance line ngspice 45 takes a
+* node named like the parameter vdd for it.
 VDDP  VDDP  0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin
+* bench clock through kit cells to the CLK pin
 VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0)
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
-* the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
+* sequencer on a search cycle
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit: 14 more rows and the wire
-* (ctlload, benches/loads.spice)
+* control line loads of 14 more rows
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=14
 
-* key: static during the run (inputs of the input latches), tied to the rails
+* key tied to the rails
 * column 0: stored (X, Y) = (1, 0) in both rows, key 0
 XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
 * column 1: stored (X, Y) = (0, 1) in both rows, key 1
@@ -83,16 +57,13 @@ XSD11 VDDP 0 LEK SLEN SL11 SLB11 VDDP VDDP 0 sldrv
 XSD12 0 0 LEK SLEN SL12 SLB12 VDDP VDDP 0 sldrv
 * column 13: stored (X, Y) = (0, 1) in both rows, key 1
 XSD13 VDDP 0 LEK SLEN SL13 SLB13 VDDP VDDP 0 sldrv
-* column 14: key 0; row A's cell 14 (0, 0) matches, row B's cell 15 (0, 1) misses
+* column 14: key 0; row A's cell 14 (0, 0) matches, row B's cell 15 (0, 1) misses (Y path)
 XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
-* column 15: key 1; row A's cell 15 (X, Y) = (1, 0) misses, row B's cell 14 (0, 0) matches
+* column 15: key 1; row A's cell 15 (X, Y) = (1, 0) misses (X path), row B's cell 14 (0, 0) matches
 XSD15 VDDP 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
-* searchline load beyond the two rows: the column wire (16 rows, about 80 um, 16 fF) and the
-* compare stacks of 14 more rows in their heaviest state: storage-gated device on (gate at VDDA),
-* so that the inner node n1 or n2 hangs on a matchline, held at VDDA, and swings as the line rises.
-* On each missing line (SL15, SLB14) the other real row is the 15th and, matching in that column,
-* has its storage-gated device off.
+* searchline load of 14 more rows in their heaviest state, storage-gated devices on, and the
+* column wire
 XLS0 SL0 VDDA 0 slload_on rows=14
 XLB0 SLB0 VDDA 0 slload_on rows=14
 XLS1 SL1 VDDA 0 slload_on rows=14
@@ -126,24 +97,24 @@ XLB14 SLB14 VDDA 0 slload_on rows=14
 XLS15 SL15 VDDA 0 slload_on rows=14
 XLB15 SLB15 VDDA 0 slload_on rows=14
 
-* rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
+* rows under test, bitlines at VDDA, WL low
 XROWA 0 PREB MLE MLDB MISSA VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* row B: cells 14 and 15 on each other's searchlines (columns 15 and 14)
+* row B: cells 14 and 15 on each other's searchlines, so that both paths run in one transient
 XROWB 0 PREB MLE MLDB MISSB VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL15 SLB15 SL14 SLB14 tcam_row16
-* row C matches, from a miss in the search before: its cell 15 holds (X, Y) = (0, 1), key 1
+* row C matches from a miss before: cell 15 (0, 1), key 1
 XROWC 0 PREB MLE MLDB MISSC VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* MISS pins: each row's output buffer and wire as in the macro, loaded by a standard-cell input
+* MISS pins: buffer, wire and a cell input
 XOA MISSA PINA VDDP 0 missout
 XOB MISSB PINB VDDP 0 missout
 XOC MISSC PINC VDDP 0 missout
 
-* stored data (power-up state set by .ic; the storage cells are bistable)
+* stored data
 .ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISSA)=0
 + v(xrowb.ml)={vdd} v(xrowb.xr4.xsa_m)={vdd} v(MISSB)=0
 + v(xrowc.ml)={vdd} v(xrowc.xr4.xsa_m)=0 v(MISSC)={vdd}
@@ -203,6 +174,7 @@ XOC MISSC PINC VDDP 0 missout
 run
 set wr_singlescale
 set wr_vecnames
+* waveforms for the datasheet's plot
 wrdata search_wave.txt v(CLK) v(SL15) v(xrowa.ml) v(PINA) v(SLB14) v(xrowb.ml) v(PINB)
 let tclk = -1
 let tslx = -1

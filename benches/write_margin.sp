@@ -1,21 +1,12 @@
 * write_margin: wordline write margin of one sram6t in its column, through the real write driver
-* The DUT starts holding Q = 1 and is written to Q = 0 by the write-driver stack (two series
-* sg13_lv_nmos 0.8/0.13 um, gates at vdd) pulling BL from its precharge level. The bitline carries
-* its column: 15 more sram6t with WL low holding Q = 1 (opposite to the written 0, so their
-* access devices leak into the falling BL) and an estimated wire of 12 fF on BL and on BLB
-* (16 rows of metal-2 bitline plus the column's precharge and sense-amplifier drains). BLB is
-* precharged and floats, as in a write cycle with the precharge off.
-* The wordline comes from a kit buffer whose supply VWLS sets the WL high level. A bisection on
-* that level finds the lowest WL level that still writes the cell within a 3 ns WL pulse (Q below
-* and QB above vdd/2 once WL has fallen). Figure: wm_mv = vdd - that level, in mV. Each trial
-* is a transient on the same instance, so one mismatch sample is one cell.
+* Every trial runs on the same instance, so that one mismatch sample is one cell.
 
 .param wpulse = 3n
 .csparam vsup = {vdd}
 
 * the cell under test, Q = 1 at the start
 XDUT BL BLB WL Q QB VDDA 0 sram6t
-* 15 more cells of the column, WL low, Q = 1
+* 15 more cells, WL low, Q = 1 against the written 0, so that they leak into the falling BL
 XC1  BL BLB wloff q1  qb1  VDDA 0 sram6t
 XC2  BL BLB wloff q2  qb2  VDDA 0 sram6t
 XC3  BL BLB wloff q3  qb3  VDDA 0 sram6t
@@ -31,7 +22,7 @@ XC12 BL BLB wloff q12 qb12 VDDA 0 sram6t
 XC13 BL BLB wloff q13 qb13 VDDA 0 sram6t
 XC14 BL BLB wloff q14 qb14 VDDA 0 sram6t
 XC15 BL BLB wloff q15 qb15 VDDA 0 sram6t
-* estimated bitline wire
+* estimated bitline wire and drains; BLB floats, precharge off
 XCWBL  BL  0 cparasitic c=12f
 XCWBLB BLB 0 cparasitic c=12f
 
@@ -44,7 +35,7 @@ VDDA VDDA 0 {vdd}
 VDD  VDD  0 {vdd}
 VWLS vwls 0 {vdd}
 
-* wordline of the DUT: a 100 ps edge into a kit buffer supplied from VWLS; 3 ns pulse from 0.2 ns
+* wordline: 3 ns pulse, its high level set by the buffer's supply VWLS
 VWLIN wlin 0 PWL(0 0 0.2n 0 0.3n {vdd} {0.3n+wpulse} {vdd} {0.4n+wpulse} 0)
 XWL WL wlin vwls 0 sg13g2_buf_1
 * wordlines of the other rows: held low by a kit inverter
@@ -59,7 +50,7 @@ XWLOFF wloff VDD VDD 0 sg13g2_inv_1
 
 .control
 let half = vsup / 2
-* a trial writes if, 1.2 ns after the WL has fallen, Q is below and QB above vdd/2
+* bisection on the WL level: a trial writes if Q is below and QB above vdd/2 after the pulse
 let lo = 0.2
 let hi = vsup + 0.2
 let ntrial = 0

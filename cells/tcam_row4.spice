@@ -1,10 +1,5 @@
-* tcam_row4: the drawn core of a row: ternary cells 0..3 on the row's matchline, with its
-* precharge (mlpre) and sense amplifier (mlsa) at the end of the row beside cell 0.
-* Ports: BLX0 BLBX0 BLY0 BLBY0 .. BLX3 BLBX3 BLY3 BLBY3, SL0 SLB0 .. SL3 SLB3, WL PREB MLE MLDB ML
-* MISS VDD VDDA VSS.
-* Drawn by layout/tcam_row4.py: no estimated wire load here (the 5.2 fF on ML and 4.8 fF on WL
-* estimated before the layout existed are gone); a bench that simulates the extracted layout gets
-* the wire from the extraction, and the schematic alone now has none.
+* tcam_row4: drawn core of a row, cells 0..3 with mlpre and mlsa beside cell 0
+* No wire here: the extraction of layout/tcam_row4.py brings it, so the schematic alone has none.
 .include tcam_cell.spice
 .include mlpre.spice
 .include mlsa.spice

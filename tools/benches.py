@@ -175,13 +175,12 @@ def common(pins, cycles, rails=False, cells="../cells"):
     lines += [f"V{net.upper()} {net} 0 {{vdd}}" for net in supplies]
     lines += [
         "VDDA vdda 0 {vdd}",
-        "* the wrapper's own supply: bench drivers, output loads and capture flops, kept out of",
-        "* the macro's VDD and VDDA so that the energy counts the macro alone",
+        "* bench drivers, loads and capture flops on their own supply, so the energy is the macro's",
         "VTB  vtb  0 {vdd}",
-        "* bench clock: 100 ps edges through a kit buffer into the CLK pin",
+        "* bench clock through a kit buffer to the CLK pin",
         f"VCLK clks 0 PULSE(0 {{vdd}} {T0:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
         "XCKB clk clks vtb 0 sg13g2_buf_4",
-        "* inputs: launched a flip-flop's delay after each CLK fall, through kit buffers",
+        "* inputs, a flip-flop's delay after each CLK fall",
     ]
     for name, levels in pins.items():
         lines.append(f"V{name} {name.lower()}_s 0 PWL({pwl(levels, launch)})")
@@ -192,13 +191,12 @@ def common(pins, cycles, rails=False, cells="../cells"):
         lines.append(f"XDUT {' '.join(supplies)} 0 vdda {ports} tcam16x16_rails")
     else:
         lines.append(f"XDUT vdd 0 vdda {ports} tcam16x16")
-    lines.append("* outputs loaded by kit cells: RD and RM by an inverter, MISS by the capture flip-flop")
+    lines.append("* output loads")
     for i in range(N):
         lines.append(f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1")
         lines.append(f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1")
-    lines.append("* MISS captured by kit flip-flops on the CLK fall, clocked as a wrapper would be: from")
-    lines.append("* the CLK pin through about 0.5 ns of kit cells (0.50 ns at tt; Design review, R1), so")
-    lines.append("* that they sample after the mlsa output latch has closed, while the matchlines precharge")
+    lines.append("* MISS capture flops, clocked about 0.5 ns after the CLK pin falls as a wrapper's would be,")
+    lines.append("* so that they sample after the mlsa output latch has closed")
     lines.append("XCKD1 ckd1 clk vtb 0 sg13g2_buf_1")
     lines.append("XCKD2 ckd2 ckd1 vtb 0 sg13g2_dlygate4sd3_1")
     lines.append("XCKN clkn ckd2 vtb 0 sg13g2_inv_4")
@@ -208,7 +206,7 @@ def common(pins, cycles, rails=False, cells="../cells"):
 
 
 def initial_conditions(state, extra=(), macro=MACRO):
-    lines = ["* power-up contents of the storage cells, drawn from a fixed seed"]
+    lines = ["* power-up contents, fixed seed"]
     for r in range(N):
         words = []
         for c in range(N):
@@ -266,7 +264,7 @@ def pattern_deck(seed=SEED, cells="../cells"):
     cycles = len(p.ops)
     stop = rise(cycles) + 2.0
     lines = ["tcam16x16 pattern: 16 writes, 16 reads and searches, every wrong bit and flag counted"]
-    lines.append("* The pattern, one operation a cycle (CLK rises at 10 ns + 20 ns x cycle):")
+    lines.append("* one operation a cycle, CLK rising at 10 ns + 20 ns x cycle")
     for n, (op, inputs) in enumerate(p.ops):
         if op == "S":
             lines.append(f"*   cycle {n:2d}: search key {inputs['K']:04x} key mask {inputs['KM']:04x}")
@@ -277,8 +275,8 @@ def pattern_deck(seed=SEED, cells="../cells"):
             lines.append(f"*   cycle {n:2d}: read entry {inputs['A']:2d}")
     lines += common(pin_values(p.ops), cycles, cells=cells)
     lines += initial_conditions(p.power_up, [
-        "* power-up case: the held RE latch at 1, PRE off, every bitline at 0 V; the first write",
-        "* must still land (the long delay in ctrl sets PRE without the sense amplifiers)",
+        "* power-up case: held RE at 1, PRE off, bitlines at 0 V; the first write must still land,",
+        "* since the long delay in ctrl sets PRE without the sense amplifiers",
         f".ic v({MACRO}.xctrl.rel)={{vdd}} v({MACRO}.xctrl.pre)=0 v({MACRO}.xctrl.pren)={{vdd}}",
     ] + [".ic " + " ".join(f"v({MACRO}.{b}{c})=0" for b in ("blx", "blbx", "bly", "blby"))
          for c in range(N)])
@@ -303,22 +301,20 @@ def pattern_deck(seed=SEED, cells="../cells"):
     want = {}
     for cycle, kind, node, value, _ in p.checks:
         want.setdefault(node, {})[cycle] = value
-    lines.append("* read data: RD and RM at the CLK rise that follows each read cycle")
+    lines.append("* read data at the next CLK rise")
     lines += compose("n_rd", reads)
     lines += compose("t_rd", [rise(c + 1) * 1e-9 for c in reads])
     rd_nodes = [f"{n}{c}" for n in ("rd", "rm") for c in range(N)]
     for node in rd_nodes:
         lines += compose(f"x_{node}", [want[node][c] for c in reads])
-    lines.append("* MISS captured by the flip-flops behind the wrapper's clock delay, sampled 0.5 ns")
-    lines.append("* before the CLK rise that follows each search")
+    lines.append("* captured MISS, 0.5 ns before the next CLK rise")
     lines += compose("n_cap", searches)
     lines += compose("t_cap", [(rise(c + 1) - 0.5) * 1e-9 for c in searches])
     cap_nodes = [f"missq{r}" for r in range(N)]
     for node in cap_nodes:
         lines += compose(f"x_{node}", [want[node][c] for c in searches])
-    lines.append("* MISS at the pins, held by the mlsa output latch: 0.2 ns before the next CLK rise")
-    lines.append("* (after the matchline precharge) and, where no search follows, through the next")
-    lines.append("* cycle to 0.2 ns before the CLK rise after it")
+    lines.append("* MISS held at the pins, 0.2 ns before the next CLK rise and, where no search follows,")
+    lines.append("* before the one after it")
     pin_cycles = [(c, c) for c in searches] + held
     lines += compose("n_pin", [c for c, _ in pin_cycles])
     lines += compose("t_pin", [(rise(at + 1) - 0.2) * 1e-9 for _, at in pin_cycles])
@@ -332,7 +328,7 @@ def pattern_deck(seed=SEED, cells="../cells"):
     lines += sample_loop("pin", pin_nodes, "t_pin", "MISS held at the pins")
     # Design review DR2: the smallest bitline split at SAE rise over every read and column, and
     # the sense amplifiers' resolve time (SAE rise to DONE of all 16 columns), the slowest read
-    lines.append("* Design review DR2: smallest bitline split at SAE rise, slowest SAE to DONE")
+    lines.append("* smallest bitline split at SAE rise, slowest SAE to DONE")
     lines += compose("t_fall", [(rise(c) + PERIOD / 2 - 0.05) * 1e-9 for c in reads])
     lines += [
         "let split_min = 10",
@@ -374,7 +370,7 @@ def pattern_deck(seed=SEED, cells="../cells"):
         "let t_sa_ps = t_sa_max * 1e12",
         "echo \"bl_split_mv = $&bl_split_mv\"",
         "echo \"t_sa_ps = $&t_sa_ps\"",
-        "* the wrapper-like capture clock: CLK pin fall to the flip-flops' clock rise",
+        "* capture clock delay",
         "meas tran tckf when v(clk)=vh fall=1 td=15n",
         "meas tran tcap when v(clkn)=vh rise=1 td=$&tckf",
         "let t_capclk_ns = (tcap - tckf) * 1e9",
@@ -439,7 +435,7 @@ def energy_deck():
         "echo \"e_search_pj = $&e_search_pj\"",
         "echo \"e_key_toggle_pj = $&e_key_toggle_pj\"",
         "echo \"i_pre_peak_ua = $&i_pre_peak_ua\"",
-        "* where the search's energy goes: the supply groups of tcam16x16_rails",
+        "* energy by supply group",
     ]
     for figure, sources in BREAKDOWN:
         lines += [f"let p_{figure} = -(" + " + ".join(f"i({v})" for v in sources) + ") * vsup",
@@ -479,7 +475,7 @@ def energy_rw_deck():
     lines += common(pin_values(ops), len(ops))
     lines += initial_conditions(state)
     lines.append(".save v(clk) i(vvdd) i(vdda)")
-    lines.append("* gear with a 0.05 ns ceiling, as the search energy bench (Design failures 37)")
+    lines.append("* gear with a 0.05 ns ceiling, as the search energy bench")
     lines.append(".option method=gear klu")
     lines.append(f".tran 0.1n {stop + 0.5:g}n 0 0.05n uic")
     lines += [
@@ -521,7 +517,7 @@ def leakage_deck():
         "VDD  vdd  0 {vdd}",
         "VDDA vdda 0 {vdd}",
         "VTB  vtb  0 {vdd}",
-        "* clock parked low and every input low, each through a kit buffer",
+        "* clock and inputs parked low",
         "VLOW low 0 0",
         "XCKB clk low vtb 0 sg13g2_buf_4",
     ]
@@ -535,8 +531,7 @@ def leakage_deck():
         lines += [f"XLRD{i} rdl{i} rd{i} vtb 0 sg13g2_inv_1", f"XLRM{i} rml{i} rm{i} vtb 0 sg13g2_inv_1",
                   f"XLMS{i} msl{i} miss{i} vtb 0 sg13g2_inv_1"]
     lines += initial_conditions(state, [
-        "* the standby state, so that no operating point is solved (it took most of the run):",
-        "* matchlines and bitlines precharged, PRE on, the rest settles from 0 V within ns",
+        "* standby state set here: solving the operating point took most of the run",
         f".ic v({MACRO}.xctrl.pre)={{vdd}} v({MACRO}.xctrl.pren)=0 v({MACRO}.preb)=0",
     ] + [".ic " + " ".join(f"v({MACRO}.{b}{c})={{vdd}}" for b in ("blx", "blbx", "bly", "blby"))
          for c in range(N)] + [
@@ -563,19 +558,13 @@ def leakage_deck():
                       f"XG{name} {d} g{name} {src} {body} sg13_lv_{dev} w={{{w:.2f}u*{n}}} l={l:.2f}u ng={n}"]
         return lines
     lines += [
-        "* gate tunnelling of the array: the array's devices again, outside the macro and its",
-        "* supplies, each group of one bias state of standby on its own gate source (the gate",
-        "* current is that source's current); drains, sources and bodies on VFX (vdd) or 0.",
-        "* Storage cells (%d, each holding Q = 1, QB = 0 or the mirror; BL, BLB at vdd, WL low):" % (2 * cells),
+        "* gate tunnelling: the array's devices again outside the macro, each standby bias state on",
+        "* its own gate source, whose current is the gate current",
+        "* %d storage cells holding Q = 1 or 0, bitlines at vdd, WL low" % (2 * cells),
         "VFX vfx 0 {vdd}",
     ] + fixture(storage) + [
-        "*   XG1 pull-down on (gate at vdd, channel at 0), XG2 pull-down off (drain at vdd),",
-        "*   XG3 pull-up on (gate at 0, channel at vdd), XG4 pull-up off (drain at 0), XG5 access",
-        "*   to the node at vdd (both ends at vdd), XG6 access to the node at 0 (drain at vdd).",
-        "* Compare stacks (ML at vdd, SL and SLB low): every searchline-gated device and every",
-        "* storage-gated device whose storage node is 0, gate at 0 and drain at vdd, source at 0 (its",
-        "* inner node taken at vdd: the larger field); a storage-gated device whose node is 1 sits",
-        "* with gate, drain and source near vdd and is left out (%d of the %d cells are cared)." % (cared, cells),
+        "* compare stacks, ML at vdd, searchlines low, inner nodes at vdd for the larger field; a",
+        "* storage-gated device on a stored 1 has no field and is left out (%d of %d cells cared)" % (cared, cells),
     ] + fixture(compare) + [
         ".save i(vdda) i(vg1) i(vg2) i(vg3) i(vg4) i(vg5) i(vg6) i(vg7)",
         ".option method=trap klu",
@@ -591,7 +580,7 @@ def leakage_deck():
         "* flat: the 200-250 ns average against the 250-300 ns one",
         "let i_leak_drift_pct = (iearly - iavg) / iavg * 100",
         "echo \"i_leak_drift_pct = $&i_leak_drift_pct\"",
-        "* gate current of the array's devices in standby (the fixture above), and its share",
+        "* gate current and its share",
         "let igate = 0",
         "foreach g vg1 vg2 vg3 vg4 vg5 vg6 vg7",
         "  meas tran ig avg i($g) from=250n to=300n",

@@ -1,23 +1,6 @@
 t_input: setup and hold of the macro's inputs to the CLK rise, at their input latches
-* The macro's inputs are held by dlat latches, transparent while their enable is 1 and closed
-* from the CLK rise until PRE: K and KM on LEK (PRE and the SE pin), WD and WM on LEW (PRE and WE),
-* A on LEA (PRE and WE or RE), each block with its own LEB inverter; WE, RE and SE by ctrl's three
-* latches on lei and leib (PRE alone). SE also opens the key latches, so its setup covers theirs. This deck measures one of each kind where its line is used soonest after CLK rise:
-*   K  through a real sldrv: its searchlines SL and SLB, each loaded by 16 rows' compare stacks in
-*      their heaviest state and the column wire (slload_on, benches/loads.spice);
-*   SE through the real ctrl: SLEN and MLE.
-* The other inputs of each kind share the latch and its clocking; their lines are used later than
-* SLEN (WLEN and WEN wait for the bitline precharge to end), which this deck does not measure.
-* Each input switches once, d after the CLK pin crosses vdd/2 (d < 0: before), both directions.
-* A run passes for the NEW value when the line that the new value selects reaches vdd/2 within
-* 10% of its time with the input settled early (SL, SLB; SLEN) and is above vdd/2 0.1 ns before
-* CLK falls, while the line of the old value stays below vdd/4 (a searchline above that starts
-* discharging matchlines; MLE above it opens the MISS latches on a cycle that is not a search).
-* It passes for the OLD value by the same test with the roles swapped. Setup is minus the latest
-* d at which the new value passes; hold is the earliest d at which the old value passes; each by
-* bisection between -3 and +3 ns to 12 ps, the worse of the two directions.
-* Prints setup_k_ps, hold_k_ps, setup_se_ps, hold_se_ps, and t_sl_ns and t_slen_ns (CLK pin to
-* SL and to SLEN at vdd/2 with the inputs settled early).
+* K and SE stand for every input: the others share their latches and are used later. SE also
+* opens the key latches, so its setup covers theirs.
 .param tr=4n tf=14n dk=-3n kup=1 ds=-3n sup=1
 .option klu method=trap noopiter
 .include ../../cells/ctrl.spice
@@ -29,7 +12,7 @@ t_input: setup and hold of the macro's inputs to the CLK rise, at their input la
 VDDP VDDP 0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* bench clock and inputs: PWL with 100 ps edges into kit buffers; CLK, K, SE are the macro pins
+* bench clock and inputs through kit buffers to the pins
 VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tf} {vdd} {tf+0.1n} 0)
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
@@ -38,21 +21,20 @@ XBK K k0 VDDP 0 sg13g2_buf_1
 VSE s0 0 PWL(0 {vdd*(1-sup)} {tr+ds} {vdd*(1-sup)} {tr+ds+0.1n} {vdd*sup})
 XBS SE s0 VDDP 0 sg13g2_buf_1
 
-* the macro's sequencer on a search cycle: WE = RE = 0, DONE tied high (no read)
+* sequencer, WE = RE = 0
 XCTRL CLK 0 0 SE VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
-* control-line loads of 16 rows and their wire (ctlload), and the latch gates of 15 more sldrv on
-* LEK and of 16 colio on LEW (about 0.6 um P and 0.6 um N each, as dec_wl gives them)
+* control line loads: 16 rows, and the latch gates of 15 more sldrv on LEK and 16 colio on LEW
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=16
 XLKP VDDP LEK VDDP VDDP sg13_lv_pmos w=9.0u l=0.13u ng=15
 XLKN 0 LEK 0 0 sg13_lv_nmos w=9.0u l=0.13u ng=15
 XLWP VDDP LEW VDDP VDDP sg13_lv_pmos w=9.6u l=0.13u ng=16
 XLWN 0 LEW 0 0 sg13_lv_nmos w=9.6u l=0.13u ng=16
 XWLW LEW 0 cparasitic c=26f
-* SLEN's other 15 searchline drivers: one NAND3 input pair each (about 1 um of gate)
+* SLEN's other 15 searchline drivers
 XLSP VDDP SLEN VDDP VDDP sg13_lv_pmos w=15u l=0.13u ng=30
 XLSN 0 SLEN 0 0 sg13_lv_nmos w=15u l=0.13u ng=30
 
-* the searchline driver under test, KM = 0, and its two lines' loads
+* searchline driver under test, KM = 0, lines in their heaviest state
 XSD K 0 LEK SLEN SL SLB VDDP VDDP 0 sldrv
 XLS SL VDDA 0 slload_on rows=16
 XLB SLB VDDA 0 slload_on rows=16
@@ -61,8 +43,8 @@ XLB SLB VDDA 0 slload_on rows=16
 .save v(CLK) v(K) v(SE) v(LEK) v(SLEN) v(MLE) v(SL) v(SLB)
 
 .control
-* every vector that outlives one transient is made here, in the const plot, and each transient's
-* plot is destroyed once read (a let on an existing const vector updates it in place)
+* Every vector that outlives one transient is made here, in the const plot, and each transient's
+* plot is destroyed once read: a let on an existing const vector updates it in place.
 let nbad = 0
 let t_sl = 0
 let t_slb = 0
@@ -106,7 +88,10 @@ let lim_sl = 1.1 * t_sl
 let lim_slb = 1.1 * t_slb
 let lim_slen = 1.1 * t_slen
 
-* ---- K: four bisections (kup = 1, 0; setup, hold)
+* ---- K: four bisections (kup = 1, 0; setup, hold), between -3 and +3 ns
+* A run passes when the new value's line reaches vdd/2 within 10% of its settled time and the old
+* value's stays below vdd/4: a searchline above that starts discharging matchlines, and MLE above
+* it opens the MISS latches on a cycle that is not a search.
 foreach up 1 0
   alterparam kup = $up
   * setup: the new value passes at lo, fails at hi

@@ -1,23 +1,8 @@
 t_read: CLK fall to RD and RM, and the shortest CLK high and low times for writes and reads
-* One column under the macro's ctrl and dec4to16: colio, its two bitline pairs with 16 sram6t each
-* (row 0 on WL0, rows 1..15 off) and their wire, as colio_rw has them; WL0 also carries the access
-* gates and wire of the other 15 columns (wlrow, as dec_wl). All 16 DONE inputs of ctrl take this
-* column's DONE (the slowest column is this one). The control lines carry the other columns and
-* rows (colload, ctlload) and the macro's wire. RD and RM pass through the macro's output buffers
-* to pins with 5 fF of wire and a standard-cell input each.
-* Four operations on entry 0, each launched 0.2 ns after the CLK fall before it (the wrapper's
-* launch): write (WD, WM) = (1, 0) -> (X, Y) = (0, 1); read -> RD = 1, RM = 0; write (0, 0) ->
-* (1, 0); read -> RD = 0, RM = 0. Row 0 starts at (1, 0), so the first write flips both cells;
-* the read latch starts at RD = 0, RM = 1, so the first read moves both outputs.
-* Checks: X and Y of row 0 just before the CLK rise after each write, RD and RM 0.1 ns before the
-* CLK rise after each read. Prints t_rd_ns and t_rd_min_ns (CLK pin fall to the RD or RM pin at
-* vdd/2, the later and the earlier of the three output moves: RD up and RM down in read 1, RD down
-* in read 2) with 10 ns high and low times, and t_high_min_ns and t_low_min_ns, by bisection (7 steps) of the high time between 1
-* and 10 ns with a 10 ns low time, then of the low time between 0.5 and 10 ns with a 10 ns high
-* time; errors counts runs at the 10 ns ends that failed.
-* Run settings as colio_rw: trap with KLU, a 500 ps maximum step (200 ps here: the shortest
-* phases are about 1 ns).
+* Row 0 starts at (1, 0), so the first write flips both cells, and the read latch starts at RD = 0,
+* RM = 1, so the first read moves both outputs.
 .param t0=1n th=10n tl=10n
+* run settings as colio_rw, the step 200 ps: the shortest phases are about 1 ns
 .option klu method=trap
 .include ../../cells/ctrl.spice
 .include ../../cells/dec4to16.spice
@@ -29,8 +14,7 @@ VDD  VDD  0 {vdd}
 VDDA VDDA 0 {vdd}
 VSS  VSS  0 0
 
-* ---- bench clock and inputs, PWL with 100 ps edges into kit buffers. Cycle k (0..3) rises at
-* t0 + k (th + tl) and falls th later; inputs for cycle k switch 0.2 ns after fall k-1.
+* ---- bench clock and inputs through kit buffers; inputs launched 0.2 ns after CLK fall
 .param p={th+tl}
 VCK ck0 0 PWL(0 0 {t0} 0 {t0+0.1n} {vdd} {t0+th} {vdd} {t0+th+0.1n} 0
 + {t0+p} 0 {t0+p+0.1n} {vdd} {t0+p+th} {vdd} {t0+p+th+0.1n} 0
@@ -39,8 +23,7 @@ VCK ck0 0 PWL(0 0 {t0} 0 {t0+0.1n} {vdd} {t0+th} {vdd} {t0+th+0.1n} 0
 + {t0+4*p} 0 {t0+4*p+0.1n} {vdd})
 XCK1 ck1 ck0 VDD VSS sg13g2_buf_1
 XCK2 CLK ck1 VDD VSS sg13g2_buf_4
-* WE: 1, 0, 1, 0; RE: 0, 1, 0, 1; WD: 1, x, 0, x (1 on reads: it must not reach the cells);
-* WM: 0, 1, 0, 1
+* write (WD, WM) = (1, 0), read, write (0, 0), read; WD is 1 on reads and must not reach the cells
 .param l1={t0+th+0.2n} l2={t0+p+th+0.2n} l3={t0+2*p+th+0.2n}
 VWE we0 0 PWL(0 {vdd} {l1} {vdd} {l1+0.1n} 0 {l2} 0 {l2+0.1n} {vdd} {l3} {vdd} {l3+0.1n} 0)
 VRE re0 0 PWL(0 0 {l1} 0 {l1+0.1n} {vdd} {l2} {vdd} {l2+0.1n} 0 {l3} 0 {l3+0.1n} {vdd})
@@ -51,7 +34,7 @@ XBRE RE re0 VDD VSS sg13g2_buf_1
 XBWD WD wd0 VDD VSS sg13g2_buf_1
 XBWM WM wm0 VDD VSS sg13g2_buf_1
 
-* ---- the macro's sequencer and decoder (address 0, static)
+* ---- sequencer and decoder, address 0; this column's DONE on every DONE input
 XCTRL CLK WE RE 0 DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE DONE
 + LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDD VSS ctrl
 XDEC 0 0 0 0 LEA WLEN wl0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VDD VSS dec4to16
@@ -68,9 +51,9 @@ XW  WL VSS cparasitic c=42.6f
 .ends wlrow
 XLW0 wl0 VDDA VSS wlrow
 
-* ---- the column under test
+* ---- column under test
 Xcol WD WM LEW WEN BLPB SAE BLX BLBX BLY BLBY RD RM DONE VDD VDD VDDA VSS colio
-* the macro's output buffers, their wire and a standard-cell input on each pin
+* output buffers, wire and a cell input on each pin
 XOrd RDP RD VDD VSS sg13g2_buf_2
 XOrm RMP RM VDD VSS sg13g2_buf_2
 XWrd RDP VSS cparasitic c=5f
@@ -78,7 +61,7 @@ XWrm RMP VSS cparasitic c=5f
 XLrd rdo RDP VDD VSS sg13g2_inv_1
 XLrm rmo RMP VDD VSS sg13g2_inv_1
 
-* ---- bitline wire of the macro's column
+* ---- bitline wire
 XCbx  BLX  VSS cparasitic c=16f
 XCbbx BLBX VSS cparasitic c=16f
 XCby  BLY  VSS cparasitic c=16f
@@ -133,15 +116,15 @@ Xcy15 BLY BLBY VSS  qy15 qby15 VDDA VSS sram6t
 .ic v(qx14)={vdd} v(qbx14)=0 v(qy14)={vdd} v(qby14)=0
 .ic v(qx15)={vdd} v(qbx15)=0 v(qy15)={vdd} v(qby15)=0
 .ic v(qx0)={vdd} v(qbx0)=0 v(qy0)=0 v(qby0)={vdd}
-* colio's read latches start at (X,Y) = (0,0): RD = 0, RM = 1
+* read latches start at RD = 0, RM = 1
 .ic v(xcol.xr)=0 v(xcol.xrb)={vdd} v(RD)=0 v(xcol.yrb)={vdd}
 
 .options reltol=1e-4
 .save v(CLK) v(RDP) v(RMP) v(qx0) v(qy0)
 
 .control
-* every vector that outlives one transient is made here, in the const plot; each transient's
-* plot is destroyed once read (a let on an existing const vector updates it in place)
+* Every vector that outlives one transient is made here, in the const plot, and each transient's
+* plot is destroyed once read: a let on an existing const vector updates it in place.
 let errors = 0
 let nbad = 0
 let lo = 0
@@ -152,7 +135,7 @@ let tstop = 0
 let t_rd = 0
 let t_rd_min = 0
 let phase = 0
-* phase 0: high time (tl = 10 ns); phase 1: low time (th = 10 ns)
+* bisection of the high time (phase 0), then of the low time (phase 1), the other at 10 ns
 while phase < 2
   if phase = 0
     alterparam tl = 10n

@@ -1,19 +1,6 @@
 t_search: the shortest CLK high and low times for two searches in a row
-* The circuit of miss_hold: two real tcam_row16 and 16 sldrv under the macro's ctrl (the same
-* rows, loads and stored data). Two searches: in the first, key bit 15 = 1: row A misses (cell 15
-* holds X = 1) and row B matches; 0.2 ns after that CLK fall (the wrapper's launch) key bit 15
-* goes to 0, and in the second search row A matches and row B misses. MISS of both rows is
-* sampled 0.1 ns before the CLK rise after each search and must read (1, 0), then (0, 1).
 * A high time too short closes the MISS latches before the missing row's flag has risen; a low
-* time too short leaves the first search's matchline below the trip when the second search
-* starts (the matchline precharge waits for PRE: DSHORT and the replica searchline after CLK
-* fall, then recharges the line).
-* Bisection, 7 steps: the high time between 1 and 10 ns with a 10 ns low time, then the low time
-* between 0.5 and 10 ns with a 10 ns high time. Prints t_high_min_ns and t_low_min_ns (the
-* shortest that passed), and errors (runs at the 10 ns ends of the ranges that failed: the
-* bisection has no passing end then).
-* Run settings as miss_hold: trap with KLU, 50 ps step, the settled precharge state from the
-* operating point, CLK rising 0.5 ns in.
+* time too short leaves the first search's matchline below the trip when the second starts.
 .param tr=0.5n th=10n tl=10n
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
@@ -23,28 +10,25 @@ t_search: the shortest CLK high and low times for two searches in a row
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
 
-* supplies: VDDA (array, precharge, keeper) apart from VDDP (periphery, the macro's VDD), both at
-* the corner's vdd. The periphery node is not named VDD: ngspice 45 takes a node named like a
-* parameter (vdd) for that parameter when it stands past the 100th node of an instance line (the
-* 104-node tcam_row16 line had its supplies last until they were moved first), and that VDD floats
+* supplies: VDDA for the array, VDDP for the periphery
+* The periphery node is not named VDD: past the 100th node of an instance line ngspice 45 takes a
+* node named like the parameter vdd for it.
 VDDP  VDDP  0 {vdd}
 VDDA VDDA 0 {vdd}
 
-* bench clock: PWL with 100 ps edges into kit cells; CLK is the macro pin. Three rises, two
-* falls: high th, low tl
+* bench clock to the CLK pin: three rises, high th, low tl
 VCK  ck0 0 PWL(0 0 {tr} 0 {tr+0.1n} {vdd} {tr+th} {vdd} {tr+th+0.1n} 0 {tr+th+tl} 0
 + {tr+th+tl+0.1n} {vdd} {tr+2*th+tl} {vdd} {tr+2*th+tl+0.1n} 0 {tr+2*th+2*tl} 0
 + {tr+2*th+2*tl+0.1n} {vdd})
 XCK1 ck1 ck0 VDDP 0 sg13g2_buf_1
 XCK2 CLK ck1 VDDP 0 sg13g2_buf_4
 
-* the macro's sequencer on a search cycle: SE = 1, WE = RE = 0, DONE tied high (no read)
+* sequencer on a search cycle
 XCTRL CLK 0 0 VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP VDDP LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDDP VDDP 0 ctrl
-* loads of the control lines beyond this bench's circuit: 14 more rows and the wire
-* (ctlload, benches/loads.spice)
+* control line loads of 14 more rows
 XLCT PREB MLE MLDB SLEN LEK VDDP VDDA 0 ctlload rows=14
 
-* key: static during the run (inputs of the input latches), tied to the rails
+* key tied to the rails
 * column 0: stored (X, Y) = (1, 0) in both rows, key 0
 XSD0 0 0 LEK SLEN SL0 SLB0 VDDP VDDP 0 sldrv
 * column 1: stored (X, Y) = (0, 1) in both rows, key 1
@@ -75,14 +59,12 @@ XSD12 0 0 LEK SLEN SL12 SLB12 VDDP VDDP 0 sldrv
 XSD13 VDDP 0 LEK SLEN SL13 SLB13 VDDP VDDP 0 sldrv
 * column 14: stored (X, Y) = (0, 0) in both rows, key 0
 XSD14 0 0 LEK SLEN SL14 SLB14 VDDP VDDP 0 sldrv
-* column 15: key 1 in the first search, 0 in the second (switching 0.2 ns after the first CLK
-* fall, through a kit buffer); row A holds (X, Y) = (1, 0), row B (0, 1)
+* column 15: key 1, then 0 from 0.2 ns after the first CLK fall; row A holds (1, 0), row B (0, 1)
 VK15 k15s 0 PWL(0 {vdd} {tr+th+0.2n} {vdd} {tr+th+0.3n} 0)
 XBK15 K15 k15s VDDP 0 sg13g2_buf_1
 XSD15 K15 0 LEK SLEN SL15 SLB15 VDDP VDDP 0 sldrv
 
-* searchline load beyond the two rows: the column wire (16 rows, about 80 um, 16 fF) and the
-* compare stacks of 14 more matching rows, whose storage-gated device is off
+* searchline load of 14 more matching rows, storage-gated devices off, and the column wire
 XLS0 SL0 VDDA 0 slload_off rows=14
 XLB0 SLB0 VDDA 0 slload_off rows=14
 XLS1 SL1 VDDA 0 slload_off rows=14
@@ -116,21 +98,20 @@ XLB14 SLB14 VDDA 0 slload_off rows=14
 XLS15 SL15 VDDA 0 slload_off rows=14
 XLB15 SLB15 VDDA 0 slload_off rows=14
 
-* rows under test: bitlines held at VDDA by the column precharge (static on search cycles), WL low
+* rows under test, bitlines at VDDA, WL low
 XROWA 0 PREB MLE MLDB MISSA VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
 XROWB 0 PREB MLE MLDB MISSB VDDP VDDA 0
 + VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
 + SL0 SLB0 SL1 SLB1 SL2 SLB2 SL3 SLB3 SL4 SLB4 SL5 SLB5 SL6 SLB6 SL7 SLB7 SL8 SLB8 SL9 SLB9 SL10 SLB10 SL11 SLB11 SL12 SLB12 SL13 SLB13 SL14 SLB14 SL15 SLB15 tcam_row16
-* each MISS drives a standard-cell input and about 5 fF of wire
+* MISS loads
 XLDA  missab MISSA VDDP 0 sg13g2_buf_1
 XWSA  MISSA 0 cparasitic c=5f
 XLDB  missbb MISSB VDDP 0 sg13g2_buf_1
 XWSB  MISSB 0 cparasitic c=5f
 
-* stored data (power-up state set by .ic; the storage cells are bistable); both output latches
-* start holding MISS = 0, so that row A's 1 must be captured in this evaluate
+* stored data; both latches start at MISS = 0, so row A's 1 must be captured in this evaluate
 .ic v(xrowa.ml)={vdd} v(xrowa.xr4.xsa_m)={vdd} v(MISSA)=0
 + v(xrowb.ml)={vdd} v(xrowb.xr4.xsa_m)={vdd} v(MISSB)=0
 + v(xrowa.xr4.xc0_x)={vdd} v(xrowa.xr4.xc0_xb)=0 v(xrowa.xr4.xc0_y)=0 v(xrowa.xr4.xc0_yb)={vdd}
@@ -168,8 +149,8 @@ XWSB  MISSB 0 cparasitic c=5f
 
 .save v(CLK) v(MISSA) v(MISSB)
 .control
-* every vector that outlives one transient is made here, in the const plot; each transient's
-* plot is destroyed once read (a let on an existing const vector updates it in place)
+* Every vector that outlives one transient is made here, in the const plot, and each transient's
+* plot is destroyed once read: a let on an existing const vector updates it in place.
 let errors = 0
 let lo = 0
 let hi = 0
@@ -178,8 +159,8 @@ let it = 0
 let nbad = 0
 let tstop = 0
 let phase = 0
-* phase 0: high time (tl = 10 ns); phase 1: low time (th = 10 ns). In each run, nbad counts the
-* wrong or missing MISS samples of the search pair; the first run of a phase is at its 10 ns end
+* bisection of the high time (phase 0), then of the low time (phase 1), the other at 10 ns; nbad
+* counts wrong or missing MISS samples, and the first run of a phase is at its 10 ns end
 while phase < 2
   if phase = 0
     alterparam tl = 10n
