@@ -13,7 +13,7 @@
 #                2 minutes on two threads; outputs under build/flow)
 # make flow-png  redraw doc/plots/flow_layout.png from the routed GDS of `make flow`
 # make crossings each block's shortest bench at the corner crossings, once, outside CI
-#                (about an hour on two cores, 1.7 h of CPU with its one pattern run;
+#                (67 min with -j 4 and 127 CPU-minutes, its one pattern run 48 min;
 #                results under build/signoff/crossings)
 # make timing   the datasheet's pin timing (setup, hold, CLK fall to RD/RM, shortest high and low
 #                times) at the slow corner, -20 and 85 C, and the write, read and idle energy at
@@ -80,7 +80,7 @@ test: generated unit pending layout signoff
 
 # not part of test: CI runs signoff/*.toml only
 crossings: layout
-	$(SIGNOFF) run crossings/crossings.toml -j 2
+	$(SIGNOFF) run crossings/crossings.toml -j 4
 
 # not part of test: the model bench at the slow corner (its parameters drive the sweep), at the
 # slow corner's other temperature and at typical (their own transistor delays and parameters),

@@ -12,7 +12,7 @@ A finding is serious when its case gives a wrong output, a missed limit or a loc
 CI from landing, and minor otherwise. A row is met when its run was made and the figure holds, open
 when it misses or is not built yet, and a listed miss when a planted fault is not caught and stands
 in the pending list. Figures are from CI (the whole ``signoff run`` of ``.ci/run`` on a fresh clone
-at 2b499af) unless the run is named: "sim" is one bench at one corner and "timing" the datasheet's
+at 51c20e9, whose circuit gave the same figures at 2b499af) unless the run is named: "sim" is one bench at one corner and "timing" the datasheet's
 block runs. The run histories behind these figures are in the Design failures.
 
 .. list-table::
@@ -203,10 +203,12 @@ block runs. The run histories behind these figures are in the Design failures.
      - met
    * - R12. The model's comparison never sees the model as shipped, so stale defaults pass.
      - serious
-     - The model bench also runs the model as shipped (``shipped_err_pct``, project row
-       ``model_shipped``). Planted fault: the default T_SL doubled.
-     - not built yet
-     - open
+     - The model bench also runs the model as shipped, with only VDD and TEMP set
+       (``shipped_err_pct``, rows ``model_shipped`` and ``model_shipped_moves``). Two stale
+       defaults were brought to the tt figures (T_SL 0.8214 to 0.7641 ns, T_MLD 1.868 to
+       1.811 ns).
+     - ``model``: 4.08% as shipped, 0 wrong MISS words. Planted ``model_tsl_doubled``: 39.34%.
+     - met
    * - R13. An asynchronous reset 0.5 ns into a write moves A and WD inside their hold window.
      - serious
      - The launch flops of the macro's inputs take reset at CLK fall only. The host side and the
@@ -214,8 +216,9 @@ block runs. The run histories behind these figures are in the Design failures.
        the macro's inputs are known.
      - ``logic``: a reset 0.5 ns after a write's CLK rise, then a read of that row; every macro
        input change checked to fall while CLK is low, reset included; ``tb_reset`` counts the
-       macro side from the first CLK fall under reset. 0 failures (sim). The former asynchronous
-       reset gives 17,938 failures and a hold violation on that case (sim, scratch copy).
+       macro side from the first CLK fall under reset. 0 failures, 0 unknowns. The former
+       asynchronous reset gives 17,938 failures and a hold violation on that case (sim, scratch
+       copy).
      - met
    * - R14. A replica-matchline strobe leaves too little delay margin: a quarter to a half of dies
        would strobe a false match.
@@ -244,7 +247,7 @@ block runs. The run histories behind these figures are in the Design failures.
        forcing Y = 0 is left out of the count with its reason.
      - ``march`` (rows ``march_selftest``, ``march_coverage``): 306 of 306 coupling defects
        between neighbouring columns, neighbouring rows and X and Y of one cell detected, 6 left
-       out; 0 false fails (sim). Planted ``march_no_descend``: 93.19%.
+       out; 0 false fails. Planted ``march_no_descend``: 93.19%.
      - met
    * - R18. The model follows each row's own matchline.
      - \-
@@ -289,7 +292,8 @@ block runs. The run histories behind these figures are in the Design failures.
      - serious
      - Cost as a design figure: at most 180 CPU-minutes and no run past 20 minutes, every check
        kept.
-     - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af.
+     - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, 358 at 51c20e9 with the
+       corner crossings sharing the machine.
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
        t_match).
@@ -302,9 +306,9 @@ block runs. The run histories behind these figures are in the Design failures.
      - minor
      - A true header, and the margin kept in this table. If the margin is lost, the fault goes
        back on the pending list.
-     - ``stack_order_swapped`` on ``ml_droop``: 150.2 mV against 150 mV (CI at 2b499af and
-       5eefc61). Its header still says it is not caught.
-     - open
+     - ``stack_order_swapped`` on ``ml_droop``: 150.2 mV against 150 mV (CI at 2b499af, 5eefc61
+       and 51c20e9), a fault caught by a hair. Its header now gives that figure.
+     - met
    * - R27. Moving SL earlier leaves MLD where t_match cannot meet 3.0 ns.
      - serious
      - MLD by about 2.55 ns at 85 C, still after the slowest nominal miss's trip.

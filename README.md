@@ -26,8 +26,8 @@ Every block is simulated as sg13_lv transistors and kit standard cells, with eac
 wire as the kit's `cparasitic`. "Extracted core" means that the drawn core `tcam_row4` (cells 0..3
 of a row with `mlpre` and `mlsa`) is Magic's extraction of its layout, capacitance only, and that
 cells 4..15 of the row are schematic with their wire taken from that extraction. "CI" is the whole
-`signoff run` of `.ci/run` on a fresh clone of main at 2b499af with an empty HOME, run on
-2026-12-25 (a second run at 886018f gave the same figures).
+`signoff run` of `.ci/run` on a fresh clone of main at 51c20e9 with an empty HOME, run on
+2026-12-25 (the runs at 2b499af and 886018f gave the same circuit figures).
 
 | Row | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|---|
@@ -39,10 +39,12 @@ cells 4..15 of the row are schematic with their wire taken from that extraction.
 | search_energy | energy.e_search_pj | at most 4.0 pJ (3.6 pJ aimed at) | 3.39 pJ | tt | extracted core | CI |
 | standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA | ff_hot | extracted core | CI |
 | model_delay | model.delay_err_pct | at most 15% | 4.08% | tt | model against extracted core | CI |
+| model_shipped, model_shipped_moves (project) | model.shipped_err_pct, model.shipped_errors | at most 15%, 0 | 4.08%, 0 (the model with its own defaults) | tt | model against extracted core | CI |
 | hold_snm_0v9 (stretch) | hold_snm.snm_mv | at least 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V, 30 samples | schematic | CI |
 | read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | - (no corners) | wrapper RTL around the model, Icarus | CI |
-| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 4.43 / 0.29 ns slow, 5.34 / 0.12 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL, stock OpenROAD flow | CI |
+| march_selftest, march_coverage | march.false_fails, march.detected_pct | 0, at least 95% | 0, 100% of 1,058 injected defects (6 more left out as unobservable) | - (no corners) | the wrapper's march self-test around the model, Icarus | CI |
+| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 3.42 / 0.25 ns slow, 4.91 / 0.11 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL with the march, stock OpenROAD flow | CI |
 | write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | CI |
 | colio_function (project) | colio_rw.errors | 0 | 0 at each corner | every corner | schematic column under the real ctrl and decoder | CI |
 | colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | the same | CI |
@@ -53,8 +55,8 @@ cells 4..15 of the row are schematic with their wire taken from that extraction.
 | dec_function (project) | dec_wl.errors | 0 | 0 at each corner | every corner | extracted core on WL15 | CI |
 | ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
 | tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
-| latchup_tie (project, `signoff/tcam_row4.toml`) | rules.lub_max_um | at most 20 um (LU.b) | 0.96 um; no line is wide enough for a wide-line class | - (no corners) | drawn core, `dun_tcam/rules.py` | sim |
-| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 1.69 um beside the 0.62 um Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | sim |
+| latchup_tie (project, `signoff/tcam_row4.toml`) | rules.lub_max_um | at most 20 um (LU.b) | 0.96 um; no line is wide enough for a wide-line class | - (no corners) | drawn core, `dun_tcam/rules.py` | CI |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 0.430 um beside the Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | CI |
 
 The documents are in `doc/`. A chip designer integrating the macro reads the Datasheet first: it
 gives the detail of each figure, the pin timing, the energy by part and the planted faults. The
@@ -88,9 +90,10 @@ CI prints.
 The head of the Makefile lists the other targets: the corner crossings, the datasheet's runs and
 plots, the wrapper's logic bench and flow, the drawn core and the generated netlists.
 
-CI on a fresh clone with 8 cores took 36.8 min of wall time and 236 CPU-minutes at 2b499af, over
-the 180 CPU-minutes aimed at. The five pattern corners take 159 to 168 of them (Design failures
-47).
+CI on a fresh clone with 8 cores took 55.6 min of wall time and 358 CPU-minutes at 51c20e9, with
+the corner crossings' runs sharing the machine for its first 40 minutes (34.9 min and 225
+CPU-minutes at 5eefc61 with nothing else running), over the 180 CPU-minutes aimed at. The five
+pattern corners take about two thirds of it (Design failures 47).
 
 ## Required tool: signoff
 
@@ -111,10 +114,12 @@ that failed is on the pending list.
   of the locked limits and the pending list. `crossings/` and `characterisation/` hold the
   configurations run outside CI.
 - `layout/`: the gdstk script of the drawn core and the generator of its picture.
-- `model/`: the real-number SystemVerilog model. `rtl/`: the wrapper logic, with its Icarus bench
-  in `benches/logic/` and its OpenROAD flow in `flow/`.
-- `dun_tcam/`: the SNM extraction, the model's parameter extraction and bench, the model sweep and
-  the flow's figure reader, tested in `tests/` with the netlist checks.
+- `model/`: the real-number SystemVerilog model. `rtl/`: the wrapper logic and its march
+  self-test, with their Icarus benches (the logic bench and the march bench with its injected
+  defects) in `benches/logic/` and their OpenROAD flow in `flow/`.
+- `dun_tcam/`: the SNM extraction, the model's parameter extraction and bench, the model sweep, the
+  measurement of two kit rules on a GDS (`rules.py`) and the flow's figure reader, tested in
+  `tests/` with the netlist checks.
 - `design/gmid/`: the gm/ID and delay tables and their generator.
-- `tests/faults/`: planted circuit and layout faults, each a patch that `signoff run` applies to a
+- `tests/faults/`: planted circuit, layout, logic and model faults, each a patch that `signoff run` applies to a
   copy. The first lines of each say that it is a deliberate test bug.

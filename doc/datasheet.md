@@ -132,7 +132,8 @@ hold, capture MISS on CLK fall qualified by the held SE, and capture RD/RM on th
 
 ## The specification's rows
 
-From the CI run (on a fresh clone of 2b499af, 2026-12-25).
+From the CI run (on a fresh clone of 51c20e9, 2026-12-25; the circuit's figures are those of the
+runs at 2b499af and 886018f).
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
@@ -149,8 +150,10 @@ From the CI run (on a fresh clone of 2b499af, 2026-12-25).
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | model | CI |
 | flow_violations: routing, antenna, DRV and DRC findings | 0 | 0 | - | flow | CI |
-| flow setup / hold slack, slow corner, 5% derate | min 0 ns | 4.43 / 0.29 ns | kit slow Liberty | flow | CI |
-| flow setup / hold slack, fast corner, 5% derate | min 0 ns | 5.34 / 0.12 ns | kit fast Liberty | flow | CI |
+| flow setup / hold slack, slow corner, 5% derate | min 0 ns | 3.42 / 0.25 ns | kit slow Liberty | flow | CI |
+| flow setup / hold slack, fast corner, 5% derate | min 0 ns | 4.91 / 0.11 ns | kit fast Liberty | flow | CI |
+| march_selftest: failures the march reports on the fault-free model | 0 | 0 | - | model | CI |
+| march_coverage: injected defects that the march reports | min 95% | 100% of 1,058 | - | model | CI |
 
 The project's own rows, from the same run:
 
@@ -166,18 +169,23 @@ The project's own rows, from the same run:
 | dec_function: decoder errors on WL15 | 0 | 0 at every corner | every corner | transistors | CI |
 | ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
 | tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
+| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.08%, 0 | tt | model | CI |
+| latchup_tie (`signoff/tcam_row4.toml`): N+ to the nearest substrate tie, `dun_tcam.rules` | max 20 um | 0.96 um | - | drawn core | CI |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um | - | routed wrapper | CI |
 
 ## Planted faults
 
-Each fault is a patch applied to a copy of the project by `signoff run` (CI).
+Each fault is a patch applied to a copy of the project by `signoff run` (CI at 51c20e9).
 
 | Fault | Row | Result |
 |---|---|---|
 | `stack_order_swapped`: the compare stack in the other order, schematic and layout | ml_droop | caught: 150.2 mV at ff_hot, 0.2 mV over the limit |
 | `mld_tied_to_mle`: MLD tied to MLE (the former latch) | miss_hold | caught: 1 error at every corner |
 | `slb_driver_narrow`: a narrow SLB pull-up | model_delay | caught: 24.0% |
-| `miss_capture_ungated`: MISS captured without the SE qualification | logic_bench | caught: 968 failures |
-| `valid_no_reset`: the valid bits without reset | logic_reset | caught: 481 unknowns after reset |
+| `miss_capture_ungated`: MISS captured without the SE qualification | logic_bench | caught: 956 failures |
+| `valid_no_reset`: the valid bits without reset | logic_reset | caught: 62,161 unknown bit samples after reset |
+| `march_no_descend`: the march's descending elements run ascending | march_coverage | caught: 93.19% |
+| `model_tsl_doubled`: the model's default T_SL doubled | model_shipped | caught: 39.34% |
 | `ml_via_dropped`: the Via2 of ML on the keeper and `mlpre` left out (`signoff/tcam_row4.toml`) | lvs | caught |
 | `mle_ungated`: MLE from the held SE alone | miss_hold | not caught (pending list) |
 
@@ -206,16 +214,17 @@ in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
 Each energy is taken from VDD and VDDA from one CLK rise to the next, so the precharge after the
 evaluate is counted. The runs use gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling
 (Design failures 37). At 20 ns a cycle, a search every cycle takes 169 uW at tt. Energy per search
-was over 4 pJ at 1.32 V in the corner crossings run (4.26 and 4.69 pJ at ff, on the circuit before
-the core was drawn and before every line had its wire). The specification's energy row is at
-typical.
+grows with the supply squared and with the wire: the corner crossings run on this circuit gave
+4.11 pJ at ff 1.32 V -20 C and 4.53 pJ at ff 1.32 V 85 C with worst-case wire, and 2.57 to
+2.79 pJ at 1.08 V (extracted core, the Corner crossings document). The specification's energy
+row is at typical.
 
 ## Area
 
 The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.22 x 3.86 um = 174.55 um2;
 a ternary cell 8.17 x 3.53 um (`layout/tcam_row4.py`, the Drawn core document). The rest of the
 macro is not drawn, so no macro area is given. The wrapper logic after the stock OpenROAD flow:
-863 cells, 15,128 um2 of cells, die 202 x 202 um (flow bench).
+1,986 cells with the march self-test, 29,635 um2 of cells, die 277 x 277 um (flow bench, CI).
 
 ## Plots
 
@@ -382,8 +391,9 @@ ascending) gives 93.19%.
   latch's miss side sets MISS only while a matchline is low, which happens only in the evaluate
   (pending list). The planted stack-order fault is caught by 0.2 mV (150.2 mV of droop against
   150 mV).
-- The corner crossings were not run again on this circuit. The Corner crossings document gives
-  the last run, on the circuit before the core was drawn.
+- At the corner crossings (the Corner crossings document) each block's shortest bench ran once,
+  and the whole pattern only at ff 1.32 V -20 C. `miss_hold`, leakage and the model bench were
+  not run there.
 - Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch. The
   setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with K
   and SE, not run on their own lines.
