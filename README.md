@@ -70,7 +70,7 @@ CI prints.
 |---|---|---|
 | VDD, VSS | supply | periphery: decoder, drivers, sense amplifiers, control |
 | VDDA | supply | storage cells, bitline and matchline precharge (equal to VDD, kept apart so that array leakage is one current) |
-| CLK | in | low = precharge, high = evaluate |
+| CLK | in | low = precharge, high = evaluate. Every input is set up 0.5 ns before CLK rise and held 1.0 ns after it. |
 | WE, RE, SE | in | one-hot operation of the next evaluate (none = idle) |
 | A[3:0] | in | row address for WE and RE |
 | WD[15:0], WM[15:0] | in | write data and mask (WM = 1: don't care) |

@@ -71,6 +71,13 @@ parameter and every delay, `miss_err_pct` (the worse of the two miss paths' |mod
 two. Any ngspice error, missing table, signal that never crosses, early match, wrong MISS word or
 extra move exits non-zero.
 
+The same run then runs the model as shipped, with only VDD and TEMP set, as the logic and march
+benches and an integrator run it, and prints `shipped_err_pct` (built as `delay_err_pct`) and
+`shipped_errors` (wrong MISS words or moves, such as a miss that comes after the model's own
+deadline). The rows `model_shipped` (at most 15%) and `model_shipped_moves` (0) hold them at tt,
+so a stale default in `model/tcam16x16.sv` fails CI: at 51c20e9 both read 4.08% and 0, and the
+planted `model_tsl_doubled` (T_SL doubled) gives 39.34% (CI).
+
 The bench runs at the corners of its rows only: CI runs it at tt (as it runs energy at tt alone
 and leakage at ff_hot alone). It takes under a CPU-minute a corner.
 
