@@ -369,3 +369,17 @@ simulations unless named otherwise.
    between adjacent columns or rows. A fourth slip, a row counter one row short, made the
    fault-free march fail (false fails 3). The descending-order slip is the planted fault
    (`march_no_descend`, row `march_coverage`).
+50. **Looser tolerances do not cut the pattern's cost: each stops at ss_cold** (Design review,
+   R24, R29). The pattern's first 130 ns (six cycles) were run as copies of the CI deck at
+   51c20e9, one option changed at a time (ngspice alone, one thread each, outside CI). Gear with
+   its defaults took 5,161 Newton iterations and 1,133 time points at tt and 5,399 and 1,123 at
+   ss_cold. At tt, itl4 20, vntol 1e-5 and abstol 1e-10 changed the iterations by 1% or less,
+   trtol 10 cut them to 4,526 (12% fewer), chgtol 1e-13 to 4,186 (19% fewer, 504 points), the
+   two together to 4,039, and the trapezoidal rule (xmu 0.45) took 3,600. But chgtol 1e-12
+   stopped at tt with "timestep too small" at 40.4 ns, and at ss_cold chgtol 1e-13 stopped at
+   61.6 ns, with trtol 10 as well at 0.66 ns, trtol 10 alone at 41.5 ns, and the trapezoidal
+   rule with chgtol 1e-13 at 31.4 ns. The node named was the CLK pin or its bench buffer, or SE.
+   Cause: gear's default step control is what keeps the integration away from the states from
+   which Newton cannot step on, so no tolerance is a lever, as entry 43 found for the
+   trapezoidal rule. Not fixed: the cost needs fewer serial events a cycle in the circuit
+   (`pattern_newton_iterations` stays in the pending list).
