@@ -45,7 +45,7 @@ block runs. The run histories behind these figures are in the Design failures.
      - Clocked output latch in ``mlsa`` holds MISS through the low phase. The wrapper captures only
        after a search.
      - ``pattern`` (capture 0.42 to 0.71 ns after CLK fall) and ``miss_hold``: 0 errors.
-       ``logic_bench``: 0, and 968 failures with ``miss_capture_ungated``.
+       ``logic_bench``: 0, and 956 failures with ``miss_capture_ungated``.
      - met
    * - DR4. A latch clocked at CLK rise decides before the matchline moves, so every row latches
        a match.
@@ -87,8 +87,8 @@ block runs. The run histories behind these figures are in the Design failures.
    * - First round, minor. The power-up state (1, 1) matches wherever its key bit is masked.
      - minor
      - A valid bit per row in the wrapper, set by a write and cleared by reset or invalidate.
-     - ``logic_bench`` searches never-written rows: 0 failures. ``valid_no_reset`` gives 481
-       unknowns after reset and 167 failures.
+     - ``logic_bench`` searches never-written rows: 0 failures. ``valid_no_reset`` gives 62,161
+       unknown bit samples after reset (``logic_reset``).
      - met
    * - First round, minor. The share of gate tunnelling in leakage is not known (2.24 nm oxide).
      - minor
