@@ -400,6 +400,8 @@ ascending) gives 93.19%.
 - The leakage's gate-tunnelling share is taken on the array's devices in their standby bias
   outside the macro (each group's gates on a source of its own), not inside the macro. It leaves
   out the storage-gated compare devices whose node is 1 (gate, drain and source near vdd).
+- The march self-test's coverage is measured on the model with the defects that its bench
+  injects, not on the transistors, and its coupling defects are between adjacent cells only.
 - Sense-amplifier offsets are untrimmed. The read path's margin is the bitline split (816 mV at
   ss_cold in the pattern, CI) against an offset estimated at 55 mV (3 sigma) from the kit's A_Vt.
 - No noise analysis was run (ngspice's devices are silent in transient).
