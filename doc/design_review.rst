@@ -292,8 +292,8 @@ block runs. The run histories behind these figures are in the Design failures.
      - serious
      - Cost as a design figure: at most 180 CPU-minutes and no run past 20 minutes, every check
        kept.
-     - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, 358 at 51c20e9 with the
-       corner crossings sharing the machine.
+     - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, and 371 at cd222af on a
+       slower host (the same iterations). Tolerances are no lever (Design failures 50).
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
        t_match).

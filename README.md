@@ -90,10 +90,11 @@ CI prints.
 The head of the Makefile lists the other targets: the corner crossings, the datasheet's runs and
 plots, the wrapper's logic bench and flow, the drawn core and the generated netlists.
 
-CI on a fresh clone with 8 cores took 55.6 min of wall time and 358 CPU-minutes at 51c20e9, with
-the corner crossings' runs sharing the machine for its first 40 minutes (34.9 min and 225
-CPU-minutes at 5eefc61 with nothing else running), over the 180 CPU-minutes aimed at. The five
-pattern corners take about two thirds of it (Design failures 47).
+CI on a fresh clone with 8 cores and nothing else running took 53.7 min of wall time and 371
+CPU-minutes at cd222af, over the 180 CPU-minutes aimed at. The five pattern corners take 231 of
+them, with the same Newton iterations as at 5eefc61, where the whole run took 34.9 min and 225
+CPU-minutes on a faster host (Design failures 47). On a 2-core machine it would not finish within
+CI's 120 minutes: this is the first open item (`pattern_newton_iterations`).
 
 ## Required tool: signoff
 

@@ -385,8 +385,8 @@ ascending) gives 93.19%.
   check is run on the core.
 - The pattern runs on gear and takes 39,196 Newton iterations at tt, over the half of its former
   41,000 that was aimed at, because the trapezoidal rule stopped at ss_cold on every sequence
-  tried (Design failures 43). CI then takes 227 to 236 CPU-minutes, over the 180 aimed at (pending
-  list, Design failures 47).
+  tried (Design failures 43). CI then takes 225 to 371 CPU-minutes, depending on the host, over the
+  180 aimed at (pending list, Design failures 47 and 50).
 - The planted fault that makes MLE from the held SE alone is not caught, because the two-step
   latch's miss side sets MISS only while a matchline is low, which happens only in the evaluate
   (pending list). The planted stack-order fault is caught by 0.2 mV (150.2 mV of droop against

@@ -350,6 +350,11 @@ simulations unless named otherwise.
    3e-4 (37% fewer points, entry 41) and `energy` at tmax 0.05 ns (6.1 CPU-minutes where 10 ps
    takes 20, entry 37). Not fixed yet: the cost stands in the pending list
    (`pattern_newton_iterations`).
+   The same CI at cd222af, with the march self-test, the rule measurement and the model as
+   shipped added, took 53.7 min of wall time and 371.4 CPU-minutes of user time on a fresh clone
+   with nothing else running. The five pattern corners took 230.5 of them (45 to 47 min a corner)
+   for the same 38,062 to 39,571 Newton iterations, about 70 ms an iteration against 42 ms at
+   5eefc61, so the host ran about 1.6 times slower. The iterations are the figure to compare.
 48. **The wrapper's reset moved the macro's inputs inside their hold window** (Design review,
    R13). The launch flops reset asynchronously, so a reset 0.5 ns after a write's CLK rise changed
    WE, A and WD inside the macro's 1.0 ns hold window. The model then reported a hold violation and
