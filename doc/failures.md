@@ -388,3 +388,9 @@ simulations unless named otherwise.
    which Newton cannot step on, so no tolerance is a lever, as entry 43 found for the
    trapezoidal rule. Not fixed: the cost needs fewer serial events a cycle in the circuit
    (`pattern_newton_iterations` stays in the pending list).
+   Where the points go, from the same six cycles with gear's defaults (`wrdata` of the accepted
+   time points): each write cycle takes 130 to 135 accepted points at tt and at ss_cold. At tt
+   36% of them fall within 1.5 ns after CLK rise, 53% within 2.5 ns after CLK fall and 11% in the
+   rest of the cycle; at ss_cold 31%, 46% and 23%, with a second cluster 2.0 to 2.5 ns after the
+   fall, where PRE sets. The first 10 ns, the settling from the `.ic` state before the first CLK
+   rise, took 341 of the 1,133 points of the run at tt.
