@@ -394,3 +394,16 @@ simulations unless named otherwise.
    rest of the cycle; at ss_cold 31%, 46% and 23%, with a second cluster 2.0 to 2.5 ns after the
    fall, where PRE sets. The first 10 ns, the settling from the `.ic` state before the first CLK
    rise, took 341 of the 1,133 points of the run at tt.
+51. **The trapezoidal rule runs four corners once the bench clock's edges are 0.3 ns, but stops
+   at tt** (Design review, R24, R29). On six-cycle copies at ss_cold the trapezoidal rule (xmu
+   0.45) stopped at 21.53 ns as before, also with gmin 1e-10, but ran through with the bench
+   clock source's edges at 0.3 ns in place of 0.1 ns (3,869 Newton iterations against gear's
+   5,399). Gear with chgtol 1e-13 and the same clock stopped at 121.6 ns. The whole pattern on
+   the trapezoidal rule with 0.3 ns clock edges (copies of the CI decks at cd222af, outside CI)
+   then ran with errors 0 at ss_cold (28,852 iterations against gear's 39,571), ff_hot (27,188),
+   sf_cold (26,356) and fs_hot (27,427), but stopped at tt at 661.5 ns ("timestep too small",
+   node clk). Beside gear, the slowest SAE to DONE moved by 35 ps at ss_cold (1,381.5 against
+   1,416.6 ps) and the capture clock by up to 5.4 ps (ff_hot), against the 5 ps that a method
+   change may move a delay. The other sequences of the deck writer were not run. Not fixed: the
+   pattern stays on gear with the 0.1 ns clock, and the stop at tt says that the clock edge only
+   moves the hazard, as entry 43 found for every other change.
