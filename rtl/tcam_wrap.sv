@@ -53,7 +53,8 @@ module tcam_wrap (
   localparam logic [2:0] OP_MARCH    = 3'd7;
 
   // ---- reset: asynchronous assertion, release synchronised to CLK fall ------------------------
-  // The launch flops take this reset synchronously on purpose (R13): the host side acts at once.
+  // The launch flops take this reset at CLK fall only, so that no macro input moves inside its
+  // hold window; the host side resets at once.
   /* verilator lint_off SYNCASYNCNET */
   logic rst_s1, rst_s2;
   /* verilator lint_on SYNCASYNCNET */
@@ -82,40 +83,29 @@ module tcam_wrap (
 
   // ---- launch (CLK fall): the macro's inputs --------------------------------------------------
   // Reset reaches these flops only at CLK fall, never inside the macro's hold window after a rise.
-  logic by_march;             // the op launched at this fall is the march's
+  wire        next_we = march_busy ? m_we : (cmd_op == OP_WRITE);
+  wire        next_re = march_busy ? m_re : (cmd_op == OP_READ);
+  wire        next_se = march_busy ? m_se : (cmd_op == OP_SEARCH);
+  logic       by_march;       // the op launched at this fall is the march's
 
   always_ff @(negedge clk) begin
     if (!rstn_i) begin
       WE <= 1'b0; RE <= 1'b0; SE <= 1'b0;
       A  <= '0;   WD <= '0;   WM <= '0;  K <= '0;  KM <= '0;
       by_march <= 1'b0;
-    end else if (march_busy) begin
-      WE <= m_we;
-      RE <= m_re;
-      SE <= m_se;
-      by_march <= 1'b1;
-      if (m_we || m_re) A <= m_a;
-      if (m_we) begin
-        WD <= m_wd;
-        WM <= m_wm;
-      end
-      if (m_se) begin
-        K  <= m_k;
-        KM <= m_km;
-      end
     end else begin
-      WE <= (cmd_op == OP_WRITE);
-      RE <= (cmd_op == OP_READ);
-      SE <= (cmd_op == OP_SEARCH);
-      by_march <= 1'b0;
-      if (cmd_op == OP_WRITE || cmd_op == OP_READ) A <= cmd_addr;
-      if (cmd_op == OP_WRITE) begin
-        WD <= cmd_data;
-        WM <= cmd_mask;
+      WE <= next_we;
+      RE <= next_re;
+      SE <= next_se;
+      by_march <= march_busy;
+      if (next_we || next_re) A <= march_busy ? m_a : cmd_addr;
+      if (next_we) begin
+        WD <= march_busy ? m_wd : cmd_data;
+        WM <= march_busy ? m_wm : cmd_mask;
       end
-      if (cmd_op == OP_SEARCH) begin
-        K  <= cmd_key;
-        KM <= cmd_kmask;
+      if (next_se) begin
+        K  <= march_busy ? m_k : cmd_key;
+        KM <= march_busy ? m_km : cmd_kmask;
       end
     end
   end
