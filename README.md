@@ -44,7 +44,7 @@ cells 4..15 of the row are schematic with their wire taken from that extraction.
 | read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | - (no corners) | wrapper RTL around the model, Icarus | CI |
 | march_selftest, march_coverage | march.false_fails, march.detected_pct | 0, at least 95% | 0, 100% of 1,058 injected defects (6 more left out as unobservable) | - (no corners) | the wrapper's march self-test around the model, Icarus | CI |
-| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 3.42 / 0.25 ns slow, 4.91 / 0.11 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL with the march, stock OpenROAD flow | CI |
+| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 3.48 / 0.24 ns slow, 4.94 / 0.10 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL with the march, stock OpenROAD flow | flow bench at 3414b30 (CI at cd222af, before the launch block was merged: 3.42 / 0.25 and 4.91 / 0.11 ns) |
 | write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | CI |
 | colio_function (project) | colio_rw.errors | 0 | 0 at each corner | every corner | schematic column under the real ctrl and decoder | CI |
 | colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | the same | CI |
@@ -56,7 +56,7 @@ cells 4..15 of the row are schematic with their wire taken from that extraction.
 | ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
 | tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
 | latchup_tie (project, `signoff/tcam_row4.toml`) | rules.lub_max_um | at most 20 um (LU.b) | 0.96 um; no line is wide enough for a wide-line class | - (no corners) | drawn core, `dun_tcam/rules.py` | CI |
-| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 0.430 um beside the Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | CI |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 3.37 um beside the Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | flow bench at 3414b30 (CI at cd222af: 1.63, 0.220, 0.430 um) |
 
 The documents are in `doc/`. A chip designer integrating the macro reads the Datasheet first: it
 gives the detail of each figure, the pin timing, the energy by part and the planted faults. The

@@ -150,8 +150,8 @@ runs at 2b499af and 886018f).
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | model | CI |
 | flow_violations: routing, antenna, DRV and DRC findings | 0 | 0 | - | flow | CI |
-| flow setup / hold slack, slow corner, 5% derate | min 0 ns | 3.42 / 0.25 ns | kit slow Liberty | flow | CI |
-| flow setup / hold slack, fast corner, 5% derate | min 0 ns | 4.91 / 0.11 ns | kit fast Liberty | flow | CI |
+| flow setup / hold slack, slow corner, 5% derate | min 0 ns | 3.42 / 0.25 ns (3.48 / 0.24 ns at 3414b30) | kit slow Liberty | flow | CI |
+| flow setup / hold slack, fast corner, 5% derate | min 0 ns | 4.91 / 0.11 ns (4.94 / 0.10 ns at 3414b30) | kit fast Liberty | flow | CI |
 | march_selftest: failures the march reports on the fault-free model | 0 | 0 | - | model | CI |
 | march_coverage: injected defects that the march reports | min 95% | 100% of 1,058 | - | model | CI |
 
@@ -171,7 +171,7 @@ The project's own rows, from the same run:
 | tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
 | model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.08%, 0 | tt | model | CI |
 | latchup_tie (`signoff/tcam_row4.toml`): N+ to the nearest substrate tie, `dun_tcam.rules` | max 20 um | 0.96 um | - | drawn core | CI |
-| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um | - | routed wrapper | CI |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um (3.37 um on Metal5 at 3414b30) | - | routed wrapper | CI |
 
 ## Planted faults
 
@@ -224,7 +224,7 @@ row is at typical.
 The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.22 x 3.86 um = 174.55 um2;
 a ternary cell 8.17 x 3.53 um (`layout/tcam_row4.py`, the Drawn core document). The rest of the
 macro is not drawn, so no macro area is given. The wrapper logic after the stock OpenROAD flow:
-1,986 cells with the march self-test, 29,635 um2 of cells, die 277 x 277 um (flow bench, CI).
+2,004 cells with the march self-test, 29,936 um2 of cells, die 279 x 279 um (flow bench at 3414b30; 1,986 cells in CI at cd222af, before the launch block was merged).
 
 ## Plots
 
