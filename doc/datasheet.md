@@ -221,7 +221,7 @@ row is at typical.
 
 ## Area
 
-The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.22 x 3.86 um = 174.55 um2;
+The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.98 x 3.86 um = 177.48 um2;
 a ternary cell 8.17 x 3.53 um (`layout/tcam_row4.py`, the Drawn core document). The rest of the
 macro is not drawn, so no macro area is given. The wrapper logic after the stock OpenROAD flow:
 2,004 cells with the march self-test, 29,936 um2 of cells, die 279 x 279 um (flow bench at 3414b30; 1,986 cells in CI at cd222af, before the launch block was merged).

@@ -90,6 +90,12 @@ simulations unless named otherwise.
    that way (`xrow.xr4.xsa_m`); the same change in `droop` and in the generator of `pattern`,
    `energy` and `leakage` (`xdut.xrowR.xr4.xcC_x`, checked by a 2 ps run of the 16 rows' `.ic`
    names on the extracted cores) followed; `miss_hold` names its two rows' cells 0..3 the same way.
+52. **The matchline contact of the redrawn `mlsa` left two poly notches** (Gat.b, two errors in
+   the first DRC run, `signoff run signoff/tcam_row4.toml --only drc,lvs`). Cause: the 0.30 um
+   landing of the ML contact sat on the poly bar that joins the three sense gates, 0.09 um from
+   the gates on either side of it (the second sense-PMOS finger and the keeper-gate inverter), a
+   notch of one net under the 0.18 um of Gat.b. Fix: poly fills the space between those two
+   gates up to the top of the landing.
 
 ## Match path benches
 
