@@ -3,7 +3,7 @@ miss_hold: each row's MISS changes at most once a search and is held until the n
 * falls; one left transparent follows the recharged matchline; one reset while closed clears MISS
 * at CLK fall.
 .param tr=0.5n tf=10.5n
-* run settings as search_delay: a dip lasts a few hundred ps
+* trap, as search_delay; the step ceiling is set at the .tran line
 .option klu method=trap noopiter
 * ctrl.spice includes sldrv.spice (its searchline replica is an sldrv)
 .include ../cells/ctrl.spice
