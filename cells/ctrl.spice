@@ -14,6 +14,17 @@ XN1 n A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * 0.5/0.5 um gate as the load
 XC  VSS Y VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 .ends mldly
+* dshort: DSHORT's own delay, one slow falling ramp and a restoring inverter
+* The 2.4 um NMOS discharges the 0.5/0.5 um gate in about 0.75 ns at ss 1.08 V -20 C; the ramp
+* is smooth and the stage has no stacked node, so the trapezoidal rule integrates it without
+* ringing. Its rising edge (CLK rise) is fast, as only the falling edge times PRE.
+.subckt dshort Y A VDD VSS
+XP1 y1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XN1 y1 A VSS VSS sg13_lv_nmos w=0.15u l=2.4u
+XC  VSS y1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
+XP2 Y y1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XN2 Y y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends dshort
 .subckt ctrl CLK WE RE SE DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8 DONE9 DONE10
 + DONE11 DONE12 DONE13 DONE14 DONE15 LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDDL VSS
 
@@ -32,11 +43,9 @@ XWR  wr  wel rel VDD VSS sg13g2_or2_1
 XPRE pre  ck  pren VDD VSS sg13g2_nor2_1
 XPRN pren set pre  VDD VSS sg13g2_nor2_1
 * S = CLK low and replica SL low and DSHORT and (not read, or all DONE, or DLONG)
-* DSHORT: four mldly, about 1 ns at ss 1.08 V, past the wordline and write-driver fall
-XDS1 d1a ckbb VDD VSS mldly
-XDS2 d1  d1a  VDD VSS mldly
-XDS3 d2a d1   VDD VSS mldly
-XDS4 d2  d2a  VDD VSS mldly
+* DSHORT: 0.76 ns at ss 1.08 V -20 C (0.59 ns at ff 1.32 V 85 C) after ckbb, past the wordline
+* and write-driver fall
+XDS d2 ckbb VDD VSS dshort
 * DLONG keeps a sense amplifier that never resolves (power-up, bitlines at 0 V) from locking PRE
 * out. It runs on reads only, so its five delay cells stay still on other cycles.
 XDLG dlg d2 rel VDD VSS sg13g2_and2_1
