@@ -407,3 +407,31 @@ simulations unless named otherwise.
    change may move a delay. The other sequences of the deck writer were not run. Not fixed: the
    pattern stays on gear with the 0.1 ns clock, and the stop at tt says that the clock edge only
    moves the hazard, as entry 43 found for every other change.
+52. **The column bench's cost does not fall with its step or tolerances** (Design review, R24,
+   R29). `colio_rw` takes about 65 s a run on one thread, 39 CPU-minutes over its 35 runs in CI.
+   At tt it took 1,301 accepted and 427 rejected time points and 7,461 Newton iterations: 54 s of
+   device evaluation (7.2 ms an iteration for 910 transistors, 575 of them in `ctrl` and
+   `dec4to16`), 4 s for the operating point (gmin stepping) and 2.5 s of setup. 22% of the points
+   fall within 1 ns after CLK rise and 52% within 4 ns after CLK fall, where `ctrl`'s delay chains
+   run, and the quiet phases at the 500 ps step take 11%. The last checks are taken at 121.9 ns,
+   0.1 ns before the run ends, and every cycle carries checks, so a mismatch sample cannot end
+   earlier. Copies of the CI deck at 0968d77 were run with one change at a time (ngspice alone,
+   one thread each, outside CI) and compared with a 50 ps step. That step gave t_sa_ps,
+   bl_split_mv and t_pre_ps of 566.1, 1,097.5 and 744.6 at ss_cold, 398.0, 1,100.1 and 479.1 at
+   sf_cold, and 219.5, 1,341.1 and 306.5 at ff_hot; the deck as committed is within 1.8 ps and
+   0.1 mV of them.
+   - trtol 14 took 18 to 23% fewer iterations, but the split at ff_hot read 3.0 mV low and t_sa
+     3.7 ps short at ss_cold. With trtol 10 and a 1 ns step, 9 to 12% fewer, the split was 2.4 mV
+     low at ff_hot.
+   - chgtol 1e-13 took 36% fewer at tt, with the split 15 mV low at ff_hot and t_pre 23.5 ps
+     longer than the deck's at tt. reltol 1e-3 took 37% fewer at tt, with t_pre 18.8 ps longer.
+   - A 1 ns maximum step alone saved 2.4% of the iterations and gear cost 37% more. xmu 0.3 or
+     0.45, itl4 30, abstol 1e-10 with vntol 1e-5 and newtrunc each moved them by 3% or less.
+   Cause: the points follow real events, mostly `ctrl`'s serial chain, and the split at SAE rise
+   at ff_hot moves with a few picoseconds of SAE timing. Not fixed: the deck keeps its settings,
+   and its cost falls only with fewer serial events a cycle.
+   The write-margin deck (30 samples at sf_cold, ten 4.6 ns transients a sample at a 20 ps step,
+   4.6 s) was tried the same way against a 5 ps step. A 40 ps step gave 5 of the 30 samples one
+   bisection step (2.1 mV) more margin and 100 ps gave 26, where 20 ps agrees in 29 (mean minus
+   3 sigma 225.4 against 225.3 mV). It keeps 20 ps. Note that its check that a transient completed
+   counts 100 points, so that check fails by itself above a step of about 50 ps.
