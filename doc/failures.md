@@ -413,7 +413,9 @@ simulations unless named otherwise.
    change may move a delay. The other sequences of the deck writer were not run. Not fixed: the
    pattern stays on gear with the 0.1 ns clock, and the stop at tt says that the clock edge only
    moves the hazard, as entry 43 found for every other change.
-52. **The column bench's cost does not fall with its step or tolerances** (Design review, R24,
+## The sense path and CI's cost
+
+53. **The column bench's cost does not fall with its step or tolerances** (Design review, R24,
    R29). `colio_rw` takes about 65 s a run on one thread, 39 CPU-minutes over its 35 runs in CI.
    At tt it took 1,301 accepted and 427 rejected time points and 7,461 Newton iterations: 54 s of
    device evaluation (7.2 ms an iteration for 910 transistors, 575 of them in `ctrl` and
