@@ -294,7 +294,7 @@ block runs. The run histories behind these figures are in the Design failures.
        kept.
      - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, and 371 at cd222af on a
        slower host (the same iterations). Tolerances are no lever for the pattern or the column
-       bench (Design failures 50, 52). ``dec_wl`` at a 500 ps step: 2.7 CPU-minutes over its five
+       bench (Design failures 50, 53). ``dec_wl`` at a 500 ps step: 2.7 CPU-minutes over its five
        corners against 5.5 (sim).
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
