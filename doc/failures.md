@@ -443,3 +443,40 @@ simulations unless named otherwise.
    bisection step (2.1 mV) more margin and 100 ps gave 26, where 20 ps agrees in 29 (mean minus
    3 sigma 225.4 against 225.3 mV). It keeps 20 ps. Note that its check that a transient completed
    counts 100 points, so that check fails by itself above a step of about 50 ps.
+54. **The stack-order fault is no longer caught after the sense path's redesign** (Design review,
+   R25, R26). With the larger sense inverter (1.00 um PMOS) and the keeper's own inverter on ML,
+   the planted stack-order fault droops 147.1 mV at ff_hot against ml_droop's 150 mV (extracted
+   core, nominal, `signoff sim signoff/tcam.toml droop --corner ff_hot` on a patched copy); it was
+   150.2 mV before, and 150.5 mV with the new `ctrl` and the old `mlsa`. Cause: the added gate
+   load on ML spreads the same shared charge over more capacitance. Not fixed: the design is not
+   made weaker to catch it; the fault stands in the pending list and its header says so. The
+   product droops 41.4 mV.
+55. **The trapezoidal rule still stops on the pattern after the sequencer's redesign** (Design
+   review, R24, R29, R30). Copies of the pattern's decks on the redesigned `ctrl` and `mlsa`
+   (ngspice alone, one thread each, outside CI), the trapezoidal rule with KLU:
+   - with PREB from the clock's first inverter and DSHORT still four `mldly`, the committed
+     sequence ran whole at ss_cold (29,357 Newton iterations, errors 0) but stopped at tt at
+     381.2 ns, 1.2 ns after a CLK fall, as PRE sets ("timestep too small", node clk);
+   - with DSHORT on its own stage (one slow ramp and an inverter, no stacked node), it ran whole at
+     tt (26,891 iterations) and ss_cold (27,507), errors 0, but stopped at ff_hot at 80.9 ns,
+     sf_cold at 342.2 ns and fs_hot at 321.1 ns, and on the deck writer's seed 7 at ss_cold at
+     261.7 ns, each 0.9 to 2.2 ns after a CLK fall and each naming node clk;
+   - DLONG on a ramp stage as well stopped at ss_cold at 482.3 ns (node of the bench's clock
+     buffer) and took as many iterations a cycle (16,804 to that point);
+   - on 130 ns copies at tt: a sine bench clock into kit buffers stopped at 29.9 ns; the inputs
+     switching on the clock source's own breakpoints took 3,669 iterations against 3,651; trtol 10
+     took 8% fewer but moved the capture clock by 8.6 ps, over the 5 ps a setting may move a delay.
+   Where the points go on the new circuit (the whole committed sequence at tt): 91 accepted points
+   a write cycle, 113 a read and 95 a search; 60% of them within 1 ns after CLK fall and 1.5 ns
+   after CLK rise, where the pins and the clock switch. Cause, as far as these runs show: the CLK
+   pin, a few femtofarads driven by the bench's buffer, is a stiff node that the trapezoidal rule
+   does not damp, and the stops fall in the window where PRE sets; DSHORT's ramp moved the stop
+   but did not remove it. Not fixed: the pattern stays on gear (`pattern_newton_iterations` in the
+   pending list).
+56. **`search_delay` reads 18 ps late at a 40 ps step** (Design review, R24, R28). Against a
+   5 ps step at ss_cold (-20 C), the deck's 20 ps step reads t_miss 2.7 ps and t_match 3.2 ps
+   later and the stored 1's dip 0.7 mV shallower; a 40 ps step reads them 18 and 24 ps later and
+   the dip 3.7 mV shallower (copies of the run folders, outside CI). The deck keeps 20 ps.
+   `miss_hold` at a 100 ps step reads its levels within 0.02 mV of 20 ps at ss_cold and ff_hot,
+   and the MLD-tied-to-MLE fault still dips to -47 and -61 mV there, so it takes 100 ps (40% less
+   time a run).
