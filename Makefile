@@ -86,9 +86,11 @@ crossings: layout
 # slow corner's other temperature and at typical (their own transistor delays and parameters),
 # then the model alone over the supply and temperature grid (dun_tcam.modelsweep, matplotlib)
 MODEL_SWEEP := build/signoff/model-sweep
+# The shipped model's rows hold typical defaults, so off tt they miss and signoff exits 1; the
+# runs are kept going and the sweep fails if any run left no params.json.
 model-sweep: layout
-	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold -j 1 --out $(MODEL_SWEEP)/ss_cold
-	$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold --at temp=85 -j 1 \
+	-$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold -j 1 --out $(MODEL_SWEEP)/ss_cold
+	-$(SIGNOFF) sim signoff/tcam.toml model --corner ss_cold --at temp=85 -j 1 \
 	  --out $(MODEL_SWEEP)/ss_cold_85
 	$(SIGNOFF) sim signoff/tcam.toml model --corner tt -j 1 --out $(MODEL_SWEEP)/tt
 	$(PYTHON) -m dun_tcam.modelsweep --table doc/model_sweep.md \

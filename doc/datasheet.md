@@ -52,7 +52,7 @@ SE also drive one or two gates of `ctrl`. CLK enters one `sg13g2_inv_1` in `ctrl
 |---|---|---|---|
 | write (WE) | input latches close | wordline A and the write drivers are on, and the row takes (X, Y) = (NOR(WD, WM), NOR(not WD, WM)) | wordline and drivers off |
 | read (RE) | input latches close | wordline A is on and the bitline split grows | the read sense amplifiers fire, and RD = Y, RM = XNOR(X, Y) follow |
-| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM. A missing row's matchline falls and its MISS rises. At the deadline MLD (five `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
+| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM, once PREB is high. A missing row's matchline falls and its MISS rises. At the deadline MLD (four `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
 | idle | input latches close | nothing | nothing |
 
 After each CLK fall the sequencer sets PRE (matchline and bitline precharge on, input latches
@@ -107,8 +107,8 @@ How each was taken:
   X path, and row B in cell 15 on the Y path, both from a match before (MISS rising). Row C matches
   after a miss (MISS falling at the deadline). Each searchline is loaded by 16 rows in their
   heaviest state, and the matchline carries its couplings, on the extracted core. The deadline
-  MLD comes 2.94 ns after CLK at ss -20 C and 3.03 ns at 85 C, after the slowest nominal
-  single-bit miss has tripped its sense node.
+  MLD comes 2.23 ns after CLK at ss -20 C and 2.30 ns at 85 C (sim search_delay, extracted core),
+  after the slowest nominal single-bit miss has tripped its sense node.
 - **A slow row may dip.** A row whose matchline is still above the sense trip when MLD opens the
   latch's match side reads as a match from then until its matchline falls, and then rises to a
   miss. At the nominal slow corner no row is that slow (`miss_hold`, CI: a repeated miss on the
