@@ -295,7 +295,9 @@ block runs. The run histories behind these figures are in the Design failures.
      - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, and 371 at cd222af on a
        slower host (the same iterations). Tolerances are no lever for the pattern or the column
        bench (Design failures 50, 53). ``dec_wl`` at a 500 ps step: 2.7 CPU-minutes over its five
-       corners against 5.5 (sim).
+       corners against 5.5 (sim). ``miss_hold`` at a 100 ps step: 40% less a run, in its own row and
+       in the two faults that run it. The pattern on gear cost 5% fewer iterations after the
+       sequencer's redesign. Pending (``ci_cost``).
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
        t_match).
@@ -340,7 +342,10 @@ block runs. The run histories behind these figures are in the Design failures.
      - serious
      - At most 22,000 iterations at the slowest corner, measured at tt and ss_cold on four
        sequences.
-     - ``pattern``: 39,196 iterations at tt now.
+     - ``pattern`` on gear, the redesigned sequencer, copies of the CI decks outside CI: 37,646
+       iterations at tt and 36,782 at ss_cold on the committed sequence, 36,845 to 37,644 on seeds
+       7, 11 and 42, errors 0 in all eight. The trapezoidal rule took 26,891 and 27,507 but
+       stopped at three corners and on seed 7 (Design failures 55). Pending.
      - open
    * - R30. The delay stage that rings under the trapezoidal rule also sets the deadline MLD.
      - serious

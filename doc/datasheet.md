@@ -113,8 +113,8 @@ How each was taken:
   latch's match side reads as a match from then until its matchline falls, and then rises to a
   miss. At the nominal slow corner no row is that slow (`miss_hold`, CI: a repeated miss on the
   slowest stack stays above 0.9 vdd from CLK rise to the next rise at every corner). In 30
-  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`) the repeated miss stayed
-  within 0.03 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
+  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`, the redesigned sense
+  path) the repeated miss stayed within 0.05 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
   long as its matchline takes past MLD. A wrapper that samples MISS at CLK fall, as ours does,
   passes no dip to the host.
 - **Shortest high and low times** (t_search, t_read). t_search runs two searches whose missing
