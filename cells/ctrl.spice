@@ -15,9 +15,9 @@ XN1 n A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XC  VSS Y VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 .ends mldly
 * dshort: DSHORT's own delay, one slow falling ramp and a restoring inverter
-* The 2.4 um NMOS discharges the 0.5/0.5 um gate in about 0.75 ns at ss 1.08 V -20 C; the ramp
-* is smooth and the stage has no stacked node, so the trapezoidal rule integrates it without
-* ringing. Its rising edge (CLK rise) is fast, as only the falling edge times PRE.
+* The 2.4 um NMOS discharges the 0.5/0.5 um gate in about 0.75 ns at ss 1.08 V -20 C, a smooth
+* ramp with no stacked node. Its rising edge (CLK rise) is fast, as only the falling edge times
+* PRE.
 .subckt dshort Y A VDD VSS
 XP1 y1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XN1 y1 A VSS VSS sg13_lv_nmos w=0.15u l=2.4u

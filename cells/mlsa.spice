@@ -16,7 +16,7 @@ XKP ML kg VDDA VDDA sg13_lv_pmos w=0.15u l=4.0u
 * Between MLE and MLD a matching row's m floats high for a few ns.
 XIP1 p1 s    VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XIP2 m  MLDB p1  VDD sg13_lv_pmos w=0.40u l=0.13u
-* N 0.45 um: m falls 70 ps sooner than with 0.30 um, for a little more load on s
+* N 0.45 um: with the 1.00 um sense PMOS, 70 ps off the miss at ss_cold, for a little more load on s
 XIN2 m  MLE  n1  VSS sg13_lv_nmos w=0.45u l=0.13u
 XIN1 n1 s    VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 * output inverter: MISS into a cell input and about 5 fF of wire
