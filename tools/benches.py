@@ -160,10 +160,11 @@ def rise(n):
     return T0 + n * PERIOD
 
 
-def common(pins, cycles, rails=False, cells="../cells"):
+def common(pins, cycles, rails=False, cells="../cells", clock_wire=False):
     """Supplies, clock, input drivers through kit buffers, the macro and its output loads. With
     rails, the macro's periphery supply comes in its groups (tcam16x16_rails), a source each;
-    cells is the folder of the netlists as the deck sees it."""
+    cells is the folder of the netlists as the deck sees it; clock_wire puts the clock route's
+    resistance between the bench's buffer and the CLK pin."""
     launch = [0.0] + [rise(n - 1) + PERIOD / 2 + LAUNCH for n in range(1, cycles)]
     supplies = [g.lower() for g, _ in GROUPS] if rails else ["vdd"]
     lines = [
@@ -179,9 +180,15 @@ def common(pins, cycles, rails=False, cells="../cells"):
         "VTB  vtb  0 {vdd}",
         "* bench clock through a kit buffer to the CLK pin",
         f"VCLK clks 0 PULSE(0 {{vdd}} {T0:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
-        "XCKB clk clks vtb 0 sg13g2_buf_4",
-        "* inputs, a flip-flop's delay after each CLK fall",
     ]
+    if clock_wire:
+        # Gear stopped at ff_hot at 140.9 ns, 0.9 ns after a CLK fall as PRE sets, with the
+        # buffer driving the pin directly ("timestep too small" inside the buffer); 200 ohm of
+        # route keeps the buffer's node off the pin, an RC of about 1.5 ps on the edge.
+        lines += ["XCKB clkr clks vtb 0 sg13g2_buf_4", "RCKW clkr clk 200"]
+    else:
+        lines.append("XCKB clk clks vtb 0 sg13g2_buf_4")
+    lines.append("* inputs, a flip-flop's delay after each CLK fall")
     for name, levels in pins.items():
         lines.append(f"V{name} {name.lower()}_s 0 PWL({pwl(levels, launch)})")
         lines.append(f"XB{name} {name.lower()} {name.lower()}_s vtb 0 sg13g2_buf_1")
@@ -273,7 +280,7 @@ def pattern_deck(seed=SEED, cells="../cells"):
                          f"mask {inputs['WM']:04x}")
         else:
             lines.append(f"*   cycle {n:2d}: read entry {inputs['A']:2d}")
-    lines += common(pin_values(p.ops), cycles, cells=cells)
+    lines += common(pin_values(p.ops), cycles, cells=cells, clock_wire=True)
     lines += initial_conditions(p.power_up, [
         "* power-up case: held RE at 1, PRE off, bitlines at 0 V; the first write must still land,",
         "* since the long delay in ctrl sets PRE without the sense amplifiers",
