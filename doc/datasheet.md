@@ -74,7 +74,11 @@ The figures come from runs of the macro's own blocks (**transistors**, with the 
 on the search path) at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), at the
 typical corner, and at the fast corner ff 1.32 V at 85 and -20 C for the earliest output changes.
 Times run from the CLK pin at vdd/2 to the signal at vdd/2, with the outputs loaded as above. The
-limit column is what a user designs to, the worst run with margin.
+limit column is what a user designs to, the worst run with margin. The runs named "timing" were
+taken at 0968d77, before the sense path's redesign (a lighter sense node, PREB straight from the
+clock, DSHORT on its own stage, MLD earlier), and were not run again on the present circuit; the
+input latches and the read path did not change, but the shortest high and low times of a search
+and the low time after a read or write move with the sequencer.
 
 | Parameter | Limit | ss -20 C | ss 85 C | tt | ff 85 C | ff -20 C | Run (bench) |
 |---|---|---|---|---|---|---|---|
@@ -82,11 +86,12 @@ limit column is what a user designs to, the worst run with margin.
 | hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.36 ns | 0.35 ns | 0.23 ns | - | - | timing (t_input) |
 | setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.02 ns | -0.01 ns | -0.01 ns | - | - | timing (t_input, SE through ctrl) |
 | hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.48 ns | 0.47 ns | 0.30 ns | - | - | timing (t_input) |
-| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 3.05 ns | 2.98 ns | 1.76 ns | 1.21 ns | 1.14 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
-| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.31 ns | 3.39 ns | 2.03 ns | 1.47 ns | 1.35 ns | CI (search_delay), ff from sim search_delay |
-| the same two, worst of 30 mismatch samples | max 4.0 ns | 3.20 ns (the miss), 3.40 ns (the match) | 3.47 ns (the match, as the miss's row runs at -20 C only) | - | - | - | CI (search_delay_mismatch, search_match_mismatch) |
-| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.31 ns | 3.39 ns | - | 1.47 ns | 1.35 ns | as above |
-| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.54 ns | 0.51 ns | sim search_delay (`t_sl_x_ns`) |
+| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 2.28 ns | 2.20 ns | 1.28 ns | 0.89 ns | 0.83 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
+| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 2.60 ns | 2.67 ns | 1.60 ns | 1.16 ns | 1.06 ns | CI (search_delay), ff from sim search_delay |
+| the same two, worst of 30 mismatch samples | max 4.0 ns; 2.5 and 3.0 ns (project rows, a quarter inside) | 2.43 ns (the miss), 2.67 ns (the match) | 2.32 ns (the miss), 2.72 ns (the match) | - | - | - | CI (search_delay_mismatch, search_match_mismatch, search_miss_margin, search_match_margin) |
+| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 2.60 ns | 2.67 ns | - | 1.16 ns | 1.06 ns | as above |
+| a stored 1's dip while its stack conducts in a search (q_dip), nominal and worst of 30 mismatch samples | - (printed) | 44.0 mV, 44.9 mV | 45.4 mV, 49.1 mV | 51.9 mV (-20 C) | 58.9 mV | 59.7 mV | CI (search_delay), tt and ff from sim search_delay |
+| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.37 ns | 0.35 ns | sim search_delay (`t_sl_x_ns`) |
 | CLK fall to RD, RM valid | max 2.0 ns | 1.17 ns | 1.15 ns | 0.71 ns | 0.50 ns | 0.47 ns | timing (t_read) |
 | RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.43 ns | 0.40 ns | timing (t_read, `t_rd_min_ns`) |
 | CLK high time | min 4.0 ns | 2.76 ns (search), 1.28 ns (read, write) | 2.83 ns, 1.28 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
@@ -194,9 +199,9 @@ Each fault is a patch applied to a copy of the project by `signoff run` (CI at 5
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
 | energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.39 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
-| energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw) |
-| energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw) |
-| energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw) |
+| energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
+| energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
+| energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
 | standby leakage into VDDA, clock parked low | 0.945 uA, of it 0.060 uA (6.4%) gate tunnelling of the array's devices (their standby bias, outside the macro) | ff_hot | transistors | CI (leakage) |
 
 Where a search's energy goes (the same run; each group of the periphery has a supply of its own

@@ -480,3 +480,13 @@ simulations unless named otherwise.
    `miss_hold` at a 100 ps step reads its levels within 0.02 mV of 20 ps at ss_cold and ff_hot,
    and the MLD-tied-to-MLE fault still dips to -47 and -61 mV there, so it takes 100 ps (40% less
    time a run).
+57. **Gear stopped at ff_hot once PREB came straight from the clock** (Design review, R24, R25).
+   The CI run at 83fcc7f stopped the pattern at ff_hot at 140.9 ns, 0.9 ns after a CLK fall as
+   PRE sets ("timestep too small" in the bench's clock buffer, node xckb.net1); gear had run tt and
+   ss_cold whole on four sequences on the same circuit. On copies of that deck run to 150 ns, each
+   of three changes ran the window through: the CLK pin's inverter back to inv_1, PREB back to a
+   buf_4 from the latch, and 200 ohm of clock route between the bench's buffer and the CLK pin.
+   Cause, as far as these runs show: PRE's set kicks the CLK pin through the clock inverter's
+   gate, and the buffer's own node, stiff against the pin, then stops gear's step control. Fix:
+   the route's resistance in the pattern bench (a real impedance, about 1.5 ps of RC on the edge),
+   which leaves the circuit as verified; the other sequences were not run at ff_hot with it.
