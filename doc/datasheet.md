@@ -144,12 +144,12 @@ runs at 2b499af and 886018f).
 |---|---|---|---|---|---|
 | function_tt: pattern errors (16 writes, 17 reads, 6 searches, every change of operation) | 0 | 0 of 768 checks | tt | transistors | CI |
 | function: the same | 0 | 0 of 768 at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | transistors | CI |
-| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 3.05 ns (-20 C), 2.98 ns (85 C) | ss 1.08 V | transistors | CI |
+| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 2.28 ns (-20 C), 2.20 ns (85 C) | ss 1.08 V | transistors | CI |
 | hold_snm: mean - 3 sigma, 30 samples | min 120 mV | 350.6 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
-| ml_droop: matching row, 10 ns evaluate | max 150 mV | 42.4 mV | ff_hot | transistors | CI |
-| search_energy | max 4.0 pJ | 3.39 pJ | tt | transistors | CI |
+| ml_droop: matching row, 10 ns evaluate | max 150 mV | 41.4 mV | ff_hot | transistors | CI |
+| search_energy | max 4.0 pJ | 3.40 pJ | tt | transistors | CI |
 | standby_leakage: into VDDA, clock parked low | max 1.5 uA | 0.945 uA | ff_hot | transistors | CI |
-| model_delay: model against transistors | max 15% | 4.08% on the miss (model 1.690 ns, transistors 1.762 ns), 0.07% on the match (`match_err_pct`) | tt | model | CI |
+| model_delay: model against transistors | max 15% | 5.75% on the miss (model 1.211 ns, transistors 1.285 ns), 0.29% on the match (`match_err_pct`) | tt | model | CI |
 | hold_snm_0v9 (stretch) | min 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V | schematic | CI |
 | read_snm (stretch) | min 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
@@ -168,13 +168,15 @@ The project's own rows, from the same run:
 | colio_function: read and write errors of one column under the real `ctrl` and decoder | 0 | 0 at every corner | every corner | schematic | CI |
 | colio_function_mismatch: the same, 30 samples | 0 in every sample | 0 in each sample | sf_cold | schematic | CI |
 | miss_hold: a repeated miss stays above 0.9 vdd and a repeated match below 0.1 vdd from CLK rise to the next rise | 0 errors | 0 at every corner | every corner | transistors | CI |
-| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 3.20 ns worst (mean 3.10, sigma 0.056) | ss 1.08 V, -20 C | transistors | CI |
-| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 3.40 ns worst at -20 C (mean 3.32, sigma 0.039), 3.47 ns at 85 C (mean 3.39, sigma 0.038) | ss 1.08 V, -20 and 85 C | transistors | CI |
-| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 44.2 mV worst (40.3 to 44.2 mV) | ff_hot | transistors | CI |
+| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 2.43 ns worst (mean 2.32, sigma 0.045) | ss 1.08 V, -20 C | transistors | CI |
+| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 2.67 ns worst at -20 C (mean 2.60, sigma 0.041), 2.72 ns at 85 C (mean 2.66, sigma 0.038) | ss 1.08 V, -20 and 85 C | transistors | CI |
+| search_miss_margin, search_match_margin: the same runs against the sense path's targets | max 2.5 ns and 3.0 ns, every sample | 2.43 ns (the miss, -20 C; 2.32 ns at 85 C) and 2.72 ns (the match, 85 C) | ss 1.08 V, -20 and 85 C | transistors | CI |
+| precharge_before_searchline: PREB at 90% before the first searchline leaves 10% | min 0 ps | 210 ps | ff_hot | transistors | CI |
+| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 43.9 mV worst (40.4 to 43.9 mV) | ff_hot | transistors | CI |
 | dec_function: decoder errors on WL15 | 0 | 0 at every corner | every corner | transistors | CI |
-| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
+| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.77 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
 | tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
-| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.08%, 0 | tt | model | CI |
+| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 5.75%, 0 | tt | model | CI |
 | latchup_tie (`signoff/tcam_row4.toml`): N+ to the nearest substrate tie, `dun_tcam.rules` | max 20 um | 0.96 um | - | drawn core | CI |
 | wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um (3.37 um on Metal5 at 3414b30) | - | routed wrapper | CI |
 
@@ -198,7 +200,7 @@ Each fault is a patch applied to a copy of the project by `signoff run` (CI at 5
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
-| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.39 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
+| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.40 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
 | energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
 | energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
 | energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
@@ -209,12 +211,12 @@ in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
 
 | Part | Energy | What it holds |
 |---|---|---|
-| searchlines | 1.006 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
-| matchlines | 1.376 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
-| control and clock | 0.836 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD and DSHORT chains, the control lines' drivers and wire |
+| searchlines | 1.011 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
+| matchlines | 1.415 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
+| control and clock | 0.806 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD chain and DSHORT, the control lines' drivers and wire |
 | input latches | 0.166 pJ | the `dlat` of K, KM (the only latches that a search opens) and of A, WD, WM where their enables run |
 | column periphery | 0.003 pJ | `colio`, the decoder and the RD/RM buffers (idle on a search) |
-| the key toggling | 0.231 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
+| the key toggling | 0.234 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
 
 Each energy is taken from VDD and VDDA from one CLK rise to the next, so the precharge after the
 evaluate is counted. The runs use gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling
@@ -252,16 +254,16 @@ The hold and read butterflies of one `sram6t` at tt, 1.08 V, 27 C, nominal (no m
 ![One search at ss_cold](plots/search_waveforms_ss_cold.png)
 
 One search at ss_cold, 1.08 V, -20 C, nominal, **transistors** (extracted core): CLK at the pin,
-the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 1.243 ns, search
-delay 3.054 ns. Generator: `tools/plots.py`, from the search_delay bench
+the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 0.835 ns, search
+delay 2.277 ns. Generator: `tools/plots.py`, from the search_delay bench
 (`signoff sim signoff/tcam.toml search_delay --corner ss_cold --samples 0`).
 
 ![Search delay against supply and temperature](plots/model_delay_vs_vt.png)
 
 Search delay (a single-bit miss) from the model over 1.08 to 1.32 V and -20 to 85 C, its
 parameters extracted at ss_cold (sweep, model bench runs at tt, ss_cold and ss_cold 85 C). At the
-slow corner the model gives 2.915 ns (-20 C) and 2.961 ns (85 C) against the transistors' 3.054
-and 2.981 ns (the Model sweep document).
+slow corner the model gives 2.137 ns (-20 C) and 2.173 ns (85 C) against the transistors' 2.277
+and 2.198 ns (the Model sweep document).
 
 ![Wrapper logic after the stock flow](plots/flow_layout.png)
 
