@@ -486,7 +486,13 @@ simulations unless named otherwise.
    ss_cold whole on four sequences on the same circuit. On copies of that deck run to 150 ns, each
    of three changes ran the window through: the CLK pin's inverter back to inv_1, PREB back to a
    buf_4 from the latch, and 200 ohm of clock route between the bench's buffer and the CLK pin.
+   The CI run at 1ac49cd, with the 200 ohm behind the buffer, then stopped at fs_hot at 201.0 ns,
+   1.0 ns after a CLK fall, again inside the buffer (node xckb.net1). On copies run to 150 ns at
+   ff_hot and 210 ns at fs_hot, the source driving the pin through the 200 ohm with no buffer ran
+   both windows through (5,291 and 7,618 iterations), as did 0.3 ns source edges into the buffer.
    Cause, as far as these runs show: PRE's set kicks the CLK pin through the clock inverter's
-   gate, and the buffer's own node, stiff against the pin, then stops gear's step control. Fix:
-   the route's resistance in the pattern bench (a real impedance, about 1.5 ps of RC on the edge),
-   which leaves the circuit as verified; the other sequences were not run at ff_hot with it.
+   gate, and the bench buffer's inner node, stiff against the pin, then stops gear's step control.
+   Fix: the pattern bench drives the CLK pin from its source through 200 ohm of route, a real
+   impedance with 0.1 ns edges, with no kit buffer, which leaves the circuit as verified. The
+   whole pattern on it ran at the five corners (below, Design review R24); the deck writer's other
+   sequences were not run with it.
