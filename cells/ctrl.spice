@@ -28,8 +28,8 @@ XN2 Y y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 .subckt ctrl CLK WE RE SE DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8 DONE9 DONE10
 + DONE11 DONE12 DONE13 DONE14 DONE15 LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDDL VSS
 
-* clock in: inv_2 on the pin, as ckb also drives PREB's NAND
-XICB  ckb   CLK  VDD VSS sg13g2_inv_2
+* clock in: inv_1 on the pin, both phases buffered
+XICB  ckb   CLK  VDD VSS sg13g2_inv_1
 XICK  ck    ckb  VDD VSS sg13g2_inv_2
 XICB2 ckbb  ck   VDD VSS sg13g2_inv_2
 
@@ -81,9 +81,10 @@ XLWA lew_i pre WE VDD VSS sg13g2_and2_1
 XLWB LEW lew_i VDD VSS sg13g2_buf_4
 XLKA lek_i pre SE VDD VSS sg13g2_and2_1
 XLKB LEK lek_i VDD VSS sg13g2_buf_4
-* PREB into 16 precharge gates, straight from ckb: the ML precharge is off two stages after
-* the CLK pin rises, and back on once PRE sets in the low phase
-XPRB PREB ckb pre VDD VSS sg13g2_nand2_2
+* PREB into 16 precharge gates, from the latch
+* Taken from ckb through a NAND2 it was off two stages after the CLK pin, but PRE's set then
+* reached the pin through the NAND's gate and stopped gear at the fast corners.
+XPRB PREB pren VDD VSS sg13g2_buf_4
 
 * bitline precharge off from CLK rise to PRE, reads and writes only
 XBLP blp pren wr VDD VSS sg13g2_and2_1

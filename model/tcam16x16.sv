@@ -46,10 +46,10 @@ module tcam16x16 #(
   // (in brackets, with its unit).
   parameter real VREF  = 1.2,      // V, supply of the block runs
   parameter real TREF  = 27.0,     // C, temperature of the block runs
-  parameter real T_SL    = 0.5102,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
-  parameter real T_MLE   = 0.2704,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch's
+  parameter real T_SL    = 0.8449,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
+  parameter real T_MLE   = 0.2726,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch's
                                        //     miss side opening [t_mle_ns]
-  parameter real T_MLD   = 1.369,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
+  parameter real T_MLD   = 1.704,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
                                        //     deadline, the latch's match side opening [t_mld_ns]
   parameter real T_LATCH_MATCH = 0.2225, // ns, MLDB falling through vdd/2 to a matching row's MISS
                                        //     pin falling through vdd/2: latch, output inverter

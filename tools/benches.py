@@ -160,11 +160,10 @@ def rise(n):
     return T0 + n * PERIOD
 
 
-def common(pins, cycles, rails=False, cells="../cells", clock_wire=False):
+def common(pins, cycles, rails=False, cells="../cells"):
     """Supplies, clock, input drivers through kit buffers, the macro and its output loads. With
     rails, the macro's periphery supply comes in its groups (tcam16x16_rails), a source each;
-    cells is the folder of the netlists as the deck sees it; clock_wire drives the CLK pin from
-    the source through the clock route's resistance in place of a kit buffer."""
+    cells is the folder of the netlists as the deck sees it."""
     launch = [0.0] + [rise(n - 1) + PERIOD / 2 + LAUNCH for n in range(1, cycles)]
     supplies = [g.lower() for g, _ in GROUPS] if rails else ["vdd"]
     lines = [
@@ -178,16 +177,11 @@ def common(pins, cycles, rails=False, cells="../cells", clock_wire=False):
         "VDDA vdda 0 {vdd}",
         "* bench drivers, loads and capture flops on their own supply, so the energy is the macro's",
         "VTB  vtb  0 {vdd}",
+        "* bench clock through a kit buffer to the CLK pin",
         f"VCLK clks 0 PULSE(0 {{vdd}} {T0:g}n {EDGE:g}n {EDGE:g}n {PERIOD / 2 - EDGE:g}n {PERIOD:g}n)",
+        "XCKB clk clks vtb 0 sg13g2_buf_4",
+        "* inputs, a flip-flop's delay after each CLK fall",
     ]
-    if clock_wire:
-        # The source drives the pin through 200 ohm of route, a real impedance with 0.1 ns edges.
-        # With a kit buffer in the path gear stopped inside the buffer at ff_hot (140.9 ns) and
-        # fs_hot (201.0 ns), about 1 ns after a CLK fall as PRE sets.
-        lines += ["* bench clock through the clock route to the CLK pin", "RCKW clks clk 200"]
-    else:
-        lines += ["* bench clock through a kit buffer to the CLK pin", "XCKB clk clks vtb 0 sg13g2_buf_4"]
-    lines.append("* inputs, a flip-flop's delay after each CLK fall")
     for name, levels in pins.items():
         lines.append(f"V{name} {name.lower()}_s 0 PWL({pwl(levels, launch)})")
         lines.append(f"XB{name} {name.lower()} {name.lower()}_s vtb 0 sg13g2_buf_1")
@@ -279,7 +273,7 @@ def pattern_deck(seed=SEED, cells="../cells"):
                          f"mask {inputs['WM']:04x}")
         else:
             lines.append(f"*   cycle {n:2d}: read entry {inputs['A']:2d}")
-    lines += common(pin_values(p.ops), cycles, cells=cells, clock_wire=True)
+    lines += common(pin_values(p.ops), cycles, cells=cells)
     lines += initial_conditions(p.power_up, [
         "* power-up case: held RE at 1, PRE off, bitlines at 0 V; the first write must still land,",
         "* since the long delay in ctrl sets PRE without the sense amplifiers",
