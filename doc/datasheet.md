@@ -73,6 +73,12 @@ match. The wrapper keeps a valid bit per row (below).
 The figures come from runs of the macro's own blocks (**transistors**, with the extracted core
 on the search path) at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), at the
 typical corner, and at the fast corner ff 1.32 V at 85 and -20 C for the earliest output changes.
+The search rows below are the circuit as committed, with PREB from the PRE latch (sim
+search_delay and model bench, extracted core, 2026-12-26; the ff column at 85 C only). A variant
+with PREB straight from the clock reached t_miss 2.43 ns and t_match 2.72 ns worst of 30 samples
+but stopped the pattern on gear at the fast corners (Design failures 57), and the other figures
+of this document marked CI come from that variant's CI runs at 83fcc7f, as the Results say.
+
 Times run from the CLK pin at vdd/2 to the signal at vdd/2, with the outputs loaded as above. The
 limit column is what a user designs to, the worst run with margin. The runs named "timing" were
 taken at 0968d77, before the sense path's redesign (a lighter sense node, PREB straight from the
@@ -86,10 +92,10 @@ and the low time after a read or write move with the sequencer.
 | hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.36 ns | 0.35 ns | 0.23 ns | - | - | timing (t_input) |
 | setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.02 ns | -0.01 ns | -0.01 ns | - | - | timing (t_input, SE through ctrl) |
 | hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.48 ns | 0.47 ns | 0.30 ns | - | - | timing (t_input) |
-| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 2.28 ns | 2.20 ns | 1.28 ns | 0.89 ns | 0.83 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
-| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 2.60 ns | 2.67 ns | 1.60 ns | 1.16 ns | 1.06 ns | CI (search_delay), ff from sim search_delay |
-| the same two, worst of 30 mismatch samples | max 4.0 ns; 2.5 and 3.0 ns (project rows, a quarter inside) | 2.43 ns (the miss), 2.67 ns (the match) | 2.32 ns (the miss), 2.72 ns (the match) | - | - | - | CI (search_delay_mismatch, search_match_mismatch, search_miss_margin, search_match_margin) |
-| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 2.60 ns | 2.67 ns | - | 1.16 ns | 1.06 ns | as above |
+| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 2.81 ns | 2.72 ns | 1.62 ns | 1.13 ns | - | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
+| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.13 ns | 3.19 ns | - | 1.39 ns | - | CI (search_delay), ff from sim search_delay |
+| the same two, worst of 30 mismatch samples | max 4.0 ns; 2.5 and 3.0 ns (project rows, a quarter inside) | 2.95 ns (the miss), 3.22 ns (the match) | 3.26 ns (the match, 15 of the 30 samples run) | - | - | - | CI (search_delay_mismatch, search_match_mismatch, search_miss_margin, search_match_margin) |
+| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.13 ns | 3.19 ns | - | 1.39 ns | - | as above |
 | a stored 1's dip while its stack conducts in a search (q_dip), nominal and worst of 30 mismatch samples | - (printed) | 44.0 mV, 44.9 mV | 45.4 mV, 49.1 mV | 51.9 mV (-20 C) | 58.9 mV | 59.7 mV | CI (search_delay), tt and ff from sim search_delay |
 | MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.37 ns | 0.35 ns | sim search_delay (`t_sl_x_ns`) |
 | CLK fall to RD, RM valid | max 2.0 ns | 1.17 ns | 1.15 ns | 0.71 ns | 0.50 ns | 0.47 ns | timing (t_read) |
@@ -112,7 +118,7 @@ How each was taken:
   X path, and row B in cell 15 on the Y path, both from a match before (MISS rising). Row C matches
   after a miss (MISS falling at the deadline). Each searchline is loaded by 16 rows in their
   heaviest state, and the matchline carries its couplings, on the extracted core. The deadline
-  MLD comes 2.23 ns after CLK at ss -20 C and 2.30 ns at 85 C (sim search_delay, extracted core),
+  MLD comes 2.76 ns after CLK at ss -20 C and 2.83 ns at 85 C (sim search_delay, extracted core),
   after the slowest nominal single-bit miss has tripped its sense node.
 - **A slow row may dip.** A row whose matchline is still above the sense trip when MLD opens the
   latch's match side reads as a match from then until its matchline falls, and then rises to a
@@ -144,12 +150,12 @@ runs at 2b499af and 886018f).
 |---|---|---|---|---|---|
 | function_tt: pattern errors (16 writes, 17 reads, 6 searches, every change of operation) | 0 | 0 of 768 checks | tt | transistors | CI |
 | function: the same | 0 | 0 of 768 at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | transistors | CI |
-| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 2.28 ns (-20 C), 2.20 ns (85 C) | ss 1.08 V | transistors | CI |
+| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 2.81 ns (-20 C), 2.72 ns (85 C) | ss 1.08 V | transistors | sim |
 | hold_snm: mean - 3 sigma, 30 samples | min 120 mV | 350.6 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | ml_droop: matching row, 10 ns evaluate | max 150 mV | 41.4 mV | ff_hot | transistors | CI |
 | search_energy | max 4.0 pJ | 3.40 pJ | tt | transistors | CI |
 | standby_leakage: into VDDA, clock parked low | max 1.5 uA | 0.945 uA | ff_hot | transistors | CI |
-| model_delay: model against transistors | max 15% | 5.75% on the miss (model 1.211 ns, transistors 1.285 ns), 0.29% on the match (`match_err_pct`) | tt | model | CI |
+| model_delay: model against transistors | max 15% | 4.43% on the miss (transistors 1.618 ns) | tt | model | sim |
 | hold_snm_0v9 (stretch) | min 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V | schematic | CI |
 | read_snm (stretch) | min 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
@@ -168,15 +174,15 @@ The project's own rows, from the same run:
 | colio_function: read and write errors of one column under the real `ctrl` and decoder | 0 | 0 at every corner | every corner | schematic | CI |
 | colio_function_mismatch: the same, 30 samples | 0 in every sample | 0 in each sample | sf_cold | schematic | CI |
 | miss_hold: a repeated miss stays above 0.9 vdd and a repeated match below 0.1 vdd from CLK rise to the next rise | 0 errors | 0 at every corner | every corner | transistors | CI |
-| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 2.43 ns worst (mean 2.32, sigma 0.045) | ss 1.08 V, -20 C | transistors | CI |
-| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 2.67 ns worst at -20 C (mean 2.60, sigma 0.041), 2.72 ns at 85 C (mean 2.66, sigma 0.038) | ss 1.08 V, -20 and 85 C | transistors | CI |
-| search_miss_margin, search_match_margin: the same runs against the sense path's targets | max 2.5 ns and 3.0 ns, every sample | 2.43 ns (the miss, -20 C; 2.32 ns at 85 C) and 2.72 ns (the match, 85 C) | ss 1.08 V, -20 and 85 C | transistors | CI |
-| precharge_before_searchline: PREB at 90% before the first searchline leaves 10% | min 0 ps | 210 ps | ff_hot | transistors | CI |
+| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 2.95 ns worst | ss 1.08 V, -20 C | transistors | sim |
+| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 3.22 ns worst at -20 C, 3.26 ns at 85 C (15 of the 30 samples run there) | ss 1.08 V, -20 and 85 C | transistors | sim |
+| search_miss_margin, search_match_margin: the same runs against the sense path's targets | max 2.5 ns and 3.0 ns, every sample | not met: 2.95 ns and 3.26 ns (pending list); 2.43 and 2.72 ns on the variant | ss 1.08 V, -20 and 85 C | transistors | sim |
+| precharge_before_searchline: PREB at 90% before the first searchline leaves 10% | min 0 ps | 210 ps | ff_hot | transistors | sim |
 | ml_droop_mismatch: 30 samples | max 150 mV, every sample | 43.9 mV worst (40.4 to 43.9 mV) | ff_hot | transistors | CI |
 | dec_function: decoder errors on WL15 | 0 | 0 at every corner | every corner | transistors | CI |
 | ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.77 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
 | tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
-| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 5.75%, 0 | tt | model | CI |
+| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.43%, 0 | tt | model | sim |
 | latchup_tie (`signoff/tcam_row4.toml`): N+ to the nearest substrate tie, `dun_tcam.rules` | max 20 um | 0.96 um | - | drawn core | CI |
 | wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um (3.37 um on Metal5 at 3414b30) | - | routed wrapper | CI |
 
@@ -255,7 +261,8 @@ The hold and read butterflies of one `sram6t` at tt, 1.08 V, 27 C, nominal (no m
 
 One search at ss_cold, 1.08 V, -20 C, nominal, **transistors** (extracted core): CLK at the pin,
 the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 0.835 ns, search
-delay 2.277 ns. Generator: `tools/plots.py`, from the search_delay bench
+delay 2.277 ns, on the variant with PREB straight from the clock (the circuit as committed: 1.36 ns
+and 2.81 ns). Generator: `tools/plots.py`, from the search_delay bench
 (`signoff sim signoff/tcam.toml search_delay --corner ss_cold --samples 0`).
 
 ![Search delay against supply and temperature](plots/model_delay_vs_vt.png)

@@ -480,19 +480,18 @@ simulations unless named otherwise.
    `miss_hold` at a 100 ps step reads its levels within 0.02 mV of 20 ps at ss_cold and ff_hot,
    and the MLD-tied-to-MLE fault still dips to -47 and -61 mV there, so it takes 100 ps (40% less
    time a run).
-57. **Gear stopped at ff_hot once PREB came straight from the clock** (Design review, R24, R25).
-   The CI run at 83fcc7f stopped the pattern at ff_hot at 140.9 ns, 0.9 ns after a CLK fall as
-   PRE sets ("timestep too small" in the bench's clock buffer, node xckb.net1); gear had run tt and
-   ss_cold whole on four sequences on the same circuit. On copies of that deck run to 150 ns, each
-   of three changes ran the window through: the CLK pin's inverter back to inv_1, PREB back to a
-   buf_4 from the latch, and 200 ohm of clock route between the bench's buffer and the CLK pin.
-   The CI run at 1ac49cd, with the 200 ohm behind the buffer, then stopped at fs_hot at 201.0 ns,
-   1.0 ns after a CLK fall, again inside the buffer (node xckb.net1). On copies run to 150 ns at
-   ff_hot and 210 ns at fs_hot, the source driving the pin through the 200 ohm with no buffer ran
-   both windows through (5,291 and 7,618 iterations), as did 0.3 ns source edges into the buffer.
-   Cause, as far as these runs show: PRE's set kicks the CLK pin through the clock inverter's
-   gate, and the bench buffer's inner node, stiff against the pin, then stops gear's step control.
-   Fix: the pattern bench drives the CLK pin from its source through 200 ohm of route, a real
-   impedance with 0.1 ns edges, with no kit buffer, which leaves the circuit as verified. The
-   whole pattern on it ran at the five corners (below, Design review R24); the deck writer's other
-   sequences were not run with it.
+57. **Gear stopped at the fast corners once PREB came straight from the clock** (Design review,
+   R24, R25). The CI run at 83fcc7f stopped the pattern at ff_hot at 140.9 ns, 0.9 ns after a CLK
+   fall as PRE sets ("timestep too small" in the bench's clock buffer, node xckb.net1); gear had
+   run tt and ss_cold whole on four sequences on the same circuit. On copies of that deck run to
+   150 ns, each of three changes ran the window through: the CLK pin's inverter back to inv_1,
+   PREB back to a buf_4 from the latch, and 200 ohm of clock route between the bench's buffer and
+   the CLK pin. The CI run at 1ac49cd, with the 200 ohm behind the buffer, then stopped at fs_hot
+   at 201.0 ns, again inside the buffer, and the source driving the pin through the 200 ohm with no
+   buffer stopped at tt at 41.0 ns (node clk). Cause, as far as these runs show: PREB's NAND2 takes
+   ckb, one gate from the pin, so PRE's set kicks the CLK pin through that gate, and whatever
+   drives the pin then stops gear's step control; a bench change only moves the stop. Fix: PREB
+   comes from the PRE latch through a buf_4 again and the pin's inverter is inv_1 again, as in
+   every CI run before, and the bench clock is the kit buffer again. SLEN still takes PREB itself,
+   so the searchlines wait for the precharge gates by construction, and CLK to SL is ten stages
+   again; the R25 targets that this costs are in the pending list.
