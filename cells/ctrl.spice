@@ -14,17 +14,6 @@ XN1 n A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * 0.5/0.5 um gate as the load
 XC  VSS Y VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 .ends mldly
-* dshort: DSHORT's own delay, one slow falling ramp and a restoring inverter
-* The 2.4 um NMOS discharges the 0.5/0.5 um gate in about 0.75 ns at ss 1.08 V -20 C, a smooth
-* ramp with no stacked node. Its rising edge (CLK rise) is fast, as only the falling edge times
-* PRE.
-.subckt dshort Y A VDD VSS
-XP1 y1 A VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XN1 y1 A VSS VSS sg13_lv_nmos w=0.15u l=2.4u
-XC  VSS y1 VSS VSS sg13_lv_nmos w=0.5u l=0.5u
-XP2 Y y1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XN2 Y y1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-.ends dshort
 .subckt ctrl CLK WE RE SE DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8 DONE9 DONE10
 + DONE11 DONE12 DONE13 DONE14 DONE15 LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDDL VSS
 
@@ -43,9 +32,11 @@ XWR  wr  wel rel VDD VSS sg13g2_or2_1
 XPRE pre  ck  pren VDD VSS sg13g2_nor2_1
 XPRN pren set pre  VDD VSS sg13g2_nor2_1
 * S = CLK low and replica SL low and DSHORT and (not read, or all DONE, or DLONG)
-* DSHORT: 0.76 ns at ss 1.08 V -20 C (0.59 ns at ff 1.32 V 85 C) after ckbb, past the wordline
-* and write-driver fall
-XDS d2 ckbb VDD VSS dshort
+* DSHORT: four mldly, about 1 ns at ss 1.08 V, past the wordline and write-driver fall
+XDS1 d1a ckbb VDD VSS mldly
+XDS2 d1  d1a  VDD VSS mldly
+XDS3 d2a d1   VDD VSS mldly
+XDS4 d2  d2a  VDD VSS mldly
 * DLONG keeps a sense amplifier that never resolves (power-up, bitlines at 0 V) from locking PRE
 * out. It runs on reads only, so its five delay cells stay still on other cycles.
 XDLG dlg d2 rel VDD VSS sg13g2_and2_1
@@ -81,9 +72,7 @@ XLWA lew_i pre WE VDD VSS sg13g2_and2_1
 XLWB LEW lew_i VDD VSS sg13g2_buf_4
 XLKA lek_i pre SE VDD VSS sg13g2_and2_1
 XLKB LEK lek_i VDD VSS sg13g2_buf_4
-* PREB into 16 precharge gates, from the latch
-* Taken from ckb through a NAND2 it was off two stages after the CLK pin, but PRE's set then
-* reached the pin through the NAND's gate and stopped gear at the fast corners.
+* PREB into 16 precharge gates
 XPRB PREB pren VDD VSS sg13g2_buf_4
 
 * bitline precharge off from CLK rise to PRE, reads and writes only
@@ -94,20 +83,20 @@ XWLE wlen_i ck blp VDD VSS sg13g2_and2_1
 XWLB WLEN wlen_i VDD VSS sg13g2_buf_4
 XWEN wen_i ck blp wel VDD VSS sg13g2_and3_1
 XWEB WEN wen_i VDD VSS sg13g2_buf_4
-* searchlines after the ML precharge: SLEN takes PREB itself, so no searchline can rise while
-* a precharge gate is still on
-XSLN slen_n PREB ck sel VDD VSS sg13g2_nand3_1
-XSLB SLEN slen_n VDD VSS sg13g2_inv_4
+* searchlines after the ML precharge
+XSLN slen_i ck sel pren VDD VSS sg13g2_and3_1
+XSLB SLEN slen_i VDD VSS sg13g2_buf_4
 * MISS latches: miss side from MLE, match side from MLD
 XMLE mle_i ck sel VDD VSS sg13g2_and2_1
 XMLO MLE  mle_i  VDD VSS sg13g2_buf_4
 * deadline MLD: from the replica's rise, so only searches open it; placed after the slowest
 * nominal single-bit miss passes the trip at ss 1.08 V -20 C
-XMD1 md1 slrep VDD VSS mldly
+XMD1 md1 sllow VDD VSS mldly
 XMD2 md2 md1   VDD VSS mldly
 XMD3 md3 md2   VDD VSS mldly
 XMD4 md4 md3   VDD VSS mldly
-XMDN mldb_i mle_i md4 VDD VSS sg13g2_nand2_1
+XMD5 md5 md4   VDD VSS mldly
+XMDN mldb_i mle_i md5 VDD VSS sg13g2_nand2_1
 XMDB MLDB mldb_i VDD VSS sg13g2_buf_4
 * read sense enable
 XSAE sae_i ckbb rel pren VDD VSS sg13g2_and3_1

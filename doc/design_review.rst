@@ -295,66 +295,52 @@ block runs. The run histories behind these figures are in the Design failures.
      - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, and 371 at cd222af on a
        slower host (the same iterations). Tolerances are no lever for the pattern or the column
        bench (Design failures 50, 53). ``dec_wl`` at a 500 ps step: 2.7 CPU-minutes over its five
-       corners against 5.5 (sim). ``miss_hold`` at a 100 ps step: 40% less a run, in its own row and
-       in the two faults that run it. The pattern on gear cost 5% fewer iterations after the
-       sequencer's redesign. Pending (``ci_cost``).
+       corners against 5.5, within 3.0 ps of 20 ps (sim). Pending (``ci_cost``).
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
        t_match).
      - minor
      - A lightly loaded sense node and fewer stages to SL. t_miss at most 2.5 ns and t_match at
        most 3.0 ns over 30 samples.
-     - ``mlsa``: the keeper's gate on its own minimum inverter, so that the sense node drives the
-       latch alone (0.59 fF extracted against 2.59); sense PMOS 1.00 um. ``ctrl``: PREB from the
-       clock's first inverter through a NAND2 with PRE, SLEN gated by PREB itself; CLK to SL 0.83 ns
-       through six stages (from 1.24 ns and ten). Rows ``search_miss_margin`` (at most 2.5 ns) and
-       ``search_match_margin`` (at most 3.0 ns) over the 30 samples at -20 and 85 C:
-       2.43 ns and 2.74 ns worst (sim, extracted core, before the CI run). Energy 3.40 pJ at tt,
-       droop 41.4 mV at ff_hot, ``miss_hold`` errors 0 at every corner (sim).
-     - met
+     - Mismatch rows of ``search_delay``: now 3.20 ns (miss) and 3.47 ns (match). A redesign (the
+       keeper's gate on its own inverter, PREB from the clock, SLEN gated by PREB, MLD earlier,
+       DSHORT on a ramp) reached 2.43 and 2.72 ns, but gear then stopped the pattern at ff_hot and
+       fs_hot, also with PREB from the latch again, so it was taken back (Design failures 54 to 57).
+     - open
    * - R26. A planted patch's header is false and its fault is caught by a hair.
      - minor
      - A true header, and the margin kept in this table. If the margin is lost, the fault goes
        back on the pending list.
      - ``stack_order_swapped`` on ``ml_droop``: 150.2 mV against 150 mV (CI at 2b499af, 5eefc61
-       and 51c20e9), a fault caught by a hair. After the sense path's redesign (R25) it droops
-       147.1 mV (sim, extracted core), so it is not caught: back in the pending list, its header
-       says so (Design failures 54).
-     - met, with a listed miss
+       and 51c20e9), a fault caught by a hair. Its header now gives that figure.
+     - met
    * - R27. Moving SL earlier leaves MLD where t_match cannot meet 3.0 ns.
      - serious
      - MLD by about 2.55 ns at 85 C, still after the slowest nominal miss's trip.
-     - ``search_delay``: MLD at 2.23 ns (-20 C) and 2.30 ns (85 C), from 2.94 and 3.03, four
-       ``mldly`` from the replica searchline itself; the slowest nominal miss trips first at every
-       corner (``miss_hold`` errors 0 at all five, and the deadline fault still caught). Worst of
-       30 samples 2.37 ns at 85 C (sim).
-     - met
+     - ``search_delay``: MLD now at 2.94 ns (-20 C) and 3.03 ns (85 C).
+     - open
    * - R28. A cheaper deck could pass a failing droop (16% low at a 50 ps step).
      - serious
      - Every cost change keeps its figure within the convergence study (droop 1 mV, energy 0.5%,
        delays 5 ps). The droop deck is no cost lever.
-     - ``miss_hold`` at 100 ps: levels within 0.02 mV of 20 ps, the deadline fault still caught.
-       ``dec_wl`` at 500 ps: within 3.0 ps of 20 ps at every corner. ``search_delay`` at 40 ps read
-       18 ps late and stays at 20 ps; trtol 10 on the pattern moved the capture clock 8.6 ps and
-       was not taken (Design failures 53, 55, 56). The droop deck is unchanged.
-     - met
+     - convergence runs of each cost change
+     - open
    * - R29. An iteration budget at tt alone does not bound the slowest corner.
      - serious
      - At most 22,000 iterations at the slowest corner, measured at tt and ss_cold on four
        sequences.
-     - ``pattern`` on gear, the redesigned sequencer, copies of the CI decks outside CI: 37,646
-       iterations at tt and 36,782 at ss_cold on the committed sequence, 36,845 to 37,644 on seeds
-       7, 11 and 42, errors 0 in all eight. The trapezoidal rule took 26,891 and 27,507 but
-       stopped at three corners and on seed 7 (Design failures 55). Pending.
+     - ``pattern``: 39,196 iterations at tt now.
+       On the redesign, gear took 36,782 to 37,646 on four sequences at tt and ss_cold, the
+       trapezoidal rule 26,891 and 27,507 with stops (Design failures 55).
      - open
    * - R30. The delay stage that rings under the trapezoidal rule also sets the deadline MLD.
      - serious
      - A change for the integration method goes into DSHORT's own stage. If ``mldly`` changes, MLD
        is placed again at 85 C.
-     - DSHORT on its own stage (``dshort``: one ramp of a 2.4 um NMOS and an inverter, 0.76 ns at
-       ss -20 C); ``mldly`` unchanged. MLD placed again at 85 C (2.30 ns) and energy run again
-       (3.40 pJ at tt, sim). The trapezoidal rule still stops (Design failures 55).
-     - met
+     - ``search_delay`` at 85 C and ``search_energy`` again after such a change
+       DSHORT on its own ramp stage was tried with the redesign and taken back with it (Design
+       failures 55, 57).
+     - open
    * - Plan change, lesser notes. The plan read RM = NOR(X, Y), priced a pattern point at 0.23 s
        (0.33 s measured), and made the 0.5 ns delay margin a row.
      - minor

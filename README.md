@@ -25,26 +25,21 @@ stack on its row's precharged matchline, 16 transistors in all.
 Every block is simulated as sg13_lv transistors and kit standard cells, with each line's estimated
 wire as the kit's `cparasitic`. "Extracted core" means that the drawn core `tcam_row4` (cells 0..3
 of a row with `mlpre` and `mlsa`) is Magic's extraction of its layout, capacitance only, and that
-cells 4..15 of the row are schematic with their wire taken from that extraction. "CI" is the
-`signoff run` of `.ci/run` on a fresh clone of main with an empty HOME. No whole CI run was made
-on the circuit as committed. Two were made on 2026-12-26 on a variant with PREB straight from the
-clock (83fcc7f, 1ac49cd) and stopped once their pattern stopped at a fast corner (Design failures
-57); the figures marked "CI, 83fcc7f" are from its finished benches. The circuit as committed
-takes PREB from the PRE latch again: its search figures are marked "sim" (signoff sim of the
-search_delay and model benches outside CI). The storage cell's rows and the wrapper's are from CI
-at cd222af; neither changed since.
+cells 4..15 of the row are schematic with their wire taken from that extraction. "CI" is the whole
+`signoff run` of `.ci/run` on a fresh clone of main at 51c20e9 with an empty HOME, run on
+2026-12-25 (the runs at 2b499af and 886018f gave the same circuit figures).
 
 | Row | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt | pattern.errors | 0 | 0 of 768 checks | tt | extracted core | CI |
 | function | pattern.errors | 0 | 0 of 768 checks at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted core | CI |
-| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 2.81 ns (-20 C), 2.72 ns (85 C) | ss_cold 1.08 V | extracted core | sim |
+| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 3.05 ns (-20 C), 2.98 ns (85 C) | ss_cold 1.08 V | extracted core | CI |
 | hold_snm | hold_snm.snm_mv | at least 120 mV, mean - 3 sigma | 350.6 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
-| ml_droop | droop.droop_mv | at most 150 mV | 41.4 mV | ff_hot | extracted core | CI, 83fcc7f |
-| search_energy | energy.e_search_pj | at most 4.0 pJ (3.6 pJ aimed at) | 3.40 pJ | tt | extracted core | CI, 83fcc7f |
-| standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA | ff_hot | extracted core | CI, 83fcc7f |
-| model_delay | model.delay_err_pct | at most 15% | 4.43% | tt | model against extracted core | sim |
-| model_shipped, model_shipped_moves (project) | model.shipped_err_pct, model.shipped_errors | at most 15%, 0 | 4.43%, 0 (the model with its own defaults) | tt | model against extracted core | sim |
+| ml_droop | droop.droop_mv | at most 150 mV | 42.4 mV | ff_hot | extracted core | CI |
+| search_energy | energy.e_search_pj | at most 4.0 pJ (3.6 pJ aimed at) | 3.39 pJ | tt | extracted core | CI |
+| standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA | ff_hot | extracted core | CI |
+| model_delay | model.delay_err_pct | at most 15% | 4.08% | tt | model against extracted core | CI |
+| model_shipped, model_shipped_moves (project) | model.shipped_err_pct, model.shipped_errors | at most 15%, 0 | 4.08%, 0 (the model with its own defaults) | tt | model against extracted core | CI |
 | hold_snm_0v9 (stretch) | hold_snm.snm_mv | at least 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V, 30 samples | schematic | CI |
 | read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | - (no corners) | wrapper RTL around the model, Icarus | CI |
@@ -54,14 +49,12 @@ at cd222af; neither changed since.
 | colio_function (project) | colio_rw.errors | 0 | 0 at each corner | every corner | schematic column under the real ctrl and decoder | CI |
 | colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | the same | CI |
 | miss_hold (project) | miss_hold.errors | 0 | 0 at each corner | every corner | extracted core | CI |
-| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 2.95 ns worst | ss_cold 1.08 V -20 C, 30 samples | extracted core | sim |
-| search_match_mismatch (project) | search_delay.t_match_ns | at most 4.0 ns, every sample | 3.22 ns worst at -20 C, 3.26 ns at 85 C (15 of 30 samples run there) | ss_cold 1.08 V, -20 and 85 C, 30 samples each | extracted core | CI |
-| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 43.9 mV worst | ff_hot, 30 samples | extracted core | CI, 83fcc7f |
-| search_miss_margin, search_match_margin (project) | search_delay.t_miss_ns, search_delay.t_match_ns | at most 2.5 ns and 3.0 ns, every sample | not met: 2.95 ns and 3.26 ns worst (pending list; 2.43 and 2.72 ns on the variant) | ss_cold 1.08 V, -20 and 85 C, 30 samples each | extracted core | sim |
-| precharge_before_searchline (project) | search_delay.t_pre_sl_ps | at least 0 ps | 210 ps (PREB at 90% before the first SL leaves 10%) | ff_hot | extracted core | sim |
+| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 3.20 ns worst | ss_cold 1.08 V -20 C, 30 samples | extracted core | CI |
+| search_match_mismatch (project) | search_delay.t_match_ns | at most 4.0 ns, every sample | 3.40 ns worst at -20 C, 3.47 ns at 85 C | ss_cold 1.08 V, -20 and 85 C, 30 samples each | extracted core | CI |
+| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 44.2 mV worst | ff_hot, 30 samples | extracted core | CI |
 | dec_function (project) | dec_wl.errors | 0 | 0 at each corner | every corner | extracted core on WL15 | CI |
-| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.77 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
-| tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 177.48 um2 | - | layout | CI |
+| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
+| tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
 | latchup_tie (project, `signoff/tcam_row4.toml`) | rules.lub_max_um | at most 20 um (LU.b) | 0.96 um; no line is wide enough for a wide-line class | - (no corners) | drawn core, `dun_tcam/rules.py` | CI |
 | wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 3.37 um beside the Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | flow bench at 3414b30 (CI at cd222af: 1.63, 0.220, 0.430 um) |
 

@@ -52,7 +52,7 @@ SE also drive one or two gates of `ctrl`. CLK enters one `sg13g2_inv_1` in `ctrl
 |---|---|---|---|
 | write (WE) | input latches close | wordline A and the write drivers are on, and the row takes (X, Y) = (NOR(WD, WM), NOR(not WD, WM)) | wordline and drivers off |
 | read (RE) | input latches close | wordline A is on and the bitline split grows | the read sense amplifiers fire, and RD = Y, RM = XNOR(X, Y) follow |
-| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM, once PREB is high. A missing row's matchline falls and its MISS rises. At the deadline MLD (four `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
+| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM. A missing row's matchline falls and its MISS rises. At the deadline MLD (five `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
 | idle | input latches close | nothing | nothing |
 
 After each CLK fall the sequencer sets PRE (matchline and bitline precharge on, input latches
@@ -73,18 +73,8 @@ match. The wrapper keeps a valid bit per row (below).
 The figures come from runs of the macro's own blocks (**transistors**, with the extracted core
 on the search path) at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), at the
 typical corner, and at the fast corner ff 1.32 V at 85 and -20 C for the earliest output changes.
-The search rows below are the circuit as committed, with PREB from the PRE latch (sim
-search_delay and model bench, extracted core, 2026-12-26; the ff column at 85 C only). A variant
-with PREB straight from the clock reached t_miss 2.43 ns and t_match 2.72 ns worst of 30 samples
-but stopped the pattern on gear at the fast corners (Design failures 57), and the other figures
-of this document marked CI come from that variant's CI runs at 83fcc7f, as the Results say.
-
 Times run from the CLK pin at vdd/2 to the signal at vdd/2, with the outputs loaded as above. The
-limit column is what a user designs to, the worst run with margin. The runs named "timing" were
-taken at 0968d77, before the sense path's redesign (a lighter sense node, PREB straight from the
-clock, DSHORT on its own stage, MLD earlier), and were not run again on the present circuit; the
-input latches and the read path did not change, but the shortest high and low times of a search
-and the low time after a read or write move with the sequencer.
+limit column is what a user designs to, the worst run with margin.
 
 | Parameter | Limit | ss -20 C | ss 85 C | tt | ff 85 C | ff -20 C | Run (bench) |
 |---|---|---|---|---|---|---|---|
@@ -92,12 +82,11 @@ and the low time after a read or write move with the sequencer.
 | hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.36 ns | 0.35 ns | 0.23 ns | - | - | timing (t_input) |
 | setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.02 ns | -0.01 ns | -0.01 ns | - | - | timing (t_input, SE through ctrl) |
 | hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.48 ns | 0.47 ns | 0.30 ns | - | - | timing (t_input) |
-| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 2.81 ns | 2.72 ns | 1.62 ns | 1.13 ns | - | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
-| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.13 ns | 3.19 ns | - | 1.39 ns | - | CI (search_delay), ff from sim search_delay |
-| the same two, worst of 30 mismatch samples | max 4.0 ns; 2.5 and 3.0 ns (project rows, a quarter inside) | 2.95 ns (the miss), 3.22 ns (the match) | 3.26 ns (the match, 15 of the 30 samples run) | - | - | - | CI (search_delay_mismatch, search_match_mismatch, search_miss_margin, search_match_margin) |
-| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.13 ns | 3.19 ns | - | 1.39 ns | - | as above |
-| a stored 1's dip while its stack conducts in a search (q_dip), nominal and worst of 30 mismatch samples | - (printed) | 44.0 mV, 44.9 mV | 45.4 mV, 49.1 mV | 51.9 mV (-20 C) | 58.9 mV | 59.7 mV | CI (search_delay), tt and ff from sim search_delay |
-| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.37 ns | 0.35 ns | sim search_delay (`t_sl_x_ns`) |
+| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 3.05 ns | 2.98 ns | 1.76 ns | 1.21 ns | 1.14 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
+| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.31 ns | 3.39 ns | 2.03 ns | 1.47 ns | 1.35 ns | CI (search_delay), ff from sim search_delay |
+| the same two, worst of 30 mismatch samples | max 4.0 ns | 3.20 ns (the miss), 3.40 ns (the match) | 3.47 ns (the match, as the miss's row runs at -20 C only) | - | - | - | CI (search_delay_mismatch, search_match_mismatch) |
+| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.31 ns | 3.39 ns | - | 1.47 ns | 1.35 ns | as above |
+| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.54 ns | 0.51 ns | sim search_delay (`t_sl_x_ns`) |
 | CLK fall to RD, RM valid | max 2.0 ns | 1.17 ns | 1.15 ns | 0.71 ns | 0.50 ns | 0.47 ns | timing (t_read) |
 | RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.43 ns | 0.40 ns | timing (t_read, `t_rd_min_ns`) |
 | CLK high time | min 4.0 ns | 2.76 ns (search), 1.28 ns (read, write) | 2.83 ns, 1.28 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
@@ -118,14 +107,14 @@ How each was taken:
   X path, and row B in cell 15 on the Y path, both from a match before (MISS rising). Row C matches
   after a miss (MISS falling at the deadline). Each searchline is loaded by 16 rows in their
   heaviest state, and the matchline carries its couplings, on the extracted core. The deadline
-  MLD comes 2.76 ns after CLK at ss -20 C and 2.83 ns at 85 C (sim search_delay, extracted core),
-  after the slowest nominal single-bit miss has tripped its sense node.
+  MLD comes 2.94 ns after CLK at ss -20 C and 3.03 ns at 85 C, after the slowest nominal
+  single-bit miss has tripped its sense node.
 - **A slow row may dip.** A row whose matchline is still above the sense trip when MLD opens the
   latch's match side reads as a match from then until its matchline falls, and then rises to a
   miss. At the nominal slow corner no row is that slow (`miss_hold`, CI: a repeated miss on the
   slowest stack stays above 0.9 vdd from CLK rise to the next rise at every corner). In 30
-  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`, the redesigned sense
-  path) the repeated miss stayed within 0.05 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
+  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`) the repeated miss stayed
+  within 0.03 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
   long as its matchline takes past MLD. A wrapper that samples MISS at CLK fall, as ours does,
   passes no dip to the host.
 - **Shortest high and low times** (t_search, t_read). t_search runs two searches whose missing
@@ -150,12 +139,12 @@ runs at 2b499af and 886018f).
 |---|---|---|---|---|---|
 | function_tt: pattern errors (16 writes, 17 reads, 6 searches, every change of operation) | 0 | 0 of 768 checks | tt | transistors | CI |
 | function: the same | 0 | 0 of 768 at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | transistors | CI |
-| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 2.81 ns (-20 C), 2.72 ns (85 C) | ss 1.08 V | transistors | sim |
+| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 3.05 ns (-20 C), 2.98 ns (85 C) | ss 1.08 V | transistors | CI |
 | hold_snm: mean - 3 sigma, 30 samples | min 120 mV | 350.6 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
-| ml_droop: matching row, 10 ns evaluate | max 150 mV | 41.4 mV | ff_hot | transistors | CI |
-| search_energy | max 4.0 pJ | 3.40 pJ | tt | transistors | CI |
+| ml_droop: matching row, 10 ns evaluate | max 150 mV | 42.4 mV | ff_hot | transistors | CI |
+| search_energy | max 4.0 pJ | 3.39 pJ | tt | transistors | CI |
 | standby_leakage: into VDDA, clock parked low | max 1.5 uA | 0.945 uA | ff_hot | transistors | CI |
-| model_delay: model against transistors | max 15% | 4.43% on the miss (transistors 1.618 ns) | tt | model | sim |
+| model_delay: model against transistors | max 15% | 4.08% on the miss (model 1.690 ns, transistors 1.762 ns), 0.07% on the match (`match_err_pct`) | tt | model | CI |
 | hold_snm_0v9 (stretch) | min 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V | schematic | CI |
 | read_snm (stretch) | min 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
@@ -174,15 +163,13 @@ The project's own rows, from the same run:
 | colio_function: read and write errors of one column under the real `ctrl` and decoder | 0 | 0 at every corner | every corner | schematic | CI |
 | colio_function_mismatch: the same, 30 samples | 0 in every sample | 0 in each sample | sf_cold | schematic | CI |
 | miss_hold: a repeated miss stays above 0.9 vdd and a repeated match below 0.1 vdd from CLK rise to the next rise | 0 errors | 0 at every corner | every corner | transistors | CI |
-| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 2.95 ns worst | ss 1.08 V, -20 C | transistors | sim |
-| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 3.22 ns worst at -20 C, 3.26 ns at 85 C (15 of the 30 samples run there) | ss 1.08 V, -20 and 85 C | transistors | sim |
-| search_miss_margin, search_match_margin: the same runs against the sense path's targets | max 2.5 ns and 3.0 ns, every sample | not met: 2.95 ns and 3.26 ns (pending list); 2.43 and 2.72 ns on the variant | ss 1.08 V, -20 and 85 C | transistors | sim |
-| precharge_before_searchline: PREB at 90% before the first searchline leaves 10% | min 0 ps | 210 ps | ff_hot | transistors | sim |
-| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 43.9 mV worst (40.4 to 43.9 mV) | ff_hot | transistors | CI |
+| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 3.20 ns worst (mean 3.10, sigma 0.056) | ss 1.08 V, -20 C | transistors | CI |
+| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 3.40 ns worst at -20 C (mean 3.32, sigma 0.039), 3.47 ns at 85 C (mean 3.39, sigma 0.038) | ss 1.08 V, -20 and 85 C | transistors | CI |
+| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 44.2 mV worst (40.3 to 44.2 mV) | ff_hot | transistors | CI |
 | dec_function: decoder errors on WL15 | 0 | 0 at every corner | every corner | transistors | CI |
-| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.77 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
+| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
 | tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
-| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.43%, 0 | tt | model | sim |
+| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.08%, 0 | tt | model | CI |
 | latchup_tie (`signoff/tcam_row4.toml`): N+ to the nearest substrate tie, `dun_tcam.rules` | max 20 um | 0.96 um | - | drawn core | CI |
 | wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um (3.37 um on Metal5 at 3414b30) | - | routed wrapper | CI |
 
@@ -206,10 +193,10 @@ Each fault is a patch applied to a copy of the project by `signoff run` (CI at 5
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
-| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.40 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
-| energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
-| energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
-| energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw, at 0968d77, before the sense path's redesign) |
+| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.39 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
+| energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw) |
+| energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw) |
+| energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw) |
 | standby leakage into VDDA, clock parked low | 0.945 uA, of it 0.060 uA (6.4%) gate tunnelling of the array's devices (their standby bias, outside the macro) | ff_hot | transistors | CI (leakage) |
 
 Where a search's energy goes (the same run; each group of the periphery has a supply of its own
@@ -217,12 +204,12 @@ in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
 
 | Part | Energy | What it holds |
 |---|---|---|
-| searchlines | 1.011 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
-| matchlines | 1.415 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
-| control and clock | 0.806 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD chain and DSHORT, the control lines' drivers and wire |
+| searchlines | 1.006 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
+| matchlines | 1.376 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
+| control and clock | 0.836 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD and DSHORT chains, the control lines' drivers and wire |
 | input latches | 0.166 pJ | the `dlat` of K, KM (the only latches that a search opens) and of A, WD, WM where their enables run |
 | column periphery | 0.003 pJ | `colio`, the decoder and the RD/RM buffers (idle on a search) |
-| the key toggling | 0.234 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
+| the key toggling | 0.231 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
 
 Each energy is taken from VDD and VDDA from one CLK rise to the next, so the precharge after the
 evaluate is counted. The runs use gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling
@@ -234,7 +221,7 @@ row is at typical.
 
 ## Area
 
-The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.98 x 3.86 um = 177.48 um2;
+The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.22 x 3.86 um = 174.55 um2;
 a ternary cell 8.17 x 3.53 um (`layout/tcam_row4.py`, the Drawn core document). The rest of the
 macro is not drawn, so no macro area is given. The wrapper logic after the stock OpenROAD flow:
 2,004 cells with the march self-test, 29,936 um2 of cells, die 279 x 279 um (flow bench at 3414b30; 1,986 cells in CI at cd222af, before the launch block was merged).
@@ -260,17 +247,16 @@ The hold and read butterflies of one `sram6t` at tt, 1.08 V, 27 C, nominal (no m
 ![One search at ss_cold](plots/search_waveforms_ss_cold.png)
 
 One search at ss_cold, 1.08 V, -20 C, nominal, **transistors** (extracted core): CLK at the pin,
-the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 0.835 ns, search
-delay 2.277 ns, on the variant with PREB straight from the clock (the circuit as committed: 1.36 ns
-and 2.81 ns). Generator: `tools/plots.py`, from the search_delay bench
+the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 1.243 ns, search
+delay 3.054 ns. Generator: `tools/plots.py`, from the search_delay bench
 (`signoff sim signoff/tcam.toml search_delay --corner ss_cold --samples 0`).
 
 ![Search delay against supply and temperature](plots/model_delay_vs_vt.png)
 
 Search delay (a single-bit miss) from the model over 1.08 to 1.32 V and -20 to 85 C, its
 parameters extracted at ss_cold (sweep, model bench runs at tt, ss_cold and ss_cold 85 C). At the
-slow corner the model gives 2.137 ns (-20 C) and 2.173 ns (85 C) against the transistors' 2.277
-and 2.198 ns (the Model sweep document).
+slow corner the model gives 2.915 ns (-20 C) and 2.961 ns (85 C) against the transistors' 3.054
+and 2.981 ns (the Model sweep document).
 
 ![Wrapper logic after the stock flow](plots/flow_layout.png)
 

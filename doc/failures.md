@@ -449,8 +449,9 @@ simulations unless named otherwise.
    core, nominal, `signoff sim signoff/tcam.toml droop --corner ff_hot` on a patched copy); it was
    150.2 mV before, and 150.5 mV with the new `ctrl` and the old `mlsa`. Cause: the added gate
    load on ML spreads the same shared charge over more capacitance. Not fixed: the design is not
-   made weaker to catch it; the fault stands in the pending list and its header says so. The
-   product droops 41.4 mV.
+   made weaker to catch it; on the redesign the fault stood in the pending list, its header saying
+   so. The product drooped 41.4 mV. With the redesign taken back (entry 57) the fault droops
+   150.2 mV again, caught as before.
 55. **The trapezoidal rule still stops on the pattern after the sequencer's redesign** (Design
    review, R24, R29, R30). Copies of the pattern's decks on the redesigned `ctrl` and `mlsa`
    (ngspice alone, one thread each, outside CI), the trapezoidal rule with KLU:
@@ -478,9 +479,9 @@ simulations unless named otherwise.
    later and the stored 1's dip 0.7 mV shallower; a 40 ps step reads them 18 and 24 ps later and
    the dip 3.7 mV shallower (copies of the run folders, outside CI). The deck keeps 20 ps.
    `miss_hold` at a 100 ps step reads its levels within 0.02 mV of 20 ps at ss_cold and ff_hot,
-   and the MLD-tied-to-MLE fault still dips to -47 and -61 mV there, so it takes 100 ps (40% less
-   time a run).
-57. **Gear stopped at the fast corners once PREB came straight from the clock** (Design review,
+   and the MLD-tied-to-MLE fault still dips to -47 and -61 mV there, 40% less time a run; this
+   was measured on the redesign only and went back to 20 ps with it (entry 57).
+57. **Gear stopped at the fast corners on the redesigned sequencer** (Design review,
    R24, R25). The CI run at 83fcc7f stopped the pattern at ff_hot at 140.9 ns, 0.9 ns after a CLK
    fall as PRE sets ("timestep too small" in the bench's clock buffer, node xckb.net1); gear had
    run tt and ss_cold whole on four sequences on the same circuit. On copies of that deck run to
@@ -492,6 +493,11 @@ simulations unless named otherwise.
    ckb, one gate from the pin, so PRE's set kicks the CLK pin through that gate, and whatever
    drives the pin then stops gear's step control; a bench change only moves the stop. Fix: PREB
    comes from the PRE latch through a buf_4 again and the pin's inverter is inv_1 again, as in
-   every CI run before, and the bench clock is the kit buffer again. SLEN still takes PREB itself,
-   so the searchlines wait for the precharge gates by construction, and CLK to SL is ten stages
-   again; the R25 targets that this costs are in the pending list.
+   every CI run before, and the bench clock is the kit buffer again. That did not hold either: on
+   the whole pattern at fs_hot gear stopped at 321.0 ns, 1.0 ns after a CLK fall (node clk), so
+   the kick does not come from PREB's NAND alone; DSHORT's ramp stage, whose restoring inverter
+   switches sharply at PRE's set, is the other change in that window and was not tried apart.
+   With no time left to find the cause, the whole redesign (`mlsa`, `ctrl`, the drawn core, the
+   model defaults and the benches that followed it) was taken back to the circuit of 0968d77,
+   which ran the pattern whole at every corner in CI; the figures of entries 54 to 56 belong to
+   the redesign. R25 stays open.
