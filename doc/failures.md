@@ -489,15 +489,14 @@ simulations unless named otherwise.
    PREB back to a buf_4 from the latch, and 200 ohm of clock route between the bench's buffer and
    the CLK pin. The CI run at 1ac49cd, with the 200 ohm behind the buffer, then stopped at fs_hot
    at 201.0 ns, again inside the buffer, and the source driving the pin through the 200 ohm with no
-   buffer stopped at tt at 41.0 ns (node clk). Cause, as far as these runs show: PREB's NAND2 takes
-   ckb, one gate from the pin, so PRE's set kicks the CLK pin through that gate, and whatever
-   drives the pin then stops gear's step control; a bench change only moves the stop. Fix: PREB
-   comes from the PRE latch through a buf_4 again and the pin's inverter is inv_1 again, as in
-   every CI run before, and the bench clock is the kit buffer again. That did not hold either: on
-   the whole pattern at fs_hot gear stopped at 321.0 ns, 1.0 ns after a CLK fall (node clk), so
-   the kick does not come from PREB's NAND alone; DSHORT's ramp stage, whose restoring inverter
-   switches sharply at PRE's set, is the other change in that window and was not tried apart.
-   With no time left to find the cause, the whole redesign (`mlsa`, `ctrl`, the drawn core, the
+   buffer stopped at tt at 41.0 ns (node clk), so a bench change only moves the stop. The first
+   reading was that PREB's NAND2, whose other input is ckb one gate from the pin, lets PRE's set
+   kick the CLK pin. With PREB from the PRE latch through a buf_4 again, inv_1 on the pin and the
+   kit buffer as bench clock, as in every CI run before, gear still stopped the whole pattern at
+   fs_hot at 321.0 ns, 1.0 ns after a CLK fall (node clk), so the NAND is not the whole cause;
+   DSHORT's ramp stage, whose restoring inverter switches sharply at PRE's set, is the other change
+   in that window and was not tried apart. The cause was not found, and the whole redesign
+   (`mlsa`, `ctrl`, the drawn core, the
    model defaults and the benches that followed it) was taken back to the circuit of 0968d77,
    which ran the pattern whole at every corner in CI; the figures of entries 54 to 56 belong to
    the redesign. R25 stays open.
