@@ -329,15 +329,14 @@ block runs. The run histories behind these figures are in the Design failures.
      - serious
      - At most 22,000 iterations at the slowest corner, measured at tt and ss_cold on four
        sequences.
-     - ``pattern``: 39,196 iterations at tt now.
-       On the redesign, gear took 36,782 to 37,646 on four sequences at tt and ss_cold, the
+     - ``pattern``: 39,196 iterations at tt now. On the redesign, gear took 36,782 to 37,646 on four sequences at tt and ss_cold, the
        trapezoidal rule 26,891 and 27,507 with stops (Design failures 55).
      - open
    * - R30. The delay stage that rings under the trapezoidal rule also sets the deadline MLD.
      - serious
      - A change for the integration method goes into DSHORT's own stage. If ``mldly`` changes, MLD
        is placed again at 85 C.
-     - ``search_delay`` at 85 C and ``search_energy`` again after such a change
+     - ``search_delay`` at 85 C and ``search_energy`` again after such a change.
        DSHORT on its own ramp stage was tried with the redesign and taken back with it (Design
        failures 55, 57).
      - open
