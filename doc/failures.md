@@ -495,7 +495,10 @@ simulations unless named otherwise.
    kit buffer as bench clock, as in every CI run before, gear still stopped the whole pattern at
    fs_hot at 321.0 ns, 1.0 ns after a CLK fall (node clk), so the NAND is not the whole cause;
    DSHORT's ramp stage, whose restoring inverter switches sharply at PRE's set, is the other change
-   in that window and was not tried apart. The cause was not found, and the whole redesign
+   in that window. Tried apart afterwards, on copies of the same decks with DSHORT's four `mldly`
+   put back: the ff_hot deck with PREB from the clock ran through its stop to 150 ns, and the
+   fs_hot deck with PREB from the latch through its stop to 330 ns, so the ramp stage is the likely
+   cause; no whole pattern was run that way. The whole redesign
    (`mlsa`, `ctrl`, the drawn core, the
    model defaults and the benches that followed it) was taken back to the circuit of 0968d77,
    which ran the pattern whole at every corner in CI; the figures of entries 54 to 56 belong to
