@@ -10,7 +10,7 @@ XC 0 0 0 0 0 sl 0 ml vdd 0 tcam_cell
 VMK mk 0 {vdd/2}
 XKP mk 0 vdd vdd sg13_lv_pmos w=0.15u l=4.0u
 * sense inverter of mlsa, input tied to output
-XSP so so vdd vdd sg13_lv_pmos w=0.60u l=0.13u
+XSP so so vdd vdd sg13_lv_pmos w=1.00u l=0.13u
 XSN so so 0 0 sg13_lv_nmos w=0.30u l=0.13u
 .tran 10p 1n 0 10p
 .control

@@ -11,6 +11,8 @@ search_delay: CLK edge at the macro pin to valid MISS, single-bit miss in the ce
 .include loads.spice
 .csparam half = {vdd/2}
 .csparam vddc = {vdd}
+.csparam pre_off = {0.9*vdd}
+.csparam sl_on = {0.1*vdd}
 
 * supplies: VDDA for the array, VDDP for the periphery
 * The periphery node is not named VDD: past the 100th node of an instance line ngspice 45 takes a
@@ -169,7 +171,7 @@ XOC MISSC PINC VDDP 0 missout
 
 .tran 20p 5n 0 20p
 .save v(CLK) v(SL15) v(SLB14) v(PINA) v(PINB) v(PINC) v(MLDB) v(xrowa.xc15.x) v(xrowb.xc15.y)
-+ v(xrowa.ml) v(xrowb.ml)
++ v(xrowa.ml) v(xrowb.ml) v(PREB)
 .control
 run
 set wr_singlescale
@@ -183,6 +185,8 @@ let tmx = -1
 let tmy = -1
 let tmc = -1
 let tmld = -1
+let tpre = -1
+let tslon = -1
 let qx = -1
 let qy = -1
 meas tran tclk when v(CLK)=half rise=1
@@ -192,12 +196,15 @@ meas tran tmx when v(PINA)=half rise=1
 meas tran tmy when v(PINB)=half rise=1
 meas tran tmc when v(PINC)=half fall=1
 meas tran tmld when v(MLDB)=half fall=1
+* the precharge gates off (PREB at 90%) against the first searchline leaving 0 V (10%)
+meas tran tpre when v(PREB)=pre_off rise=1
+meas tran tslon when v(SL15)=sl_on rise=1
 if tclk > 0
   meas tran qx min v(xrowa.xc15.x) from=$&tclk
   meas tran qy min v(xrowb.xc15.y) from=$&tclk
 end
-if tclk < 0 or tslx < tclk or tsly < tclk or tmx < tclk or tmy < tclk or tmc < tclk or tmld < tclk or qx < 0 or qy < 0
-  echo "ERROR: search_delay: CLK, searchline, MLD, MISS edge or stored level not found"
+if tclk < 0 or tslx < tclk or tsly < tclk or tmx < tclk or tmy < tclk or tmc < tclk or tmld < tclk or tpre < 0 or tslon < 0 or qx < 0 or qy < 0
+  echo "ERROR: search_delay: CLK, PREB, searchline, MLD, MISS edge or stored level not found"
 else
   let dslx = (tslx - tclk)*1e9
   let dmx = (tmx - tclk)*1e9
@@ -205,6 +212,7 @@ else
   let dmy = (tmy - tclk)*1e9
   let dmc = (tmc - tclk)*1e9
   let dmld = (tmld - tclk)*1e9
+  let dpresl = (tslon - tpre)*1e12
   let worst = dmx
   if dmy > worst
     let worst = dmy
@@ -225,6 +233,7 @@ else
   echo "t_miss_y_ns = $&dmy"
   echo "t_miss_ns = $&worst"
   echo "t_mld_ns = $&dmld"
+  echo "t_pre_sl_ps = $&dpresl"
   echo "t_match_ns = $&dmc"
   echo "t_search_ns = $&tsearch"
   echo "q_dip_x_mv = $&dipx"

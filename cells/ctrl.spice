@@ -17,8 +17,8 @@ XC  VSS Y VSS VSS sg13_lv_nmos w=0.5u l=0.5u
 .subckt ctrl CLK WE RE SE DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 DONE8 DONE9 DONE10
 + DONE11 DONE12 DONE13 DONE14 DONE15 LEA LEW LEK WLEN WEN SAE SLEN BLPB PREB MLE MLDB VDD VDDL VSS
 
-* clock in: inv_1 on the pin, both phases buffered
-XICB  ckb   CLK  VDD VSS sg13g2_inv_1
+* clock in: inv_2 on the pin, as ckb also drives PREB's NAND
+XICB  ckb   CLK  VDD VSS sg13g2_inv_2
 XICK  ck    ckb  VDD VSS sg13g2_inv_2
 XICB2 ckbb  ck   VDD VSS sg13g2_inv_2
 
@@ -72,8 +72,9 @@ XLWA lew_i pre WE VDD VSS sg13g2_and2_1
 XLWB LEW lew_i VDD VSS sg13g2_buf_4
 XLKA lek_i pre SE VDD VSS sg13g2_and2_1
 XLKB LEK lek_i VDD VSS sg13g2_buf_4
-* PREB into 16 precharge gates
-XPRB PREB pren VDD VSS sg13g2_buf_4
+* PREB into 16 precharge gates, straight from ckb: the ML precharge is off two stages after
+* the CLK pin rises, and back on once PRE sets in the low phase
+XPRB PREB ckb pre VDD VSS sg13g2_nand2_2
 
 * bitline precharge off from CLK rise to PRE, reads and writes only
 XBLP blp pren wr VDD VSS sg13g2_and2_1
@@ -83,20 +84,20 @@ XWLE wlen_i ck blp VDD VSS sg13g2_and2_1
 XWLB WLEN wlen_i VDD VSS sg13g2_buf_4
 XWEN wen_i ck blp wel VDD VSS sg13g2_and3_1
 XWEB WEN wen_i VDD VSS sg13g2_buf_4
-* searchlines after the ML precharge
-XSLN slen_i ck sel pren VDD VSS sg13g2_and3_1
-XSLB SLEN slen_i VDD VSS sg13g2_buf_4
+* searchlines after the ML precharge: SLEN takes PREB itself, so no searchline can rise while
+* a precharge gate is still on
+XSLN slen_n PREB ck sel VDD VSS sg13g2_nand3_1
+XSLB SLEN slen_n VDD VSS sg13g2_inv_4
 * MISS latches: miss side from MLE, match side from MLD
 XMLE mle_i ck sel VDD VSS sg13g2_and2_1
 XMLO MLE  mle_i  VDD VSS sg13g2_buf_4
 * deadline MLD: from the replica's rise, so only searches open it; placed after the slowest
 * nominal single-bit miss passes the trip at ss 1.08 V -20 C
-XMD1 md1 sllow VDD VSS mldly
+XMD1 md1 slrep VDD VSS mldly
 XMD2 md2 md1   VDD VSS mldly
 XMD3 md3 md2   VDD VSS mldly
 XMD4 md4 md3   VDD VSS mldly
-XMD5 md5 md4   VDD VSS mldly
-XMDN mldb_i mle_i md5 VDD VSS sg13g2_nand2_1
+XMDN mldb_i mle_i md4 VDD VSS sg13g2_nand2_1
 XMDB MLDB mldb_i VDD VSS sg13g2_buf_4
 * read sense enable
 XSAE sae_i ckbb rel pren VDD VSS sg13g2_and3_1

@@ -231,15 +231,18 @@ def ternary(x0, k, pins):
         pin(pins, M2, f"{name}{k}", x0 + x - 0.10, x0 + x + 0.10, Y_TOP - 0.40, Y_TOP)
 
 
-# --- mlsa: sense inverter, clocked latch, output inverter (own N-well on VDD) ---------------
-# NMOS: MISS | ON m | VSS | IN1 s | n1 | IN2 MLE | m | FN2 MLDB | n2 | FN1 MISS | VSS | SN ML | s
-# PMOS: MISS | OP m | VDD | FP1 MISS | p2 | FP2 MLE | m | IP2 MLDB | p1 | IP1 s | VDD | SP ML | s
-# Gates MLE, MLDB, m and ML are common to both strips; the second and fifth are split (s below,
-# MISS above; MISS below, s above). Split and clock gates take their contacts under the NMOS,
-# where Metal2 joins them; m, MISS and s close in the gap as in the storage cell.
+# --- mlsa: sense and keeper-gate inverters, clocked latch, output inverter (own N-well on VDD)
+# NMOS: MISS | ON m | VSS | FN1 MISS | n2 | FN2 MLDB | m | IN2 MLE | n1 | IN1 s | VSS | SN ML | s |
+#       (no device) | VSS | KIN ML | kg
+# PMOS: MISS | OP m | VDD | FP1 MISS | p2 | FP2 MLE | m | IP2 MLDB | p1 | IP1 s | VDD | SP ML | s |
+#       SP ML | VDD | KIP ML | kg
+# The gates m, MISS, s and ML are common to both strips, so that s reaches its two gates on one
+# short Metal1 track in the gap. The clock gates beside m cross instead: a poly jog in the gap joins
+# the MLE halves, and MLDB runs on Metal2 from under the NMOS to above the PMOS. SP is drawn as two
+# 0.50 um fingers about the s contact, which keeps the s drain small and SP under the VDD rail.
 SA_CG = 0.16                         # contact to gate, with margin for the narrow devices
 SA_P = 0.13 + 2 * SA_CG + CW         # 0.61 gate pitch across a contact
-SA_SER = 0.50                        # series node: the two under-NMOS landings 0.21 apart
+SA_SER = 0.27                        # series node: Gat.b from the poly landings beside it
 K0 = 0.0
 G1 = K0 + SA_P / 2
 K1 = G1 + SA_P / 2
@@ -251,68 +254,76 @@ G5 = G4 + 0.13 + SA_SER
 K3 = G5 + SA_P / 2
 G6 = K3 + SA_P / 2
 K4 = G6 + SA_P / 2
-SA_S_VIA = K4 + 1.36                 # s: Metal2 rises to the s track in the well gap
+G7 = K4 + SA_P / 2
+K5 = G7 + SA_P / 2
+G8 = K5 + SA_P / 2
+K6 = G8 + SA_P / 2
+Y_CKT = 1.55                         # clock contacts above the PMOS: 0.10 from IP2's diffusion
+Y_JOG = (0.36, 0.54)                 # MLE jog in the gap, 0.18 from the clock gates' end caps
+Y_MLB = (0.13, 0.30)                 # ML poly bar, low in the gap, away from the s track
+Y_MLC = 0.33                         # ML contact: its via pad clears the VSS contact (M1.b)
 
 
 def mlsa(pins):
-    ncols = ((K0, G1, K1, 0.40), (K1, G2, G3, 0.30), (G2, G3, K2, 0.30), (K2, G4, G5, 0.15),
-             (G4, G5, K3, 0.15), (K3, G6, K4, 0.30))
+    ncols = ((K0, G1, K1, 0.40), (K1, G2, G3, 0.15), (G2, G3, K2, 0.15), (K2, G4, G5, 0.45),
+             (G4, G5, K3, 0.45), (K3, G6, K4, 0.30), (K5, G8, K6, 0.15))
     pcols = ((K0, G1, K1, 0.80), (K1, G2, G3, 0.15), (G2, G3, K2, 0.15), (K2, G4, G5, 0.40),
-             (G4, G5, K3, 0.40), (K3, G6, K4, 0.60))
+             (G4, G5, K3, 0.40), (K3, G6, K4, 0.50), (K4, G7, K5, 0.50), (K5, G8, K6, 0.15))
     for (a, g, b, w) in ncols:
         nmos(a, b, w)
         gate(g, 0.13, YN - w - 0.18, 0.18)
     for (a, g, b, w) in pcols:
         pmos(a, b, w)
         gate(g, 0.13, YP - 0.18, YP + w + 0.18)
-    # common gates run through the gap
-    for g in (G1, G3, G4, G6):
+    for g in (G1, G2, G5, G6, G8):
         gate(g, 0.13, 0.0, YP)
     diff_cont(K0, -0.15, m1_up=T_HI + 0.08)           # MISS strap
     diff_cont(K0, YP + 0.15, m1_down=T_HI - 0.08)
-    diff_cont(K2, -0.15, m1_up=YP)                     # m strap
-    diff_cont(K2, YP + 0.15, m1_down=0.0)
-    diff_cont(K4, -0.15, m1_up=YP)                     # s strap
-    diff_cont(K4, YP + 0.15, m1_down=0.0)
-    for k in (K1, K3):
+    for k in (K2, K4, K6):                             # m, s and kg straps
+        diff_cont(k, -0.15, m1_up=YP)
+        diff_cont(k, YP + 0.15, m1_down=0.0)
+    for k in (K1, K3, K5):
         diff_cont(k, -0.15, m1_down=VSS_RAIL[1])
         diff_cont(k, YP + 0.15, m1_up=VDD_RAIL[0])
     # m: output-inverter gate contact (shifted 0.09 clear of the MISS strap) to the m strap
     poly_cont(G1 + 0.09, T_LO)
     box(M1, G1 + 0.09 - 0.13, K2 + 0.08, T_LO - 0.08, T_LO + 0.08)
-    # MISS: the feedback PMOS gate to the MISS strap on the upper track
-    gate(G2, 0.13, T_HI, YP)
+    # MISS: feedback gates to the MISS strap, upper track
     poly_cont(G2, T_HI)
     box(M1, K0 - 0.08, G2, T_HI - 0.08, T_HI + 0.08)
-    # s: the input PMOS gate to the s strap and on to the keeper, upper track
-    gate(G5, 0.13, T_HI, YP)
+    # s: latch input gates to the s strap, upper track
     poly_cont(G5, T_HI)
-    # under the NMOS: clock gates (labels only), s and MISS gates and ML with via stacks,
-    # each landing 0.12 off its gate where a VSS strap stands beside it
-    for g, dx in ((G2, 0.12), (G3, 0), (G4, 0), (G5, -0.12), (G6, 0.12)):
-        gate(g, 0.13, Y_WL, YN - 0.15)
-        box(GATPOLY, min(g, g + dx) - 0.065, max(g, g + dx) + 0.065, Y_WL - 0.15, Y_WL + 0.15)
-        poly_cont(g + dx, Y_WL, m1=False)
-    for g in (G3, G4):                 # 0.30 x 0.31 pads for the labels (M1.d area 0.09)
-        box(M1, g - 0.15, g + 0.15, Y_WL - 0.155, Y_WL + 0.155)
-    pin(pins, M1, "MLE", G3 - 0.15, G3 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
-    pin(pins, M1, "MLDB", G4 - 0.15, G4 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
-    # MISS: via on the strap's NMOS contact, Metal2 along the NMOS to the fifth gate
-    via_stack(K0, -0.15)
-    box(M2, K0 - 0.145, G5 - 0.12 + 0.10, -0.25, -0.05)
-    via_stack(G5 - 0.12, Y_WL, Y_WL - 0.145, -0.05)
-    # s: from the second gate down, under the row along the VSS rail, up in the well gap
-    via_stack(G2 + 0.12, Y_WL, -1.20, Y_WL + 0.145)
-    box(M2, G2 + 0.12 - 0.10, SA_S_VIA + 0.10, -1.20, -1.00)
-    box(M2, SA_S_VIA - 0.10, SA_S_VIA + 0.10, -1.20, T_HI + 0.145)
-    via_stack(SA_S_VIA, T_HI)
-    # ML: via stack from the sense-inverter gate up to the Metal3 line
-    via_stack(G6 + 0.12, Y_WL, Y_WL - 0.145, Y_ML + 0.145, Y_ML)
+    box(M1, G5, K4 + 0.08, T_HI - 0.08, T_HI + 0.08)
+    # MLE: FP2 over the PMOS, jog in the gap to IN2 under the NMOS; label above the PMOS
+    gate(G3, 0.13, Y_JOG[0], YP)
+    box(GATPOLY, G3 - 0.065, G4 + 0.065, *Y_JOG)
+    gate(G4, 0.13, Y_JOG[0], YN)
+    gate(G3, 0.13, YP + 0.15, Y_CKT)
+    poly_cont(G3, Y_CKT, m1=False)
+    box(M1, G3 - 0.15, G3 + 0.15, Y_CKT - 0.155, Y_CKT + 0.155)   # label pad, M1.d
+    pin(pins, M1, "MLE", G3 - 0.15, G3 + 0.15, Y_CKT - 0.155, Y_CKT + 0.155)
+    # MLDB: FN2 under the NMOS, Metal2 up past the m strap to IP2 over the PMOS
+    gate(G3, 0.13, Y_WL, YN - 0.15)
+    poly_cont(G3, Y_WL, m1=False)
+    box(M1, G3 - 0.15, G3 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
+    via(V1, G3, Y_WL)
+    gate(G4, 0.13, YP + 0.40, Y_CKT)
+    poly_cont(G4, Y_CKT, m1=False)
+    via_stack(G4, Y_CKT)
+    box(M2, G3 - 0.145, G4 + 0.10, Y_WL - 0.10, Y_WL + 0.10)
+    box(M2, G4 - 0.10, G4 + 0.10, Y_WL - 0.10, Y_CKT + 0.145)
+    pin(pins, M1, "MLDB", G3 - 0.15, G3 + 0.15, Y_WL - 0.155, Y_WL + 0.155)
+    # ML: the three sense gates on one bar, via stack onto the Metal3 line
+    box(GATPOLY, G6 - 0.065, G7, *Y_MLB)
+    box(GATPOLY, G7 - 0.065, G8 + 0.065, Y_MLB[0], Y_MLC + 0.15)   # no notch by the landing
+    gate(G7, 0.13, Y_MLB[0], YP)
+    poly_cont(K5, Y_MLC, m1=False)
+    via_stack(K5, Y_MLC, Y_MLC - 0.36, Y_MLC + 0.36, Y_ML)
     pin(pins, M1, "MISS", K0 - 0.08, K0 + 0.08, -0.15, T_HI)
 
 
 # --- keeper and mlpre (VDDA N-well, shared with the cells) ---------------------------------
-# PMOS strip: VDDA | keeper 0.15/4.0 (gate s) | ML | mlpre 0.50/0.13 (gate PREB) | VDDA
+# PMOS strip: VDDA | keeper 0.15/4.0 (gate kg) | ML | mlpre 0.50/0.13 (gate PREB) | VDDA
 KV0 = 0.0
 KG = KV0 + 0.15 + 0.09 + 2.0         # keeper gate centre: 0.09 clear of the landing (Gat.d)
 KML = KG + 2.0 + 0.09 + 0.15
@@ -343,7 +354,7 @@ def build():
     at(x_sa)
     mlsa(pins)
     at(0)
-    nw_sa = (x_sa - 0.46, x_sa + K4 + 0.46)          # NW.c 0.31 beyond the 0.15 landings
+    nw_sa = (x_sa - 0.46, x_sa + K6 + 0.46)          # NW.c 0.31 beyond the 0.15 landings
     x_kp = nw_sa[1] + 1.85 + 0.46                     # NW.b1: 1.80 of p-substrate between wells
     at(x_kp)
     keeper_pre(pins)
@@ -353,12 +364,12 @@ def build():
         ternary(x_c0 + k * TC_PITCH, k, pins)
     x_end = x_c0 + 4 * TC_PITCH - 0.51 + 0.46
     x_beg = nw_sa[0]
-    # s track: input PMOS gate, s strap, via from the under-row Metal2, keeper gate
-    box(M1, x_sa + G5 - 0.13, x_kp + KG - 1.5 + 0.13, T_HI - 0.08, T_HI + 0.08)
+    # kg track: from its strap across the p-substrate to the keeper gate
+    box(M1, x_sa + K6 - 0.08, x_kp + KG - 1.5 + 0.13, T_HI - 0.08, T_HI + 0.08)
     # Metal3: WL over the cells, ML from the sense inverter over the keeper to the last cell
     x_wl0 = x_c0 - 0.20
     box(M3, x_wl0, x_end, Y_WL - 0.10, Y_WL + 0.10)
-    box(M3, x_sa + G6 + 0.12 - 0.145, x_end, Y_ML - 0.10, Y_ML + 0.10)
+    box(M3, x_sa + K5 - 0.145, x_end, Y_ML - 0.10, Y_ML + 0.10)
     pins.append((M3, "WL", x_end - 0.40, x_end, Y_WL - 0.10, Y_WL + 0.10))
     pins.append((M3, "ML", x_end - 0.40, x_end, Y_ML - 0.10, Y_ML + 0.10))
     # VSS rail over a p+ substrate tie along the whole row, contacts every 0.68 um

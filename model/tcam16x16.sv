@@ -46,22 +46,22 @@ module tcam16x16 #(
   // (in brackets, with its unit).
   parameter real VREF  = 1.2,      // V, supply of the block runs
   parameter real TREF  = 27.0,     // C, temperature of the block runs
-  parameter real T_SL    = 0.7641,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
-  parameter real T_MLE   = 0.2706,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch's
+  parameter real T_SL    = 0.5102,     // ns, CLK pin at vdd/2 to SL at vdd/2: ctrl + sldrv [t_sl_ns]
+  parameter real T_MLE   = 0.2704,     // ns, CLK pin at vdd/2 to MLE at vdd/2, the MISS latch's
                                        //     miss side opening [t_mle_ns]
-  parameter real T_MLD   = 1.811,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
+  parameter real T_MLD   = 1.369,      // ns, CLK pin at vdd/2 to MLDB falling through vdd/2: the
                                        //     deadline, the latch's match side opening [t_mld_ns]
-  parameter real T_LATCH_MATCH = 0.2208, // ns, MLDB falling through vdd/2 to a matching row's MISS
+  parameter real T_LATCH_MATCH = 0.2225, // ns, MLDB falling through vdd/2 to a matching row's MISS
                                        //     pin falling through vdd/2: latch, output inverter
                                        //     and buffer [t_latch_match_ns]
   parameter real I_STK   = 54.51e-6,   // A, one compare stack, gates at vdd, ML at vdd/2 [i_stack_ua]
-  parameter real C_ML    = 39.61e-15,  // F, matchline from vdd - 0.1 V to the trip under one
+  parameter real C_ML    = 39.94e-15,  // F, matchline from vdd - 0.1 V to the trip under one
                                        //    stack's current: cells, wire, mlpre, mlsa and the
                                        //    keeper's fight [c_ml_ff]
-  parameter real V_TRP   = 0.6187,     // V, sense trip of mlsa: its sense inverter's switching
+  parameter real V_TRP   = 0.6452,     // V, sense trip of mlsa: its sense inverter's switching
                                        //    point [v_trip_v]
-  parameter real K_TRP   = 0.4990,     // V/V, slope of the trip against the supply [k_trip]
-  parameter real T_SA    = 0.5039,     // ns, ML falling through the trip to the MISS pin at vdd/2:
+  parameter real K_TRP   = 0.5453,     // V/V, slope of the trip against the supply [k_trip]
+  parameter real T_SA    = 0.2943,     // ns, ML falling through the trip to the MISS pin at vdd/2:
                                        //     sense inverter, output latch and buffer [t_sa_ns]
   // drive law of one compare stack, ML at half the supply (law_S below)
   parameter real VT0     = 0.6163,     // V [vt0_v]

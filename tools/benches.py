@@ -284,11 +284,11 @@ def pattern_deck(seed=SEED, cells="../cells"):
     saves += [f"v({MACRO}.sae)", f"v({MACRO}.xctrl.done)"]
     saves += [f"v({MACRO}.{b}{c})" for c in range(N) for b in ("blx", "blbx", "bly", "blby")]
     lines.append(".save " + " ".join(saves))
-    # Gear with KLU, tstep 1 ns and a 2 ns ceiling on the step. The trapezoidal rule (xmu 0.45)
-    # took 61% of gear's iterations but stopped with "timestep too small" at ss_cold on every
-    # sequence run, 1.3 to 1.8 ns after a CLK fall as ctrl's PRE latch sets; no tolerance, damping,
-    # solver or bench change held it on all sequences, and gear ran four whole sequences through
-    # at ss_cold (Design failures 43)
+    # Gear with KLU, tstep 1 ns and a 2 ns ceiling on the step. The trapezoidal rule takes about
+    # 70% of gear's iterations but stops with "timestep too small" at node clk 0.9 to 2.2 ns after
+    # a CLK fall on some corner or sequence, also after the sequencer's redesign; no tolerance,
+    # damping, solver, bench or delay-stage change held it on all of them, and gear runs every
+    # sequence through (Design failures 43, 55)
     lines.append(".option method=gear klu")
     lines.append(f".tran 1n {stop:g}n 0 2n uic")
     lines.append(".control")

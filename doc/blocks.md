@@ -45,14 +45,14 @@ VSS and ML - N(gate Y) - N(gate SLB) - VSS, storage-gated device on the ML side.
 | `WLEN` | wordline enable: CLK and (WE or RE) held; falls at CLK fall |
 | `WEN` | write driver enable: CLK and WE held |
 | `SAE` | read sense amplifier enable: RE held, CLK low and PRE not yet on (fires at CLK fall, resets at PRE) |
-| `SLEN` | searchline enable: CLK and SE held |
+| `SLEN` | searchline enable: CLK and SE held, and PREB itself high, so that no searchline rises while a matchline precharge gate is on |
 | `BLPB` | bitline precharge and equaliser gate, low = on: high from CLK rise to PRE on read and write cycles, low on search and idle cycles |
-| `PREB` | matchline precharge gate, low = on: high from CLK rise to PRE |
+| `PREB` | matchline precharge gate, low = on: high from CLK rise (two gates from the pin: the clock inverter and a NAND2 with PRE) to PRE |
 | `MLE` | the MISS latch's miss side (MISS 0 to 1) open while MLE = 1: CLK and SE held; closed at CLK fall |
-| `MLDB` | the MISS latch's match side (MISS 1 to 0) open while MLDB = 0: MLE and the deadline MLD, a chain of five delay stages from the replica searchline's rise; closed at CLK fall |
+| `MLDB` | the MISS latch's match side (MISS 1 to 0) open while MLDB = 0: MLE and the deadline MLD, a chain of four delay stages from the replica searchline's rise; closed at CLK fall |
 
 PRE (precharge on) is an SR latch in `ctrl`: set once CLK is low, a replica of the searchline
-driver's fall is low, a short delay after CLK fall has passed (wordline and write drivers off),
-and, on a read, every column's sense amplifiers have resolved (DONE0..DONE15) or a longer fixed
+driver's fall is low, a short delay after CLK fall has passed (DSHORT, four delay stages:
+wordline and write drivers off), and, on a read, every column's sense amplifiers have resolved (DONE0..DONE15) or a longer fixed
 delay from CLK fall has passed (so that a sense amplifier that never resolves, as at power-up with
 the bitlines at 0 V, cannot lock PRE out); reset by CLK rise.

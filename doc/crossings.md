@@ -20,8 +20,9 @@ schematic.
   `[spice]`, `[library]` and `[[cell]]` settings as the sign-off configuration. It sits outside
   `signoff/`, so CI does not run it. It includes no locked limits: its rows carry the
   specification's limits at the crossings.
-- Circuit: a fresh clone of main at 5eefc61. The circuit on main is the same today; only comments
-  in the netlists and decks have changed since.
+- Circuit: a fresh clone of main at 5eefc61. The sense path was redesigned since (a lighter sense
+  node in `mlsa`, PREB straight from the clock, MLD earlier), and the
+  crossings were not run again on that circuit; the figures below are the former circuit's.
 - Command: `make layout`, then `signoff run crossings/crossings.toml -j 4`, on 2026-12-25.
   `make crossings` does the same with `-j 2`. Results are in `build/signoff/crossings/`
   (`report.json`, `spec/table.md`, `spec/values.csv` and a folder for each run under `spec/`).

@@ -52,7 +52,7 @@ SE also drive one or two gates of `ctrl`. CLK enters one `sg13g2_inv_1` in `ctrl
 |---|---|---|---|
 | write (WE) | input latches close | wordline A and the write drivers are on, and the row takes (X, Y) = (NOR(WD, WM), NOR(not WD, WM)) | wordline and drivers off |
 | read (RE) | input latches close | wordline A is on and the bitline split grows | the read sense amplifiers fire, and RD = Y, RM = XNOR(X, Y) follow |
-| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM. A missing row's matchline falls and its MISS rises. At the deadline MLD (five `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
+| search (SE) | input latches close, matchline precharge off, the MISS latches' miss side opens (MLE) | SL = K and not KM, SLB = not K and not KM, once PREB is high. A missing row's matchline falls and its MISS rises. At the deadline MLD (four `mldly` stages after the replica searchline rises) the match side opens, and a row whose matchline held gets MISS = 0. | searchlines off, both sides of the MISS latches close |
 | idle | input latches close | nothing | nothing |
 
 After each CLK fall the sequencer sets PRE (matchline and bitline precharge on, input latches
@@ -107,14 +107,14 @@ How each was taken:
   X path, and row B in cell 15 on the Y path, both from a match before (MISS rising). Row C matches
   after a miss (MISS falling at the deadline). Each searchline is loaded by 16 rows in their
   heaviest state, and the matchline carries its couplings, on the extracted core. The deadline
-  MLD comes 2.94 ns after CLK at ss -20 C and 3.03 ns at 85 C, after the slowest nominal
-  single-bit miss has tripped its sense node.
+  MLD comes 2.23 ns after CLK at ss -20 C and 2.30 ns at 85 C (sim search_delay, extracted core),
+  after the slowest nominal single-bit miss has tripped its sense node.
 - **A slow row may dip.** A row whose matchline is still above the sense trip when MLD opens the
   latch's match side reads as a match from then until its matchline falls, and then rises to a
   miss. At the nominal slow corner no row is that slow (`miss_hold`, CI: a repeated miss on the
   slowest stack stays above 0.9 vdd from CLK rise to the next rise at every corner). In 30
-  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`) the repeated miss stayed
-  within 0.03 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
+  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`, the redesigned sense
+  path) the repeated miss stayed within 0.05 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
   long as its matchline takes past MLD. A wrapper that samples MISS at CLK fall, as ours does,
   passes no dip to the host.
 - **Shortest high and low times** (t_search, t_read). t_search runs two searches whose missing
@@ -221,7 +221,7 @@ row is at typical.
 
 ## Area
 
-The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.22 x 3.86 um = 174.55 um2;
+The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.98 x 3.86 um = 177.48 um2;
 a ternary cell 8.17 x 3.53 um (`layout/tcam_row4.py`, the Drawn core document). The rest of the
 macro is not drawn, so no macro area is given. The wrapper logic after the stock OpenROAD flow:
 2,004 cells with the march self-test, 29,936 um2 of cells, die 279 x 279 um (flow bench at 3414b30; 1,986 cells in CI at cd222af, before the launch block was merged).

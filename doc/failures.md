@@ -502,4 +502,19 @@ simulations unless named otherwise.
    (`mlsa`, `ctrl`, the drawn core, the
    model defaults and the benches that followed it) was taken back to the circuit of 0968d77,
    which ran the pattern whole at every corner in CI; the figures of entries 54 to 56 belong to
-   the redesign. R25 stays open.
+   the redesign. R25 stayed open until entry 58.
+58. **The redesign runs whole on gear with DSHORT's four `mldly`** (Design review, R24, R25, R29,
+   R30). The redesign of entries 54 to 57 was put back with one change: DSHORT is four `mldly`
+   from ckbb again, as at 0968d77, in place of the ramp stage; PREB from the clock through the
+   NAND2 with PRE, SLEN gated by PREB, MLD four `mldly` from the replica searchline, and `mlsa`
+   with the keeper's own inverter stay. The whole pattern on gear (`signoff sim signoff/tcam.toml
+   pattern --corner C -j 1`, eight runs at once on this host, one thread each) ran through at all
+   five corners on the committed sequence and at ss_cold on the deck writer's seeds 7, 11 and 42:
+   errors 0 in all eight, 37,304 (ff_hot) to 38,535 (ss_cold) Newton iterations, 7,639 to 8,121
+   time points of which 1,900 rejected at tt, 2,176 to 2,249 s a run. That is about 1,800 more
+   iterations at ss_cold than with the ramp stage (36,782), and 660 fewer at tt than the circuit
+   of 0968d77 (39,196 at tt, on a single run). Cause of the earlier stops, as far as these runs
+   show: they came with the ramp stage, whose restoring inverter switches sharply as PRE sets
+   after CLK fall; why that stops gear in the bench's clock buffer was not found. Fix: DSHORT
+   stays four `mldly`; the ramp stage is not used. The pattern's iterations and CI's cost stay in
+   the pending list.

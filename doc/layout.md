@@ -17,12 +17,12 @@ Left to right along the row (x), one band of devices (y):
 
 | Block | x (um) | What |
 |---|---|---|
-| `mlsa` | -0.49 to 4.16 | sense inverter, clocked latch, output inverter: 14 devices in one NMOS and one PMOS strip; its own N-well on VDD |
-| p-substrate | 4.16 to 6.01 | 1.85 um between the two N-wells (NW.b1 asks 1.80 between wells of different nets); the s wire crosses it |
-| keeper, `mlpre` | 6.01 to 11.71 | one PMOS strip on the VDDA N-well: VDDA, keeper 0.15/4.0 (gate s), the shared ML drain, `mlpre` 0.50/0.13 (gate PREB), VDDA |
-| cells 0..3 | 11.92 to 44.73 | four ternary cells at a pitch of 8.17 um, cell 0 beside `mlpre` |
+| `mlsa` | -0.49 to 4.92 | sense inverter, keeper-gate inverter, clocked latch, output inverter: 16 devices in one NMOS and one PMOS strip, the sense PMOS in two fingers; its own N-well on VDD |
+| p-substrate | 4.92 to 6.77 | 1.85 um between the two N-wells (NW.b1 asks 1.80 between wells of different nets); the kg wire crosses it |
+| keeper, `mlpre` | 6.77 to 12.47 | one PMOS strip on the VDDA N-well: VDDA, keeper 0.15/4.0 (gate kg), the shared ML drain, `mlpre` 0.50/0.13 (gate PREB), VDDA |
+| cells 0..3 | 12.68 to 45.49 | four ternary cells at a pitch of 8.17 um, cell 0 beside `mlpre` |
 
-The bounding box is 45.22 x 3.86 um = 174.55 um2 (`tcam_row4.area_um2`, signoff). A ternary cell
+The bounding box is 45.98 x 3.86 um = 177.48 um2 (`tcam_row4.area_um2`, signoff). A ternary cell
 is 8.17 x 3.53 um (28.8 um2), from the VSS rail to the top of the VDDA N-well.
 
 Every device is a vertical gate over a horizontal diffusion strip. The NMOS strips are
@@ -45,11 +45,21 @@ diffusion contacts' straps).
 - **Ternary cell**: X (mirrored, so its Q faces the stack) | compare | Y, with 0.51 um between
   neighbouring diffusion contacts (Act.b 0.21). Q of X and Y reaches the gates x and y on the lower
   track, over the BL contacts.
-- **`mlsa`**: NMOS MISS | m | VSS | s | n1 | MLE | m | MLDB | n2 | MISS | VSS | ML | s, PMOS the
-  same columns with MISS, MLE, MLDB, s in the split and clocked columns (see the script's header
-  of the block). The split gates and the clock gates take their contacts under the NMOS; Metal2
-  joins MISS and s across the m strap, and s runs under the row along the VSS rail to the well gap,
-  where it rises to the Metal1 track that reaches the keeper's gate.
+- **`mlsa`**: NMOS MISS | m | VSS | MISS | n2 | MLDB | m | MLE | n1 | s | VSS | ML | s, then
+  past a break VSS | ML | kg; PMOS MISS | m | VDD | MISS | p2 | MLE | m | MLDB | p1 | s | VDD |
+  ML | s | ML | VDD | ML | kg (see the script's header of the block). The gates m, MISS, s and ML
+  are common to both strips, so the sense node s reaches its only loads, the latch inputs XIP1 and
+  XIN1, on a 1.1 um Metal1 track in the gap beside its own strap. The two clock gates beside m
+  are split instead. A poly jog in the gap joins the MLE halves (FP2 above, IN2 below), and MLDB
+  runs on Metal2 from FN2's contact under the NMOS to IP2's contact above the PMOS. MLE is
+  labelled above the PMOS and MLDB under the NMOS. The 1.00 um sense PMOS is drawn as two
+  0.50 um fingers on either side of the s contact, which keeps the s drain small and lets the
+  PMOS strip stay under the VDD rail (pSD.i); LVS merges the fingers into the schematic's device.
+  The keeper-gate inverter (0.15/0.13 each) shares the second finger's VDD contact at the right
+  end of the block, and kg leaves its strap there on the upper Metal1 track, across the
+  p-substrate to the keeper's gate; the kg strap stands 1.22 um from the s strap. A poly bar low
+  in the gap joins the three ML gates, and a via stack between the two inverters takes ML up to
+  the Metal3 line.
 
 ## Matching
 
@@ -82,20 +92,24 @@ under the keeper, `mlpre` and the storage cells, as the schematic's bodies are.
 | Check | Tool | Result |
 |---|---|---|
 | drc | the kit's KLayout deck | 0 errors (density not run: the cell is no finished tile; antenna rules not run) |
-| lvs | Magic extraction of the flattened GDS, netgen against `cells/tcam_row4.spice` | circuits match uniquely: 78 devices, 64 nets, 33 ports; W and L as the schematic's |
-| pex | Magic, capacitance only (`parasitics = "c"`) | `build/extracted/tcam_row4.spice`, 343 capacitors, 43.6 fF of wiring in all (`tcam_row4.wiring_fF`) |
+| lvs | Magic extraction of the flattened GDS, netgen against `cells/tcam_row4.spice` | circuits match uniquely: 80 devices (the two sense-PMOS fingers merged), 64 nets, 33 ports; W and L as the schematic's |
+| pex | Magic, capacitance only (`parasitics = "c"`) | `build/signoff/tcam_row4/netlists/tcam_row4.spice`, 343 capacitors, 43.0 fF of wiring in all (`tcam_row4.wiring_fF`) |
 | spec | row `ml_discharge` on the extracted core | met at tt, ss_cold, ff_hot (below) |
 | spec | row `latchup_tie`, LU.b measured on the GDS by the project's own `dun_tcam/rules.py` (bench `rules`) | met: every point of N+Activ lies within 0.96 um of a substrate tie; the rails are 0.30 um, so no line is wide enough for a wide-line space rule |
 | faults | `tests/faults/ml_via_dropped.patch` (the Via2 of ML on the keeper and `mlpre` drain left out), `make layout` in the copy | caught by LVS: port ML lacks the two PMOS drains |
 
-The whole run took 12 s (18.5 s of user and 2.3 s of system CPU time, -j 2, on this 8-core
-machine). The first DRC and LVS runs and their fixes are failures 13 to 16 of the design failures.
+The whole run took 31 s (49 s of user and 3.2 s of system CPU time, -j 2, on this 8-core
+machine shared with other work). The first DRC and LVS runs and their fixes are failures 13 to 16
+of the design failures, and the first DRC run of the present `mlsa` is failure 52.
 
 ## Extraction
 
 Magic names inner nets after their schematic path with underscores: the storage node x of cell 0
 is `xc0_x` in the extracted `tcam_row4` (`xrow.xr4.xc0_x` in the row benches, `xdut.xrowR.xr4.xcC_x`
 in the whole macro), the output latch node of `mlsa` is `xsa_m`.
+
+In `mlsa` the extraction gives the sense node `xsa_s` 0.59 fF of wire capacitance, most of it to
+VDD and VSS, and the keeper's gate `xsa_kg` 1.29 fF; the two couple by 0.02 fF.
 
 Matchline capacitance of the core alone, measured by `benches/ml_cap.sp` (the charge that VDDA
 gives to recharge ML after one stack has discharged it, over ML's swing; `signoff sim
@@ -104,29 +118,28 @@ wire since the layout exists):
 
 | Corner | Extracted core | Schematic, devices | Schematic estimate (devices + 5.2 fF wire) | Extracted less devices |
 |---|---|---|---|---|
-| tt | 16.24 fF | 10.35 fF | 15.55 fF | 5.89 fF |
-| ss_cold | 15.43 fF | 9.46 fF | 14.66 fF | 5.97 fF |
-| ff_hot | 16.81 fF | 11.06 fF | 16.26 fF | 5.75 fF |
+| tt | 17.16 fF | 11.72 fF | 16.92 fF | 5.43 fF |
+| ss_cold | 16.31 fF | 10.75 fF | 15.95 fF | 5.55 fF |
+| ff_hot | 17.77 fF | 12.50 fF | 17.70 fF | 5.28 fF |
 
-The extracted matchline is 0.5 to 0.8 fF (3 to 5%) above the estimate: the wire is about 5.9 fF
-where 5.2 fF was estimated. Magic's coupling capacitors on ML add up to 8.1 fF (to WL, bitlines,
-rails and inner nodes); the transient counts less, as part of that charge is shared with nets
-that move with ML. WL carries 10.6 fF of extracted coupling against the 4.8 fF estimate, as the
-row is 45 um long where the estimate took 26 um. The drawn ternary cell is 8.17 um wide against
-the 6 um of the estimate, so the 1.2 fF a cell that was estimated for cells 4..15 was low; their
-wire in `tcam_row16` now follows this extraction: 1.5 fF of ML and 2.66 fF of WL a cell (6.1 and
-10.6 fF a lump of four cells).
+The extracted matchline is 0.1 to 0.4 fF (0.5 to 2%) above the estimate: the wire is about 5.3 to
+5.6 fF where 5.2 fF was estimated. Magic's coupling capacitors on ML add up to 8.2 fF (to WL,
+bitlines, rails and inner nodes); the transient counts less, as part of that charge is shared with
+nets that move with ML. WL carries 10.6 fF of extracted coupling against the 4.8 fF estimate, as the
+row is 46 um long where the estimate took 26 um. The drawn ternary cell is 8.17 um wide against the
+6 um of the estimate, so the 1.2 fF a cell that was estimated for cells 4..15 was low; their wire in
+`tcam_row16` now follows this extraction: 1.5 fF of ML and 2.66 fF of WL a cell (6.1 and 10.6 fF a
+lump of four cells).
 
 ## Figures on the extracted core
 
 - Row `ml_discharge` (project, `signoff/tcam_row4.toml`): one compare stack (cell 3, the farthest
   from `mlsa`) takes a whole row's ML (the core extracted, cells 4..15 schematic with their
   estimated wire) from vdd to vdd/2 after its searchline rises, at most 2.0 ns (the search-delay
-  budget's slice for the single-stack discharge to the trip, Architecture, Budgets): 0.44 ns at
-  tt, 0.76 ns at ss_cold, 0.32 ns at ff_hot (`signoff sim signoff/tcam_row4.toml ml_discharge`,
-  with the ML wire of cells 4..15 as `tcam_row16` now estimates it from this extraction); with the
-  former estimate 0.40, 0.69 and 0.29 ns, and on the schematic core 0.33, 0.56 and 0.23 ns
-  (`signoff sim ... --schematic`).
+  budget's slice for the single-stack discharge to the trip, Architecture, Budgets): 0.45 ns at
+  tt, 0.77 ns at ss_cold, 0.32 ns at ff_hot (`signoff run signoff/tcam_row4.toml`, with the ML
+  wire of cells 4..15 as `tcam_row16` estimates it from this extraction), and on the schematic
+  core 0.38, 0.65 and 0.27 ns (`signoff sim signoff/tcam_row4.toml ml_discharge --schematic`).
 - Search delay (row `search_delay`, ss_cold at -20 and 85 C, with `tcam_row4` extracted through
   its `[[cell]]` entry in `signoff/tcam.toml` and cells 4..15 schematic): 2.91 ns at -20 C and
   2.84 ns at 85 C at first (sim, former row wire, lightest searchline load), against 2.79 and

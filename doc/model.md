@@ -75,8 +75,11 @@ The same run then runs the model as shipped, with only VDD and TEMP set, as the 
 benches and an integrator run it, and prints `shipped_err_pct` (built as `delay_err_pct`) and
 `shipped_errors` (wrong MISS words or moves, such as a miss that comes after the model's own
 deadline). The rows `model_shipped` (at most 15%) and `model_shipped_moves` (0) hold them at tt,
-so a stale default in `model/tcam16x16.sv` fails CI: at 51c20e9 both read 4.08% and 0, and the
-planted `model_tsl_doubled` (T_SL doubled) gives 39.34% (CI).
+so a stale default in `model/tcam16x16.sv` fails CI: with the defaults refitted to the
+redesigned sense path both read 5.75% and 0 (sim, model bench at tt), and the planted
+`model_tsl_doubled` (T_SL doubled) gives 33.95% and 3 moves (sim). Off tt the shipped model
+knows only the supply and temperature, not the process: at ss_cold it reads 33.7% (-20 C) and
+30.3% (85 C), which is why the rows hold tt alone.
 
 The bench runs at the corners of its rows only: CI runs it at tt (as it runs energy at tt alone
 and leakage at ff_hot alone). It takes under a CPU-minute a corner.
@@ -87,25 +90,26 @@ Miss (row A, X path; the Y path is within 0.01%):
 
 | Corner | t_sl_ns | i_stack_ua | c_ml_ff | v_trip_v | t_sa_ns | t_model_x_ns | t_spice_x_ns | miss_err_pct |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.764 | 54.51 | 39.61 | 0.619 | 0.504 | 1.690 | 1.762 | 4.08 |
-| ss_cold, 1.08 V, -20 C | 1.241 | 29.96 | 40.55 | 0.552 | 0.960 | 2.915 | 3.054 | 4.57 |
-| ss_cold, 1.08 V, 85 C | 1.222 | 29.34 | 40.78 | 0.558 | 0.901 | 2.848 | 2.981 | 4.46 |
+| tt, 1.2 V, 27 C | 0.510 | 54.51 | 39.94 | 0.645 | 0.294 | 1.211 | 1.285 | 5.75 |
+| ss_cold, 1.08 V, -20 C | 0.830 | 29.96 | 41.27 | 0.565 | 0.598 | 2.137 | 2.277 | 6.14 |
+| ss_cold, 1.08 V, 85 C | 0.825 | 29.34 | 41.38 | 0.578 | 0.532 | 2.065 | 2.198 | 6.07 |
 
 Match (row C) and the row's figure:
 
 | Corner | t_mld_ns | t_latch_match_ns | t_spice_mld_ns | t_model_match_ns | t_spice_match_ns | match_err_pct | delay_err_pct |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.811 | 0.221 | 1.812 | 2.032 | 2.033 | 0.07 | 4.08 |
-| ss_cold, 1.08 V, -20 C | 2.940 | 0.366 | 2.941 | 3.307 | 3.309 | 0.07 | 4.57 |
-| ss_cold, 1.08 V, 85 C | 3.024 | 0.360 | 3.026 | 3.385 | 3.387 | 0.06 | 4.46 |
+| tt, 1.2 V, 27 C | 1.369 | 0.222 | 1.372 | 1.591 | 1.596 | 0.29 | 5.75 |
+| ss_cold, 1.08 V, -20 C | 2.228 | 0.369 | 2.232 | 2.596 | 2.602 | 0.25 | 6.14 |
+| ss_cold, 1.08 V, 85 C | 2.298 | 0.363 | 2.303 | 2.661 | 2.668 | 0.25 | 6.07 |
 
 Runs (model bench, the model against the schematic with the extracted core): `signoff sim
 signoff/tcam.toml model --corner tt -j 1`, and the same with `--corner ss_cold` and `--corner
-ss_cold --at temp=85` (the three runs of `make model-sweep`, on the circuit of CI at 2b499af). The
-transistor delays equal the search_delay bench's at ss_cold (t_miss 3.054 and 2.981 ns, MLD 2.941
-and 3.026 ns, t_match 3.309 and 3.387 ns at -20 and 85 C). The match is the slower direction at
-all three points, and the model gets it within 0.1%, since T_MLD and T_LATCH_MATCH are measured on
-the same circuit that sets it. The miss is fast by 4.1 to 4.6%, all of it in the matchline term:
+ss_cold --at temp=85` (the three runs of `make model-sweep`, on the circuit with the redesigned
+sense path). The transistor delays equal the search_delay bench's at ss_cold (t_miss 2.277 and
+2.198 ns, MLD 2.232 and 2.303 ns, t_match 2.602 and 2.668 ns at -20 and 85 C). The match is the
+slower direction at all three points, and the model gets it within 0.3%, since T_MLD and
+T_LATCH_MATCH are measured on the same circuit that sets it. The miss is fast by 5.7 to 6.1%,
+more than the 4.1 to 4.6% of the former sense path, all of it in the matchline term:
 the search's searchline rises slowly through the stack's threshold, and the stored 1 sags while
 its stack conducts, which C_ML (VDD - V_TRP) / I_STK leaves out.
 
@@ -117,11 +121,11 @@ the Model sweep document (generated) and its plot. The sweep times the miss.
 
 ![Search delay against supply and temperature, from the model](plots/model_delay_vs_vt.png)
 
-At the slow corner the model from the -20 C parameters gives a miss in 2.915 ns at -20 C and
-2.961 ns at 85 C (1.08 V), against the transistors' 3.054 and 2.981 ns (-4.6% and -0.7%; the Model
-sweep document). The laws put the slowest miss at 1.08 V and 55 C, within 0.01 ns of 85 C, while
-the transistors' miss is 0.07 ns faster hot than cold at 1.08 V (the sense inverter and latch on
-a slow matchline: T_SA 0.960 ns at -20 C, 0.901 ns at 85 C).
+At the slow corner the model from the -20 C parameters gives a miss in 2.137 ns at -20 C and
+2.173 ns at 85 C (1.08 V), against the transistors' 2.277 and 2.198 ns (-6.1% and -1.1%; the Model
+sweep document). The laws put the slowest miss at 1.08 V and 55 C, level with 85 C, while the
+transistors' miss is 0.08 ns faster hot than cold at 1.08 V (the sense inverter and latch on a
+slow matchline: T_SA 0.598 ns at -20 C, 0.532 ns at 85 C).
 
 ## Planted fault `slb_driver_narrow`
 
