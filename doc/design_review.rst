@@ -11,9 +11,10 @@ architecture were reviewed the same way (R1 to R30).
 A finding is serious when its case gives a wrong output, a missed limit or a lockup, or would stop
 CI from landing, and minor otherwise. A row is met when its run was made and the figure holds, open
 when it misses or is not built yet, and a listed miss when a planted fault is not caught and stands
-in the pending list. Figures are from CI (the whole ``signoff run`` of ``.ci/run`` on a fresh clone
-at 51c20e9, whose circuit gave the same figures at 2b499af) unless the run is named: "sim" is one bench at one corner and "timing" the datasheet's
-block runs. The run histories behind these figures are in the Design failures.
+in the pending list. Figures are from CI (the whole ``signoff run`` of ``.ci/run`` on a fresh clone)
+unless the run is named: for R1 to R23 at 51c20e9, whose circuit gave the same figures at 2b499af,
+before the sense path's redesign; for R24 to R30 at the commit that each names. "sim" is one bench
+at one corner and "timing" the datasheet's block runs. The run histories behind these figures are in the Design failures.
 
 .. list-table::
    :header-rows: 1
@@ -295,51 +296,68 @@ block runs. The run histories behind these figures are in the Design failures.
      - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, and 371 at cd222af on a
        slower host (the same iterations). Tolerances are no lever for the pattern or the column
        bench (Design failures 50, 53). ``dec_wl`` at a 500 ps step: 2.7 CPU-minutes over its five
-       corners against 5.5, within 3.0 ps of 20 ps (sim). Pending (``ci_cost``).
+       corners against 5.5, within 3.0 ps of 20 ps (sim). 276 CPU-minutes and 40.6 min at 6714541,
+       the pattern 37 to 38 min a corner (Design failures 58). Pending (``ci_cost``).
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
        t_match).
      - minor
      - A lightly loaded sense node and fewer stages to SL. t_miss at most 2.5 ns and t_match at
        most 3.0 ns over 30 samples.
-     - Mismatch rows of ``search_delay``: now 3.20 ns (miss) and 3.47 ns (match). A redesign (the
-       keeper's gate on its own inverter, PREB from the clock, SLEN gated by PREB, MLD earlier,
-       DSHORT on a ramp) reached 2.43 and 2.72 ns, but gear then stopped the pattern at ff_hot and
-       fs_hot, also with PREB from the latch again, so it was taken back (Design failures 54 to 57).
-     - open
+     - ``mlsa``: the keeper's gate on its own minimum inverter, so that the sense node drives the
+       latch alone (0.59 fF extracted against 2.59); sense PMOS 1.00 um. ``ctrl``: PREB from the
+       clock's first inverter through a NAND2 with PRE, SLEN gated by PREB itself; CLK to SL
+       through six stages (from ten). Rows ``search_miss_margin`` (at most 2.5 ns) and
+       ``search_match_margin`` (at most 3.0 ns) over the 30 samples at -20 and 85 C: 2.43 ns (the miss, -20 C) and 2.74 ns (the match, 85 C) worst (CI at 6714541). Energy 3.39 pJ at tt, droop 41.0 mV at ff_hot, ``miss_hold`` errors 0 at every corner, PREB off 210 ps before the first SL at ff_hot (CI).
+       DSHORT on a ramp stage made gear stop the pattern and was taken back (Design failures 54
+       to 58).
+     - met
    * - R26. A planted patch's header is false and its fault is caught by a hair.
      - minor
      - A true header, and the margin kept in this table. If the margin is lost, the fault goes
        back on the pending list.
      - ``stack_order_swapped`` on ``ml_droop``: 150.2 mV against 150 mV (CI at 2b499af, 5eefc61
-       and 51c20e9), a fault caught by a hair. Its header now gives that figure.
-     - met
+       and 51c20e9), a fault caught by a hair. After the sense path's redesign (R25) it droops
+       147.1 mV (CI at 6714541, extracted core), so it is not caught: back in the pending list, its header says so (Design
+       failures 54).
+     - met, with a listed miss
    * - R27. Moving SL earlier leaves MLD where t_match cannot meet 3.0 ns.
      - serious
      - MLD by about 2.55 ns at 85 C, still after the slowest nominal miss's trip.
-     - ``search_delay``: MLD now at 2.94 ns (-20 C) and 3.03 ns (85 C).
-     - open
+     - ``search_delay``: MLD four ``mldly`` from the replica searchline itself, at 2.23 ns (-20 C) and 2.30 ns (85 C) nominal, from 2.94 and 3.03, and 2.37 ns at the latest of 30 samples at 85 C (CI at 6714541); the
+       slowest nominal miss trips first at every corner (``miss_hold`` errors 0 at all five, and
+       the deadline fault still caught, CI).
+     - met
    * - R28. A cheaper deck could pass a failing droop (16% low at a 50 ps step).
      - serious
      - Every cost change keeps its figure within the convergence study (droop 1 mV, energy 0.5%,
        delays 5 ps). The droop deck is no cost lever.
-     - convergence runs of each cost change
-     - open
+     - ``miss_hold`` at 100 ps: levels within 0.02 mV of 20 ps at ss_cold and ff_hot, the
+       deadline fault still caught at every corner (CI at 6714541). ``dec_wl`` at 500 ps: within
+       3.0 ps of 20 ps at every corner. ``search_delay`` at 40 ps read 18 ps late and stays at
+       20 ps; trtol 10 on the pattern moved the capture clock 8.6 ps and was not taken (Design
+       failures 53, 55, 56). The droop deck is unchanged.
+     - met
    * - R29. An iteration budget at tt alone does not bound the slowest corner.
      - serious
      - At most 22,000 iterations at the slowest corner, measured at tt and ss_cold on four
        sequences.
-     - ``pattern``: 39,196 iterations at tt now. On the redesign, gear took 36,782 to 37,646 on four sequences at tt and ss_cold, the
-       trapezoidal rule 26,891 and 27,507 with stops (Design failures 55).
+     - ``pattern`` on gear, the redesigned sense path: 37,883 iterations at tt and 38,535 at
+       ss_cold on the committed sequence; 37,797 to 38,007 at tt and 38,384 to 38,500 at ss_cold on
+       seeds 7, 11 and 42; errors 0 in all eleven runs, each a whole pattern at one corner (sim,
+       Design failures 58). The trapezoidal rule took
+       26,891 and 27,507 with DSHORT on a ramp stage but stopped at three corners and on seed 7
+       (Design failures 55). Pending.
      - open
    * - R30. The delay stage that rings under the trapezoidal rule also sets the deadline MLD.
      - serious
      - A change for the integration method goes into DSHORT's own stage. If ``mldly`` changes, MLD
        is placed again at 85 C.
-     - ``search_delay`` at 85 C and ``search_energy`` again after such a change.
-       DSHORT on its own ramp stage was tried with the redesign and taken back with it (Design
-       failures 55, 57).
-     - open
+     - DSHORT on its own ramp stage was tried and taken back: gear stopped the pattern with it,
+       and the trapezoidal rule stopped as well (Design failures 55, 57). DSHORT stays four
+       ``mldly``, and ``mldly`` is unchanged. MLD was placed again at 85 C for R27 and energy run
+       again (MLD 2.30 ns at 85 C, energy 3.39 pJ at tt, CI).
+     - met
    * - Plan change, lesser notes. The plan read RM = NOR(X, Y), priced a pattern point at 0.23 s
        (0.33 s measured), and made the 0.5 ns delay margin a row.
      - minor

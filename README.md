@@ -26,37 +26,39 @@ Every block is simulated as sg13_lv transistors and kit standard cells, with eac
 wire as the kit's `cparasitic`. "Extracted core" means that the drawn core `tcam_row4` (cells 0..3
 of a row with `mlpre` and `mlsa`) is Magic's extraction of its layout, capacitance only, and that
 cells 4..15 of the row are schematic with their wire taken from that extraction. "CI" is the whole
-`signoff run` of `.ci/run` on a fresh clone of main at 51c20e9 with an empty HOME, run on
-2026-12-25 (the runs at 2b499af and 886018f gave the same circuit figures).
+`signoff run` of `.ci/run` on a fresh clone of main at 6714541 with an empty HOME, run on
+2026-12-26.
 
 | Row | Figure | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|---|
 | function_tt | pattern.errors | 0 | 0 of 768 checks | tt | extracted core | CI |
 | function | pattern.errors | 0 | 0 of 768 checks at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted core | CI |
-| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 3.05 ns (-20 C), 2.98 ns (85 C) | ss_cold 1.08 V | extracted core | CI |
+| search_delay | search_delay.t_miss_ns | at most 4.0 ns | 2.28 ns (-20 C), 2.20 ns (85 C) | ss_cold 1.08 V | extracted core | CI |
 | hold_snm | hold_snm.snm_mv | at least 120 mV, mean - 3 sigma | 350.6 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
-| ml_droop | droop.droop_mv | at most 150 mV | 42.4 mV | ff_hot | extracted core | CI |
+| ml_droop | droop.droop_mv | at most 150 mV | 41.0 mV | ff_hot | extracted core | CI |
 | search_energy | energy.e_search_pj | at most 4.0 pJ (3.6 pJ aimed at) | 3.39 pJ | tt | extracted core | CI |
 | standby_leakage | leakage.i_leak_ua | at most 1.5 uA | 0.945 uA | ff_hot | extracted core | CI |
-| model_delay | model.delay_err_pct | at most 15% | 4.08% | tt | model against extracted core | CI |
-| model_shipped, model_shipped_moves (project) | model.shipped_err_pct, model.shipped_errors | at most 15%, 0 | 4.08%, 0 (the model with its own defaults) | tt | model against extracted core | CI |
+| model_delay | model.delay_err_pct | at most 15% | 5.75% | tt | model against extracted core | CI |
+| model_shipped, model_shipped_moves (project) | model.shipped_err_pct, model.shipped_errors | at most 15%, 0 | 5.75%, 0 (the model with its own defaults) | tt | model against extracted core | CI |
 | hold_snm_0v9 (stretch) | hold_snm.snm_mv | at least 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V, 30 samples | schematic | CI |
 | read_snm (stretch) | read_snm.snm_mv | at least 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V, 30 samples | schematic | CI |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | 0, 0 | - (no corners) | wrapper RTL around the model, Icarus | CI |
 | march_selftest, march_coverage | march.false_fails, march.detected_pct | 0, at least 95% | 0, 100% of 1,058 injected defects (6 more left out as unobservable) | - (no corners) | the wrapper's march self-test around the model, Icarus | CI |
-| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 3.48 / 0.24 ns slow, 4.94 / 0.10 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL with the march, stock OpenROAD flow | flow bench at 3414b30 (CI at cd222af, before the launch block was merged: 3.42 / 0.25 and 4.91 / 0.11 ns) |
+| flow_violations, flow_setup/hold_slow/fast | flow.* | 0 violations, slack at least 0 | 0 violations; setup / hold slack 3.48 / 0.24 ns slow, 4.94 / 0.10 ns fast | kit slow and fast Liberty, 5% derate | wrapper RTL with the march, stock OpenROAD flow | CI (the same at 3414b30) |
 | write_margin (project) | write_margin.wm_mv | at least 40 mV, mean - 3 sigma | 225.4 mV | sf_cold 1.08 V, 30 samples | schematic | CI |
 | colio_function (project) | colio_rw.errors | 0 | 0 at each corner | every corner | schematic column under the real ctrl and decoder | CI |
 | colio_function_mismatch (project) | colio_rw.errors | 0, every sample | 0 in each of 30 samples | sf_cold, 30 samples | the same | CI |
 | miss_hold (project) | miss_hold.errors | 0 | 0 at each corner | every corner | extracted core | CI |
-| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 3.20 ns worst | ss_cold 1.08 V -20 C, 30 samples | extracted core | CI |
-| search_match_mismatch (project) | search_delay.t_match_ns | at most 4.0 ns, every sample | 3.40 ns worst at -20 C, 3.47 ns at 85 C | ss_cold 1.08 V, -20 and 85 C, 30 samples each | extracted core | CI |
-| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 44.2 mV worst | ff_hot, 30 samples | extracted core | CI |
+| search_delay_mismatch (project) | search_delay.t_miss_ns | at most 4.0 ns, every sample | 2.43 ns worst | ss_cold 1.08 V -20 C, 30 samples | extracted core | CI |
+| search_match_mismatch (project) | search_delay.t_match_ns | at most 4.0 ns, every sample | 2.68 ns worst at -20 C, 2.74 ns at 85 C | ss_cold 1.08 V, -20 and 85 C, 30 samples each | extracted core | CI |
+| ml_droop_mismatch (project) | droop.droop_mv | at most 150 mV, every sample | 42.8 mV worst | ff_hot, 30 samples | extracted core | CI |
+| search_miss_margin, search_match_margin (project) | search_delay.t_miss_ns, search_delay.t_match_ns | at most 2.5 ns and 3.0 ns, every sample | 2.43 ns and 2.74 ns worst | ss_cold 1.08 V, -20 and 85 C, 30 samples each | extracted core | CI |
+| precharge_before_searchline (project) | search_delay.t_pre_sl_ps | at least 0 ps | 210 ps (PREB at 90% before the first SL leaves 10%) | ff_hot | extracted core | CI |
 | dec_function (project) | dec_wl.errors | 0 | 0 at each corner | every corner | extracted core on WL15 | CI |
-| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
-| tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 174.55 um2 | - | layout | CI |
+| ml_discharge (project, `signoff/tcam_row4.toml`) | ml_discharge.t_ml_ns | at most 2.0 ns | 0.77 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted core | CI |
+| tcam_row4 drc, lvs, pex (`signoff/tcam_row4.toml`) | - | 0 errors, match | 0 DRC errors, LVS match, area 177.48 um2 | - | layout | CI |
 | latchup_tie (project, `signoff/tcam_row4.toml`) | rules.lub_max_um | at most 20 um (LU.b) | 0.96 um; no line is wide enough for a wide-line class | - (no corners) | drawn core, `dun_tcam/rules.py` | CI |
-| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 3.37 um beside the Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | flow bench at 3414b30 (CI at cd222af: 1.63, 0.220, 0.430 um) |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space (project) | flow.wrap_lub_max_um, flow.wrap_m1_wide_space_um, flow.wrap_m5_wide_space_um | at most 20 um; at least 0.22 um (M1.e), 0.24 um (M5.e) | 1.63 um; 0.220 um beside the 0.44 um Metal1 rails (the kit cells' own space); 3.37 um beside the Metal5 landings | - (no corners) | routed wrapper, `dun_tcam/rules.py` | CI (the same at 3414b30) |
 
 The documents are in `doc/`. A chip designer integrating the macro reads the Datasheet first: it
 gives the detail of each figure, the pin timing, the energy by part and the planted faults. The
@@ -90,11 +92,12 @@ CI prints.
 The head of the Makefile lists the other targets: the corner crossings, the datasheet's runs and
 plots, the wrapper's logic bench and flow, the drawn core and the generated netlists.
 
-CI on a fresh clone with 8 cores and nothing else running took 53.7 min of wall time and 371
-CPU-minutes at cd222af, over the 180 CPU-minutes aimed at. The five pattern corners take 231 of
-them, with the same Newton iterations as at 5eefc61, where the whole run took 34.9 min and 225
-CPU-minutes on a faster host (Design failures 47). On a 2-core machine it would not finish within
-CI's 120 minutes: this is the first open item (`pattern_newton_iterations`).
+CI on a fresh clone with 8 cores took 40.6 min of wall time and 276 CPU-minutes (user and system)
+at 6714541, over the 180 CPU-minutes aimed at; three pattern runs of other sequences ran beside it
+for its last ten minutes. The longest run is the pattern at ss_cold, 37.9 min (38,535 Newton
+iterations); the five pattern corners take 186 of the 276 CPU-minutes. On 2 cores the same work
+would take about 140 minutes, over CI's 120: CI's cost and the pattern's iterations are the first
+open items (`ci_cost`, `pattern_newton_iterations`; Design failures 43, 50, 53, 55 to 58).
 
 ## Required tool: signoff
 

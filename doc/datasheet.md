@@ -74,23 +74,26 @@ The figures come from runs of the macro's own blocks (**transistors**, with the 
 on the search path) at the slow corner, ss 1.08 V, at -20 and 85 C ("ss_cold", "ss_hot"), at the
 typical corner, and at the fast corner ff 1.32 V at 85 and -20 C for the earliest output changes.
 Times run from the CLK pin at vdd/2 to the signal at vdd/2, with the outputs loaded as above. The
-limit column is what a user designs to, the worst run with margin.
+limit column is what a user designs to, the worst run with margin. The runs named "timing" are
+`make timing` at 6714541, and "sim search_delay" the same bench as CI at tt and ff 1.32 V (85 and
+-20 C) at 6714541.
 
 | Parameter | Limit | ss -20 C | ss 85 C | tt | ff 85 C | ff -20 C | Run (bench) |
 |---|---|---|---|---|---|---|---|
-| setup of A, WD, WM, K, KM to CLK rise | min 0.5 ns | -0.33 ns | -0.33 ns | -0.21 ns | - | - | timing (t_input, K through a real sldrv) |
-| hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.36 ns | 0.35 ns | 0.23 ns | - | - | timing (t_input) |
-| setup of WE, RE, SE to CLK rise | min 0.5 ns | -0.02 ns | -0.01 ns | -0.01 ns | - | - | timing (t_input, SE through ctrl) |
-| hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.48 ns | 0.47 ns | 0.30 ns | - | - | timing (t_input) |
-| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 3.05 ns | 2.98 ns | 1.76 ns | 1.21 ns | 1.14 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
-| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 3.31 ns | 3.39 ns | 2.03 ns | 1.47 ns | 1.35 ns | CI (search_delay), ff from sim search_delay |
-| the same two, worst of 30 mismatch samples | max 4.0 ns | 3.20 ns (the miss), 3.40 ns (the match) | 3.47 ns (the match, as the miss's row runs at -20 C only) | - | - | - | CI (search_delay_mismatch, search_match_mismatch) |
-| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 3.31 ns | 3.39 ns | - | 1.47 ns | 1.35 ns | as above |
-| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.54 ns | 0.51 ns | sim search_delay (`t_sl_x_ns`) |
-| CLK fall to RD, RM valid | max 2.0 ns | 1.17 ns | 1.15 ns | 0.71 ns | 0.50 ns | 0.47 ns | timing (t_read) |
+| setup of A, WD, WM, K, KM to CLK rise | min 0.5 ns | -0.32 ns | -0.32 ns | -0.20 ns | - | - | timing (t_input, K through a real sldrv) |
+| hold of A, WD, WM, K, KM after CLK rise | min 1.0 ns | 0.40 ns | 0.40 ns | 0.25 ns | - | - | timing (t_input) |
+| setup of WE, RE, SE to CLK rise | min 0.5 ns | 0.01 ns | 0.01 ns | 0.00 ns | - | - | timing (t_input, SE through ctrl) |
+| hold of WE, RE, SE after CLK rise | min 1.0 ns | 0.39 ns | 0.39 ns | 0.25 ns | - | - | timing (t_input) |
+| CLK rise to MISS rising: a single-bit miss in the farthest cell, from a match (t_miss) | max 4.0 ns (specification) | 2.28 ns | 2.20 ns | 1.28 ns | 0.89 ns | 0.83 ns | CI (search_delay, at tt the model bench's search deck), ff from sim search_delay |
+| CLK rise to MISS falling: a match after a miss (t_match, at MLD plus the latch) | max 4.0 ns (project row) | 2.60 ns | 2.67 ns | 1.60 ns | 1.16 ns | 1.06 ns | CI (search_delay), ff from sim search_delay |
+| the same two, worst of 30 mismatch samples | max 4.0 ns; 2.5 and 3.0 ns (project rows, a quarter inside) | 2.43 ns (the miss), 2.68 ns (the match) | 2.32 ns (the miss), 2.74 ns (the match) | - | - | - | CI (search_delay_mismatch, search_match_mismatch, search_miss_margin, search_match_margin) |
+| t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 2.60 ns | 2.67 ns | 1.60 ns | 1.16 ns | 1.06 ns | as above |
+| a stored 1's dip while its stack conducts in a search (q_dip), nominal and worst of 30 mismatch samples | - (printed) | 44.0 mV, 45.1 mV | 45.4 mV, 48.6 mV | 51.8 mV | 58.9 mV | 59.7 mV | CI (search_delay), tt and ff from sim search_delay |
+| MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.37 ns | 0.35 ns | sim search_delay (`t_sl_x_ns`) |
+| CLK fall to RD, RM valid | max 2.0 ns | 1.16 ns | 1.14 ns | 0.70 ns | 0.49 ns | 0.46 ns | timing (t_read) |
 | RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.43 ns | 0.40 ns | timing (t_read, `t_rd_min_ns`) |
-| CLK high time | min 4.0 ns | 2.76 ns (search), 1.28 ns (read, write) | 2.83 ns, 1.28 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
-| CLK low time | min 5.0 ns | 1.91 ns (search), 3.99 ns (read, write) | 1.98 ns, 3.91 ns | 2.43 ns (read, write) | 1.69 ns (read, write) | 1.61 ns (read, write) | timing (t_search, t_read) |
+| CLK high time | min 4.0 ns | 2.05 ns (search), 1.21 ns (read, write) | 2.13 ns, 1.21 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
+| CLK low time | min 5.0 ns | 2.50 ns (search), 4.06 ns (read, write) | 2.58 ns, 3.91 ns | 2.43 ns (read, write) | 1.76 ns (read, write) | 1.61 ns (read, write) | timing (t_search, t_read) |
 
 How each was taken:
 - **Setup and hold** (t_input). The input switches once, d after the CLK edge, in both
@@ -113,9 +116,9 @@ How each was taken:
   latch's match side reads as a match from then until its matchline falls, and then rises to a
   miss. At the nominal slow corner no row is that slow (`miss_hold`, CI: a repeated miss on the
   slowest stack stays above 0.9 vdd from CLK rise to the next rise at every corner). In 30
-  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`, the redesigned sense
-  path) the repeated miss stayed within 0.05 mV of vdd in every sample, so none dipped. A row slower than those would dip for as
-  long as its matchline takes past MLD. A wrapper that samples MISS at CLK fall, as ours does,
+  mismatch samples at ss 1.08 V -20 C (sim miss_hold with `--samples 30`, at 6714541) the
+  repeated miss stayed within 0.05 mV of vdd in every sample, so none dipped. A row slower than
+  those would dip for as long as its matchline takes past MLD. A wrapper that samples MISS at CLK fall, as ours does,
   passes no dip to the host.
 - **Shortest high and low times** (t_search, t_read). t_search runs two searches whose missing
   rows swap and samples MISS 0.1 ns before each next rise. t_read runs write, read, write, read on
@@ -132,26 +135,25 @@ hold, capture MISS on CLK fall qualified by the held SE, and capture RD/RM on th
 
 ## The specification's rows
 
-From the CI run (on a fresh clone of 51c20e9, 2026-12-25; the circuit's figures are those of the
-runs at 2b499af and 886018f).
+From the CI run (on a fresh clone of 6714541, 2026-12-26).
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
 | function_tt: pattern errors (16 writes, 17 reads, 6 searches, every change of operation) | 0 | 0 of 768 checks | tt | transistors | CI |
 | function: the same | 0 | 0 of 768 at each corner | tt, ss_cold, ff_hot, sf_cold, fs_hot | transistors | CI |
-| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 3.05 ns (-20 C), 2.98 ns (85 C) | ss 1.08 V | transistors | CI |
+| search_delay: CLK rise to MISS, single-bit miss | max 4.0 ns | 2.28 ns (-20 C), 2.20 ns (85 C) | ss 1.08 V | transistors | CI |
 | hold_snm: mean - 3 sigma, 30 samples | min 120 mV | 350.6 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
-| ml_droop: matching row, 10 ns evaluate | max 150 mV | 42.4 mV | ff_hot | transistors | CI |
+| ml_droop: matching row, 10 ns evaluate | max 150 mV | 41.0 mV | ff_hot | transistors | CI |
 | search_energy | max 4.0 pJ | 3.39 pJ | tt | transistors | CI |
 | standby_leakage: into VDDA, clock parked low | max 1.5 uA | 0.945 uA | ff_hot | transistors | CI |
-| model_delay: model against transistors | max 15% | 4.08% on the miss (model 1.690 ns, transistors 1.762 ns), 0.07% on the match (`match_err_pct`) | tt | model | CI |
+| model_delay: model against transistors | max 15% | 5.75% on the miss (model 1.211 ns, transistors 1.285 ns), 0.29% on the match (`match_err_pct`) | tt | model | CI |
 | hold_snm_0v9 (stretch) | min 60 mV | 307.0 mV (worst, ff_hot) | every corner, 0.9 V | schematic | CI |
 | read_snm (stretch) | min 80 mV | 119.9 mV (worst, ff_hot) | every corner, 1.08 V | schematic | CI |
 | logic_bench: failed checks of the wrapper around the model | 0 | 0 | - | model | CI |
 | logic_reset: unknown outputs after reset | 0 | 0 | - | model | CI |
 | flow_violations: routing, antenna, DRV and DRC findings | 0 | 0 | - | flow | CI |
-| flow setup / hold slack, slow corner, 5% derate | min 0 ns | 3.42 / 0.25 ns (3.48 / 0.24 ns at 3414b30) | kit slow Liberty | flow | CI |
-| flow setup / hold slack, fast corner, 5% derate | min 0 ns | 4.91 / 0.11 ns (4.94 / 0.10 ns at 3414b30) | kit fast Liberty | flow | CI |
+| flow setup / hold slack, slow corner, 5% derate | min 0 ns | 3.48 / 0.24 ns | kit slow Liberty | flow | CI |
+| flow setup / hold slack, fast corner, 5% derate | min 0 ns | 4.94 / 0.10 ns | kit fast Liberty | flow | CI |
 | march_selftest: failures the march reports on the fault-free model | 0 | 0 | - | model | CI |
 | march_coverage: injected defects that the march reports | min 95% | 100% of 1,058 | - | model | CI |
 
@@ -163,29 +165,31 @@ The project's own rows, from the same run:
 | colio_function: read and write errors of one column under the real `ctrl` and decoder | 0 | 0 at every corner | every corner | schematic | CI |
 | colio_function_mismatch: the same, 30 samples | 0 in every sample | 0 in each sample | sf_cold | schematic | CI |
 | miss_hold: a repeated miss stays above 0.9 vdd and a repeated match below 0.1 vdd from CLK rise to the next rise | 0 errors | 0 at every corner | every corner | transistors | CI |
-| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 3.20 ns worst (mean 3.10, sigma 0.056) | ss 1.08 V, -20 C | transistors | CI |
-| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 3.40 ns worst at -20 C (mean 3.32, sigma 0.039), 3.47 ns at 85 C (mean 3.39, sigma 0.038) | ss 1.08 V, -20 and 85 C | transistors | CI |
-| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 44.2 mV worst (40.3 to 44.2 mV) | ff_hot | transistors | CI |
+| search_delay_mismatch: t_miss, 30 samples | max 4.0 ns, every sample | 2.43 ns worst (mean 2.31, sigma 0.055) | ss 1.08 V, -20 C | transistors | CI |
+| search_match_mismatch: t_match, 30 samples at each temperature | max 4.0 ns, every sample | 2.68 ns worst at -20 C (mean 2.59, sigma 0.050), 2.74 ns at 85 C (mean 2.65, sigma 0.047) | ss 1.08 V, -20 and 85 C | transistors | CI |
+| search_miss_margin, search_match_margin: the same runs against the sense path's targets | max 2.5 ns and 3.0 ns, every sample | 2.43 ns (the miss, -20 C; 2.32 ns at 85 C) and 2.74 ns (the match, 85 C) | ss 1.08 V, -20 and 85 C | transistors | CI |
+| precharge_before_searchline: PREB at 90% before the first searchline leaves 10% | min 0 ps | 210 ps | ff_hot | transistors | CI |
+| ml_droop_mismatch: 30 samples | max 150 mV, every sample | 42.8 mV worst (39.9 to 42.8 mV) | ff_hot | transistors | CI |
 | dec_function: decoder errors on WL15 | 0 | 0 at every corner | every corner | transistors | CI |
-| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.76 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
+| ml_discharge (`signoff/tcam_row4.toml`): one stack takes the row's matchline to vdd/2 | max 2.0 ns | 0.77 ns (worst, ss_cold) | tt, ss_cold, ff_hot | extracted | CI |
 | tcam_row4 drc and lvs (`signoff/tcam_row4.toml`) | 0 errors, match | 0 DRC errors, LVS match | - | extracted | CI |
-| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 4.08%, 0 | tt | model | CI |
+| model_shipped, model_shipped_moves: the model with its own defaults | max 15%, 0 | 5.75%, 0 | tt | model | CI |
 | latchup_tie (`signoff/tcam_row4.toml`): N+ to the nearest substrate tie, `dun_tcam.rules` | max 20 um | 0.96 um | - | drawn core | CI |
-| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 0.430 um (3.37 um on Metal5 at 3414b30) | - | routed wrapper | CI |
+| wrap_latchup_tie, wrap_m1_wide_space, wrap_m5_wide_space: the same script on the routed wrapper | max 20 um, min 0.22 and 0.24 um | 1.63, 0.220 and 3.37 um | - | routed wrapper | CI |
 
 ## Planted faults
 
-Each fault is a patch applied to a copy of the project by `signoff run` (CI at 51c20e9).
+Each fault is a patch applied to a copy of the project by `signoff run` (CI at 6714541).
 
 | Fault | Row | Result |
 |---|---|---|
-| `stack_order_swapped`: the compare stack in the other order, schematic and layout | ml_droop | caught: 150.2 mV at ff_hot, 0.2 mV over the limit |
+| `stack_order_swapped`: the compare stack in the other order, schematic and layout | ml_droop | not caught: 147.1 mV at ff_hot (pending list; 150.2 mV, caught by 0.2 mV, before the sense path's redesign) |
 | `mld_tied_to_mle`: MLD tied to MLE (the former latch) | miss_hold | caught: 1 error at every corner |
-| `slb_driver_narrow`: a narrow SLB pull-up | model_delay | caught: 24.0% |
+| `slb_driver_narrow`: a narrow SLB pull-up | model_delay | caught: 30.5% |
 | `miss_capture_ungated`: MISS captured without the SE qualification | logic_bench | caught: 956 failures |
 | `valid_no_reset`: the valid bits without reset | logic_reset | caught: 62,161 unknown bit samples after reset |
 | `march_no_descend`: the march's descending elements run ascending | march_coverage | caught: 93.19% |
-| `model_tsl_doubled`: the model's default T_SL doubled | model_shipped | caught: 39.34% |
+| `model_tsl_doubled`: the model's default T_SL doubled | model_shipped | caught: 33.95% |
 | `ml_via_dropped`: the Via2 of ML on the keeper and `mlpre` left out (`signoff/tcam_row4.toml`) | lvs | caught |
 | `mle_ungated`: MLE from the held SE alone | miss_hold | not caught (pending list) |
 
@@ -193,9 +197,9 @@ Each fault is a patch applied to a copy of the project by `signoff run` (CI at 5
 
 | Figure | Value | Corner | From | Run |
 |---|---|---|---|---|
-| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.39 pJ (the key's toggling 0.23 pJ of it) | tt | transistors | CI (energy) |
+| energy per search: all 16 rows miss, every column pulses SL or SLB, the key inverted, every line with its wire | 3.39 pJ (the key's toggling 0.22 pJ of it) | tt | transistors | CI (energy) |
 | energy per write: every cell of the row turns over | 2.78 pJ | tt | transistors | timing (energy_rw) |
-| energy per read: a row of eight 1s and eight 0s | 3.65 pJ | tt | transistors | timing (energy_rw) |
+| energy per read: a row of eight 1s and eight 0s | 3.64 pJ | tt | transistors | timing (energy_rw) |
 | energy per idle cycle (clock running) | 0.26 pJ | tt | transistors | timing (energy_rw) |
 | standby leakage into VDDA, clock parked low | 0.945 uA, of it 0.060 uA (6.4%) gate tunnelling of the array's devices (their standby bias, outside the macro) | ff_hot | transistors | CI (leakage) |
 
@@ -204,17 +208,18 @@ in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
 
 | Part | Energy | What it holds |
 |---|---|---|
-| searchlines | 1.006 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
-| matchlines | 1.376 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
-| control and clock | 0.836 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD and DSHORT chains, the control lines' drivers and wire |
+| searchlines | 1.014 pJ | the 16 `sldrv` and the 32 searchlines with their wire |
+| matchlines | 1.394 pJ | VDDA (matchline precharge, keepers, storage cells; the bitline precharge, idle on a search), the 16 `mlsa` and the MISS buffers with their wire |
+| control and clock | 0.818 pJ | `ctrl`: the clock inverters, the PRE latch, the MLD and DSHORT chains, the control lines' drivers and wire |
 | input latches | 0.166 pJ | the `dlat` of K, KM (the only latches that a search opens) and of A, WD, WM where their enables run |
 | column periphery | 0.003 pJ | `colio`, the decoder and the RD/RM buffers (idle on a search) |
-| the key toggling | 0.231 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
+| the key toggling | 0.221 pJ | what inverting the key in the low phase adds to the next search (inside the total above) |
 
 Each energy is taken from VDD and VDDA from one CLK rise to the next, so the precharge after the
 evaluate is counted. The runs use gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling
 (Design failures 37). At 20 ns a cycle, a search every cycle takes 169 uW at tt. Energy per search
-grows with the supply squared and with the wire: the corner crossings run on this circuit gave
+grows with the supply squared and with the wire: the corner crossings, run on the circuit before
+the sense path's redesign (5eefc61), gave
 4.11 pJ at ff 1.32 V -20 C and 4.53 pJ at ff 1.32 V 85 C with worst-case wire, and 2.57 to
 2.79 pJ at 1.08 V (extracted core, the Corner crossings document). The specification's energy
 row is at typical.
@@ -224,7 +229,7 @@ row is at typical.
 The drawn core `tcam_row4` (four ternary cells, `mlpre`, `mlsa`): 45.98 x 3.86 um = 177.48 um2;
 a ternary cell 8.17 x 3.53 um (`layout/tcam_row4.py`, the Drawn core document). The rest of the
 macro is not drawn, so no macro area is given. The wrapper logic after the stock OpenROAD flow:
-2,004 cells with the march self-test, 29,936 um2 of cells, die 279 x 279 um (flow bench at 3414b30; 1,986 cells in CI at cd222af, before the launch block was merged).
+2,004 cells with the march self-test, 29,936 um2 of cells, die 279 x 279 um (CI at 6714541; the same at 3414b30).
 
 ## Plots
 
@@ -247,16 +252,16 @@ The hold and read butterflies of one `sram6t` at tt, 1.08 V, 27 C, nominal (no m
 ![One search at ss_cold](plots/search_waveforms_ss_cold.png)
 
 One search at ss_cold, 1.08 V, -20 C, nominal, **transistors** (extracted core): CLK at the pin,
-the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 1.243 ns, search
-delay 3.054 ns. Generator: `tools/plots.py`, from the search_delay bench
+the searchline into the missing cell, the matchline, MISS at the pin; CLK to SL 0.835 ns, search
+delay 2.277 ns. Generator: `tools/plots.py`, from the search_delay bench
 (`signoff sim signoff/tcam.toml search_delay --corner ss_cold --samples 0`).
 
 ![Search delay against supply and temperature](plots/model_delay_vs_vt.png)
 
 Search delay (a single-bit miss) from the model over 1.08 to 1.32 V and -20 to 85 C, its
 parameters extracted at ss_cold (sweep, model bench runs at tt, ss_cold and ss_cold 85 C). At the
-slow corner the model gives 2.915 ns (-20 C) and 2.961 ns (85 C) against the transistors' 3.054
-and 2.981 ns (the Model sweep document).
+slow corner the model gives 2.137 ns (-20 C) and 2.173 ns (85 C) against the transistors' 2.277
+and 2.198 ns (the Model sweep document).
 
 ![Wrapper logic after the stock flow](plots/flow_layout.png)
 
@@ -383,16 +388,18 @@ ascending) gives 93.19%.
 - The macro is drawn only in its core (four cells of a row with `mlpre` and `mlsa`), and the rest
   is schematic with wire estimated from that drawing. No wire resistance, antenna or density
   check is run on the core.
-- The pattern runs on gear and takes 39,196 Newton iterations at tt, over the half of its former
-  41,000 that was aimed at, because the trapezoidal rule stopped at ss_cold on every sequence
-  tried (Design failures 43). CI then takes 225 to 371 CPU-minutes, depending on the host, over the
-  180 aimed at (pending list, Design failures 47 and 50).
+- The pattern runs on gear and takes 37,304 to 38,535 Newton iterations a corner, over the
+  22,000 aimed at, because the trapezoidal rule stopped on some corner or sequence with every
+  setting and circuit tried (Design failures 43, 55, 58). CI then takes 276 CPU-minutes on 8 cores
+  at 6714541, over the 180 aimed at, and would take about 140 minutes on 2 cores (pending list).
 - The planted fault that makes MLE from the held SE alone is not caught, because the two-step
   latch's miss side sets MISS only while a matchline is low, which happens only in the evaluate
-  (pending list). The planted stack-order fault is caught by 0.2 mV (150.2 mV of droop against
-  150 mV).
+  (pending list). The planted stack-order fault is no longer caught since the sense path's
+  redesign (147.1 mV of droop against 150 mV; pending list); the design is not made weaker to
+  catch it.
 - At the corner crossings (the Corner crossings document) each block's shortest bench ran once,
-  and the whole pattern only at ff 1.32 V -20 C. `miss_hold`, leakage and the model bench were
+  and the whole pattern only at ff 1.32 V -20 C, on the circuit before the sense path's redesign;
+  they were not run again on the present one. `miss_hold`, leakage and the model bench were
   not run there.
 - Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch. The
   setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with K

@@ -480,7 +480,10 @@ simulations unless named otherwise.
    the dip 3.7 mV shallower (copies of the run folders, outside CI). The deck keeps 20 ps.
    `miss_hold` at a 100 ps step reads its levels within 0.02 mV of 20 ps at ss_cold and ff_hot,
    and the MLD-tied-to-MLE fault still dips to -47 and -61 mV there, 40% less time a run; this
-   was measured on the redesign only and went back to 20 ps with it (entry 57).
+   was measured on the redesign only and went back to 20 ps with it (entry 57). It came back at
+   100 ps with the redesign of entry 58, measured again there: the levels within 0.02 mV of a
+   20 ps run at ss_cold and ff_hot (CI at 6714541 against copies at 20 ps, outside CI), and the
+   fault caught at every corner in that CI run (dips of -44 to -71 mV).
 57. **Gear stopped at the fast corners on the redesigned sequencer** (Design review,
    R24, R25). The CI run at 83fcc7f stopped the pattern at ff_hot at 140.9 ns, 0.9 ns after a CLK
    fall as PRE sets ("timestep too small" in the bench's clock buffer, node xckb.net1); gear had
@@ -511,9 +514,11 @@ simulations unless named otherwise.
    pattern --corner C -j 1`, eight runs at once on this host, one thread each) ran through at all
    five corners on the committed sequence and at ss_cold on the deck writer's seeds 7, 11 and 42:
    errors 0 in all eight, 37,304 (ff_hot) to 38,535 (ss_cold) Newton iterations, 7,639 to 8,121
-   time points of which 1,900 rejected at tt, 2,176 to 2,249 s a run. That is about 1,800 more
-   iterations at ss_cold than with the ramp stage (36,782), and 660 fewer at tt than the circuit
-   of 0968d77 (39,196 at tt, on a single run). Cause of the earlier stops, as far as these runs
+   time points of which 1,900 rejected at tt, 2,176 to 2,249 s a run. That is about 1,750 more
+   iterations at ss_cold than with the ramp stage (36,782), and 1,300 fewer at tt than the circuit
+   of 0968d77 (39,196). The three seeds at tt then ran through as well (37,797 to 38,007
+   iterations, errors 0). CI at 6714541 ran the same five corners in 37 to 38 min each, with the
+   same iterations. Cause of the earlier stops, as far as these runs
    show: they came with the ramp stage, whose restoring inverter switches sharply as PRE sets
    after CLK fall; why that stops gear in the bench's clock buffer was not found. Fix: DSHORT
    stays four `mldly`; the ramp stage is not used. The pattern's iterations and CI's cost stay in

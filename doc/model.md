@@ -41,7 +41,7 @@ What the model leaves out, by construction: SL and SLB have one delay, T_SL, mea
 stack's current, so a miss in several bits slightly overstates it); the sense trip's temperature
 dependence and C_ML's dependence on the supply are not modelled. The read path and the input
 latches (T_RD, T_SU, T_HD) are not measured by the model bench: T_RD is the t_read block run at
-tt (0.63 ns), T_SU and T_HD are the Datasheet's limits (0.5 and 1.0 ns; Datasheet, Pin timing).
+tt (0.70 ns at 6714541), T_SU and T_HD are the Datasheet's limits (0.5 and 1.0 ns; Datasheet, Pin timing).
 
 ## The model bench (`dun_tcam.modelbench`, row model_delay)
 
@@ -76,8 +76,9 @@ benches and an integrator run it, and prints `shipped_err_pct` (built as `delay_
 `shipped_errors` (wrong MISS words or moves, such as a miss that comes after the model's own
 deadline). The rows `model_shipped` (at most 15%) and `model_shipped_moves` (0) hold them at tt,
 so a stale default in `model/tcam16x16.sv` fails CI: with the defaults refitted to the
-redesigned sense path both read 5.75% and 0 (sim, model bench at tt), and the planted
-`model_tsl_doubled` (T_SL doubled) gives 33.95% and 3 moves (sim). Off tt the shipped model
+redesigned sense path both read 5.75% and 0 (model bench at tt, sim and CI at 6714541), and the
+planted `model_tsl_doubled` (T_SL doubled) gives 33.95% and 3 moves (sim; CI at 6714541 reads
+33.95%). Off tt the shipped model
 knows only the supply and temperature, not the process: at ss_cold it reads 33.7% (-20 C) and
 30.3% (85 C), which is why the rows hold tt alone.
 
@@ -104,8 +105,9 @@ Match (row C) and the row's figure:
 
 Runs (model bench, the model against the schematic with the extracted core): `signoff sim
 signoff/tcam.toml model --corner tt -j 1`, and the same with `--corner ss_cold` and `--corner
-ss_cold --at temp=85` (the three runs of `make model-sweep`, on the circuit with the redesigned
-sense path). The transistor delays equal the search_delay bench's at ss_cold (t_miss 2.277 and
+ss_cold --at temp=85` (the three runs of `make model-sweep`, at 6d909d2, on the redesigned sense
+path with DSHORT on a ramp stage; the search path is that of 6714541, and CI there reads the same
+transistor delays at ss_cold and tt). The transistor delays equal the search_delay bench's at ss_cold (t_miss 2.277 and
 2.198 ns, MLD 2.232 and 2.303 ns, t_match 2.602 and 2.668 ns at -20 and 85 C). The match is the
 slower direction at all three points, and the model gets it within 0.3%, since T_MLD and
 T_LATCH_MATCH are measured on the same circuit that sets it. The miss is fast by 5.7 to 6.1%,
@@ -132,6 +134,6 @@ slow matchline: T_SA 0.598 ns at -20 C, 0.532 ns at 85 C).
 `tests/faults/slb_driver_narrow.patch`: the PMOS that pulls SLB up in `sldrv` drawn 0.16 um wide
 in place of 1.60 um. The model bench's block run times SL only, so the model keeps the SL timing
 on both paths, while its transistor search's Y path (through SLB14) slows. At tt the Y-path miss
-takes 2.227 ns against the model's 1.692 ns: delay_err_pct = 24.03, over the 15 of model_delay
-(CI, the faults of the run at 2b499af); err_x_pct 3.92 on the untouched X path, match_err_pct
-0.08, since the deadline's chain starts from the replica's SL.
+takes 1.744 ns against the model's 1.212 ns: delay_err_pct = 30.52, over the 15 of model_delay
+(CI at 6714541, its fault runs); the untouched X path reads 1.283 ns against 1.212 ns (5.5%), and
+match_err_pct 0.31, since the deadline's chain starts from the replica's SL.
