@@ -345,9 +345,9 @@ at one corner and "timing" the datasheet's block runs. The run histories behind 
      - ``pattern`` on gear, the redesigned sense path: 37,883 iterations at tt and 38,535 at
        ss_cold on the committed sequence; 37,797 to 38,007 at tt and 38,384 to 38,500 at ss_cold on
        seeds 7, 11 and 42; errors 0 in all eleven runs, each a whole pattern at one corner (sim,
-       Design failures 58). The trapezoidal rule took
-       26,891 and 27,507 with DSHORT on a ramp stage but stopped at three corners and on seed 7
-       (Design failures 55). Pending.
+       Design failures 58). The trapezoidal rule took 26,891 and 27,507 with DSHORT on a ramp
+       stage but stopped at three corners and on seed 7 (Design failures 55). Gear's order 3 and
+       a 1 or 0.5 ns step ceiling cut nothing (Design failures 59). Pending.
      - open
    * - R30. The delay stage that rings under the trapezoidal rule also sets the deadline MLD.
      - serious

@@ -523,3 +523,10 @@ simulations unless named otherwise.
    after CLK fall; why that stops gear in the bench's clock buffer was not found. Fix: DSHORT
    stays four `mldly`; the ramp stage is not used. The pattern's iterations and CI's cost stay in
    the pending list.
+59. **Gear's order and step ceiling are no lever for the pattern either** (Design review, R24,
+   R29). Copies of the CI deck at tt (6714541's circuit), cut to the first 130 ns (six cycles),
+   ngspice alone, one thread each, outside CI: with the deck's settings 5,107 Newton iterations,
+   860 accepted and 254 rejected time points; with `maxord=3` the same 5,107, 860 and 254; with
+   the step ceiling at 1 ns 5,186 (900 and 244) and at 0.5 ns 5,418 (994 and 253). The
+   rejections do not fall with a smaller ceiling, so they come at the switching events and not
+   from the quiet phases. Not fixed: the deck keeps gear, order 2 and a 2 ns ceiling.
