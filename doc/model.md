@@ -105,9 +105,7 @@ Match (row C) and the row's figure:
 
 Runs (model bench, the model against the schematic with the extracted core): `signoff sim
 signoff/tcam.toml model --corner tt -j 1`, and the same with `--corner ss_cold` and `--corner
-ss_cold --at temp=85` (the three runs of `make model-sweep`, at 6d909d2, on the redesigned sense
-path with DSHORT on a ramp stage; the search path is that of 6714541, and CI there reads the same
-transistor delays at ss_cold and tt). The transistor delays equal the search_delay bench's at ss_cold (t_miss 2.277 and
+ss_cold --at temp=85` (the three runs of `make model-sweep`, at 0924f95). The transistor delays equal the search_delay bench's at ss_cold (t_miss 2.277 and
 2.198 ns, MLD 2.232 and 2.303 ns, t_match 2.602 and 2.668 ns at -20 and 85 C). The match is the
 slower direction at all three points, and the model gets it within 0.3%, since T_MLD and
 T_LATCH_MATCH are measured on the same circuit that sets it. The miss is fast by 5.7 to 6.1%,
