@@ -20,19 +20,19 @@ schematic.
   `[spice]`, `[library]` and `[[cell]]` settings as the sign-off configuration. It sits outside
   `signoff/`, so CI does not run it. It includes no locked limits: its rows carry the
   specification's limits at the crossings.
-- Circuit: a fresh clone of main at 5eefc61. The sense path was redesigned since (a lighter sense
-  node in `mlsa`, PREB straight from the clock, MLD earlier), and the
-  crossings were not run again on that circuit; the figures below are the former circuit's.
-- Command: `make layout`, then `signoff run crossings/crossings.toml -j 4`, on 2026-12-25.
+- Circuit: main at 0924f95, the redesigned sense path (a lighter sense node in `mlsa`, PREB
+  straight from the clock, MLD earlier). The run at 5eefc61, on the circuit before it, gave the
+  figures in brackets below where they differ.
+- Command: `make layout`, then `signoff run crossings/crossings.toml -j 7`, on 2026-12-26.
   `make crossings` does the same with `-j 2`. Results are in `build/signoff/crossings/`
   (`report.json`, `spec/table.md`, `spec/values.csv` and a folder for each run under `spec/`).
 - Verdict: `SIGNOFF PASS crossings`, 10 of 10 gating rows met. The stretch row `x_energy` missed
   at two crossings (Misses, below).
-- Cost: 67.2 min of wall time on an 8-core machine that other runs shared, 127.4 CPU-minutes of
-  user time and 0.8 of system time. There were 956 ngspice runs, one thread each: hold_snm 150,
-  read_snm 390, write_margin 390, five each of colio_rw, search_delay, droop, dec_wl and energy,
-  and one pattern. Energy took 7.3 to 8.1 min a run and the pattern 47.7 min. The other benches
-  print no run time.
+- Cost: 45.7 min of wall time on an 8-core machine that nothing else used, 116.6 CPU-minutes of
+  user time and 1.3 of system time (at 5eefc61: 67.2 min on a shared machine, 127.4 and 0.8).
+  There were 956 ngspice runs, one thread each: hold_snm 150, read_snm 390, write_margin 390,
+  five each of colio_rw, search_delay, droop, dec_wl and energy, and one pattern. Energy took 7.1
+  to 7.7 min a run and the pattern 39.4 min. The other benches print no run time.
 
 ## Crossings
 
@@ -70,7 +70,8 @@ write margin were run there, as the skews bear on them).
 ## Results
 
 The worst figure of each row and where it fell (mean - 3 sigma of 30 samples for the storage-cell
-rows):
+rows, whose circuits the redesign did not touch: their worst figures match those of 5eefc61 to
+the 0.1 mV, and their ranges are that run's):
 
 | Row | Figure | Limit | Worst | Where | Range over its crossings | From |
 |---|---|---|---|---|---|---|
@@ -80,10 +81,10 @@ rows):
 | x_write_margin | write_margin.wm_mv | at least 40 mV | 223.7 mV | ss_cold_bcs | 223.7 to 529.4 mV | schematic |
 | x_write_margin_skew | write_margin.wm_mv | at least 40 mV | 225.4 mV | sf, 1.08 V, -20 C | 225.4 to 527.9 mV | schematic |
 | x_colio | colio_rw.errors | 0 | 0 | every crossing | 0 | schematic |
-| x_search_delay | search_delay.t_miss_ns | at most 4 ns | 2.98 ns | ss_hot | 1.14 to 2.98 ns | extracted core |
-| x_droop | droop.droop_mv | at most 150 mV | 42.1 mV | ff_cold_highv | 21.5 to 42.1 mV | extracted core |
+| x_search_delay | search_delay.t_miss_ns | at most 4 ns | 2.20 ns | ss_hot | 0.83 to 2.20 ns | extracted core |
+| x_droop | droop.droop_mv | at most 150 mV | 40.0 mV | ff_cold_highv | 20.7 to 40.0 mV | extracted core |
 | x_dec | dec_wl.errors | 0 | 0 | every crossing | 0 | extracted core |
-| x_energy (stretch) | energy.e_search_pj | at most 4 pJ | 4.53 pJ, **missed** | ff_hot_wcs | 2.57 to 4.53 pJ | extracted core |
+| x_energy (stretch) | energy.e_search_pj | at most 4 pJ | 4.55 pJ, **missed** | ff_hot_wcs | 2.57 to 4.55 pJ | extracted core |
 | x_function | pattern.errors | 0 | 0 of 768 checks | ff_cold_highv | one run | extracted core |
 
 Search delay, droop and energy at each crossing (extracted core). `t_match_ns` is the CLK rise to
@@ -92,11 +93,11 @@ crossings judges it.
 
 | Crossing | t_miss_ns | t_match_ns | droop_mv | e_search_pj |
 |---|---|---|---|---|
-| ss_hot | 2.98 | 3.39 | 21.5 | 2.77 |
-| ff_hot_lowv | 1.74 | 2.03 | 31.7 | 2.79 |
-| ff_cold_highv | 1.14 | 1.35 | 42.1 | 4.11 |
-| ss_cold_bcs | 2.93 | 3.26 | 27.5 | 2.57 |
-| ff_hot_wcs | 1.26 | 1.49 | 41.0 | 4.53 |
+| ss_hot | 2.20 (2.98) | 2.67 (3.39) | 20.7 (21.5) | 2.77 (2.77) |
+| ff_hot_lowv | 1.27 (1.74) | 1.60 (2.03) | 31.2 (31.7) | 2.82 (2.79) |
+| ff_cold_highv | 0.83 (1.14) | 1.06 (1.35) | 40.0 (42.1) | 4.08 (4.11) |
+| ss_cold_bcs | 2.15 (2.93) | 2.54 (3.26) | 25.8 (27.5) | 2.57 (2.57) |
+| ff_hot_wcs | 0.94 (1.26) | 1.18 (1.49) | 39.6 (41.0) | 4.55 (4.53) |
 
 The colio_rw runs at ff_cold_highv and ff_hot_wcs warned of a singular matrix at a transistor's
 noise node on the way to the operating point, which ngspice then found by gmin stepping. Both
@@ -109,31 +110,32 @@ don't-care keys, one operation a cycle over 39 cycles. It ran once, at ff_cold_h
 devices, the high supply, the cold end), where the self-timed margin is smallest. After CLK falls,
 `ctrl` turns the wordline off and, a short delay later, sets PRE, which turns the bitline
 precharge back on. The dec_wl runs bear the choice out: at ff_cold_highv the wordline falls below
-10% of vdd 0.44 ns before the bitline precharge returns, the least of the five crossings (0.48 to
-1.12 ns at the others).
+10% of vdd 0.43 ns before the bitline precharge returns, the least of the five crossings (0.46 to
+1.08 ns at the others).
 
 | Figure | Value |
 |---|---|
 | errors | 0 of 768 checks |
-| smallest bitline split at SAE rise (bl_split_mv) | 966.0 mV |
-| slowest SAE to DONE of the 16 columns (t_sa_ps) | 510.8 ps |
-| time points | 6,398 |
-| run time, one ngspice thread | 2,860 s |
+| smallest bitline split at SAE rise (bl_split_mv) | 965.8 mV (966.0 at 5eefc61) |
+| slowest SAE to DONE of the 16 columns (t_sa_ps) | 510.1 ps (510.8) |
+| time points | 6,213 (6,398) |
+| Newton iterations | 38,105 |
+| run time, one ngspice thread | 2,366 s (2,860) |
 
 ## Misses
 
 Energy per search was over 4 pJ at both 1.32 V crossings (stretch row `x_energy`, extracted
-core): 4.11 pJ at ff_cold_highv and 4.53 pJ at ff_hot_wcs. The specification sets the 4 pJ limit
+core): 4.08 pJ at ff_cold_highv and 4.55 pJ at ff_hot_wcs. The specification sets the 4 pJ limit
 at typical, 1.2 V and 27 C, so it does not apply at these corners, and the row only prints the
 figure beside that limit for comparison. Nothing here is a failing row.
 
 The figures show energy growing with the supply squared and with the worst-case wire. From
 ff_hot_lowv to ff_cold_highv (both ff with best-case passives, at opposite temperatures) it rises
-from 2.79 to 4.11 pJ, a factor of 1.47, against (1.32 / 1.08)^2 = 1.49. From ff_hot_lowv to
-ff_hot_wcs (both ff and hot) it rises to 4.53 pJ, a factor of 1.62: 1.49 for the supply and a
-further 8.5% for the wire. At 1.08 V, ss_hot with worst-case wire takes 2.77 pJ against 2.57 pJ
+from 2.82 to 4.08 pJ, a factor of 1.45, against (1.32 / 1.08)^2 = 1.49. From ff_hot_lowv to
+ff_hot_wcs (both ff and hot) it rises to 4.55 pJ, a factor of 1.61: 1.49 for the supply and a
+further 8.3% for the wire. At 1.08 V, ss_hot with worst-case wire takes 2.77 pJ against 2.57 pJ
 at ss_cold_bcs, though that pair also differs in temperature. Every 1.08 V crossing stays between
-2.57 and 2.79 pJ.
+2.57 and 2.82 pJ.
 
 No mend is proposed and no row is proposed for `signoff/tcam.toml`. Less energy at 1.32 V would
 need less capacitance switched a search, such as shorter searchlines or fewer precharged

@@ -218,11 +218,9 @@ in `tcam16x16_rails`, and VDDA feeds the array and the precharge):
 Each energy is taken from VDD and VDDA from one CLK rise to the next, so the precharge after the
 evaluate is counted. The runs use gear with a 0.05 ns step ceiling, chosen against a 10 ps ceiling
 (Design failures 37). At 20 ns a cycle, a search every cycle takes 169 uW at tt. Energy per search
-grows with the supply squared and with the wire: the corner crossings, run on the circuit before
-the sense path's redesign (5eefc61), gave
-4.11 pJ at ff 1.32 V -20 C and 4.53 pJ at ff 1.32 V 85 C with worst-case wire, and 2.57 to
-2.79 pJ at 1.08 V (extracted core, the Corner crossings document). The specification's energy
-row is at typical.
+grows with the supply squared and with the wire: the corner crossings gave 4.08 pJ at ff, 1.32 V
+and -20 C, and 4.55 pJ at ff, 1.32 V and 85 C with worst-case wire, and 2.57 to 2.82 pJ at 1.08 V
+(extracted core, the Corner crossings document). The specification's energy row is at typical.
 
 ## Area
 
@@ -398,8 +396,7 @@ ascending) gives 93.19%.
   redesign (147.1 mV of droop against 150 mV; pending list); the design is not made weaker to
   catch it.
 - At the corner crossings (the Corner crossings document) each block's shortest bench ran once,
-  and the whole pattern only at ff 1.32 V -20 C, on the circuit before the sense path's redesign;
-  they were not run again on the present one. `miss_hold`, leakage and the model bench were
+  and the whole pattern only at ff 1.32 V -20 C. `miss_hold`, leakage and the model bench were
   not run there.
 - Pin timing was run on blocks at the slow, typical and fast corners named, without mismatch. The
   setup and hold of A, WD, WM, WE and RE are taken as those of the latch that they share with K
