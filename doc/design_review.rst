@@ -296,8 +296,9 @@ at one corner and "timing" the datasheet's block runs. The run histories behind 
      - CI on a fresh clone: 225 CPU-minutes at 5eefc61, 236 at 2b499af, and 371 at cd222af on a
        slower host (the same iterations). Tolerances are no lever for the pattern or the column
        bench (Design failures 50, 53). ``dec_wl`` at a 500 ps step: 2.7 CPU-minutes over its five
-       corners against 5.5, within 3.0 ps of 20 ps (sim). 276 CPU-minutes and 40.6 min at 6714541,
-       the pattern 37 to 38 min a corner (Design failures 58). Pending (``ci_cost``).
+       corners against 5.5, within 3.0 ps of 20 ps (sim). 273 to 311 CPU-minutes and 40.6 to
+       46.2 min at 6714541, 350b4d3 and 919cdc9, the pattern 37 to 43 min a corner (Design
+       failures 58). Pending (``ci_cost``).
      - open
    * - R25. The MISS pin follows the trip late and control takes 40% of the delay (13% margin on
        t_match).

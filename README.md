@@ -95,11 +95,12 @@ plots, the wrapper's logic bench and flow, the drawn core and the generated netl
 CI on a fresh clone with 8 cores took 40.6 min of wall time and 276 CPU-minutes (user and system)
 at 6714541, over the 180 CPU-minutes aimed at; three pattern runs of other sequences ran beside it
 for its last ten minutes. The longest run is the pattern at ss_cold, 37.9 min (38,535 Newton
-iterations); the five pattern corners take 186 of the 276 CPU-minutes. The run at 350b4d3 (the
-documents and the model's read delay changed) took 42.8 min and 273 CPU-minutes, with two short
-runs beside it, and gave the same figures. On 2 cores the same work would take about 140
-minutes, over CI's 120: CI's cost and the pattern's iterations are the first open items
-(`ci_cost`, `pattern_newton_iterations`; Design failures 43, 50, 53, 55 to 59).
+iterations); the five pattern corners take 186 of the 276 CPU-minutes. The same work took 42.8 min
+and 273 CPU-minutes at 350b4d3 (two short runs beside it), and 46.2 min and 311 CPU-minutes at
+919cdc9 with nothing beside it (the pattern 41 to 43 min a corner): the documents and the model's
+read delay changed between them, and every figure came out the same. On 2 cores it would take
+about 140 to 160 minutes, over CI's 120: CI's cost and the pattern's iterations are the first open
+items (`ci_cost`, `pattern_newton_iterations`; Design failures 43, 50, 53, 55 to 59).
 
 ## Required tool: signoff
 
