@@ -6,7 +6,7 @@ only the requirements and the plan. They worked concrete cases through it step b
 range and start-up at the worst corner with real loads, the logic's sequences, the CPU time of the
 longest run), recomputed its budgets and reported only faults that they could show, each with its
 failing case. The plan was then fixed. The landed circuit and every later change of the
-architecture were reviewed the same way (R1 to R30).
+architecture were reviewed the same way (R1 to R30). R31 is a later finding on the datasheet.
 
 A finding is serious when its case gives a wrong output, a missed limit or a lockup, or would stop
 CI from landing, and minor otherwise. A row is met when its run was made and the figure holds, open
@@ -358,6 +358,12 @@ at one corner and "timing" the datasheet's block runs. The run histories behind 
        and the trapezoidal rule stopped as well (Design failures 55, 57). DSHORT stays four
        ``mldly``, and ``mldly`` is unchanged. MLD was placed again at 85 C for R27 and energy run
        again (MLD 2.30 ns at 85 C, energy 3.39 pJ at tt, CI).
+     - met
+   * - R31. The datasheet's "CLK fall to RD, RM valid" took in RM rising (a don't-care read
+       after a cared one), which t_read never makes.
+     - minor
+     - The Pin timing row, T_RD and the Model document name the edges that were run.
+     - none needed
      - met
    * - Plan change, lesser notes. The plan read RM = NOR(X, Y), priced a pattern point at 0.23 s
        (0.33 s measured), and made the 0.5 ns delay margin a row.

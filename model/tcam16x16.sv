@@ -76,8 +76,9 @@ module tcam16x16 #(
   parameter real MU_EX_G = 0.5558,     // [mu_ex_g]
   // ---- the read path and the input latches, not measured by the model bench: the Datasheet's
   // pin timing (make timing, block runs of characterisation/timing.toml, extracted core)
-  parameter real T_RD  = 0.70,     // ns, CLK fall to RD and RM at tt (t_read: 0.70 ns at tt,
-                                   // 1.16 ns at ss 1.08 V -20 C), scaled by the gate law
+  parameter real T_RD  = 0.70,     // ns, CLK fall to RD (either edge) and RM falling at tt
+                                   // (t_read: 0.70 ns at tt, 1.16 ns at ss 1.08 V -20 C), scaled
+                                   // by the gate law. RM rising was not run.
   parameter real T_SU  = 0.50,     // ns, input setup to CLK rise: the datasheet's limit (worst
                                    // run 0.01 ns, SE at ss -20 C)
   parameter real T_HD  = 1.00,     // ns, input hold after CLK rise: the datasheet's limit (worst

@@ -90,7 +90,7 @@ limit column is what a user designs to, the worst run with margin. The runs name
 | t_search: CLK rise to MISS valid in either direction (the later of the two) | max 4.0 ns | 2.60 ns | 2.67 ns | 1.60 ns | 1.16 ns | 1.06 ns | as above |
 | a stored 1's dip while its stack conducts in a search (q_dip), nominal and worst of 30 mismatch samples | - (printed) | 44.0 mV, 45.1 mV | 45.4 mV, 48.6 mV | 51.8 mV | 58.9 mV | 59.7 mV | CI (search_delay), tt and ff from sim search_delay |
 | MISS unchanged after a search's CLK rise: CLK to the searchline (no matchline can fall before it), a lower bound | min 0.15 ns | - | - | - | 0.37 ns | 0.35 ns | sim search_delay (`t_sl_x_ns`) |
-| CLK fall to RD, RM valid | max 2.0 ns | 1.16 ns | 1.14 ns | 0.70 ns | 0.49 ns | 0.46 ns | timing (t_read) |
+| CLK fall to RD (either edge) and RM falling | max 2.0 ns | 1.16 ns | 1.14 ns | 0.70 ns | 0.49 ns | 0.46 ns | timing (t_read) |
 | RD, RM unchanged after a read's CLK fall | min 0.3 ns | - | - | - | 0.43 ns | 0.40 ns | timing (t_read, `t_rd_min_ns`) |
 | CLK high time | min 4.0 ns | 2.05 ns (search), 1.21 ns (read, write) | 2.13 ns, 1.21 ns | 1.07 ns (read, write) | 1.07 ns (read, write) | 1.07 ns (read, write) | timing (t_search, t_read) |
 | CLK low time | min 5.0 ns | 2.50 ns (search), 4.06 ns (read, write) | 2.58 ns, 3.91 ns | 2.43 ns (read, write) | 1.76 ns (read, write) | 1.61 ns (read, write) | timing (t_search, t_read) |
@@ -127,6 +127,7 @@ How each was taken:
   else the cycle is run at 20 ns with 50% duty.
 - **CLK fall to RD and RM** (t_read). The figure is the later of RD rising, RM falling (read 1)
   and RD falling (read 2), with 10 ns phases. `t_rd_min_ns` is the earliest of them, at the pins.
+  RM rising (a read of a don't-care bit after a cared one) is not in these figures.
 
 A wrapper should launch every input on CLK fall, which gives it half a cycle of setup and of
 hold, capture MISS on CLK fall qualified by the held SE, and capture RD/RM on the next CLK rise.

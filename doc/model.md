@@ -42,6 +42,8 @@ stack's current, so a miss in several bits slightly overstates it); the sense tr
 dependence and C_ML's dependence on the supply are not modelled. The read path and the input
 latches (T_RD, T_SU, T_HD) are not measured by the model bench: T_RD is the t_read block run at
 tt (0.70 ns at 6714541), T_SU and T_HD are the Datasheet's limits (0.5 and 1.0 ns; Datasheet, Pin timing).
+The t_read run times RD's two edges and RM falling. RM rising, a read of a don't-care bit after a
+cared one, was not run, so T_RD does not cover it.
 
 ## The model bench (`dun_tcam.modelbench`, row model_delay)
 
